@@ -1,0 +1,55 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG ?= signoff/trng.toml
+CORNER ?= tt
+SAMPLES ?=
+
+sim = $(SIGNOFF) sim $(CONFIG) $(1) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
+
+.PHONY: all setup rtl test pytest signoff pending whole jitter loop startup psrr \
+        mirror_noise slowloop ring sampler bias cal_cosim clean
+
+all: whole
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+rtl: build/rtl/trng_cal.vvp
+
+build/rtl/trng_cal.vvp: rtl/trng_cal.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# benches, one corner each
+whole: setup rtl
+	$(call sim,whole)
+
+jitter: setup
+	$(call sim,jitter)
+
+loop startup psrr mirror_noise slowloop ring sampler bias: setup
+	$(call sim,$@)
+
+cal_cosim: setup rtl
+	$(call sim,$@)
+
+# tests and sign-off
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup rtl
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: pytest rtl
+	$(SIGNOFF) run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build spec

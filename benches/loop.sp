@@ -1,0 +1,87 @@
+noise amplifier loop gain, differential and common mode
+vdd vdd 0 {vdd}
+
+* bias sinks, ideal until trng_bias exists
+ia ib_a 0 0.25u
+ib ib_b 0 0.25u
+iamp ibamp 0 5u
+ra ib_a 0 50meg
+rb ib_b 0 50meg
+ramp ibamp 0 50meg
+vrst rst 0 0
+
+xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
+
+* both loops broken at the ota outputs
+xcore vdd 0 ibamp drivep driven inp inn cms noise_amp_core
+xnetwork vdd 0 rst np nn loadp loadn inp inn cms noise_amp_network
+vinjp loadp drivep dc 0 ac 0
+vinjn loadn driven dc 0 ac 0
+iinjp 0 loadp dc 0 ac 0
+iinjn 0 loadn dc 0 ac 0
+
+* summing network as load, kit parts in place of the triangle cell
+xsumap loadp sp 0 sky130_fd_pr__res_high_po w=0.35 l=500
+xsumtp sp tp 0 sky130_fd_pr__res_high_po w=0.35 l=500
+xctp tp 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsp sp 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xsuman loadn sn 0 sky130_fd_pr__res_high_po w=0.35 l=500
+xsumtn sn tn 0 sky130_fd_pr__res_high_po w=0.35 l=500
+xctn tn 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsn sn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+.control
+set num_threads=1
+save drivep driven loadp loadn vinjp#branch vinjn#branch
+op
+
+* differential voltage and current injection
+alter vinjp acmag=0.5
+alter vinjn acmag=0.5
+alter vinjn acphase=180
+ac dec 40 10 1g
+let vdiff = -(v(drivep)-v(driven))/(v(loadp)-v(loadn))
+alter vinjp acmag=0
+alter vinjn acmag=0
+alter iinjp acmag=0.5
+alter iinjn acmag=0.5
+alter iinjn acphase=180
+ac dec 40 10 1g
+let idrive = i(vinjn)-i(vinjp)
+let idiff = -idrive/(idrive+1)
+
+* common-mode voltage and current injection
+alter iinjp acmag=0
+alter iinjn acmag=0
+alter vinjp acmag=1
+alter vinjn acmag=1
+alter vinjn acphase=0
+ac dec 40 10 1g
+let vcm = -(v(drivep)+v(driven))/(v(loadp)+v(loadn))
+alter vinjp acmag=0
+alter vinjn acmag=0
+alter iinjp acmag=1
+alter iinjn acmag=1
+alter iinjn acphase=0
+ac dec 40 10 1g
+let idrive = -i(vinjp)-i(vinjn)
+let icm = -idrive/(idrive+2)
+
+let tdiff = (ac1.vdiff*ac2.idiff-1)/(ac1.vdiff+ac2.idiff+2)
+let tcm = (ac3.vcm*icm-1)/(ac3.vcm+icm+2)
+let tdiff_db = db(tdiff)
+let tdiff_deg = cph(tdiff)*180/pi
+let tcm_db = db(tcm)
+let tcm_deg = cph(tcm)*180/pi
+meas ac dc_diff_db find tdiff_db at=100
+meas ac ugf_diff when tdiff_db=0 fall=last
+meas ac phase_diff find tdiff_deg when tdiff_db=0 fall=last
+meas ac dc_cmfb_db find tcm_db at=100
+meas ac ugf_cmfb when tcm_db=0 fall=last
+meas ac phase_cmfb find tcm_deg when tcm_db=0 fall=last
+let pm_diff = 180+phase_diff
+let pm_cmfb = 180+phase_cmfb
+echo "pm_diff_deg = $&pm_diff"
+echo "pm_cmfb_deg = $&pm_cmfb"
+.endc
+.end

@@ -1,0 +1,114 @@
+noise amplifier start-up from a supply ramp
+.param tramp=1u trst=2.5u tone=4meg
+
+* supply and the external 1 ua bias ramp together over 1 us
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vext ext 0 pwl(0 0 {tramp} 1.8)
+iext ext ibias pwl(0 0 {tramp} 1u)
+rext ext ibias 50meg
+xbias vdd 0 ibias ib_a ib_b ibamp ib_tri ib_cmp ib_ring trng_bias
+vtri vdd ib_tri 0
+vcmp vdd ib_cmp 0
+vring vdd ib_ring 0
+cwirea ib_a 0 20f
+cwireb ib_b 0 20f
+cwireamp ibamp 0 20f
+
+* reset follows the supply and is released 1.5 us after the ramp, 1 ns edge, 1 k source
+vrst rstsource 0 pwl(0 0 {tramp} {vdd} {trst} {vdd} {trst+1n} 0)
+rrst rstsource rst 1k
+crst rst 0 20f
+
+* differential test tone, 10 na into np and nn through 1 meg
+vtone tonep tonen dc 0 sin(0 10m {tone})
+rtonep tonep np 1meg
+rtonen tonen nn 1meg
+vtonecm tonen 0 dc 0.3
+
+xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
+xamp vdd 0 ibamp rst np nn ap an noise_amp
+
+* summing network as load
+xsumap ap sp 0 sky130_fd_pr__res_high_po w=0.35 l=500
+xsumtp sp tp 0 sky130_fd_pr__res_high_po w=0.35 l=500
+xctp tp 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xsuman an sn 0 sky130_fd_pr__res_high_po w=0.35 l=500
+xsumtn sn tn 0 sky130_fd_pr__res_high_po w=0.35 l=500
+xctn tn 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+.control
+set num_threads=1
+save ap an xamp.inp xamp.inn
+tran 2n 12u 0 10n uic
+linearize ap an xamp.inp xamp.inn
+
+* 2.5 ns steps, 100 a tone period
+let step = 2.5n
+let count = length(time)
+let half = 50
+let tail = 400
+let outcm = (v(ap)+v(an))/2
+let incm = (v(xamp.inp)+v(xamp.inn))/2
+let outdiff = v(ap)-v(an)
+
+* final values over the last 1 us
+let outcm_end = mean(outcm[count-tail,count-1])
+let incm_end = mean(incm[count-tail,count-1])
+
+* the tone is taken as x(t) - x(t - T/2), which doubles it and turns a slow drift into a constant
+let tonediff = outdiff[half,count-1] - outdiff[0,count-1-half]
+let tone_end = vecmax(tonediff[count-half-tail,count-half-1]) - vecmin(tonediff[count-half-tail,count-half-1])
+
+* last sample at which each condition is broken
+let outcm_last = 0
+let incm_last = 0
+let k = count-1
+while k > 0
+  if abs(outcm[k]-outcm_end) > 0.01*outcm_end
+    let outcm_last = time[k]
+    let k = 0
+  end
+  let k = k - 1
+end
+let k = count-1
+while k > 0
+  if abs(incm[k]-incm_end) > 0.01
+    let incm_last = time[k]
+    let k = 0
+  end
+  let k = k - 1
+end
+
+* tone amplitude in each 250 ns window within 10 % of its final value
+let gain_last = 0
+let first = 0
+while first < count-half-tail
+  let window = tonediff[first,first+99]
+  let swing = vecmax(window) - vecmin(window)
+  if abs(swing-tone_end) > 0.1*tone_end
+    let gain_last = time[first+99+half]
+  end
+  let first = first + 100
+end
+
+let last = outcm_last
+if incm_last > last
+  let last = incm_last
+end
+if gain_last > last
+  let last = gain_last
+end
+let settle = (last-1u)*1e6
+let outcm_us = (outcm_last-1u)*1e6
+let incm_us = (incm_last-1u)*1e6
+let gain_us = (gain_last-1u)*1e6
+let tone_pp_mv = tone_end*500
+echo "settle_us = $&settle"
+echo "outcm_us = $&outcm_us"
+echo "incm_us = $&incm_us"
+echo "gain_us = $&gain_us"
+echo "out_cm_v = $&outcm_end"
+echo "in_cm_v = $&incm_end"
+echo "tone_pp_mv = $&tone_pp_mv"
+.endc
+.end

@@ -1,0 +1,70 @@
+whole circuit with the calibration logic in d_cosim
+
+* supply ramp through the rail's series resistance
+vsupply vsrc 0 pwl(0 0 0.2u {vdd})
+rsupply vsrc vdd 2
+csupply vdd 0 100p
+
+* 1 uA bias from a bench rail, real source impedance
+vbench vb 0 pwl(0 0 0.2u {vdd})
+ibias vb ibias pwl(0 0 0.2u 1u)
+rbias vb ibias 100meg
+cbias ibias 0 1p
+
+* 32 MHz reference, 1 ns edges
+vclock clock_source 0 pulse(0 {vdd} 0.1u 1n 1n 14.625n 31.25n)
+rclock clock_source clock 1k
+cclock clock 0 20f
+
+* reset, released at 4 us once np has settled through r_n c_c
+vrst rst_source 0 pwl(0 0 0.2u {vdd} 4u {vdd} 4.001u 0)
+rrst rst_source rst 1k
+vrstn rstn_source 0 pwl(0 0 4u 0 4.001u {vdd})
+rrstn rstn_source rst_n 1k
+crstn rst_n 0 20f
+
+* calibration logic
+aadc [clock rst_n slow] [clock_d rst_n_d slow_d] to_logic
+acal [clock_d rst_n_d slow_d] [t4_d t3_d t2_d t1_d t0_d ready_d] trng_cal
+adac [t4_d t3_d t2_d t1_d t0_d ready_d] [t4_l t3_l t2_l t1_l t0_l ready] from_logic
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+.model trng_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trng_cal.vvp"]
+rready ready ready_load 1k
+cready ready_load 0 5f
+
+* trim drivers, two minimum inverters on the logic rail each
+.subckt trim_driver in out rail
+rin in gate 1k
+xp1 mid gate rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xn1 mid gate 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
+xp2 out mid rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xn2 out mid 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
+.ends
+xd4 t4_l t4 vb trim_driver
+xd3 t3_l t3 vb trim_driver
+xd2 t2_l t2 vb trim_driver
+xd1 t1_l t1 vb trim_driver
+xd0 t0_l t0 vb trim_driver
+
+xcore vdd 0 ibias rst t4 t3 t2 t1 t0 slow bit trng_core
+cslow slow 0 5f
+cbit bit 0 5f
+
+* seeded noise at np and nn, sized by the noise run of the same corner
+vnoisep noisep 0 dc 0 trrandom(2 {noise_step} 0 1 0)
+vnoisen noisen 0 dc 0 trrandom(2 {noise_step} 0 1 0)
+gnoisep xcore.np 0 noisep 0 {noise_gain}
+gnoisen xcore.nn 0 noisen 0 {noise_gain}
+
+.save v(slow) v(bit) v(ready) v(rst) v(vdd) i(vsupply)
+
+.control
+tran 0.1n 20u
+linearize v(slow) v(bit) v(ready) v(rst) v(vdd) i(vsupply)
+let isup = -i(vsupply)
+set wr_singlescale
+set wr_vecnames
+wrdata whole.dat slow bit ready rst vdd isup
+.endc
+.end

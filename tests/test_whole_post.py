@@ -1,0 +1,111 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+from waves import MeasureError, read_table  # noqa: E402
+from whole_post import whole_figures  # noqa: E402
+
+VDD = 1.8
+
+
+def square(time, period, start, duty=0.5, rise=2e-9):
+    phase = np.mod(time - start, period) / period
+    level = np.where(phase < duty, VDD, 0.0)
+    level[time < start] = 0.0
+    return level
+
+
+def step(time, at, before, after):
+    return np.where(time < at, before, after)
+
+
+def make_table(period=500e-9, release=1e-6, ready_edge=13, bits=None, current=500e-6):
+    time = np.arange(0, 20e-6, 1e-9)
+    slow = square(time, period, release + period / 2)
+    first_edge = release + period / 2
+    ready_time = first_edge + (ready_edge - 1) * period + 100e-9
+    table = {
+        "time": time,
+        "slow": slow,
+        "rst": step(time, release, VDD, 0.0),
+        "ready": step(time, ready_time, 0.0, VDD),
+        "vdd": np.full_like(time, VDD),
+        "isup": np.full_like(time, current),
+    }
+    bit = np.zeros_like(time)
+    if bits is not None:
+        edges = first_edge + np.arange(ready_edge, ready_edge + len(bits)) * period
+        for edge, value in zip(edges, bits):
+            bit[(time >= edge + 1e-9) & (time < edge + period + 1e-9)] = VDD * value
+    table["bit"] = bit
+    return table
+
+
+def test_known_answers():
+    pattern = [0, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1]
+    result = whole_figures(make_table(bits=pattern), VDD)
+    assert result["settle_periods"] == 13
+    assert result["fslow_mhz"] == pytest.approx(2.0, rel=1e-3)
+    assert result["bit_edges"] == sum(a != b for a, b in zip(pattern[1:], pattern[:-1]))
+    assert result["power_mw"] == pytest.approx(0.9, rel=1e-3)
+
+
+def test_period_and_settle_scale():
+    result = whole_figures(make_table(period=250e-9, ready_edge=7), VDD)
+    assert result["fslow_mhz"] == pytest.approx(4.0, rel=1e-3)
+    assert result["settle_periods"] == 7
+
+
+def test_constant_bit_has_no_edges():
+    result = whole_figures(make_table(bits=[1] * 16), VDD)
+    assert result["bit_edges"] == 0
+
+
+def test_ready_never_rises_fails():
+    table = make_table()
+    table["ready"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        whole_figures(table, VDD)
+
+
+def test_short_record_fails():
+    table = make_table()
+    keep = table["time"] < 10e-6
+    with pytest.raises(MeasureError):
+        whole_figures({name: value[keep] for name, value in table.items()}, VDD)
+
+
+def test_reset_never_released_fails():
+    table = make_table()
+    table["rst"] = np.full_like(table["time"], VDD)
+    with pytest.raises(MeasureError):
+        whole_figures(table, VDD)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "absent.dat", ["time"])
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "whole.dat"
+    path.write_text("time slow\n0 0\n1e-9 zero\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["time", "slow"])
+
+
+def test_truncated_row_fails(tmp_path):
+    path = tmp_path / "whole.dat"
+    path.write_text("time slow\n0 0\n1e-9\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["time", "slow"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "whole.dat"
+    path.write_text("time slow\n0 0\n1e-9 1\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["time", "slow", "bit"])
