@@ -69,20 +69,19 @@ save v(slow) v(sdiff) v(xtri.tp) v(xtri.tn) v(hd) v(hslow) v(vtri) i(vtri) i(vcm
 alterparam trst=20u
 reset
 tran 2n 16.4u 0 10n
-meas tran vsup avg v(vtri)
-let half = vsup/2
+let half = v(vtri)[0]/2
 set halfv = "$&half"
 
 * read the ramp source, since the input pins take a kick when the hysteresis current steers
-meas tran vup find v(hd) when v(hslow)=$halfv fall=1
-meas tran vdn find v(hd) when v(hslow)=$halfv rise=1
-let vh = 1e3*(vup-vdn)/2
-let voff = 1e3*(vup+vdn)/2
+meas tran up_threshold_v find v(hd) when v(hslow)=$halfv fall=1
+meas tran down_threshold_v find v(hd) when v(hslow)=$halfv rise=1
+let vh = 1e3*(up_threshold_v-down_threshold_v)/2
+let voff = 1e3*(up_threshold_v+down_threshold_v)/2
 echo "vh_mv = $&vh"
 set vhv = "$&vh"
 echo "offset_mv = $&voff"
-set vupv = "$&vup"
-set vdnv = "$&vdn"
+set vupv = "$&up_threshold_v"
+set vdnv = "$&down_threshold_v"
 
 * codes
 set tpmaxall = 0
@@ -95,20 +94,26 @@ foreach c 0 10 16 31
   reset
   let tstop = 0.5e-6 + 4.5*(16e-6/(16+$c) + 0.1e-6)
   tran 0.5n $&tstop 0 1n
-  meas tran r2 when v(slow)=$halfv rise=2 td=0.6u
-  meas tran r4 when v(slow)=$halfv rise=4 td=0.6u
+  meas tran t_rise2_c$c when v(slow)=$halfv rise=2 td=0.6u
+  meas tran t_rise4_c$c when v(slow)=$halfv rise=4 td=0.6u
+  let r2 = t_rise2_c$c
+  let r4 = t_rise4_c$c
   let period = (r4-r2)/2
   let fslow = 1e-6/period
   echo "fslow_mhz_c$c = $&fslow"
   set period$c = "$&period"
-  meas tran itri avg i(vtri) from=$&r2 to=$&r4
-  let itriua = -1e6*itri
+  meas tran i_triangle_avg_c$c avg i(vtri) from=$&r2 to=$&r4
+  let itriua = -1e6*i_triangle_avg_c$c
   echo "i_triangle_ua_c$c = $&itriua"
 
-  meas tran tpmax max v(xtri.tp) from=$&r2 to=$&r4
-  meas tran tpmin min v(xtri.tp) from=$&r2 to=$&r4
-  meas tran tnmax max v(xtri.tn) from=$&r2 to=$&r4
-  meas tran tnmin min v(xtri.tn) from=$&r2 to=$&r4
+  meas tran tp_high_c$c max v(xtri.tp) from=$&r2 to=$&r4
+  meas tran tp_low_c$c min v(xtri.tp) from=$&r2 to=$&r4
+  meas tran tn_high_c$c max v(xtri.tn) from=$&r2 to=$&r4
+  meas tran tn_low_c$c min v(xtri.tn) from=$&r2 to=$&r4
+  let tpmax = tp_high_c$c
+  let tpmin = tp_low_c$c
+  let tnmax = tn_high_c$c
+  let tnmin = tn_low_c$c
   let prev = $tpmaxall
   if tpmax > prev
     set tpmaxall = "$&tpmax"
@@ -127,9 +132,9 @@ foreach c 0 10 16 31
   end
 
   if $c = 10
-    meas tran ramplow when v(sdiff)=-0.02 rise=1 td=$&r2
-    meas tran ramphigh when v(sdiff)=0.02 rise=1 td=$&ramplow
-    let slope = 0.04/(ramphigh-ramplow)
+    meas tran t_ramp_low when v(sdiff)=-0.02 rise=1 td=$&r2
+    meas tran t_ramp_high when v(sdiff)=0.02 rise=1 td=$&t_ramp_low
+    let slope = 0.04/(t_ramp_high-t_ramp_low)
     let slopemv = 1e-6*slope
     echo "slope_mv_per_ns = $&slopemv"
 
@@ -137,14 +142,14 @@ foreach c 0 10 16 31
     * steered hysteresis current kicks sp and sn just as slow moves
     let vupl = $vupv
     let vdnl = $vdnv
-    meas tran slowfall when v(slow)=$halfv fall=2 td=0.6u
-    let back = slowfall-30e-9
-    meas tran sfall find v(sdiff) at=$&back
-    let tdfall = slowfall-(back+(vupl-sfall)/slope)
-    meas tran slowrise when v(slow)=$halfv rise=2 td=0.6u
-    let back = slowrise-30e-9
-    meas tran srise find v(sdiff) at=$&back
-    let tdrise = slowrise-(back+(srise-vdnl)/slope)
+    meas tran t_slow_fall when v(slow)=$halfv fall=2 td=0.6u
+    let back = t_slow_fall-30e-9
+    meas tran sdiff_before_fall find v(sdiff) at=$&back
+    let tdfall = t_slow_fall-(back+(vupl-sdiff_before_fall)/slope)
+    meas tran t_slow_rise when v(slow)=$halfv rise=2 td=0.6u
+    let back = t_slow_rise-30e-9
+    meas tran sdiff_before_rise find v(sdiff) at=$&back
+    let tdrise = t_slow_rise-(back+(sdiff_before_rise-vdnl)/slope)
     let td = 1e9*(tdfall+tdrise)/2
     echo "td_ns = $&td"
 
@@ -152,17 +157,15 @@ foreach c 0 10 16 31
     let vhl = $vhv
     let tdeff = 1e9*(period-4e-3*vhl/slope)/4
     echo "td_period_ns = $&tdeff"
-    meas tran icmp avg i(vcmp) from=$&r2 to=$&r4
-    let icmpua = -1e6*icmp
+    meas tran i_comparator_avg avg i(vcmp) from=$&r2 to=$&r4
+    let icmpua = -1e6*i_comparator_avg
     echo "i_comparator_ua = $&icmpua"
-    meas tran ibtriv min v(ibtri) from=$&r2 to=$&r4
-    meas tran ibcmpv min v(ibcmp) from=$&r2 to=$&r4
-    echo "ib_triangle_v = $&ibtriv"
-    echo "ib_comparator_v = $&ibcmpv"
+    meas tran ib_triangle_v min v(ibtri) from=$&r2 to=$&r4
+    meas tran ib_comparator_v min v(ibcmp) from=$&r2 to=$&r4
 
     * the precharge should start the triangle at once, about a quarter period after reset
-    meas tran firstedge when v(slow)=$halfv cross=1 td=0.5u
-    let firstns = 1e9*(firstedge-0.5e-6)
+    meas tran t_first_edge when v(slow)=$halfv cross=1 td=0.5u
+    let firstns = 1e9*(t_first_edge-0.5e-6)
     echo "first_edge_ns = $&firstns"
   end
 end
@@ -189,13 +192,23 @@ echo "code_fit = $&cfit"
 echo "code_2mhz = $&cbest"
 set cb = "$&cbest"
 
+* trimmed code, where the delay sets the slope that the jitter estimate uses
 alterparam code=$cb
 reset
 let tstop = 0.5e-6 + 4.5*(16e-6/(16+$cb) + 0.1e-6)
 tran 0.5n $&tstop 0 1n
-meas tran r2 when v(slow)=$halfv rise=2 td=0.6u
-meas tran r4 when v(slow)=$halfv rise=4 td=0.6u
-let ftrim = 2e-6/(r4-r2)
+meas tran t_rise2_trim when v(slow)=$halfv rise=2 td=0.6u
+meas tran t_rise4_trim when v(slow)=$halfv rise=4 td=0.6u
+let period = (t_rise4_trim-t_rise2_trim)/2
+let ftrim = 1e-6/period
 echo "fslow_mhz_trim = $&ftrim"
+meas tran t_ramp_low_trim when v(sdiff)=-0.02 rise=1 td=$&t_rise2_trim
+meas tran t_ramp_high_trim when v(sdiff)=0.02 rise=1 td=$&t_ramp_low_trim
+let slope = 0.04/(t_ramp_high_trim-t_ramp_low_trim)
+let slopemv = 1e-6*slope
+echo "slope_trim_mv_per_ns = $&slopemv"
+let vhl = $vhv
+let tdeff = 1e9*(period-4e-3*vhl/slope)/4
+echo "td_period_trim_ns = $&tdeff"
 .endc
 .end

@@ -16,10 +16,10 @@ vclock clock_source 0 pulse(0 {vdd} 0.1u 1n 1n 14.625n 31.25n)
 rclock clock_source clock 1k
 cclock clock 0 20f
 
-* reset, released at 4 us once np has settled through r_n c_c
-vrst rst_source 0 pwl(0 0 0.2u {vdd} 4u {vdd} 4.001u 0)
+* reset, released 4 us after the supply ramp, the start-up time of the noise chain
+vrst rst_source 0 pwl(0 0 0.2u {vdd} 4.2u {vdd} 4.201u 0)
 rrst rst_source rst 1k
-vrstn rstn_source 0 pwl(0 0 4u 0 4.001u {vdd})
+vrstn rstn_source 0 pwl(0 0 4.2u 0 4.201u {vdd})
 rrstn rstn_source rst_n 1k
 crstn rst_n 0 20f
 

@@ -1,7 +1,9 @@
 noise at the comparator input with the relaxation loop open
 
 * The comparator is left out of the loop here. At the operating point it sits in its linear
-* region, and a closed loop would cancel the noise at sp - sn.
+* region, and a closed loop would cancel the noise at sp - sn. Both steering inputs sit at
+* mid-supply, so the pump's source and sink currents cancel at tp and tn, which then rest near
+* the common mode as they do while the triangle runs.
 
 vsupply vsrc 0 {vdd}
 rsupply vsrc vdd 2
@@ -13,8 +15,8 @@ rbias vb ibias 100meg
 cbias ibias 0 1p
 
 vrst rst 0 0
-vup up 0 {vdd}
-vdn dn 0 0
+vup up 0 {vdd/2}
+vdn dn 0 {vdd/2}
 vt4 t4 0 {vdd*bit4}
 vt3 t3 0 {vdd*bit3}
 vt2 t2 0 {vdd*bit2}

@@ -5,7 +5,8 @@ The plan was reviewed twice before design work. The first review worked concrete
 ordinary operation, limits and mode changes, and the budgets. The second review read the plan and the
 specification again and found the cases C1 to C4. Each finding is listed with its failing case, its
 severity, the fix taken and the test or run that covers it. A test marked *to come* does not exist yet
-and its row stands in ``signoff/pending``.
+and its row stands in ``signoff/pending``. Met and unmet refer to the schematic at the corners tt,
+ss_cold and ff_hot, as run by ``signoff sim`` on the benches named.
 
 .. list-table::
    :header-rows: 1
@@ -22,38 +23,38 @@ and its row stands in ``signoff/pending``.
      - fatal
      - V_H is a bias current times a res_high_po resistor of the same kind as R_n and Rf, so the
        ratio of noise to hysteresis tracks the resistor corner. The ring is held to +-15 %.
-     - jitter bench, row jitter_periods at every corner (present)
+     - jitter bench, row jitter_periods at every corner (present, met)
    * - O2
      - The summing node of the noise amplifier sees 76 kohm on about 200 fF, a pole at 10.5 MHz
        against a 14 MHz crossover.
      - serious
      - C_f across each Rf, Rin small with R_n counted in the input resistance, loop bench loaded
        with noise_mirror and the summing network.
-     - loop bench, row pm_diff_deg (present)
+     - loop bench, row pm_diff_deg (present, met), and the planted fault missing_feedback_cap
    * - O3
      - Supply reaches ap - an through the short-L mirror output (g_ds times R_n) and mirror mismatch.
      - serious
      - Long-L PMOS cascode on each mirror output, cascoded bias feeds from trng_bias.
-     - psrr bench over 20 mismatch samples, row psrr_db (present)
+     - psrr bench over 20 mismatch samples, row psrr_db (present, met on the schematic)
    * - O4
      - A 15 % mirror mismatch times gain 10 puts 0.4 V on the amplifier outputs and pushes the
        triangle out of its range.
      - fatal
      - DC blocking by cap_mim coupling, corner below 100 kHz, so the DC gain from np - nn is below 1.
-     - psrr bench prints the output offset; whole bench mismatch rows (present)
+     - psrr bench prints the output offset; whole bench mismatch rows (present, met)
    * - O5
      - Devices are silent in a transient, so the raw bit follows the beat of the two clocks and
        bit_edges is 0.
      - serious
      - The whole bench injects seeded noise currents at np and nn, sized from a .noise run of the
        same deck at the same corner.
-     - whole bench, rows function_tt and function (present)
+     - whole bench, rows function_tt and function (present, met)
    * - L3
      - The comparator delay adds 4 t_d to the period, and with the first trim range no code
        reached the target at ss_cold.
      - serious
      - Ip = I_u (16 + code) with the typical code near 10, t_d budgeted at 10 ns.
-     - slowloop bench code sweep; whole bench rows fslow_mhz and settle_periods (present)
+     - slowloop bench code sweep; whole bench rows fslow_mhz and settle_periods (present, met)
    * - L4
      - A stopped slow clock leaves ready high on a frozen bit, because ready is only judged when a
        window closes.
@@ -77,27 +78,32 @@ and its row stands in ``signoff/pending``.
        is about 18 us.
      - serious
      - tp and tn are precharged to ap and an during reset.
-     - whole bench, row settle_periods (present)
+     - whole bench, row settle_periods (present, met)
    * - C1
      - After power-up the amplifier inputs sit near np's 0.25 V and charge through Rf for about
        17 us, so ready can rise before noise reaches the comparator.
      - serious
-     - Both amplifier inputs are precharged to the common-mode reference during reset, and the
-       startup bench also requires settled input common mode and signal gain.
-     - startup bench, row startup_us (present)
+     - During reset each coupling node is tied to the opposite amplifier output, so the amplifier
+       charges the coupling capacitors to its own common mode, and the mirror switches in a
+       fast-settling mode that reaches the same np level five times faster. Reset must stay high
+       3.8 us after the supply ramp. The startup bench also requires settled input common mode and
+       signal gain.
+     - startup bench, row startup_us (present, unmet and pending)
    * - C2
      - With E = 15 ns about one reset in ten fails the verification window at period 13 and
        settles after the 14-period limit.
      - serious
-     - Open. Calibration over many noise seeds belongs to the model.
+     - Open. Muting the noise during the search is no fix (B4), so calibration must be run over
+       many noise seeds, which belongs to the model.
      - model bench (to come)
    * - C3
      - Capacitance from the mirror's reference node to vss draws a supply current that the
        mirror multiplies by 20, limiting rejection to 25 to 34 dB with mismatch.
      - serious
-     - Both mirrors run from one filtered supply, and the psrr bench includes trng_bias and its
-       wire loads.
-     - psrr bench, row psrr_db (present)
+     - Both mirrors run from one two-section RC-filtered supply, the mirror is a low-voltage
+       cascode so that its ratio no longer depends on the drain voltage, and the psrr bench includes
+       trng_bias and its wire loads.
+     - psrr bench, row psrr_db (present, met on the schematic)
    * - C4
      - The radio is not told which bits a ready drop invalidates, and a key spans several drops.
      - moderate

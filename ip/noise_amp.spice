@@ -121,10 +121,11 @@ minvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps
 * transmission gates, since neither half alone conducts well at mid rail at 1.62 v
 * 2 um, charges 24 pf within 1 us
 mprenp xp rst an vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 2 um
-mprepp xp rstb an vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 8 um in its own well on the output side, since the nmos half is off with the outputs near
+* 1 v at ss_cold and the body effect of a well at vdd nearly turns this half off too
+mprepp xp rstb an an sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
 * 2 um
 mprenn xn rst ap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 2 um
-mprepn xn rstb ap vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* same as mprepp
+mprepn xn rstb ap ap sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
 .ends

@@ -62,12 +62,15 @@ xc1 tp vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc2 tn vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * summing network
+* xr1 and xr3 sit in n-wells tied to tp and tn. their poly capacitance then couples the ramp forward
+* instead of loading sp and sn, which removes about 5 ns of ramp lag at ss_cold, while ap and an
+* are filtered as before
 * 500 kohm, 2 r c of 5 us
-xr1 tp sp vss sky130_fd_pr__res_high_po w=0.35 l=502
+xr1 tp sp tp sky130_fd_pr__res_high_po w=0.35 l=502
 * matched to xr1
 xr2 ap sp vss sky130_fd_pr__res_high_po w=0.35 l=502
 * matched to xr1
-xr3 tn sn vss sky130_fd_pr__res_high_po w=0.35 l=502
+xr3 tn sn tn sky130_fd_pr__res_high_po w=0.35 l=502
 * matched to xr1
 xr4 an sn vss sky130_fd_pr__res_high_po w=0.35 l=502
 
@@ -81,11 +84,11 @@ xm22 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1
 xm23 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 * a few kohm with xm25
 xm24 tp rst ap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* twice the nmos, the pmos carries most of the current near 0.9 V
-xm25 tp rstb ap vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* own n-well on tp, so no body effect at ss_cold, where a well on vdd left about 200 k
+xm25 tp rstb ap tp sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 as=4.64 ad=4.64 ps=36.64 pd=36.64
 * as xm24
 xm26 tn rst an vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* as xm25
-xm27 tn rstb an vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* as xm25, well on tn
+xm27 tn rstb an tn sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 as=4.64 ad=4.64 ps=36.64 pd=36.64
 
 .ends

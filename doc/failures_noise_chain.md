@@ -47,3 +47,31 @@ The slowest node is now the bias pin ib of each mirror side. The 0.25 uA sink mu
 ## Supply rejection paths
 
 Splitting the supplies in a development bench showed two paths of similar size in the worst samples. The mirror path comes from vf ripple, which moves the copy's vsg by about 0.6 % of the ripple through the bias pin and its wire load, and the copy's vsd through the cascode. Four times the filter capacitance improved this path by 12 dB in the sample examined. The amplifier's own path gives an output common mode of about -21 dB at 2 MHz, and mismatch turns it into a differential output only about 10 dB lower. Its likely source is the uncascoded pmos copies (mncopy, mrefcopy) that feed nbias and vref, whose drain voltage follows the supply. A cascode on them must not depend on nbias, since that gives a zero-current state. The row is still open at 27.2 dB, worst of 20 samples at tt.
+
+## Mirror ratio with matched drain voltages
+
+The mirror is now a low-voltage cascode. The reference has its own cascode, mrefcas, one finger of mcas on the same gate, so the reference and the copy sit at nearly the same drain voltage and the ratio no longer moves with drain-induced barrier lowering. With 1.25 M in rshift the pin fell to 0.31 V at ss_cold, below the sink's compliance, so rshift is now 1 M. A first ratio of 20 gave 303 nV/rtHz at np at tt, and 15 brings it to 236 nV/rtHz. Cascodes of l = 0.5 were tried for their higher output resistance, but their larger vsg left mref with 35 mV of vsd at tt, and the np density fell to 187 nV/rtHz with the chain band down to 2 MHz at ff_hot. The cascodes stay at l = 0.18. Their own barrier lowering still leaves the copy 76 mV more vsd than the reference at ff_hot, which is why the mirror current there is 8 % above tt.
+
+## Cascodes on the amplifier's bias copies
+
+Cascoding mncopy and mrefcopy did not improve the supply rejection. The common-mode reference still moved by -26 dB at 2 MHz, because its ripple comes from ib's ripple against vdd and not from the copies' drain voltage. The lower vsd of the cascoded mncopy also lowered nbias, and the output common mode sat 42 mV above vref at tt with the common-mode loop at the edge of its range. In one mismatch sample the loop saturated at 1.08 V and the psrr bench gave 31 dB. The cascodes were removed.
+
+## Supply rejection goes through the mirror's side mismatch
+
+Splitting the supplies showed that the amplifier path, the mirror path and the bias path all scale with the current difference between the two mirror sides, which reaches 43 % in the worst samples. The amplifier's input common mode reaches np through the coupling capacitors and then the pin through mcas's gate-drain capacitance. The cascode gates now sit on their own node cg, tied to the pin through 100 k and bypassed by 2 pF, which gave about 7 dB in the amplifier path. The sink's ripple enters at the pin, so the pin bypass went from 1.2 pF to 4.8 pF. The supply filter now has two 6 k sections with 160 pF each and gives 45 dB at 2 MHz against 22 dB before.
+
+## Reset switches driven from the raw supply
+
+The first version with a switch in series with the pin bypass gave 30 dB in the mirror path. The switch's gate was rstb from an inverter on vdd, and its gate capacitance put the unfiltered supply onto the pin. The mirror's inverter now runs from vf, and the mirror path went to 57 dB, worst of 20 samples. The psrr bench gives 44.9 dB at tt, 40.6 dB at ss_cold and 43.4 dB at ff_hot, worst of 20 samples each.
+
+## Pin bypass against start-up
+
+The larger bypass capacitors made the pin slew for about 20 us at ss_cold, because the capacitors follow vf up during the supply ramp and the 0.25 uA sink must then discharge them. During reset the bypass and cascode-gate capacitors are now taken off the pin and driven by a small unity-gain follower of the pin, so the pin settles on its own and the capacitors hold its level when reset is released. While rcg still joined cg to the pin in reset, the follower and rcg formed a loop that dragged the pin, so rcg now opens in reset. A follower pair of l = 0.18 had a 50 mV offset at ff_hot from the unequal drain voltages of its two sides, and l = 0.5 cut it to about 10 mV.
+
+## Pmos-only reset switches at low gate voltage
+
+The switches that join the fast copy to the reference gate and the fast cascode to cg were single pfets. At ss_cold those nodes sit near 0.65 V and 0.37 V, the switches were nearly off, and np was 0.12 V low in reset. They are now transmission gates. The amplifier's precharge pfets had the same problem with the outputs near 1 V at ss_cold and their wells at vdd, so they are now 8 um wide in wells tied to the output side. The fast load was a single resistor of four times the width of R_n, and the contact resistance left the reset level 6 % off. It is now four copies of rload.
+
+## Start-up time still open
+
+With reset released 1.5 us after the supply ramp, as in the startup bench, settle_us is 8.0 us at tt, 7.5 us at ss_cold and 8.0 us at ff_hot. The input common mode is the last to settle. During reset the amplifier charges both 24 pF coupling capacitors through its common-mode loop, which settles with a time constant of about 0.6 us after vref, and vref itself follows trng_bias about 1 us after the ramp. The rising coupling nodes also lift np through the coupling capacitors until they stop. Trials with later release show that reset must stay high at least 3.8 us after the ramp. With release at 3.8 us every condition settles within 0.14 us of release at all three corners, and with release at 3.5 us ss_cold still needs 0.7 us more.
