@@ -1,13 +1,14 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG ?= signoff/trng.toml
+BLOCKS ?= benches/blocks.toml
 CORNER ?= tt
 SAMPLES ?=
 
-sim = $(SIGNOFF) sim $(CONFIG) $(1) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
+sim = $(SIGNOFF) sim $(2) $(1) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
 .PHONY: all setup rtl test pytest signoff pending whole jitter loop startup psrr \
-        mirror_noise slowloop ring sampler bias cal_cosim clean
+        mirror_noise slowloop slow_vh ring sampler bias cal_cosim clean
 
 all: whole
 
@@ -26,16 +27,16 @@ build/rtl/trng_cal.vvp: rtl/trng_cal.sv
 
 # benches, one corner each
 whole: setup rtl
-	$(call sim,whole)
+	$(call sim,whole,$(CONFIG))
 
-jitter: setup
-	$(call sim,jitter)
+jitter loop startup psrr: setup
+	$(call sim,$@,$(CONFIG))
 
-loop startup psrr mirror_noise slowloop ring sampler bias: setup
-	$(call sim,$@)
+mirror_noise slowloop slow_vh ring sampler bias: setup
+	$(call sim,$@,$(BLOCKS))
 
 cal_cosim: setup rtl
-	$(call sim,$@)
+	$(call sim,$@,$(BLOCKS))
 
 # tests and sign-off
 pytest: setup
