@@ -1,7 +1,7 @@
 noise amplifier loop gain, differential and common mode
 vdd vdd 0 {vdd}
 
-* bias sinks, ideal until trng_bias exists
+* ideal bias sinks, 50 meg each
 ia ib_a 0 0.25u
 ib ib_b 0 0.25u
 iamp ibamp 0 5u

@@ -23,8 +23,9 @@ ibias 1 uA -> trng_bias --> cascoded bias currents to every block
 
 Every figure below is from the schematic, with junction areas and estimated wire loads, because no
 block is drawn yet. Each was made by `signoff sim signoff/trng.toml BENCH --corner CORNER` on the
-bench named, the same runs that `signoff run` makes, and mismatch figures use the fixed seeds of
-the sign-off tool. The jitter figures are estimates from .noise, because ngspice has no periodic
+bench named, and `signoff run` in .ci/run reproduced them. Mismatch figures use the fixed seeds of
+the sign-off tool. The psrr row of `signoff run` holds the 20 samples at tt; the figures at ss_cold
+and ff_hot come from `signoff sim` with `--samples 20` at those corners. The jitter figures are estimates from .noise, because ngspice has no periodic
 noise analysis and its devices are silent in a transient.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
@@ -64,7 +65,7 @@ configuration `benches/blocks.toml`, which holds no rows.
 The project needs the sign-off command `signoff`, which is installed on the design machines and in
 CI. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason. The other tools are ngspice with
-d_cosim, Icarus Verilog and Python 3 with NumPy, SciPy and pytest.
+d_cosim, Icarus Verilog and Python 3 with NumPy and pytest.
 
 ## Layout of the repository
 

@@ -18,7 +18,7 @@ The 1.25 Mohm rshift carries the kit model's poly-to-substrate capacitance on it
 
 ## Supply rejection under mismatch
 
-The psrr bench misses 40 dB in about half of the 20 mismatch samples (worst 26.8 dB at tt, 26.3 dB at ss_cold, 24.2 dB at ff_hot). The amplifier's own contribution is 46 dB or better in the samples examined; the rest comes from the mirror. The mirror mismatch is far larger than the 15 % assumed in the plan. In the worst sample, np and nn sit at 0.448 V and 0.264 V, a 70 % current difference, so the common-mode supply path of about -49 dB at np turns into a large differential one. The 12 k, 80 pF supply filter gives 22 dB at 2 MHz. This row is open. The candidates are a longer copy and reference (less mismatch and less drain sensitivity, at the cost of pin headroom), a larger filter capacitor under the coupling capacitors, and a regulated cascode.
+The psrr bench misses 40 dB in about half of the 20 mismatch samples (worst 26.8 dB at tt, 26.3 dB at ss_cold, 24.2 dB at ff_hot). The amplifier's own contribution is 46 dB or better in the samples examined; the rest comes from the mirror. The mirror mismatch is far larger than the 15 % of the mismatch budget. In the worst sample, np and nn sit at 0.448 V and 0.264 V, a 70 % current difference, so the common-mode supply path of about -49 dB at np turns into a large differential one. The 12 k, 80 pF supply filter gives 22 dB at 2 MHz. This row is open. The candidates are a longer copy and reference (less mismatch and less drain sensitivity, at the cost of pin headroom), a larger filter capacitor under the coupling capacitors, and a regulated cascode.
 
 ## Weak common-mode reference as precharge source
 
