@@ -23,8 +23,8 @@ def deck(body, folder, name, extra=()):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines = Path(body).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    core = ROOT / "ip" / "trng_core.spice"
-    text = [lines[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{core}"', *extra, *lines[1:]]
+    wrappers = [ROOT / "ip" / "noise_amp.spice", ROOT / "ip" / "trng_core.spice"]
+    text = [lines[0], f'.include "{header}"', f'.include "{netlist}"', *(f'.include "{path}"' for path in wrappers), *extra, *lines[1:]]
     path = Path(folder) / name
     path.write_text("\n".join(text) + "\n")
     return path

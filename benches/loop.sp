@@ -1,4 +1,5 @@
 noise amplifier loop gain, differential and common mode
+.param reset=0
 vdd vdd 0 {vdd}
 
 * ideal bias sinks, 50 meg each
@@ -8,13 +9,13 @@ iamp ibamp 0 5u
 ra ib_a 0 50meg
 rb ib_b 0 50meg
 ramp ibamp 0 50meg
-vrst rst 0 0
+vrst rst 0 {reset*vdd}
 
 xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
 
 * both loops broken at the ota outputs
-xcore vdd 0 ibamp drivep driven inp inn cms noise_amp_core
-xnetwork vdd 0 rst np nn loadp loadn inp inn cms noise_amp_network
+xcore vdd 0 ibamp rst drivep driven inp inn cms pre noise_amp_core
+xnetwork vdd 0 rst np nn loadp loadn inp inn cms pre noise_amp_network
 vinjp loadp drivep dc 0 ac 0
 vinjn loadn driven dc 0 ac 0
 iinjp 0 loadp dc 0 ac 0

@@ -1,4 +1,5 @@
 high-noise mirror, noise at the amplifier input
+.include "$ROOT/ip/noise_amp.spice"
 vdd vdd 0 {vdd}
 
 * mirror alone, np and nn open

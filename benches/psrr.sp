@@ -1,4 +1,5 @@
 noise amplifier supply rejection and output offset
+.include "$ROOT/ip/noise_amp.spice"
 vdd vdd 0 {vdd}
 
 * external 1 ua bias from a quiet reference supply

@@ -1,4 +1,5 @@
 noise amplifier start-up from a supply ramp
+.include "$ROOT/ip/noise_amp.spice"
 .param tramp=1u trst=2.5u tone=4meg
 
 * supply and the external 1 ua bias ramp together over 1 us

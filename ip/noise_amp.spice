@@ -1,131 +1,5 @@
 * noise_amp
 .subckt noise_amp vdd vss ib rst np nn ap an
-xcore vdd vss ib ap an inp inn cms noise_amp_core
-xnetwork vdd vss rst np nn ap an inp inn cms noise_amp_network
-.ends
-
-.subckt noise_amp_core vdd vss ib outp outn inp inn cms
-
-* bias from the 5 ua sink
-* long l, master of the top sources
-mbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-* same as mbias, 5 ua into the nmos master
-mncopy nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-* 3 pf, ties the pmos bias to vdd at 2 mhz so wire load on ib does not move the top currents
-mbypass vdd ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* long l, nmos master
-mndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-
-* cascode gate biases
-* 5 ua for the pmos cascode bias
-mpcsink pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-* narrow long diode, cascode gates about 0.3 v inside the rail
-mpcdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 5 ua for the nmos cascode bias
-mnccopy ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-* narrow long diode, sinks get 0.1 v above vdsat at ss_cold
-mncdiode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 as=0.17 ad=0.17 ps=1.78 pd=1.78
-
-* common-mode reference
-* 5 ua into rref
-mrefcopy vref ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-* 180 k, 0.9 v at tt, tracks the resistor corner like r_n
-rref vref vss vss sky130_fd_pr__res_high_po w=0.35 l=180
-* 0.8 pf, small enough to settle in 0.2 us
-cref vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-
-* input pair, 40 ua a side
-* wide, moderate inversion for gm, l of 0.5 for offset
-min1 foldn inp tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 as=9.42 ad=9.42 ps=123.48 pd=123.48
-* matched to min1
-min2 foldp inn tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 as=9.42 ad=9.42 ps=123.48 pd=123.48
-* 80 ua tail, wide for 0.1 v margin at ss_cold
-mtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 as=19.14 ad=19.14 ps=265.28 pd=265.28
-
-* top sources, 60 ua fixed and 10 ua from the cmfb
-* twelve times mbias
-mtopn foldn ib vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=24 as=14.5 ad=14.5 ps=198.96 pd=198.96
-* twelve times mbias
-mtopp foldp ib vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=24 as=14.5 ad=14.5 ps=198.96 pd=198.96
-* same as mcmdiode, small share keeps the cmfb loop slow
-mtrimn foldn pcm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-* same as mcmdiode
-mtrimp foldp pcm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-
-* folded cascodes, 30 ua a side
-* wide, low vsg for headroom at ss_cold
-mpcasn outn pcas foldn vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 as=7.83 ad=7.83 ps=98.32 pd=98.32
-* matched to mpcasn
-mpcasp outp pcas foldp vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 as=7.83 ad=7.83 ps=98.32 pd=98.32
-* moderate inversion, 0.5 v margin
-mncasn outn ncas sinkn vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 as=3.77 ad=3.77 ps=30.5 pd=30.5
-* matched to mncasn
-mncasp outp ncas sinkp vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 as=3.77 ad=3.77 ps=30.5 pd=30.5
-* six times mndiode
-msinkn sinkn nbias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 as=7.54 ad=7.54 ps=99.48 pd=99.48
-* six times mndiode
-msinkp sinkp nbias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 as=7.54 ad=7.54 ps=99.48 pd=99.48
-
-* cmfb amplifier, 20 ua
-* small, low gm keeps the cm crossover near 40 mhz
-mcmsense cmd cms cmtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* matched to mcmsense
-mcmref pcm vref cmtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* four times mndiode
-mcmtail cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 as=5.22 ad=5.22 ps=66.32 pd=66.32
-* matched to mcmdiode
-mcmload cmd cmd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-* l of 0.5 keeps the pcm pole above 150 mhz
-mcmdiode pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-.ends
-
-.subckt noise_amp_network vdd vss rst np nn ap an inp inn cms
-
-* coupling
-* 24 pf, corner under 100 khz with r_n and r_in at ff_hot
-ccoupp np xp sky130_fd_pr__cap_mim_m3_1 w=109.5 l=109.5
-* 24 pf, matched to ccoupp
-ccoupn nn xn sky130_fd_pr__cap_mim_m3_1 w=109.5 l=109.5
-
-* gain network, 900 k over 90 k including r_n
-* 10 k, small against r_n
-rinp xp inp vss sky130_fd_pr__res_high_po w=0.35 l=10
-* 10 k
-rinn xn inn vss sky130_fd_pr__res_high_po w=0.35 l=10
-* 900 k
-rfbp an inp vss sky130_fd_pr__res_high_po w=0.35 l=900
-* 900 k
-rfbn ap inn vss sky130_fd_pr__res_high_po w=0.35 l=900
-* 15 ff, closed-loop band near 12 mhz and rfbp times cfbp near the summing node's time constant
-cfbp an inp sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-* 15 ff
-cfbn ap inn sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-
-* common-mode sense
-* 2 meg, keeps the open-loop gain above 50 db
-rcmp ap cms vss sky130_fd_pr__res_high_po w=0.35 l=2000
-* 2 meg
-rcmn an cms vss sky130_fd_pr__res_high_po w=0.35 l=2000
-* 34 ff, keeps the sense pole out of the cmfb loop
-ccmp ap cms sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* 34 ff
-ccmn an cms sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-
-* precharge during reset
-* each coupling node is tied to the opposite output, so the amplifier runs as a unity-gain buffer
-* and charges the coupling capacitors to its own common mode, which the weak reference could not do
-* minimum inverter for the switch gates
-minvp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* minimum inverter
-minvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* transmission gates, since neither half alone conducts well at mid rail at 1.62 v
-* 2 um, charges 24 pf within 1 us
-mprenp xp rst an vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 8 um in its own well on the output side, since the nmos half is off with the outputs near
-* 1 v at ss_cold and the body effect of a well at vdd nearly turns this half off too
-mprepp xp rstb an an sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
-* 2 um
-mprenn xn rst ap vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* same as mprepp
-mprepn xn rstb ap ap sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
+xcore vdd vss ib rst ap an inp inn cms pre noise_amp_core
+xnetwork vdd vss rst np nn ap an inp inn cms pre noise_amp_network
 .ends

@@ -51,8 +51,18 @@ xb vf vss ib_b rst rstb nn side
 mref rdrain gate vf vf sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=2 as=0.44 ad=0.44 ps=3.74 pd=3.74
 * one finger of mcas, so the reference drain sits at the copy's drain voltage
 mrefcas gate cg rdrain rdrain sky130_fd_pr__pfet_01v8 w=2 l=0.18 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 1 meg, 0.25 v shift that keeps the pin above 0.35 v at ss_cold and mref out of triode at ff_hot
-rshift gate ib vf sky130_fd_pr__res_high_po w=0.35 l=1000
+* 1 meg in ten segments, 0.25 v shift that keeps the pin above 0.35 v at ss_cold and mref out of
+* triode at ff_hot
+rshift1 gate shift1 vf sky130_fd_pr__res_high_po w=0.35 l=100
+rshift2 shift1 shift2 vf sky130_fd_pr__res_high_po w=0.35 l=100
+rshift3 shift2 shift3 vf sky130_fd_pr__res_high_po w=0.35 l=100
+rshift4 shift3 shift4 vf sky130_fd_pr__res_high_po w=0.35 l=100
+rshift5 shift4 shift5 vf sky130_fd_pr__res_high_po w=0.35 l=100
+rshift6 shift5 shift6 vf sky130_fd_pr__res_high_po w=0.35 l=100
+rshift7 shift6 shift7 vf sky130_fd_pr__res_high_po w=0.35 l=100
+rshift8 shift7 shift8 vf sky130_fd_pr__res_high_po w=0.35 l=100
+rshift9 shift8 shift9 vf sky130_fd_pr__res_high_po w=0.35 l=100
+rshift10 shift9 ib vf sky130_fd_pr__res_high_po w=0.35 l=100
 
 * pin bypass
 * 4.8 pf, feeds the pin's wire load and the sink's ripple from vf rather than through mref
@@ -67,13 +77,25 @@ mholdp hold rst ib vf sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 as=2.9 ad=2.9 ps=
 mcopy drain gate vf vf sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=30 as=4.64 ad=4.64 ps=41.28 pd=41.28
 * fifteen times mrefcas, own well
 mcas out cg drain drain sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=15 as=4.64 ad=4.64 ps=36.69 pd=36.69
-* r_n, 80 k
-rload out vss vss sky130_fd_pr__res_high_po w=0.35 l=80
+* r_n, 80 k in four segments for matching
+rload1 out load1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+rload2 load1 load2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+rload3 load2 load3 vss sky130_fd_pr__res_high_po w=0.35 l=20
+rload4 load3 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * cascode gate
 * the cascode gates hang off the pin through 100 k and their own 2 pf, so out's swing through the
 * cascode's gate-drain capacitance stays off rshift and the reference gate
-rcg ib cglink vf sky130_fd_pr__res_high_po w=0.35 l=100
+rcg1 ib cg1 vf sky130_fd_pr__res_high_po w=0.35 l=10
+rcg2 cg1 cg2 vf sky130_fd_pr__res_high_po w=0.35 l=10
+rcg3 cg2 cg3 vf sky130_fd_pr__res_high_po w=0.35 l=10
+rcg4 cg3 cg4 vf sky130_fd_pr__res_high_po w=0.35 l=10
+rcg5 cg4 cg5 vf sky130_fd_pr__res_high_po w=0.35 l=10
+rcg6 cg5 cg6 vf sky130_fd_pr__res_high_po w=0.35 l=10
+rcg7 cg6 cg7 vf sky130_fd_pr__res_high_po w=0.35 l=10
+rcg8 cg7 cg8 vf sky130_fd_pr__res_high_po w=0.35 l=10
+rcg9 cg8 cg9 vf sky130_fd_pr__res_high_po w=0.35 l=10
+rcg10 cg9 cglink vf sky130_fd_pr__res_high_po w=0.35 l=10
 * opens in reset, so the follower driving cg does not pull on the pin through rcg
 mcglinkn cg rstb cglink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * pmos half
