@@ -7,7 +7,7 @@ SAMPLES ?=
 
 sim = $(SIGNOFF) sim $(2) $(1) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
-.PHONY: all setup rtl test pytest signoff pending whole jitter loop startup psrr \
+.PHONY: all setup rtl gds test pytest signoff pending whole jitter loop startup psrr \
         mirror_noise slowloop slow_vh ring sampler bias cal_cosim clean
 
 all: whole
@@ -24,6 +24,18 @@ rtl: build/rtl/trng_cal.vvp
 build/rtl/trng_cal.vvp: rtl/trng_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# drawn cells, built by their magic scripts
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN = noise_amp_core noise_amp_network noise_mirror
+GDS = $(DRAWN:%=build/gds/%.gds)
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 </dev/null
+	test -s $@
 
 # benches, one corner each
 whole: setup rtl

@@ -8,8 +8,8 @@ vrst rst 0 0
 * differential source through r_n, biased at the mirror's output level
 vcm cm 0 0.36
 vsig sigp sign dc 0 ac 1
-rsp sigp np 80k
-rsn sign nn 80k
+xsp sigp np 0 sky130_fd_pr__res_high_po w=0.35 l=80
+xsn sign nn 0 sky130_fd_pr__res_high_po w=0.35 l=80
 vsn sign cm dc 0
 
 xamp vdd 0 ibamp rst np nn ap an noise_amp
