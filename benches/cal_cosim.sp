@@ -28,8 +28,8 @@ cslow slow 0 20f
 
 * calibration logic
 aadc [ref rst_n slow] [ref_d rst_n_d slow_d] to_logic
-acal [ref_d rst_n_d slow_d] [t4_d t3_d t2_d t1_d t0_d ready_d] trng_cal
-adac [t4_d t3_d t2_d t1_d t0_d ready_d] [t4 t3 t2 t1 t0 ready] from_logic
+acal [ref_d rst_n_d slow_d] [t4_d t3_d t2_d t1_d t0_d ready_d mute_d] trng_cal
+adac [t4_d t3_d t2_d t1_d t0_d ready_d mute_d] [t4 t3 t2 t1 t0 ready mute] from_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model trng_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trng_cal.vvp"]

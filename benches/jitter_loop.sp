@@ -16,7 +16,7 @@ vt0 t0 0 {vdd*bit0}
 xbias vdd 0 ibias ib_a ib_b ib_amp ib_tri ib_cmp ib_ring trng_bias
 xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
 xamp vdd 0 ib_amp rst np nn ap an noise_amp
-xtriangle vdd 0 ib_tri rst slow slowb t4 t3 t2 t1 t0 ap an sp sn triangle
+xtriangle vdd 0 ib_tri rst 0 slow slowb t4 t3 t2 t1 t0 ap an sp sn triangle
 xcomparator vdd 0 ib_cmp sp sn slow slowb comparator
 rring vdd ib_ring 100k
 
@@ -35,8 +35,8 @@ csn sn 0 8f
 .control
 run
 let half = v(vdd)[length(v(vdd)) - 1]/2
-meas tran first when v(slow)=half rise=2
-meas tran last when v(slow)=half rise=4
+meas tran first when v(slow)=half rise=2 td=0.301u
+meas tran last when v(slow)=half rise=4 td=0.301u
 let period_ns = (last - first)/2*1e9
 echo "period_ns = $&period_ns"
 linearize v(slow) v(sp) v(sn)

@@ -48,7 +48,8 @@ def main():
 
         extra = [f".param noise_gain={gain:.6e} noise_step={NOISE_STEP:.3e}"]
         ngspice(deck(ROOT / "benches" / "whole.sp", folder, "whole.sp", extra), folder)
-        table = read_table(folder / "whole.dat", ["time", "slow", "bit", "ready", "rst", "vdd", "isup"])
+        names = ["time", "slow", "bit", "ready", "rst", "vdd", "isup", "mute", "t4", "t3", "t2", "t1", "t0"]
+        table = read_table(folder / "whole.dat", names)
         for name, value in whole_figures(table, vdd).items():
             print(figure(name, value))
     except (MeasureError, KeyError) as error:

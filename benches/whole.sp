@@ -25,8 +25,8 @@ crstn rst_n 0 20f
 
 * calibration logic
 aadc [clock rst_n slow] [clock_d rst_n_d slow_d] to_logic
-acal [clock_d rst_n_d slow_d] [t4_d t3_d t2_d t1_d t0_d ready_d] trng_cal
-adac [t4_d t3_d t2_d t1_d t0_d ready_d] [t4_l t3_l t2_l t1_l t0_l ready] from_logic
+acal [clock_d rst_n_d slow_d] [t4_d t3_d t2_d t1_d t0_d ready_d mute_d] trng_cal
+adac [t4_d t3_d t2_d t1_d t0_d ready_d mute_d] [t4_l t3_l t2_l t1_l t0_l ready mute_l] from_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model trng_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trng_cal.vvp"]
@@ -46,8 +46,9 @@ xd3 t3_l t3 vb trim_driver
 xd2 t2_l t2 vb trim_driver
 xd1 t1_l t1 vb trim_driver
 xd0 t0_l t0 vb trim_driver
+xdmute mute_l mute vb trim_driver
 
-xcore vdd 0 ibias rst t4 t3 t2 t1 t0 slow bit trng_core
+xcore vdd 0 ibias rst mute t4 t3 t2 t1 t0 slow bit trng_core
 cslow slow 0 5f
 cbit bit 0 5f
 
@@ -57,14 +58,14 @@ vnoisen noisen 0 dc 0 trrandom(2 {noise_step} 0 1 0)
 gnoisep xcore.np 0 noisep 0 {noise_gain}
 gnoisen xcore.nn 0 noisen 0 {noise_gain}
 
-.save v(slow) v(bit) v(ready) v(rst) v(vdd) i(vsupply)
+.save v(slow) v(bit) v(ready) v(rst) v(vdd) i(vsupply) v(mute) v(t4) v(t3) v(t2) v(t1) v(t0)
 
 .control
 tran 0.1n 20u
-linearize v(slow) v(bit) v(ready) v(rst) v(vdd) i(vsupply)
+linearize v(slow) v(bit) v(ready) v(rst) v(vdd) i(vsupply) v(mute) v(t4) v(t3) v(t2) v(t1) v(t0)
 let isup = -i(vsupply)
 set wr_singlescale
 set wr_vecnames
-wrdata whole.dat slow bit ready rst vdd isup
+wrdata whole.dat slow bit ready rst vdd isup mute t4 t3 t2 t1 t0
 .endc
 .end

@@ -26,7 +26,7 @@ vt0 t0 0 {vdd*bit0}
 xbias vdd 0 ibias ib_a ib_b ib_amp ib_tri ib_cmp ib_ring trng_bias
 xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
 xamp vdd 0 ib_amp rst np nn ap an noise_amp
-xtriangle vdd 0 ib_tri rst up dn t4 t3 t2 t1 t0 ap an sp sn triangle
+xtriangle vdd 0 ib_tri rst 0 up dn t4 t3 t2 t1 t0 ap an sp sn triangle
 xcomparator vdd 0 ib_cmp sp sn slow slowb comparator
 cslow slow 0 30f
 cslowb slowb 0 15f

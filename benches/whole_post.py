@@ -41,7 +41,7 @@ def whole_figures(table, vdd):
     bit_edges = int(np.count_nonzero(bits[1:] != bits[:-1]))
 
     power = average(time, table["vdd"] * table["isup"], window[0], window[-1])
-    return {
+    result = {
         "settle_periods": settle,
         "fslow_mhz": fslow / 1e6,
         "bit_edges": bit_edges,
@@ -49,12 +49,22 @@ def whole_figures(table, vdd):
         "ready_us": ready * 1e6,
         "ones": int(np.count_nonzero(bits)),
     }
+    if "t0" in table:
+        levels = [sample(time, table[f"t{bit}"], [window[-1]])[0] > vdd / 2 for bit in range(5)]
+        result["trim_code"] = sum(int(level) << bit for bit, level in enumerate(levels))
+    if "mute" in table:
+        mute_falls = digital_edges(time, table["mute"], low, high, rising=False)
+        mute_falls = mute_falls[mute_falls > release]
+        if len(mute_falls) == 0:
+            raise MeasureError("mute never falls after reset release")
+        result["mute_periods"] = int(np.count_nonzero(slow_edges <= mute_falls[0]))
+    return result
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    names = ["time", "slow", "bit", "ready", "rst", "vdd", "isup"]
+    names = ["time", "slow", "bit", "ready", "rst", "vdd", "isup", "mute", "t4", "t3", "t2", "t1", "t0"]
     try:
         table = read_table(os.path.join(folder, "whole.dat"), names)
         result = whole_figures(table, vdd)

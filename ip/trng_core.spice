@@ -1,10 +1,10 @@
 * trng_core
-.subckt trng_core vdd vss ibias rst t4 t3 t2 t1 t0 slow bit
+.subckt trng_core vdd vss ibias rst mute t4 t3 t2 t1 t0 slow bit
 
 xbias vdd vss ibias ib_a ib_b ib_amp ib_tri ib_cmp ib_ring trng_bias
 xmirror vdd vss ib_a ib_b rst np nn noise_mirror
 xamp vdd vss ib_amp rst np nn ap an noise_amp
-xtriangle vdd vss ib_tri rst slow slowb t4 t3 t2 t1 t0 ap an sp sn triangle
+xtriangle vdd vss ib_tri rst mute slow slowb t4 t3 t2 t1 t0 ap an sp sn triangle
 xcomparator vdd vss ib_cmp sp sn slow slowb comparator
 xring vdd vss ib_ring fast ring
 xsampler vdd vss fast slow bit sampler
@@ -27,6 +27,7 @@ cwslow slow vss 25f
 cwslowb slowb vss 15f
 cwfast fast vss 10f
 cwrst rst vss 20f
+cwmute mute vss 20f
 cwt4 t4 vss 10f
 cwt3 t3 vss 10f
 cwt2 t2 vss 10f

@@ -5,7 +5,8 @@ module trng_cal (
   input  logic       rst_n,
   input  logic       slow,
   output logic [4:0] trim,
-  output logic       ready
+  output logic       ready,
+  output logic       mute
 );
 
   localparam logic [6:0] COUNT_MAX = 7'd127;
@@ -100,6 +101,15 @@ module trng_cal (
         trial <= trial >> 1;
         searching <= (trial != 5'b00001);
       end
+    end
+  end
+
+  // noise mute, held from reset until the first good verification
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mute <= 1'b1;
+    end else if (window_end && !searching && count_good) begin
+      mute <= 1'b0;
     end
   end
 

@@ -109,3 +109,28 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time slow\n0 0\n1e-9 1\n")
     with pytest.raises(MeasureError):
         read_table(path, ["time", "slow", "bit"])
+
+
+def with_trim_and_mute(table, code, mute_edge, period=500e-9, release=1e-6):
+    first_edge = release + period / 2
+    mute_time = first_edge + (mute_edge - 1) * period + 100e-9
+    for bit in range(5):
+        table[f"t{bit}"] = np.full_like(table["time"], VDD * ((code >> bit) & 1))
+    table["mute"] = step(table["time"], mute_time, VDD, 0.0)
+    return table
+
+
+def test_trim_code_and_mute_known_answers():
+    result = whole_figures(with_trim_and_mute(make_table(), code=0b10110, mute_edge=13), VDD)
+    assert result["trim_code"] == 22
+    assert result["mute_periods"] == 13
+    result = whole_figures(with_trim_and_mute(make_table(), code=0b01101, mute_edge=14), VDD)
+    assert result["trim_code"] == 13
+    assert result["mute_periods"] == 14
+
+
+def test_mute_never_falls_fails():
+    table = with_trim_and_mute(make_table(), code=16, mute_edge=13)
+    table["mute"] = np.full_like(table["time"], VDD)
+    with pytest.raises(MeasureError):
+        whole_figures(table, VDD)
