@@ -21,15 +21,18 @@ vinjn loadn driven dc 0 ac 0
 iinjp 0 loadp dc 0 ac 0
 iinjn 0 loadn dc 0 ac 0
 
-* summing network as load, kit parts in place of the triangle cell
-xsumap loadp sp 0 sky130_fd_pr__res_high_po w=0.35 l=500
-xsumtp sp tp 0 sky130_fd_pr__res_high_po w=0.35 l=500
-xctp tp 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsp sp 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xsuman loadn sn 0 sky130_fd_pr__res_high_po w=0.35 l=500
-xsumtn sn tn 0 sky130_fd_pr__res_high_po w=0.35 l=500
-xctn tn 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsn sn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* next stage as load: the triangle at mid code with the pump held at mid-supply, so that its source
+* and sink currents cancel at tp and tn, and the comparator on sp and sn
+itri ibtri 0 1u
+rtri ibtri 0 50meg
+icmp ibcmp 0 2u
+rcmp ibcmp 0 50meg
+vmid mid 0 {vdd/2}
+vcode code 0 0
+xtriangle vdd 0 ibtri rst code mid mid vdd code code code code loadp loadn sp sn triangle
+xcomparator vdd 0 ibcmp sp sn slow slowb comparator
+cslow slow 0 30f
+cslowb slowb 0 15f
 
 .control
 set num_threads=1

@@ -7,8 +7,6 @@ vext ext 0 1.8
 iext ext ibias 1u
 rext ext ibias 50meg
 xbias vdd 0 ibias ib_a ib_b ibamp ib_tri ib_cmp ib_ring trng_bias
-vtri vdd ib_tri 0
-vcmp vdd ib_cmp 0
 vring vdd ib_ring 0
 
 * estimated wire load, 20 ff a bias net
@@ -22,13 +20,14 @@ vrst rst 0 0
 xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
 xamp vdd 0 ibamp rst np nn ap an noise_amp
 
-* summing network as load
-xsumap ap sp 0 sky130_fd_pr__res_high_po w=0.35 l=500
-xsumtp sp tp 0 sky130_fd_pr__res_high_po w=0.35 l=500
-xctp tp 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xsuman an sn 0 sky130_fd_pr__res_high_po w=0.35 l=500
-xsumtn sn tn 0 sky130_fd_pr__res_high_po w=0.35 l=500
-xctn tn 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* next stage as load: the triangle at mid code with the pump held at mid-supply, so that its source
+* and sink currents cancel at tp and tn, and the comparator on sp and sn
+vmid mid 0 {vdd/2}
+vcode code 0 0
+xtriangle vdd 0 ib_tri rst code mid mid vdd code code code code ap an sp sn triangle
+xcomparator vdd 0 ib_cmp sp sn slow slowb comparator
+cslow slow 0 30f
+cslowb slowb 0 15f
 
 .control
 set num_threads=1
