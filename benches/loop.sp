@@ -21,15 +21,14 @@ vinjn loadn driven dc 0 ac 0
 iinjp 0 loadp dc 0 ac 0
 iinjn 0 loadn dc 0 ac 0
 
-* next stage as load: the triangle at mid code with the pump held at mid-supply, so that its source
-* and sink currents cancel at tp and tn, and the comparator on sp and sn
-itri ibtri 0 1u
-rtri ibtri 0 50meg
+* next stage as load: the triangle and the comparator on sp and sn. the pump's bias is left open,
+* so tp and tn rest at the amplifier's common mode through the summing resistors, since a static
+* pump with mismatched source and sink currents would drive them to a rail
 icmp ibcmp 0 2u
 rcmp ibcmp 0 50meg
 vmid mid 0 {vdd/2}
 vcode code 0 0
-xtriangle vdd 0 ibtri rst code mid mid vdd code code code code loadp loadn sp sn triangle
+xtriangle vdd 0 pumpoff rst code mid mid vdd code code code code loadp loadn sp sn triangle
 xcomparator vdd 0 ibcmp sp sn slow slowb comparator
 cslow slow 0 30f
 cslowb slowb 0 15f

@@ -9,6 +9,7 @@ iext ext ibias pwl(0 0 {tramp} 1u)
 rext ext ibias 50meg
 xbias vdd 0 ibias ib_a ib_b ibamp ib_tri ib_cmp ib_ring trng_bias
 vring vdd ib_ring 0
+vtri vdd ib_tri 0
 cwirea ib_a 0 20f
 cwireb ib_b 0 20f
 cwireamp ibamp 0 20f
@@ -27,11 +28,12 @@ vtonecm tonen 0 dc 0.3
 xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
 xamp vdd 0 ibamp rst np nn ap an noise_amp
 
-* next stage as load: the triangle at mid code with the pump held at mid-supply, so that its source
-* and sink currents cancel at tp and tn, and the comparator on sp and sn
+* next stage as load: the triangle and the comparator on sp and sn. the pump's bias is left open,
+* so tp and tn rest at the amplifier's common mode through the summing resistors, since a static
+* pump with mismatched source and sink currents would drive them to a rail
 vmid mid 0 {vdd/2}
 vcode code 0 0
-xtriangle vdd 0 ib_tri rst code mid mid vdd code code code code ap an sp sn triangle
+xtriangle vdd 0 pumpoff rst code mid mid vdd code code code code ap an sp sn triangle
 xcomparator vdd 0 ib_cmp sp sn slow slowb comparator
 cslow slow 0 30f
 cslowb slowb 0 15f
