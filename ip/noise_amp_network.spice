@@ -67,10 +67,11 @@ rfbn8 fbn7 fbn8 vss sky130_fd_pr__res_high_po w=0.35 l=90
 rfbn9 fbn8 fbn9 vss sky130_fd_pr__res_high_po w=0.35 l=90
 rfbn10 fbn9 inn vss sky130_fd_pr__res_high_po w=0.35 l=90
 
-* 15 ff, closed-loop band near 12 mhz and rf times cf near the summing node's time constant
-cfbp an inp sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-* 15 ff
-cfbn ap inn sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+* 20 ff, closed-loop band near 9 mhz, and the lead that keeps the loop stable against the
+* capacitance along rf
+cfbp an inp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* 20 ff
+cfbn ap inn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * common-mode sense
 * 2 meg in ten segments, keeps the open-loop gain above 50 db
