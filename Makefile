@@ -7,7 +7,7 @@ SAMPLES ?=
 
 sim = $(SIGNOFF) sim $(2) $(1) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
-.PHONY: all setup rtl gds test pytest signoff pending whole jitter loop startup psrr \
+.PHONY: all setup rtl gds extract test pytest signoff pending whole jitter loop startup psrr \
         mirror_noise slowloop slow_vh ring sampler bias cal_cosim clean
 
 all: whole
@@ -37,6 +37,16 @@ build/gds/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 </dev/null
 	test -s $@
+
+# extracted netlists with their fingers merged, which the benches simulate
+MERGED = $(DRAWN:%=build/merged/%.spice)
+config_of = $(if $(filter noise_mirror,$(1)),signoff/noise_mirror.toml,signoff/noise_amp.toml)
+
+extract: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds layout/merge_fingers.py
+	$(SIGNOFF) extract $(call config_of,$*) $* > build/gds/$*.extract.log 2>&1 || { cat build/gds/$*.extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # benches, one corner each
 whole: setup rtl
