@@ -7,8 +7,8 @@ SAMPLES ?=
 
 sim = $(SIGNOFF) sim $(2) $(1) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
-.PHONY: all setup rtl gds extract test pytest signoff pending whole jitter loop startup psrr \
-        mirror_noise slowloop slow_vh ring sampler bias cal_cosim clean
+.PHONY: all setup rtl gds extract test psrr_corners pytest signoff pending whole jitter loop startup psrr \
+        mirror_noise slowloop slow_vh ring sampler bias amp_gain mirror_density cal_cosim clean
 
 all: whole
 
@@ -49,13 +49,13 @@ build/merged/%.spice: build/gds/%.gds layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # benches, one corner each
-whole: setup rtl
+whole: setup rtl extract
 	$(call sim,whole,$(CONFIG))
 
-jitter loop startup psrr: setup
+jitter loop startup psrr: setup extract
 	$(call sim,$@,$(CONFIG))
 
-mirror_noise slowloop slow_vh ring sampler bias: setup
+mirror_noise slowloop slow_vh ring sampler bias amp_gain mirror_density: setup extract
 	$(call sim,$@,$(BLOCKS))
 
 cal_cosim: setup rtl
@@ -65,15 +65,24 @@ cal_cosim: setup rtl
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl extract
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: pytest rtl
-	$(SIGNOFF) run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+CONFIGS = trng noise_amp noise_mirror
+
+test: pytest rtl gds extract
+	status=0; \
+	for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || status=1; done; \
+	$(PYTHON) benches/run_times.py build/signoff $(CONFIGS) || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# supply rejection over 20 samples at the extreme corners, recorded in doc/
+psrr_corners: setup gds extract
+	for corner in ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) psrr --corner $$corner --samples 20; done
 
 clean:
 	rm -rf build spec
