@@ -31,6 +31,7 @@ csn sn 0 8f
 
 .save v(slow) v(sp) v(sn) v(vdd)
 
+.options klu
 .tran 0.5n {stop_time} uic
 
 .control

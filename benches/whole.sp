@@ -61,7 +61,10 @@ gnoisen xcore.nn 0 noisen 0 {noise_gain}
 .save v(slow) v(bit) v(ready) v(rst) v(vdd) i(vsupply) v(mute) v(t4) v(t3) v(t2) v(t1) v(t0)
 
 .control
-tran 0.1n 20u
+* klu and a 0.4 ns step ceiling halve the run time; the ring's edges still set the step by
+* truncation error
+option klu
+tran 0.1n 20u 0 0.4n
 linearize v(slow) v(bit) v(ready) v(rst) v(vdd) i(vsupply) v(mute) v(t4) v(t3) v(t2) v(t1) v(t0)
 let isup = -i(vsupply)
 set wr_singlescale

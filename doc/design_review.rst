@@ -70,8 +70,10 @@ ss_cold and ff_hot, as run by ``signoff sim`` on the benches named.
      - Count noise of a two-period window is sqrt(7) E, about 1.3 reference cycles at E = 15 ns, so
        ready drops in a few percent of windows.
      - serious
-     - E has a ceiling of 17 ns, and the model runs the counting on jittered edges and reports the
-       ready-drop rate.
+     - The triangle turns where the comparator trips, so the window carries
+       (n0 + 2 n1 + 2 n2 + 2 n3 + n4)/S and its sigma is sqrt(7) E. The noise is muted during the
+       search and the first verification (P1), E is held between 1.05 and 1.35 fast periods, and
+       the model runs the counting on jittered edges and reports the ready-drop rate.
      - model bench (to come); whole bench with injected noise (present)
    * - B5
      - The triangle's common mode settles through 2 R_sum C = 5 us at power-up, so the whole run
@@ -83,18 +85,19 @@ ss_cold and ff_hot, as run by ``signoff sim`` on the benches named.
      - After power-up the amplifier inputs sit near np's 0.25 V and charge through Rf for about
        17 us, so ready can rise before noise reaches the comparator.
      - serious
-     - During reset each coupling node is tied to the opposite amplifier output, so the amplifier
-       charges the coupling capacitors to its own common mode, and the mirror switches in a
-       fast-settling mode that reaches the same np level five times faster. Reset must stay high
-       3.8 us after the supply ramp. The startup bench also requires settled input common mode and
-       signal gain.
+     - During reset both coupling nodes are charged from a buffer of the common-mode reference
+       (P4), and the mirror switches in a fast-settling mode that reaches the same np level five
+       times faster. Reset must stay high about 4 us after the supply ramp. The startup bench also
+       requires settled input common mode and signal gain.
      - startup bench, row startup_us (present, unmet and pending)
    * - C2
      - With E = 15 ns about one reset in ten fails the verification window at period 13 and
        settles after the 14-period limit.
      - serious
-     - Open. Muting the noise during the search is no fix (B4), so calibration must be run over
-       many noise seeds, which belongs to the model.
+     - The count of a noisy two-period window carries sqrt(7) E, so with E = 15 ns about one
+       reset in ten misses the first verification. trng_cal mutes the noise from reset until ready
+       (P1), so the search and the first verification are deterministic. The share of later
+       windows that drop ready is counted by the model over many seeds.
      - model bench (to come)
    * - C3
      - Capacitance from the mirror's reference node to vss draws a supply current that the
@@ -109,3 +112,82 @@ ss_cold and ff_hot, as run by ``signoff sim`` on the benches named.
      - moderate
      - To be defined in the datasheet and tested in the logic bench.
      - datasheet and logic bench (to come)
+   * - R1
+     - The trim search ended at codes 9, 19 and 2 at tt, ss_cold and ff_hot, so mismatch or a
+       crossing at the fast end leaves no code.
+     - serious
+     - Ip = I_u (30 + code) with I_u = ib/14, and a hysteresis that no longer follows the resistor
+       alone, so the final code sits near the middle at every corner. The whole bench prints
+       trim_code.
+     - jitter bench (trim_code), whole bench (trim_code), crossings record
+   * - R2
+     - Supply rejection had 0.6 dB of margin at ss_cold on the schematic before extraction.
+     - serious
+     - The summing network and the triangle now load the amplifier. The worst of 20 samples is
+       45.5 / 42.2 / 44.1 dB on the schematic at tt / ss_cold / ff_hot and 39.1 / 35.0 / 39.8 dB
+       with the drawn core extracted. Open.
+     - psrr bench at tt in CI (unmet, pending); ``make psrr_corners`` for the other corners
+   * - R3
+     - E spread 15.4, 13.2 and 19.5 ns over the corners because V_H followed the resistor alone.
+     - serious
+     - V_H = n i_h R/2 with i_h the sum of a fixed part and (vdd - vsg)/r_v, so V_H rises with the
+       supply and with a fast, hot process, as the ring does. The 1.5 fast-period stretch is traded
+       for the count window.
+     - jitter bench at every corner (row jitter_periods)
+   * - R4
+     - loop, psrr and startup loaded the amplifier with kit resistors and capacitors in place of the
+       triangle.
+     - serious
+     - The three benches instantiate the triangle and the comparator on sp and sn, with the pump's
+       bias left open so that tp and tn rest at the common mode.
+     - loop, psrr and startup benches
+   * - R5
+     - The minimum reset time after the supply ramp had 5 % margin.
+     - moderate
+     - The startup bench was run at the corners and crossings with the whole bench's 4 us hold;
+       every case settles within 1.8 us of the release. startup_us stays pending.
+     - crossings record (doc/crossings.md)
+   * - R6
+     - CI would not finish on a 2-core machine.
+     - moderate
+     - .ci/run prints the run time of every bench and the CPU time of the whole script. The whole
+       bench uses klu and a 0.4 ns step ceiling.
+     - .ci/run output; review_r6_whole_cpu in pending
+   * - R7
+     - Comments stood below their devices in trng_bias, and instance prefixes differed.
+     - minor
+     - Comments above their devices; m, r and c prefixes for kit devices and x for subcircuits in
+       every file of ip/.
+     - reading of ip/
+   * - P1
+     - Count noise of sqrt(7) E makes about one reset in ten miss the first verification.
+     - fatal
+     - trng_cal holds mute high from reset until the first good verification. The triangle shorts
+       the two amplifier paths 100 k into the summing resistors, so the noise reaches sp - sn
+       about 30 dB down while the common mode passes.
+     - whole bench (mute_periods, settle_periods); the model for the later windows (to come)
+   * - P2
+     - Long res_high_po resistors are RC lines that the kit models as lumped.
+     - serious
+     - Rf, the sense resistors, R_sum, rshift, rcg and R_n are written and drawn as series segments.
+       Extraction then added capacitance along Rf, and the feedback capacitors were raised from
+       15 to 20 fF to restore the phase margin.
+     - loop bench at every corner (rows pm_diff_deg and pm_cmfb_deg, extracted)
+   * - P3
+     - The planted loop fault patched a cell that is now drawn.
+     - serious
+     - The circuit fault mute_switch_swapped patches the triangle and is caught by the jitter bench.
+       The layout fault dropped_coupling_unit patches the network's Magic script and is caught by
+       LVS.
+     - faults check of signoff/trng.toml and signoff/noise_amp.toml
+   * - P4
+     - The reset precharge made the amplifier a unity-gain buffer, 35 degrees of phase margin.
+     - serious
+     - The coupling nodes are charged from a buffer of the common-mode reference, on in reset only.
+     - own rows pm_diff_reset_deg and pm_cmfb_reset_deg at every corner
+   * - P5
+     - The CI budget was not built from measured CPU time.
+     - moderate
+     - Every bench's run time is printed by .ci/run.
+     - .ci/run output
+
