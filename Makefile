@@ -8,7 +8,7 @@ SAMPLES ?=
 sim = $(SIGNOFF) sim $(2) $(1) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
 .PHONY: all setup rtl gds extract test psrr_corners pytest signoff pending whole jitter loop startup psrr \
-        mirror_noise slowloop slow_vh ring sampler bias amp_gain mirror_density cal_cosim clean
+        mirror_noise slowloop slow_vh ring sampler bias amp_gain mirror_density cal_cosim plots clean
 
 all: whole
 
@@ -83,6 +83,9 @@ test: pytest rtl gds extract
 # supply rejection over 20 samples at the extreme corners, recorded in doc/
 psrr_corners: setup gds extract
 	for corner in ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) psrr --corner $$corner --samples 20; done
+
+plots: gds
+	$(PYTHON_EXE) doc/layout_plots.py
 
 clean:
 	rm -rf build spec

@@ -6,7 +6,7 @@ rcmp ibcmp 0 50meg
 
 * slow differential ramp about 0.9 V through the summing network impedance
 vcm cm 0 0.9
-vramp ramp 0 pwl(0 -80m 0.2u -80m 8.2u 80m 16.2u -80m)
+vramp ramp 0 pwl(0 -130m 0.2u -130m 8.2u 130m 16.2u -130m)
 ep spd cm ramp 0 0.5
 en snd cm ramp 0 -0.5
 rsp spd sp 250k

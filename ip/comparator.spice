@@ -37,9 +37,9 @@ m28 hyst hvgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 
 m7 s1 outb hyst vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * steers i_h to the sn side while slow is low, as m7
 m8 s2 outbb hyst vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 22 kohm, wide for matching. i_h stays under the tail current, so neither input device
+* 20.6 kohm, wide for matching. i_h stays under the tail current, so neither input device
 * turns off at the threshold
-r1 s1 s2 vss sky130_fd_pr__res_high_po w=1 l=66
+r1 s1 s2 vss sky130_fd_pr__res_high_po w=1 l=62
 
 * input pair
 * short l keeps the gate load on the 250 kohm sum node small. the width keeps the tails saturated

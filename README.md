@@ -21,59 +21,77 @@ ibias 1 uA -> trng_bias --> cascoded bias currents to every block
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, because no
-block is drawn yet. Each was made by `signoff sim signoff/trng.toml BENCH --corner CORNER` on the
-bench named, and `signoff run` in .ci/run reproduced them. Mismatch figures use the fixed seeds of
-the sign-off tool. The psrr row of `signoff run` holds the 20 samples at tt; the figures at ss_cold
-and ff_hot come from `signoff sim` with `--samples 20` at those corners. The jitter figures are estimates from .noise, because ngspice has no periodic
-noise analysis and its devices are silent in a transient.
+The noise amplifier's two leaves and the high-noise mirror are drawn, and every bench simulates
+them from their extracted netlists (capacitance only, fingers merged by layout/merge_fingers.py).
+The triangle, the comparator, the ring, the sampler and trng_bias are schematics with junction
+areas and estimated wire loads. Figures marked *extracted* come from
+`signoff sim signoff/trng.toml BENCH --corner CORNER` with the drawn cells extracted; figures
+marked *schematic* come from the same command before the cells were drawn. The jitter figures are
+estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in
+a transient. `signoff run` in .ci/run repeats every row and prints the figures it judged.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
+| row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| raw-bit edges in the 16 slow periods after ready | at least 2 | 8 | 10 | 6 | whole |
-| slow periods from reset release to ready | at most 14 | 13 | 13 | 13 | whole |
-| slow clock after trim | 1.8 to 2.2 MHz | 2.00 | 2.00 | 1.93 | whole |
-| supply power of the core | at most 2.0 mW at tt | 0.47 | 0.42 | 0.53 | whole |
-| four mismatch samples at tt: edges, periods to ready, slow clock | 2, 14, 1.8 to 2.2 | 4 to 8, 13 to 14, 1.87 to 2.10 MHz | | | whole |
-| slow-period jitter over the fast period | at least 1.0 (stretch 1.5) | 1.66 | 1.30 | 2.29 | jitter |
-| slow-period jitter | | 15.4 ns | 13.2 ns | 19.5 ns | jitter |
-| phase margin, differential loop | at least 55 deg | 85.0 | 86.3 | 83.7 | loop |
-| phase margin, common-mode loop | at least 55 deg | 79.6 | 82.0 | 77.5 | loop |
-| supply rejection at 2 MHz, worst of 20 mismatch samples | at least 40 dB | 44.9 | 40.6 | 43.4 | psrr |
-| noise chain settled after the supply ramp | at most 2.0 us | 8.0 | 7.5 | 8.0 | startup, unmet |
-| raw-bit entropy, model period error | | not built | | | model |
-| logic bench, reset test, flow slack | | not built | | | logic, flow |
+| slow-period jitter over the fast period | at least 1.0 (stretch 1.5) | 1.27 | 1.10 | 1.26 | jitter, extracted |
+| slow-period jitter | | 11.8 ns | 11.2 ns | 10.7 ns | jitter, extracted |
+| final trim code of the search | 4 to 27 | 9 | 20 | 6 | jitter, extracted |
+| phase margin, differential loop | at least 55 deg | 89.7 | 115.7 | 73.5 | loop, extracted |
+| phase margin, common-mode loop | at least 55 deg | 86.9 | 87.5 | 88.2 | loop, extracted |
+| phase margin in reset, differential / common mode | at least 55 deg (own rows) | 99.8 / 68.6 | 92.3 / 73.0 | 103.0 / 69.7 | loop, extracted |
+| supply rejection at 2 MHz, worst of 20 samples | at least 40 dB | 39.1, unmet | 35.0 | 39.8 | psrr, extracted |
+| supply rejection at 2 MHz, worst of 20 samples | | 45.5 | 42.2 | 44.1 | psrr, schematic |
+| noise chain settled after the supply ramp | at most 2.0 us | 2.6 | 10.1 | 8.5 | startup, extracted, unmet |
+| closed-loop gain of the noise amplifier | at least 19 dB (own row) | 19.51 | 19.56 | 19.41 | amp_gain, extracted |
+| noise density at np, 1 MHz | at least 225 nV/rtHz (own row) | 241.1 | 253.4 | 235.2 | mirror_density, extracted |
+| whole circuit: edges, periods to ready, slow clock, power | 2, 14, 1.8 to 2.2 MHz, 2.0 mW | WT | | | whole, extracted |
 
-The start-up row is not met. The noise chain needs reset held for 3.8 us after the supply ramp before
-the coupling capacitors of the noise amplifier and the mirror outputs have settled, and the whole
-bench holds reset for 4 us after the ramp. The jitter at ff_hot is above the 17 ns that keeps the
-count noise of the calibration windows small, although every run calibrated in 13 periods there.
-The open rows and parts are listed in `signoff/pending`.
+The psrr row holds its 20 samples at tt in CI; `make psrr_corners` runs ss_cold and ff_hot. The
+start-up row is not met: reset must stay high about 4 us after the supply ramp, and with that hold
+every corner and crossing settles within 1.8 us of the release (doc/crossings.md). The jitter is
+held near its floor rather than at the 1.5 stretch, because the count noise of a calibration window
+is sqrt(7) times the period jitter and the ready window is 30 to 35 counts. The open rows and parts
+are listed in `signoff/pending`.
+
+| drawn cell | area (um2) | wiring (fF) | layout |
+|---|---|---|---|
+| noise_amp_core | 5,820 | 768 | doc/layout_noise_amp_core.png |
+| noise_amp_network | 43,783 | 2,930 | doc/layout_noise_amp_network.png |
+| noise_mirror | 99,408 | 4,729 | doc/layout_noise_mirror.png |
+
+The areas and wiring capacitances are CELL.area_um2 and CELL.wiring_fF of `signoff run` on
+signoff/noise_amp.toml and signoff/noise_mirror.toml. The pictures are made by
+`$PYTHON_EXE doc/layout_plots.py` (`make plots`) from the built GDS.
 
 ## Commands
 
     make whole        # the whole circuit on transistors with the logic in d_cosim, typical corner
-    make test         # what CI runs: unit tests, then signoff run on every configuration
+    make test         # what CI runs: unit tests, GDS and extraction, then signoff run on every configuration
 
 `make test` installs the Python packages of `requirements.txt`, compiles the calibration logic for
-Icarus, runs the pytest cases, runs `signoff run signoff/trng.toml` and prints `signoff/pending`.
+Icarus, runs the pytest cases, builds the GDS of the drawn cells into build/gds with their Magic
+scripts, extracts and merges their netlists, runs `signoff run` on signoff/trng.toml,
+signoff/noise_amp.toml and signoff/noise_mirror.toml, prints the run time of every bench and prints
+`signoff/pending`.
 Other targets run one bench at one corner, for example `make jitter CORNER=ss_cold` or
 `make psrr SAMPLES=20`. The benches of single blocks (`make ring`, `make slowloop`,
-`make mirror_noise`, `make sampler`, `make bias`, `make slow_vh`, `make cal_cosim`) use the design
-configuration `benches/blocks.toml`, which holds no rows.
+`make mirror_noise`, `make sampler`, `make bias`, `make slow_vh`, `make cal_cosim`, `make amp_gain`,
+`make mirror_density`) use the design configuration `benches/blocks.toml`, which holds no rows of
+its own and also defines the crossing corners, for example
+`signoff sim benches/blocks.toml loop --corner ff_hot_low_vdd`.
 
 The project needs the sign-off command `signoff`, which is installed on the design machines and in
 CI. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason. The other tools are ngspice with
-d_cosim, Icarus Verilog and Python 3 with NumPy and pytest.
+d_cosim, Icarus Verilog, Magic, Netgen, KLayout and Python 3 with NumPy and pytest.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| ip/ | one SPICE subcircuit a block, and trng_core above them |
+| ip/ | one SPICE subcircuit a block, and noise_amp and trng_core above them |
+| layout/ | Magic scripts of the drawn cells, and the finger merge of their extracted netlists |
 | rtl/ | trng_cal.sv, the calibration logic |
 | benches/ | ngspice decks and the bench scripts |
-| signoff/ | trng.toml, the locked limits trng.limits.toml, and pending |
-| tests/ | pytest cases of the measurement code |
+| signoff/ | trng.toml, noise_amp.toml, noise_mirror.toml, the locked limits and pending |
+| tests/ | pytest cases of the measurement code, and tests/faults/ with the planted faults |
 | doc/ | design review, design notes and failures |
