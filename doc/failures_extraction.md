@@ -1,0 +1,41 @@
+# Failures met once the noise core was extracted
+
+Each entry is a row or a run that the extracted netlists broke, with its cause and its fix or its
+state. Figures name the `signoff sim signoff/trng.toml BENCH --corner CORNER` run that made them.
+
+## Differential phase margin at ff_hot
+
+With the two amplifier leaves extracted, pm_diff_deg fell from 91.0 to 55.6 deg at ff_hot (loop
+bench) and from 102.5 to 67.3 deg at tt. Removing groups of extracted capacitors from the run
+showed the cause: the wiring capacitance along the feedback resistor segments (the internal nodes
+of Rf and of the sense resistors, about 1.8 fF each) took 58 to 76 deg by itself, and that of the
+coupling nodes and outputs most of the rest. This is the distributed line of Rf that P2 of the
+review predicted. The feedback capacitors were raised from 15 to 20 fF in the schematic and in the
+network's script, which gave 73.5 deg at ff_hot and 89.7 deg at tt with all three cells extracted.
+The closed-loop band stayed near 17 MHz (amp_gain bench).
+
+## Jitter with the extracted mirror
+
+With the mirror extracted, sigma at sp - sn fell from 5.37 to 4.73 mV at tt, because the wiring on
+np and the mirror's gate node lowers the density above a few MHz (139 against 208 nV/rtHz at
+8 MHz). jitter_fast_periods fell to 1.03 at tt. The hysteresis resistor of the comparator was
+lowered from 25.7 to 20.6 kohm, which gave 1.27 / 1.10 / 1.26 fast periods at tt / ss_cold /
+ff_hot (jitter bench).
+
+## Run time
+
+Magic writes every finger as its own transistor, 674 in the mirror and 247 in the amplifier core,
+against about 130 in their schematics. A whole run did not finish in 25 minutes, and one trim
+step of the jitter bench took three minutes. layout/merge_fingers.py merges parallel fingers
+into multi-finger devices (62 and 46 transistors), and signoff simulates that netlist
+(`extracted` of each drawn cell). The whole bench and the slow-loop deck also use klu, and the
+whole bench a 0.4 ns step ceiling, which took a 1.5 us stretch of the whole run from 120 s to 67 s.
+
+## Supply rejection
+
+The worst of 20 samples at tt fell from 45.5 dB on the schematic to 39.1 dB extracted (sample 10,
+psrr bench), 35.0 dB at ss_cold and 39.8 dB at ff_hot. On sample 10 a quiet supply on the mirror
+alone gives 43.2 dB and on the amplifier core alone 44.1 dB, so both drawn cells add supply
+coupling that the schematic did not have. The first attempt, four times the bypass of the core's
+PMOS bias and four more picofarads on the common-mode reference, moved the figure by less than
+0.4 dB. The row stands in signoff/pending.
