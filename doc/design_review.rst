@@ -117,8 +117,8 @@ ss_cold and ff_hot, as run by ``signoff sim`` on the benches named.
        crossing at the fast end leaves no code.
      - serious
      - Ip = I_u (30 + code) with I_u = ib/14, and a hysteresis that no longer follows the resistor
-       alone, so the final code sits near the middle at every corner. The whole bench prints
-       trim_code.
+       alone. The search ends at codes 9, 20 and 6 at tt, ss_cold and ff_hot, but at code 1 at the
+       crossing ff_hot_low_vdd, which is still open. The whole bench prints trim_code.
      - jitter bench (trim_code), whole bench (trim_code), crossings record
    * - R2
      - Supply rejection had 0.6 dB of margin at ss_cold on the schematic before extraction.
@@ -132,7 +132,8 @@ ss_cold and ff_hot, as run by ``signoff sim`` on the benches named.
      - serious
      - V_H = n i_h R/2 with i_h the sum of a fixed part and (vdd - vsg)/r_v, so V_H rises with the
        supply and with a fast, hot process, as the ring does. The 1.5 fast-period stretch is traded
-       for the count window.
+       for the count window. E is 1.27 / 1.10 / 1.26 fast periods extracted, but 0.93 at the
+       crossing ss_cold_rc_low, which is still open.
      - jitter bench at every corner (row jitter_periods)
    * - R4
      - loop, psrr and startup loaded the amplifier with kit resistors and capacitors in place of the
@@ -144,8 +145,9 @@ ss_cold and ff_hot, as run by ``signoff sim`` on the benches named.
    * - R5
      - The minimum reset time after the supply ramp had 5 % margin.
      - moderate
-     - The startup bench was run at the corners and crossings with the whole bench's 4 us hold;
-       every case settles within 1.8 us of the release. startup_us stays pending.
+     - The startup bench was run at the corners and crossings with the whole bench's 4 us hold.
+       Every case settles within 1.8 us of the release except ss_cold_rc_low (5.2 us).
+       startup_us stays pending.
      - crossings record (doc/crossings.md)
    * - R6
      - CI would not finish on a 2-core machine.

@@ -47,7 +47,8 @@ a transient. `signoff run` in .ci/run repeats every row and prints the figures i
 
 The psrr row holds its 20 samples at tt in CI; `make psrr_corners` runs ss_cold and ff_hot. The
 start-up row is not met: reset must stay high about 4 us after the supply ramp, and with that hold
-every corner and crossing settles within 1.8 us of the release (doc/crossings.md). The jitter is
+the three corners and three of the four crossings settle within 1.8 us of the release, while
+ss_cold_rc_low takes 5.2 us (doc/crossings.md). The jitter is
 held near its floor rather than at the 1.5 stretch, because the count noise of a calibration window
 is sqrt(7) times the period jitter and the ready window is 30 to 35 counts. The open rows and parts
 are listed in `signoff/pending`.
