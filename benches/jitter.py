@@ -14,7 +14,7 @@ from waves import MeasureError, figure, read_table  # noqa: E402
 
 TARGET = 500e-9
 BAND = (200e3, 100e6)
-SETTLE = 1.5e-6
+SETTLE = 0.3e-6
 
 
 def ramp_levels(sdiff):

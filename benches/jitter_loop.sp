@@ -1,13 +1,13 @@
 slow loop at one trim code, noiseless
 
-* supply and bias ramp from zero, so the run starts from a known state and needs no operating point
-vsupply vdd 0 pwl(0 0 50n {vdd})
-vbench vb 0 pwl(0 0 50n {vdd})
-ibias vb ibias pwl(0 0 50n 1u)
+* starts from the operating point in reset, so the noise chain is settled when the loop starts
+vsupply vdd 0 {vdd}
+vbench vb 0 {vdd}
+ibias vb ibias 1u
 rbias vb ibias 100meg
 cbias ibias 0 1p
 
-vrst rst 0 pwl(0 0 50n {vdd} 1.5u {vdd} 1.501u 0)
+vrst rst 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
 vt4 t4 0 {vdd*bit4}
 vt3 t3 0 {vdd*bit3}
 vt2 t2 0 {vdd*bit2}
@@ -32,13 +32,13 @@ csn sn 0 8f
 .save v(slow) v(sp) v(sn) v(vdd)
 
 .options klu
-.tran 0.5n {stop_time} uic
+.tran 0.5n {stop_time}
 
 .control
 run
 let half = v(vdd)[length(v(vdd)) - 1]/2
-meas tran first when v(slow)=half rise=2 td=1.501u
-meas tran last when v(slow)=half rise=4 td=1.501u
+meas tran first when v(slow)=half rise=2 td=0.301u
+meas tran last when v(slow)=half rise=4 td=0.301u
 let period_ns = (last - first)/2*1e9
 echo "period_ns = $&period_ns"
 linearize v(slow) v(sp) v(sn)

@@ -33,7 +33,7 @@ adac [t4_d t3_d t2_d t1_d t0_d ready_d mute_d] [t4_l t3_l t2_l t1_l t0_l ready m
 rready ready ready_load 1k
 cready ready_load 0 5f
 
-* trim drivers, two minimum inverters on the logic rail each
+* trim and mute drivers, two minimum inverters on the logic rail each
 .subckt trim_driver in out rail
 rin in gate 1k
 xp1 mid gate rail rail sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

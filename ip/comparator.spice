@@ -24,9 +24,9 @@ m6 hyst ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=1 nf=3 as=3.26 ad=3.26 ps=2
 m27 hvdiode hvdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * r_v, 200 k
 r2 hvdiode vss vss sky130_fd_pr__res_high_po w=0.35 l=200
-* 500 k with the 2.5 pf of m29, keeps supply ripple out of the copy
+* 500 k with the 1.7 pf of m29, a 190 khz corner that keeps supply ripple out of the copy
 r3 hvdiode hvgate vdd sky130_fd_pr__res_high_po w=0.35 l=500
-* 2.5 pf to vdd
+* 1.7 pf to vdd
 m29 vdd hvgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
 * copy, 1:1
 m28 hyst hvgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -37,9 +37,9 @@ m28 hyst hvgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 
 m7 s1 outb hyst vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * steers i_h to the sn side while slow is low, as m7
 m8 s2 outbb hyst vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 20.6 kohm, wide for matching. i_h stays under the tail current, so neither input device
+* 22.6 kohm, wide for matching. i_h stays under the tail current, so neither input device
 * turns off at the threshold
-r1 s1 s2 vss sky130_fd_pr__res_high_po w=1 l=62
+r1 s1 s2 vss sky130_fd_pr__res_high_po w=1 l=68
 
 * input pair
 * short l keeps the gate load on the 250 kohm sum node small. the width keeps the tails saturated

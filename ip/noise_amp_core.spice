@@ -87,7 +87,7 @@ mbufonp bufgate rstb nbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.2
 mbufoff bufgate rstb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * 40 ua, slews 48 pf by 0.9 v in about 1 us
 mbuftail buftail bufgate vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 as=9.57 ad=9.57 ps=132.64 pd=132.64
-* same as mcmsense
+* twice mcmsense, 20 ua a side
 mbufin bufd vref buftail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
 * matched to mbufin, output tied back to its gate
 mbuffb pre pre buftail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58

@@ -5,8 +5,8 @@
 m1 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 nf=14 as=4.06 ad=4.06 ps=28.58 pd=28.58
 
 * trim dac
-* fixed 30 units set ip at code 0, long l for unit matching
-m2 isum ib vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=4 nf=30 as=8.7 ad=8.7 ps=60.58 pd=60.58
+* fixed 25 units set ip at code 0, long l for unit matching
+m2 isum ib vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=4 nf=25 as=7.25 ad=7.25 ps=50.58 pd=50.58
 * 1 unit, lsb
 m3 b0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * 2 units
@@ -129,15 +129,17 @@ m26 tn rst an vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=
 m27 tn rstb an tn sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 as=4.64 ad=4.64 ps=36.64 pd=36.64
 
 * noise mute
-* shorts the amplifier's two paths together 100 k in, so the noise reaches sp - sn about 30 db
-* down during calibration while the common mode still comes through
+* shorts ap to an during calibration. the switch sits at the amplifier outputs, where the ramp
+* sees no difference in either state, because a short further into the summing resistors would
+* change the share of tp - tn at sp - sn and so the trimmed period. the noise is divided by the
+* switch against the amplifier's closed-loop output resistance, and the common mode passes
 * minimum inverter
 m28 muteb mute vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * minimum inverter
 m29 muteb mute vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 * a few kohm at mid rail with m31
-m30 ap2 mute an2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+m30 ap mute an vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * pmos half
-m31 ap2 muteb an2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
+m31 ap muteb an vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
 
 .ends
