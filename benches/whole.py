@@ -14,7 +14,9 @@ from waves import MeasureError, figure, read_table  # noqa: E402
 from whole_post import whole_figures  # noqa: E402
 
 BAND = (200e3, 100e6)
-NOISE_STEP = 2e-9
+# held values of 10 ns: their sinc^2 spectrum is 0.9 dB down at the amplifier's 17 MHz band edge,
+# and they take a fifth of the time points of 2 ns steps
+NOISE_STEP = 10e-9
 NOISE_CODE = 10
 
 

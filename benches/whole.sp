@@ -61,10 +61,15 @@ gnoisen xcore.nn 0 noisen 0 {noise_gain}
 .save v(slow) v(bit) v(ready) v(rst) v(vdd) i(vsupply) v(mute) v(t4) v(t3) v(t2) v(t1) v(t0)
 
 .control
-* klu and a 0.4 ns step ceiling halve the run time; the ring's edges still set the step by
-* truncation error
+* the ring's edges set the step by truncation error. a relative tolerance of 3e-3 and a charge
+* tolerance of 0.1 pc, against 1e-3 and 0.01 pc by default, cut the rejected time points from a
+* fifth to a twenty-fifth and the run time by half, and moved the period of the jitter bench's
+* noiseless slow loop at tt and code 14 by 0.05 %. a 1 ns step ceiling in place of 0.4 ns saves
+* a little more. 23 us holds 14 periods to ready and 17 edges after it when the search runs at
+* 0.6 us periods
 option klu
-tran 0.1n 20u 0 0.4n
+option reltol=3e-3 chgtol=1e-13
+tran 0.1n 23u 0 1n
 linearize v(slow) v(bit) v(ready) v(rst) v(vdd) i(vsupply) v(mute) v(t4) v(t3) v(t2) v(t1) v(t0)
 let isup = -i(vsupply)
 set wr_singlescale

@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan was reviewed twice before design work. The first review worked concrete cases through
-ordinary operation, limits and mode changes, and the budgets. The second review read the plan and the
-specification again and found the cases C1 to C4. Each finding is listed with its failing case, its
-severity, the fix taken and the test or run that covers it. A test marked *to come* does not exist yet
-and its row stands in ``signoff/pending``. Met and unmet refer to the schematic at the corners tt,
-ss_cold and ff_hot, as run by ``signoff sim`` on the benches named.
+ordinary operation, limits and mode changes, and the budgets. The second review read the plan and
+the specification again and found the cases C1 to C4. The review of the first cut gave R1 to R7 and
+that of the revised plan P1 to P5. Q1 was found while the revised triangle, comparator and precharge
+were read for this issue. Each finding is listed with its failing case, its severity, the fix taken
+and the test or run that covers it. A test marked *to come* does not exist yet and its row stands in
+``signoff/pending``. Met and unmet refer to the schematic at the corners tt, ss_cold and ff_hot, as
+run by ``signoff sim`` on the benches named, unless a row says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -116,24 +118,27 @@ ss_cold and ff_hot, as run by ``signoff sim`` on the benches named.
      - The trim search ended at codes 9, 19 and 2 at tt, ss_cold and ff_hot, so mismatch or a
        crossing at the fast end leaves no code.
      - serious
-     - Ip = I_u (30 + code) with I_u = ib/14, and a hysteresis that no longer follows the resistor
-       alone. The search ends at codes 9, 20 and 6 at tt, ss_cold and ff_hot, but at code 1 at the
-       crossing ff_hot_low_vdd, which is still open. The whole bench prints trim_code.
+     - Ip = I_u (14 + code) with I_u = ib/10, so the 31 codes span more than three to one, and a
+       hysteresis that no longer follows the resistor alone. Extracted, the search ends at codes
+       14, 16 and 13 at tt, ss_cold and ff_hot and at 5 to 25 at the four crossings. The whole
+       bench prints trim_code.
      - jitter bench (trim_code), whole bench (trim_code), crossings record
    * - R2
      - Supply rejection had 0.6 dB of margin at ss_cold on the schematic before extraction.
      - serious
      - The summing network and the triangle now load the amplifier. The worst of 20 samples is
-       45.5 / 42.2 / 44.1 dB on the schematic at tt / ss_cold / ff_hot and 39.1 / 35.0 / 39.8 dB
-       with the drawn core extracted. Open.
-     - psrr bench at tt in CI (unmet, pending); ``make psrr_corners`` for the other corners
+       45.5 / 42.2 / 44.1 dB on the schematic at tt / ss_cold / ff_hot. Extracted it fell to
+       39.1 / 35.0 / 39.8 dB; the mirror's supply filter went from 6 k to 9 k sections, which gave
+       41.1 / 36.5 / 41.1 dB. The row, judged at tt, is met; ss_cold has no margin and is open.
+     - psrr bench at tt in CI (met); ``make psrr_corners`` for the other corners;
+       review_r2_psrr_ss_cold in pending
    * - R3
      - E spread 15.4, 13.2 and 19.5 ns over the corners because V_H followed the resistor alone.
      - serious
      - V_H = n i_h R/2 with i_h the sum of a fixed part and (vdd - vsg)/r_v, so V_H rises with the
        supply and with a fast, hot process, as the ring does. The 1.5 fast-period stretch is traded
-       for the count window. E is 1.27 / 1.10 / 1.26 fast periods extracted, but 0.93 at the
-       crossing ss_cold_rc_low, which is still open.
+       for the count window. E is 1.23 / 1.28 / 1.23 fast periods extracted at tt / ss_cold /
+       ff_hot and 1.02 to 1.50 at the four crossings.
      - jitter bench at every corner (row jitter_periods)
    * - R4
      - loop, psrr and startup loaded the amplifier with kit resistors and capacitors in place of the
@@ -152,8 +157,11 @@ ss_cold and ff_hot, as run by ``signoff sim`` on the benches named.
    * - R6
      - CI would not finish on a 2-core machine.
      - moderate
-     - .ci/run prints the run time of every bench and the CPU time of the whole script. The whole
-       bench uses klu and a 0.4 ns step ceiling.
+     - .ci/run prints the run time of every bench and the CPU time of the whole script. Extracted,
+       a whole run took 54 minutes of CPU at the default tolerances. The whole bench now uses klu,
+       a relative tolerance of 3e-3, a charge tolerance of 0.1 pC, a 1 ns step ceiling and 10 ns
+       noise steps, which took a 3 us stretch from 385 to 141 s. Still above the first cut's
+       15 minutes, so open.
      - .ci/run output; review_r6_whole_cpu in pending
    * - R7
      - Comments stood below their devices in trng_bias, and instance prefixes differed.
@@ -165,8 +173,10 @@ ss_cold and ff_hot, as run by ``signoff sim`` on the benches named.
      - Count noise of sqrt(7) E makes about one reset in ten miss the first verification.
      - fatal
      - trng_cal holds mute high from reset until the first good verification. The triangle shorts
-       the two amplifier paths 100 k into the summing resistors, so the noise reaches sp - sn
-       about 30 dB down while the common mode passes.
+       ap to an at the amplifier outputs, which takes sigma at sp - sn from 4.74 to 0.60 mV at tt
+       while the common mode passes. A first switch 100 k into the summing resistors changed the
+       share of the ramp at sp - sn and left the slow clock 11 % fast after the mute
+       (doc/failures_calibration.md).
      - whole bench (mute_periods, settle_periods); the model for the later windows (to come)
    * - P2
      - Long res_high_po resistors are RC lines that the kit models as lumped.
@@ -192,4 +202,14 @@ ss_cold and ff_hot, as run by ``signoff sim`` on the benches named.
      - moderate
      - Every bench's run time is printed by .ci/run.
      - .ci/run output
+   * - Q1
+     - Outside reset the precharge buffer's tail is off, so its output pre floats, and the PMOS
+       wells of the precharge switches in the network sit on pre. In the psrr bench pre rests near
+       0.89 V and carries about a third of the supply ripple at 2 MHz.
+     - minor
+     - Open. Holding pre at a quiet level in a trial run of the psrr bench, before the mirror's
+       filter was lengthened, raised the worst of 20 samples by only 0.27 dB, so the floating node
+       is not what limits supply rejection. A fix (a keeper on pre, or the switch wells on a rail)
+       changes the drawn core and waits for its next layout change.
+     - review_q1_floating_precharge in pending
 

@@ -22,7 +22,7 @@ m5 s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 as=5.8 ad=5.8 ps=40.
 m6 hyst ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=1 nf=3 as=3.26 ad=3.26 ps=24.32 pd=24.32
 * diode of the supply-following part
 m27 hvdiode hvdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* r_v, 200 k
+* r_v, 200 k, about 5 ua at tt
 r2 hvdiode vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 * 500 k with the 1.7 pf of m29, a 190 khz corner that keeps supply ripple out of the copy
 r3 hvdiode hvgate vdd sky130_fd_pr__res_high_po w=0.35 l=500
@@ -37,9 +37,9 @@ m28 hyst hvgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 
 m7 s1 outb hyst vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * steers i_h to the sn side while slow is low, as m7
 m8 s2 outbb hyst vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 22.6 kohm, wide for matching. i_h stays under the tail current, so neither input device
+* 22 kohm, wide for matching. i_h stays under the tail current, so neither input device
 * turns off at the threshold
-r1 s1 s2 vss sky130_fd_pr__res_high_po w=1 l=68
+r1 s1 s2 vss sky130_fd_pr__res_high_po w=1 l=66
 
 * input pair
 * short l keeps the gate load on the 250 kohm sum node small. the width keeps the tails saturated

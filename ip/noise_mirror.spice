@@ -2,9 +2,10 @@
 .subckt noise_mirror vdd vss ib_a ib_b rst np nn
 
 * supply filter
-* two 6 k sections, 0.13 v drop at ss_cold, 45 db at 2 mhz
-rfilter1 vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=6
-rfilter2 vmid vf vss sky130_fd_pr__res_high_po w=0.35 l=6
+* two 9 k sections, about 0.2 v drop at ss_cold, about 50 db at 2 mhz. 6 k sections left the mirror
+* half of the supply coupling at the amplifier outputs with the drawn cells extracted
+rfilter1 vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=9
+rfilter2 vmid vf vss sky130_fd_pr__res_high_po w=0.35 l=9
 * 27 pf of gate cap, six to a section
 mfilter11 vss vmid vss vss sky130_fd_pr__nfet_01v8 w=160 l=20 nf=8 as=26.1 ad=26.1 ps=330.3 pd=330.3
 * same as mfilter11

@@ -1,12 +1,13 @@
 .subckt triangle vdd vss ib rst mute up dn t4 t3 t2 t1 t0 ap an sp sn
 
 * unit current
-* fourteen fingers against one-finger units, so a unit is ib/14 (71 nA) and tt lands near code 16
-m1 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 nf=14 as=4.06 ad=4.06 ps=28.58 pd=28.58
+* ten fingers against one-finger units, so a unit is ib/10 (100 nA) and tt lands near code 14
+m1 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=10 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * trim dac
-* fixed 25 units set ip at code 0, long l for unit matching
-m2 isum ib vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=4 nf=25 as=7.25 ad=7.25 ps=50.58 pd=50.58
+* fixed 14 units set ip at code 0, so the 31 codes span more than three to one for the crossings
+* of supply and process, long l for unit matching
+m2 isum ib vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=4 nf=14 as=4.06 ad=4.06 ps=28.58 pd=28.58
 * 1 unit, lsb
 m3 b0 ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * 2 units
@@ -33,7 +34,7 @@ m12 b4 t4 isum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd
 * pump current mirrors
 * the sink is one mirror from isum and the source two. weak inversion keeps isum low for the bit
 * switches, and the large area holds the up and down currents matched
-* diode, 4 uA at most
+* diode, 4.5 uA at most
 m13 isum isum vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 as=11.6 ad=11.6 ps=80.58 pd=80.58
 * copy to the pmos diode, same size
 m14 pdiode isum vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 as=11.6 ad=11.6 ps=80.58 pd=80.58

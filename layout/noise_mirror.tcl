@@ -442,8 +442,8 @@ foreach {net x} {vf -3.0 vss -1.0 rst 1.0 rstb 3.0} {
 
 set cursor 30.0
 foreach {name dev l near far xs} {
-    rfilter1 res_high_po_0p35 6 vdd vmid 1.0
-    rfilter2 res_high_po_0p35 6 vf vmid 1.0
+    rfilter1 res_high_po_0p35 9 vdd vmid 1.0
+    rfilter2 res_high_po_0p35 9 vf vmid 1.0
     rfilterfast res_high_po_1p41 12 vdd ffilter 1.5
 } {
     set x0 [expr {$cursor - 1.0}]

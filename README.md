@@ -32,18 +32,27 @@ a transient. `signoff run` in .ci/run repeats every row and prints the figures i
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| slow-period jitter over the fast period | at least 1.0 (stretch 1.5) | 1.27 | 1.10 | 1.26 | jitter, extracted |
-| slow-period jitter | | 11.8 ns | 11.2 ns | 10.7 ns | jitter, extracted |
-| final trim code of the search | 4 to 27 | 9 | 20 | 6 | jitter, extracted |
-| phase margin, differential loop | at least 55 deg | 89.7 | 115.7 | 73.5 | loop, extracted |
-| phase margin, common-mode loop | at least 55 deg | 86.9 | 87.5 | 88.2 | loop, extracted |
+| slow-period jitter over the fast period | at least 1.0 (stretch 1.5) | 1.23 | 1.28 | 1.23 | jitter, extracted |
+| slow-period jitter | | 11.5 ns | 13.0 ns | 10.4 ns | jitter, extracted |
+| final trim code of the search | 4 to 27 | 14 | 16 | 13 | jitter, extracted |
+| phase margin, differential loop | at least 55 deg | 89.1 | 114.6 | 73.1 | loop, extracted |
+| phase margin, common-mode loop | at least 55 deg | 86.6 | 87.1 | 87.9 | loop, extracted |
 | phase margin in reset, differential / common mode | at least 55 deg (own rows) | 99.8 / 68.6 | 92.3 / 73.0 | 103.0 / 69.7 | loop, extracted |
-| supply rejection at 2 MHz, worst of 20 samples | at least 40 dB | 39.1, unmet | 35.0 | 39.8 | psrr, extracted |
+| supply rejection at 2 MHz, worst of 20 samples | at least 40 dB (judged at tt) | 41.1 | 36.5 | 41.1 | psrr, extracted |
 | supply rejection at 2 MHz, worst of 20 samples | | 45.5 | 42.2 | 44.1 | psrr, schematic |
-| noise chain settled after the supply ramp | at most 2.0 us | 2.6 | 10.1 | 8.5 | startup, extracted, unmet |
-| closed-loop gain of the noise amplifier | at least 19 dB (own row) | 19.51 | 19.56 | 19.41 | amp_gain, extracted |
-| noise density at np, 1 MHz | at least 225 nV/rtHz (own row) | 241.1 | 253.4 | 235.2 | mirror_density, extracted |
-| whole circuit: edges, periods to ready, slow clock, power | 2, 14, 1.8 to 2.2 MHz, 2.0 mW | WT | | | whole, extracted |
+| noise chain settled after the supply ramp | at most 2.0 us | 2.7 | 10.1 | 8.6 | startup, extracted, unmet |
+| closed-loop gain of the noise amplifier | at least 19 dB (own row) | 19.50 | 19.56 | 19.41 | amp_gain, extracted |
+| noise density at np, 1 MHz | at least 225 nV/rtHz (own row) | 239.3 | 251.8 | 233.1 | mirror_density, extracted |
+| whole circuit: bit edges | at least 2 | 9 | 10 | 11 | whole, extracted (1) |
+| whole circuit: slow periods from reset release to ready | at most 14 | 13 | 13 | 13 | whole, extracted (1) |
+| whole circuit: slow clock after trim (final code) | 1.8 to 2.2 MHz | 1.99 (15) | 2.09 (17) | 2.02 (14) | whole, extracted (1) |
+| whole circuit: supply power | at most 2.0 mW at tt | 0.49 | 0.44 | 0.56 | whole, extracted (1) |
+
+(1) `signoff sim signoff/trng.toml whole --corner C` with the relative and charge tolerances of the
+present bench, but a 20 us transient, a 0.4 ns step ceiling and 2 ns noise steps. The three
+mismatch samples at tt that finished gave 2.02 to 2.04 MHz after 13 periods; the fourth was ready
+too late for 17 edges in 20 us, which the 23 us transient of the present bench allows for. The CI
+run repeats all of them with the present bench.
 
 The psrr row holds its 20 samples at tt in CI; `make psrr_corners` runs ss_cold and ff_hot. The
 start-up row is not met: reset must stay high about 4 us after the supply ramp, and with that hold

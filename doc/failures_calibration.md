@@ -18,3 +18,22 @@ The slow-loop deck of the jitter bench was changed to start from zero supply wit
 slow operating point. At ss_cold the noise chain then had not settled when the period and the
 slope were measured, and the triangle's swing read 447 mV. The deck again starts from the
 operating point in reset, as in the first cut, and klu keeps that operating point short.
+
+## Trim range and jitter at the crossings
+
+The first crossing run with the drawn cells extracted ended the search at code 1 at ff_hot_low_vdd
+and gave 0.93 fast periods at ss_cold_rc_low (doc/crossings.md). The hysteresis current fell with
+the supply while the ring and the pump did not, and V_H followed the low resistor while the noise
+fell with it. The comparator's V_H gained a part that follows the supply, (vdd - vsg)/r_v, and the
+trim went from I_u (30 + code) with I_u = ib/14 to I_u (14 + code) with I_u = ib/10, so that the
+31 codes span more than three to one. The hysteresis resistor was set to 22 kohm against the
+noise. The jitter bench then gave codes 14, 16 and 13 at tt, ss_cold and ff_hot and 5 to 25 at the
+crossings, with 1.23 to 1.28 fast periods at the corners and 1.02 to 1.50 at the crossings.
+
+## Ready too late for the bit window in the whole bench
+
+With the period fixed, one mismatch sample at tt (sample 4) searched at slow periods of 0.55 to
+0.69 us and was ready only at 11.2 us, so the 20 us transient held 16 slow edges after ready
+where the bench needs 17, and the sample gave no figure (`signoff sim signoff/trng.toml whole
+--corner tt`). The transient now runs 23 us, enough for 14 periods to ready and 17 after it at
+0.6 us periods.

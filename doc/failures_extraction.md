@@ -31,6 +31,17 @@ into multi-finger devices (62 and 46 transistors), and signoff simulates that ne
 (`extracted` of each drawn cell). The whole bench and the slow-loop deck also use klu, and the
 whole bench a 0.4 ns step ceiling, which took a 1.5 us stretch of the whole run from 120 s to 67 s.
 
+That was not enough. In the clean-clone CI run of fc9ebb9 a whole run took 54 minutes of CPU and
+the seven runs 377 minutes, twice the CI budget. The CI run of 8cc50b6 failed after 68
+minutes with only its pending list in the printed tail; a whole run at the default tolerances
+beside six others here did not finish within the bench's 60-minute limit, which is the likely
+cause but was not confirmed. In 3 us stretches of the whole deck at tt (`rusage all`), a fifth of
+the time points were rejected by truncation error and the device load took three quarters of
+the time. A relative tolerance of 3e-3 and a charge tolerance of 0.1 pC took the stretch from 385
+to 201 s of CPU, a 1 ns step ceiling and 10 ns noise steps to 141 s; method gear, a larger
+iteration limit and trtol did not help. The looser tolerances moved the period of the noiseless
+slow loop at tt by 0.05 %.
+
 ## Supply rejection
 
 The worst of 20 samples at tt fell from 45.5 dB on the schematic to 39.1 dB extracted (sample 10,
@@ -38,4 +49,10 @@ psrr bench), 35.0 dB at ss_cold and 39.8 dB at ff_hot. On sample 10 a quiet supp
 alone gives 43.2 dB and on the amplifier core alone 44.1 dB, so both drawn cells add supply
 coupling that the schematic did not have. The first attempt, four times the bypass of the core's
 PMOS bias and four more picofarads on the common-mode reference, moved the figure by less than
-0.4 dB. The row stands in signoff/pending.
+0.4 dB. The second attempt lengthened the two sections of the mirror's supply filter from 6 k to
+9 k in the schematic and in the mirror's script, which moves the filter pole from about 170 kHz to
+about 110 kHz and leaves the gate capacitors as drawn. The worst of 20 samples became 41.1 dB at
+tt (sample 10), 36.5 dB at ss_cold and 41.1 dB at ff_hot (psrr bench, `--samples 20` at each
+corner), so the row is met at tt, where it is judged. The mirror's noise density at np stayed
+233 to 252 nV/rtHz (`signoff run signoff/noise_mirror.toml`), and the filter drops about 65 mV
+more at ss_cold. What remains at ss_cold is the amplifier core's own coupling.
