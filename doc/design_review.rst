@@ -160,8 +160,9 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
      - .ci/run prints the run time of every bench and the CPU time of the whole script. Extracted,
        a whole run took 54 minutes of CPU at the default tolerances. The whole bench now uses klu,
        a relative tolerance of 3e-3, a charge tolerance of 0.1 pC, a 1 ns step ceiling and 10 ns
-       noise steps, which took a 3 us stretch from 385 to 141 s. Still above the first cut's
-       15 minutes, so open.
+       noise steps, which took a 3 us stretch from 385 to 141 s. In the clean-clone run of
+       25025a7 a whole run took 28 minutes and .ci/run 232 minutes of CPU, over the budget, so
+       open.
      - .ci/run output; review_r6_whole_cpu in pending
    * - R7
      - Comments stood below their devices in trng_bias, and instance prefixes differed.

@@ -42,6 +42,14 @@ to 201 s of CPU, a 1 ns step ceiling and 10 ns noise steps to 141 s; method gear
 iteration limit and trtol did not help. The looser tolerances moved the period of the noiseless
 slow loop at tt by 0.05 %.
 
+In the clean-clone run of 25025a7 a whole run still took 28 minutes of CPU, eight in parallel, and
+.ci/run 232 minutes. With the ring's time points fixed by the step ceiling, each time point takes
+about nine Newton iterations, with or without the logic, the clock or the noise. ngspice's device
+bypass took the 3 us stretch from 97 to 48 s, but it moved the period of the noiseless slow loop at
+tt and code 14 from 509.8 to 493.8 ns with the looser tolerances, and to 350.1 ns with the default
+ones, so it is not used. A charge tolerance of 1 pC or a relative tolerance of 5e-3 gave no more.
+The budget stays open under review_r6_whole_cpu in signoff/pending.
+
 ## Supply rejection
 
 The worst of 20 samples at tt fell from 45.5 dB on the schematic to 39.1 dB extracted (sample 10,
