@@ -11,8 +11,10 @@ ibias vb ibias pwl(0 0 0.2u 1u)
 rbias vb ibias 100meg
 cbias ibias 0 1p
 
-* 32 MHz reference, 1 ns edges
-vclock clock_source 0 pulse(0 {vdd} 0.1u 1n 1n 14.625n 31.25n)
+* 32 MHz reference as a sine from 0 V; the logic sees its crossings of vdd/2 through the bridge,
+* within one time step. a pulse's four breakpoints a period took 39 % of the run time in a 6 us
+* trial at tt (doc/failures_extraction.md)
+vclock clock_source 0 sin({vdd/2} {vdd/2} 32meg 0.1u 0 -90)
 rclock clock_source clock 1k
 cclock clock 0 20f
 
@@ -30,6 +32,22 @@ adac [t4_d t3_d t2_d t1_d t0_d ready_d mute_d] [t4_l t3_l t2_l t1_l t0_l ready m
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model trng_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trng_cal.vvp"]
+
+* edge counter of the bench, cleared while ready is low: done rises 30 ns after the 17th rising
+* slow edge after ready, the last edge that the figures read, and the run stops there
+aclear ready_d clear clear_inverter
+.model clear_inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+acount0 count0b slow_d null clear count0 count0b count_flop
+acount1 count1b count0b null clear count1 count1b count_flop
+acount2 count2b count1b null clear count2 count2b count_flop
+acount3 count3b count2b null clear count3 count3b count_flop
+acount4 count4b count3b null clear count4 count4b count_flop
+.model count_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12)
+* 17 = 10001 in binary, first reached on the 17th edge
+adone [count4 count0] done_d done_gate
+.model done_gate d_and(rise_delay=30n fall_delay=1e-12)
+adone_level [done_d] [done] done_bridge
+.model done_bridge dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)
 rready ready ready_load 1k
 cready ready_load 0 5f
 
@@ -58,7 +76,7 @@ vnoisen noisen 0 dc 0 trrandom(2 {noise_step} 0 1 0)
 gnoisep xcore.np 0 noisep 0 {noise_gain}
 gnoisen xcore.nn 0 noisen 0 {noise_gain}
 
-.save v(slow) v(bit) v(ready) v(rst) v(vdd) i(vsupply) v(mute) v(t4) v(t3) v(t2) v(t1) v(t0)
+.save v(slow) v(bit) v(ready) v(rst) v(vdd) i(vsupply) v(mute) v(t4) v(t3) v(t2) v(t1) v(t0) v(done)
 
 .control
 * the ring's edges set the step by truncation error. a relative tolerance of 3e-3 and a charge
@@ -66,11 +84,12 @@ gnoisen xcore.nn 0 noisen 0 {noise_gain}
 * fifth to a twenty-fifth and the run time by half, and moved the period of the jitter bench's
 * noiseless slow loop at tt and code 14 by 0.05 %. a 1 ns step ceiling in place of 0.4 ns saves
 * a little more. 23 us holds 14 periods to ready and 17 edges after it when the search runs at
-* 0.6 us periods
+* 0.6 us periods; the edge counter ends the run earlier, and the table holds the time points as
+* computed, since linearize would fill the stretch after the stop up to 23 us
 option klu
 option reltol=3e-3 chgtol=1e-13
+stop when v(done) > 0.5
 tran 0.1n 23u 0 1n
-linearize v(slow) v(bit) v(ready) v(rst) v(vdd) i(vsupply) v(mute) v(t4) v(t3) v(t2) v(t1) v(t0)
 let isup = -i(vsupply)
 set wr_singlescale
 set wr_vecnames

@@ -48,7 +48,34 @@ about nine Newton iterations, with or without the logic, the clock or the noise.
 bypass took the 3 us stretch from 97 to 48 s, but it moved the period of the noiseless slow loop at
 tt and code 14 from 509.8 to 493.8 ns with the looser tolerances, and to 350.1 ns with the default
 ones, so it is not used. A charge tolerance of 1 pC or a relative tolerance of 5e-3 gave no more.
-The budget stays open under review_r6_whole_cpu in signoff/pending.
+
+Cause and fix. 6 us stretches of the whole deck at tt were run with `rusage all`, each with one
+part removed (decks from the sign-off's whole run, ngspice alone, one thread):
+
+| deck | accepted points | Newton iterations | CPU (s) |
+|---|---|---|---|
+| as run | 14,620 | 169,930 | 404 |
+| no injected noise | 11,156 | 147,940 | 345 |
+| no logic (trim held at code 15) | 13,453 | 166,918 | 386 |
+| no noise, no logic | 9,941 | 148,484 | 345 |
+| no noise, no logic, no clock pulse | 7,199 | 130,097 | 243 |
+| the same without the ring | 6,029 | 14,361 | 31 |
+| as run, the clock a 32 MHz sine | 10,644 | 154,590 | 246 |
+
+The ring causes nine tenths of the Newton iterations: its edges are crossed in 1 ns steps, and a
+plain five-stage ring of the kit's devices alone takes 13 to 17 iterations a point too. itl4 = 4, 30
+and 100 gave the same count (a copy of ngspice's source read here raises the limit to at least 100),
+and smaller steps gave more iterations in all (0.2 ns: 65,286 against 53,926 for the ring alone over
+2 us). Device load is three quarters of the time of an iteration. The clock pulse, though, was the
+largest part that the bench itself chose: its four breakpoints a period each cut the step. The
+reference is now a 32 MHz sine from 0 V, whose crossings of vdd/2 the bridge passes to the logic
+within one time step; the sine took the stretch from 404 to 246 s. A counter of slow edges in the
+bench's own XSPICE gates (cleared while ready is low) ends the run 30 ns after the 17th rising edge
+after ready, the last one that the figures read, at about 19 us in place of 23. The whole run at tt
+(`signoff sim signoff/trng.toml whole --corner tt --samples 0`) took 821 s of CPU against 1,600 to
+1,700 s a whole run in the CI runs of 25025a7 and c895ac8, stopped at 19.18 us, and gave code 15, 13
+periods to ready, 2.02 MHz, 10 bit edges and 0.49 mW, against 15, 13, 2.02 MHz, 9 edges and 0.49 mW
+in the CI run of c895ac8.
 
 ## Supply rejection
 
