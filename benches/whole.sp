@@ -33,18 +33,20 @@ adac [t4_d t3_d t2_d t1_d t0_d ready_d mute_d] [t4_l t3_l t2_l t1_l t0_l ready m
 .model from_logic dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model trng_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trng_cal.vvp"]
 
-* edge counter of the bench, cleared while ready is low: done rises 30 ns after the 17th rising
-* slow edge after ready, the last edge that the figures read, and the run stops there
-aclear ready_d clear clear_inverter
-.model clear_inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
-acount0 count0b slow_d null clear count0 count0b count_flop
-acount1 count1b count0b null clear count1 count1b count_flop
-acount2 count2b count1b null clear count2 count2b count_flop
-acount3 count3b count2b null clear count3 count3b count_flop
-acount4 count4b count3b null clear count4 count4b count_flop
+* edge counter of the bench: seen goes high at the first ready after reset and stays so, done
+* rises 30 ns after the 18th rising slow edge after it, one past the last edge that the figures
+* read, and the run stops there. a ready that drops later does not restart the count
+ain_reset rst_n_d in_reset reset_inverter
+.model reset_inverter d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+aseen rst_n_d ready_d null in_reset seen seen_b count_flop
+acount0 count0b slow_d null seen_b count0 count0b count_flop
+acount1 count1b count0b null seen_b count1 count1b count_flop
+acount2 count2b count1b null seen_b count2 count2b count_flop
+acount3 count3b count2b null seen_b count3 count3b count_flop
+acount4 count4b count3b null seen_b count4 count4b count_flop
 .model count_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12)
-* 17 = 10001 in binary, first reached on the 17th edge
-adone [count4 count0] done_d done_gate
+* 18 = 10010 in binary, first reached on the 18th edge
+adone [count4 count1] done_d done_gate
 .model done_gate d_and(rise_delay=30n fall_delay=1e-12)
 adone_level [done_d] [done] done_bridge
 .model done_bridge dac_bridge(out_low=0 out_high=1 t_rise=1n t_fall=1n)

@@ -161,9 +161,16 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
        a whole run took 54 minutes of CPU at the default tolerances. The whole bench now uses klu,
        a relative tolerance of 3e-3, a charge tolerance of 0.1 pC, a 1 ns step ceiling and 10 ns
        noise steps, which took a 3 us stretch from 385 to 141 s. In the clean-clone run of
-       25025a7 a whole run took 28 minutes and .ci/run 232 minutes of CPU, over the budget, so
-       open.
-     - .ci/run output; review_r6_whole_cpu in pending
+       25025a7 .ci/run still took 232 minutes of CPU. The ring's edges cause nine tenths of the
+       Newton iterations and cannot be left out; the bench's own clock pulse was the largest
+       part it chose. The reference is now a sine, and an edge counter of the bench stops the
+       run one edge after the last edge that the figures read: a whole run took 14 minutes of
+       CPU alone at tt and at ff_hot, and in the clean-clone run of 8ecef5f .ci/run took 35
+       minutes and 194 minutes of CPU on 8 cores (about 100 minutes on 2 if the runs divide
+       evenly, an estimate that was not run). In that run two whole
+       runs went on to 23 us because a dropped ready cleared the count; the count now starts
+       at the first ready and is not cleared again.
+     - .ci/run output; doc/failures_extraction.md (Run time)
    * - R7
      - Comments stood below their devices in trng_bias, and instance prefixes differed.
      - minor

@@ -43,14 +43,14 @@ a transient. `signoff run` in .ci/run repeats every row and prints the figures i
 | noise chain settled after the supply ramp | at most 2.0 us | 2.7 | 10.1 | 8.6 | startup, extracted, unmet |
 | closed-loop gain of the noise amplifier | at least 19 dB (own row) | 19.50 | 19.56 | 19.41 | amp_gain, extracted |
 | noise density at np, 1 MHz | at least 225 nV/rtHz (own row) | 239.3 | 251.8 | 233.1 | mirror_density, extracted |
-| whole circuit: bit edges in 16 periods after ready | at least 2 | 9 | 8 | 4 | whole, extracted (1) |
+| whole circuit: bit edges in 16 periods after ready | at least 2 | 10 | 7 | 6 | whole, extracted (1) |
 | whole circuit: slow periods from reset release to ready | at most 14 | 13 | 13 | 13 | whole, extracted (1) |
-| whole circuit: slow clock after trim (final code) | 1.8 to 2.2 MHz | 2.02 (15) | 2.04 (17) | 2.08 (15) | whole, extracted (1) |
+| whole circuit: slow clock after trim (final code) | 1.8 to 2.2 MHz | 2.02 (15) | 2.01 (16) | 2.09 (15) | whole, extracted (1) |
 | whole circuit: supply power | at most 2.0 mW at tt | 0.49 | 0.43 | 0.57 | whole, extracted (1) |
 
-(1) `signoff run signoff/trng.toml` in `bash .ci/run` on a clean clone of 25025a7. The four
-mismatch samples at tt gave 1.89 to 2.08 MHz at codes 14 to 16, 13 periods to ready and 3 to 8 bit
-edges.
+(1) `signoff run signoff/trng.toml` in `bash .ci/run` on a clean clone of 8ecef5f. The four
+mismatch samples at tt gave 2.02 to 2.08 MHz at codes 14 to 17, 13 periods to ready and 7 to 9 bit
+edges. At ff_hot and in tt sample 1, ready dropped in two of the 16 windows after it first rose.
 
 The psrr row holds its 20 samples at tt in CI; `make psrr_corners` runs ss_cold and ff_hot. The
 start-up row is not met: reset must stay high about 4 us after the supply ramp, and with that hold
@@ -79,9 +79,9 @@ signoff/noise_amp.toml and signoff/noise_mirror.toml. The pictures are made by
 Icarus, runs the pytest cases, builds the GDS of the drawn cells into build/gds with their Magic
 scripts, extracts and merges their netlists, runs `signoff run` on signoff/trng.toml,
 signoff/noise_amp.toml and signoff/noise_mirror.toml, prints the run time of every bench and prints
-`signoff/pending`. On the 8-core design machine `bash .ci/run` took 39 minutes and 232 minutes of
-CPU (clean clone of 25025a7), over the budget of about 200 core-minutes; that stands in
-`signoff/pending`.
+`signoff/pending`. On the 8-core design machine `bash .ci/run` took 35 minutes and 194 minutes of
+CPU (clean clone of 8ecef5f), within the budget of about 200 core-minutes; the seven whole runs are
+most of it (doc/failures_extraction.md, Run time).
 Other targets run one bench at one corner, for example `make jitter CORNER=ss_cold` or
 `make psrr SAMPLES=20`. The benches of single blocks (`make ring`, `make slowloop`,
 `make mirror_noise`, `make sampler`, `make bias`, `make slow_vh`, `make cal_cosim`, `make amp_gain`,

@@ -70,12 +70,22 @@ and smaller steps gave more iterations in all (0.2 ns: 65,286 against 53,926 for
 largest part that the bench itself chose: its four breakpoints a period each cut the step. The
 reference is now a 32 MHz sine from 0 V, whose crossings of vdd/2 the bridge passes to the logic
 within one time step; the sine took the stretch from 404 to 246 s. A counter of slow edges in the
-bench's own XSPICE gates (cleared while ready is low) ends the run 30 ns after the 17th rising edge
-after ready, the last one that the figures read, at about 19 us in place of 23. The whole run at tt
-(`signoff sim signoff/trng.toml whole --corner tt --samples 0`) took 821 s of CPU against 1,600 to
-1,700 s a whole run in the CI runs of 25025a7 and c895ac8, stopped at 19.18 us, and gave code 15, 13
+bench's own XSPICE gates ends the run after the last edge that the figures read, at about 19 us in
+place of 23. The whole run at tt (`signoff sim signoff/trng.toml whole --corner tt --samples 0`)
+took 821 s of CPU alone on the machine, where a whole run in the CI runs of 25025a7 and c895ac8 took
+1,600 to 1,700 s of wall time beside the other runs, stopped at 19.18 us, and gave code 15, 13
 periods to ready, 2.02 MHz, 10 bit edges and 0.49 mW, against 15, 13, 2.02 MHz, 9 edges and 0.49 mW
 in the CI run of c895ac8.
+
+In the clean-clone CI run of 8ecef5f .ci/run took 34.7 minutes and 194 minutes of CPU, and the seven
+whole runs 157 minutes of wall time against 187 before, 22 minutes each beside the other runs
+against 14 alone. The first counter was cleared whenever ready went low, and at ff_hot and in tt
+sample 1 ready dropped twice in the 16 windows after it first rose (at 13.6 and 17.4 us, and at 11.4
+and 15.2 us), so those two runs went on to 23 us. The counter now starts at the first ready after
+reset and keeps counting, and stops the run 30 ns after the 18th slow edge, one past the last edge
+read. The whole run at ff_hot with it stopped at 19.26 us, took 822 s of CPU and gave the figures of
+the CI run of 8ecef5f. The dropped windows belong to the count noise of P1 and C2
+(review_c2_count_noise in signoff/pending).
 
 ## Supply rejection
 
