@@ -50,7 +50,9 @@ a transient. `signoff run` in .ci/run repeats every row and prints the figures i
 
 (1) `signoff run signoff/trng.toml` in `bash .ci/run` on a clean clone of 8ecef5f. The four
 mismatch samples at tt gave 2.02 to 2.08 MHz at codes 14 to 17, 13 periods to ready and 7 to 9 bit
-edges. At ff_hot and in tt sample 1, ready dropped in two of the 16 windows after it first rose.
+edges. In the 16 slow periods after ready first rose, ready dropped for one two-period window and
+came back six times in the seven runs, in 6 of their 56 windows: twice at ff_hot and in tt sample
+1, once in tt samples 2 and 4.
 
 The psrr row holds its 20 samples at tt in CI; `make psrr_corners` runs ss_cold and ff_hot. The
 start-up row is not met: reset must stay high about 4 us after the supply ramp, and with that hold

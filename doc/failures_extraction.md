@@ -79,13 +79,14 @@ in the CI run of c895ac8.
 
 In the clean-clone CI run of 8ecef5f .ci/run took 34.7 minutes and 194 minutes of CPU, and the seven
 whole runs 157 minutes of wall time against 187 before, 22 minutes each beside the other runs
-against 14 alone. The first counter was cleared whenever ready went low, and at ff_hot and in tt
-sample 1 ready dropped twice in the 16 windows after it first rose (at 13.6 and 17.4 us, and at 11.4
-and 15.2 us), so those two runs went on to 23 us. The counter now starts at the first ready after
-reset and keeps counting, and stops the run 30 ns after the 18th slow edge, one past the last edge
-read. The whole run at ff_hot with it stopped at 19.26 us, took 822 s of CPU and gave the figures of
-the CI run of 8ecef5f. The dropped windows belong to the count noise of P1 and C2
-(review_c2_count_noise in signoff/pending).
+against 14 alone. The first counter was cleared whenever ready went low, and in the 16 slow periods
+after ready first rose it dropped for one two-period window six times in the seven runs: twice at
+ff_hot (13.6 and 17.4 us) and in tt sample 1 (11.4 and 15.2 us), once in tt samples 2 and 4. ff_hot
+and sample 1 went on to 23 us, and samples 2 and 4 stopped at 20.9 and 20.2 us. The counter now
+starts at the first ready after reset and keeps counting, and stops the run 30 ns after the 18th
+slow edge, one past the last edge read. The whole run at ff_hot with it stopped at 19.26 us, took
+822 s of CPU and gave the figures of the CI run of 8ecef5f. The dropped windows belong to the count
+noise of P1 and C2 (review_c2_count_noise in signoff/pending).
 
 ## Supply rejection
 
