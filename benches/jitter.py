@@ -27,7 +27,7 @@ def ramp_levels(sdiff):
 
 
 def run_loop(folder, code):
-    extra = [code_params(code), f".param stop_time={SETTLE + 5.5e-6:.3e}"]
+    extra = [code_params(code), f".param stop_time={SETTLE + 3.7e-6:.3e}"]
     values = ngspice(deck(ROOT / "benches" / "jitter_loop.sp", folder, f"loop{code}.sp", extra), folder)
     if "period_ns" not in values:
         raise MeasureError(f"no slow period at code {code}")

@@ -48,5 +48,10 @@ setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat onoise_spectrum inoise_spectrum
+
+* density at np, for the datasheet
+noise v(np) iprobe dec 40 100k 200meg
+setplot noise3
+wrdata np_noise.dat onoise_spectrum
 .endc
 .end
