@@ -629,6 +629,22 @@ module trng_cal_tb;
     check(ready === 1'b0 && mute === 1'b1, "ready or mute after windows of 160 counts");
     stop_direct;
 
+    // verification missed twice, then met with the same code
+    assert_reset(1'b0);
+    begin_case("verification_missed");
+    release_reset;
+    cycles(4);
+    repeat (5) push_window(32);
+    push_window(29);
+    push_window(36);
+    push_window(31);
+    start_direct(16);
+    wait_windows(7, 2000);
+    check(ready === 1'b0 && mute === 1'b1 && trim === 5'b11111, "outputs after two missed verifications");
+    wait_windows(8, 2000);
+    check(ready === 1'b1 && mute === 1'b0 && trim === 5'b11111, "outputs after a window of 31 counts");
+    stop_direct;
+
     // windows after ready, the contract for drops, then a reset while ready is low
     assert_reset(1'b0);
     begin_case("windows_after_ready");

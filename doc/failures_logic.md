@@ -12,7 +12,7 @@ require 0.
 
 `signoff sim signoff/trng.toml logic` gave 0 failures and 0 unknown outputs. The bench found no
 failure in rtl/trng_cal.sv, and it takes about 3 s of CPU. The planted fault
-search_compare_off_by_one, applied to a copy, gave 20 failures.
+search_compare_off_by_one, applied to a copy, gave 23 failures.
 
 | case | stimulus | result |
 |---|---|---|
@@ -21,6 +21,7 @@ search_compare_off_by_one, applied to a copy, gave 20 failures.
 | stopped clock | slow held after an opening edge and after a middle edge | ready falls 38.3 to 38.7 cycles after the opening edge, mute stays low |
 | no clock | slow held low or high after reset | trim 16, ready low, mute high |
 | window limits | exact windows of 29, 30, 35 and 36 to 40 counts after ready | 30 and 35 keep ready, the others drop it |
+| missed verification | windows of 29 and 36 counts after the search, then 31 | ready and mute wait for the window of 31 |
 | saturation | windows of 160 and 200 counts | count held at 127, ready does not return |
 | noisy windows | six times the jitter after ready, 60 windows | 17 drops, each checked against the reference |
 | reset | slow unknown during reset, reset while ready is low | every output known, full new search |
