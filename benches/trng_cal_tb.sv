@@ -579,6 +579,7 @@ module trng_cal_tb;
     check(first_slow_high === first_slow_low, "first decision differs from the release with slow low");
     direct_release_case("direct_release_slow_low", 1'b0, code_direct_low);
     direct_release_case("direct_release_slow_high", 1'b1, code_direct_high);
+    check(code_direct_high === code_direct_low, "exact windows give another code with slow high at release");
 
     // slow clock stopped after ready
     stop_case("stop_after_opening_edge", 0);
