@@ -7,7 +7,7 @@ SAMPLES ?=
 
 sim = $(SIGNOFF) sim $(2) $(1) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
-.PHONY: all setup rtl gds extract test psrr_corners pytest signoff pending whole jitter loop startup psrr \
+.PHONY: all setup rtl gds extract test psrr_corners pytest signoff pending whole jitter loop startup psrr flow \
         mirror_noise slowloop slow_vh ring sampler bias amp_gain mirror_density cal_cosim plots clean
 
 all: whole
@@ -53,6 +53,10 @@ whole: setup rtl extract
 	$(call sim,whole,$(CONFIG))
 
 jitter loop startup psrr: setup extract
+	$(call sim,$@,$(CONFIG))
+
+# stock OpenROAD flow of trng_cal, in the bench's run folder
+flow: setup
 	$(call sim,$@,$(CONFIG))
 
 mirror_noise slowloop slow_vh ring sampler bias amp_gain mirror_density: setup extract
