@@ -7,7 +7,7 @@ SAMPLES ?=
 
 sim = $(SIGNOFF) sim $(2) $(1) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
-.PHONY: all setup rtl gds extract test psrr_corners pytest signoff pending whole jitter loop startup psrr logic \
+.PHONY: all setup rtl gds extract test psrr_corners pytest signoff pending whole jitter loop startup psrr logic flow \
         mirror_noise slowloop slow_vh ring sampler bias amp_gain mirror_density cal_cosim plots clean
 
 all: whole
@@ -57,6 +57,10 @@ jitter loop startup psrr: setup extract
 
 # calibration logic in Icarus, compiled from rtl/ by the bench
 logic: setup
+	$(call sim,$@,$(CONFIG))
+
+# stock OpenROAD flow of trng_cal, in the bench's run folder
+flow: setup
 	$(call sim,$@,$(CONFIG))
 
 mirror_noise slowloop slow_vh ring sampler bias amp_gain mirror_density: setup extract
