@@ -62,12 +62,12 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
        window closes.
      - serious
      - ready falls as soon as a running count passes 35, and the counter saturates.
-     - stopped-clock case of the logic bench (to come)
+     - stopped-clock cases of the logic bench, row logic_failures (present, met)
    * - L5
      - Releasing reset while slow is high makes a false first edge, which clears the MSB wrongly.
      - serious
      - The edge detector loads the synchronised level at reset release.
-     - logic bench cases with slow high and low at release (to come)
+     - release-level cases of the logic bench, row logic_failures (present, met)
    * - B4
      - Count noise of a two-period window is sqrt(7) E, about 1.3 reference cycles at E = 15 ns, so
        ready drops in a few percent of windows.
@@ -112,8 +112,9 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
    * - C4
      - The radio is not told which bits a ready drop invalidates, and a key spans several drops.
      - moderate
-     - To be defined in the datasheet and tested in the logic bench.
-     - datasheet and logic bench (to come)
+     - The datasheet (Ready drops) gives the bits that a drop invalidates, when collection
+       resumes and when to reset. The logic bench checks the logic's side of it.
+     - contract cases of the logic bench, row logic_failures (present, met); datasheet
    * - R1
      - The trim search ended at codes 9, 19 and 2 at tt, ss_cold and ff_hot, so mismatch or a
        crossing at the fast end leaves no code.
