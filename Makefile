@@ -8,7 +8,7 @@ SAMPLES ?=
 sim = $(SIGNOFF) sim $(2) $(1) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
 .PHONY: all setup rtl gds extract test psrr_corners pytest signoff pending whole jitter loop startup psrr logic flow \
-        mirror_noise slowloop slow_vh ring sampler bias amp_gain mirror_density cal_cosim plots clean
+        mirror_noise slowloop slow_vh ring sampler bias amp_gain mirror_density cal_cosim plots curves clean
 
 all: whole
 
@@ -94,6 +94,10 @@ psrr_corners: setup gds extract
 
 plots: gds
 	$(PYTHON_EXE) doc/layout_plots.py
+
+# datasheet curves from the run folders of the last signoff run
+curves: setup
+	$(PYTHON) doc/curves.py build/signoff doc
 
 clean:
 	rm -rf build spec

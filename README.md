@@ -84,8 +84,10 @@ signoff/noise_amp.toml and signoff/noise_mirror.toml, prints the run time of eve
 `signoff/pending`. On the 8-core design machine `bash .ci/run` took 35 minutes and 194 minutes of
 CPU (clean clone of 8ecef5f), within the budget of about 200 core-minutes; the seven whole runs are
 most of it (doc/failures_extraction.md, Run time).
-Other targets run one bench at one corner, for example `make jitter CORNER=ss_cold` or
-`make psrr SAMPLES=20`. The benches of single blocks (`make ring`, `make slowloop`,
+Other targets run one bench at one corner, for example `make jitter CORNER=ss_cold`,
+`make model CORNER=ff_hot` or `make psrr SAMPLES=20`. `make logic` runs the testbench of trng_cal in
+Icarus and `make flow` the OpenROAD flow, each once. `make curves` draws the datasheet's curves from
+the run folders of the last `signoff run` in build/signoff. The benches of single blocks (`make ring`, `make slowloop`,
 `make mirror_noise`, `make sampler`, `make bias`, `make slow_vh`, `make cal_cosim`, `make amp_gain`,
 `make mirror_density`) use the design configuration `benches/blocks.toml`, which holds no rows of
 its own and also defines the crossing corners, for example
@@ -94,7 +96,8 @@ its own and also defines the crossing corners, for example
 The project needs the sign-off command `signoff`, which is installed on the design machines and in
 CI. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in `signoff/pending` with its reason. The other tools are ngspice with
-d_cosim, Icarus Verilog, Magic, Netgen, KLayout and Python 3 with NumPy and pytest.
+d_cosim, Icarus Verilog, Magic, Netgen, KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts
+(found through FLOW_HOME), and Python 3 with NumPy, SciPy, Matplotlib and pytest.
 
 ## Layout of the repository
 
@@ -103,7 +106,9 @@ d_cosim, Icarus Verilog, Magic, Netgen, KLayout and Python 3 with NumPy and pyte
 | ip/ | one SPICE subcircuit a block, and noise_amp and trng_core above them |
 | layout/ | Magic scripts of the drawn cells, and the finger merge of their extracted netlists |
 | rtl/ | trng_cal.sv, the calibration logic |
-| benches/ | ngspice decks and the bench scripts |
+| benches/ | ngspice decks, the bench scripts and the testbench of trng_cal |
+| model/ | the jitter model, the calibration model and the statistics of the raw bits |
+| flow/ | OpenROAD flow configuration, constraints and scripts of trng_cal |
 | signoff/ | trng.toml, noise_amp.toml, noise_mirror.toml, the locked limits and pending |
 | tests/ | pytest cases of the measurement code, and tests/faults/ with the planted faults |
-| doc/ | design review, design notes and failures |
+| doc/ | datasheet, design review, design notes and failures |
