@@ -7,7 +7,7 @@ SAMPLES ?=
 
 sim = $(SIGNOFF) sim $(2) $(1) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
-.PHONY: all setup rtl gds extract test psrr_corners pytest signoff pending whole jitter loop startup psrr \
+.PHONY: all setup rtl gds extract test psrr_corners pytest signoff pending whole jitter model loop startup psrr \
         mirror_noise slowloop slow_vh ring sampler bias amp_gain mirror_density cal_cosim plots clean
 
 all: whole
@@ -52,7 +52,7 @@ build/merged/%.spice: build/gds/%.gds layout/merge_fingers.py
 whole: setup rtl extract
 	$(call sim,whole,$(CONFIG))
 
-jitter loop startup psrr: setup extract
+jitter model loop startup psrr: setup extract
 	$(call sim,$@,$(CONFIG))
 
 mirror_noise slowloop slow_vh ring sampler bias amp_gain mirror_density: setup extract

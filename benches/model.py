@@ -1,0 +1,266 @@
+"""Jitter model: block simulations at the corner, then slow edges, raw bits and calibration in Python."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from decks import ROOT, code_params, deck, ngspice  # noqa: E402
+from estimate import noise_rms  # noqa: E402
+from model_waves import (comparator_delay, held_state, initial_solution, mean_magnitude, period_and_duty,  # noqa: E402
+                         ramp_slopes, slow_edges)
+from waves import MeasureError, figure, read_table  # noqa: E402
+
+from model.calibration import REFERENCE_PERIOD, calibrate  # noqa: E402
+from model.edges import BAND, TONE_AMPLITUDE, TONE_FREQUENCY, Loop, ModelError, Ring, Tone, raw_bits  # noqa: E402
+from model.statistics import BitFileError, read_bits, stream_report, write_bits  # noqa: E402
+
+RELEASE = 0.1e-6
+SUPPLY_STEP = 0.05
+STEP_SETTLE = 30e-9
+RING_STEP = 0.2e-6
+RING_STOP = 0.34e-6
+RING_START = 30e-9
+BITS = 10**6
+RESETS = 10000
+WINDOWS_AFTER = 8
+SEED = 1990
+TRIM_NODES = ["t0", "t1", "t2", "t3", "t4"]
+
+
+class Blocks:
+    """Block simulations of one corner, each run once and only when the model first needs it."""
+
+    def __init__(self, folder, vdd):
+        self.folder = folder
+        self.vdd = vdd
+        self.slopes, self.delays, self.runs = {}, {}, {}
+        self.reset_state = None
+        self.sides = None
+        self.comparator()
+
+    def run(self, body, name, extra=()):
+        return ngspice(deck(ROOT / "benches" / body, self.folder, name, extra), self.folder)
+
+    def comparator(self):
+        values = self.run("model_comparator.sp", "comparator.sp")
+        up, down = values["up_threshold_mv"] * 1e-3, values["down_threshold_mv"] * 1e-3
+        self.up, self.down = up, down
+        self.threshold = (up - down) / 2
+        self.offset = (up + down) / 2
+        self.threshold_per_volt = (values["up_mv_per_v"] - values["down_mv_per_v"]) / 2 * 1e-3
+        self.offset_per_volt = (values["up_mv_per_v"] + values["down_mv_per_v"]) / 2 * 1e-3
+        if not self.threshold > 0:
+            raise MeasureError("the comparator shows no hysteresis")
+
+    def delay(self, code):
+        if code not in self.delays:
+            slope = self.slope(code)
+            self.run("model_delay.sp", f"delay{code}.sp", [f".param slope={slope:.6e}"])
+            table = read_table(self.folder / "delay.dat", ["time", "v(ramp)", "v(slow)"])
+            self.delays[code] = comparator_delay(table["time"], table["v(ramp)"], table["v(slow)"], self.vdd / 2, self.up, self.down)
+        return self.delays[code]
+
+    def loop_run(self, code, stop, step_time):
+        """One run of the slow loop from its operating point in reset.
+
+        The loop runs on in reset, so its operating point falls back on ngspice's transient op,
+        which costs more than the rest of a short run. The first run's initial solution is therefore
+        the starting point (uic) of the later ones, where only the trim bits and their switches differ.
+        """
+        extra = [code_params(code), f".param release={RELEASE:.4e} stop_time={stop:.4e} step_time={step_time:.4e} supply_step={SUPPLY_STEP}"]
+        if self.reset_state:
+            extra.append(f'.include "{self.reset_state}"')
+            extra += [f".ic v({node})={self.vdd * ((code >> bit) & 1)}" for bit, node in enumerate(TRIM_NODES)]
+        path = deck(ROOT / "benches" / "model_loop.sp", self.folder, f"loop{code}.sp", extra)
+        if self.reset_state:
+            text = path.read_text()
+            if ".tran 0.5n {stop_time}\n" not in text:
+                raise MeasureError("the loop deck lacks its .tran line")
+            path.write_text(text.replace(".tran 0.5n {stop_time}\n", ".tran 0.5n {stop_time} uic\n"))
+        ngspice(path, self.folder)
+        if not self.reset_state:
+            state = held_state(initial_solution(path.with_suffix(".log").read_text(errors="replace")), set(TRIM_NODES))
+            self.reset_state = self.folder / "reset_state.spice"
+            self.reset_state.write_text("\n".join(state) + "\n")
+        table = read_table(self.folder / "loop.dat", ["time", "sdiff", "v(slow)"])
+        rising, falling = slow_edges(table["time"], table["v(slow)"], self.vdd / 2, RELEASE)
+        edges = np.sort(np.concatenate((rising, falling)))
+        if edges.size == 0:
+            raise MeasureError(f"the slow loop does not run at code {code}")
+        return table, rising, edges
+
+    def period_estimate(self, code):
+        """A run length from the nearest simulated code, scaled by the pump's 14 + code units."""
+        if not self.slopes:
+            return 600e-9
+        known = min(self.slopes, key=lambda other: abs(other - code))
+        slope = self.slopes[known] * (14 + code) / (14 + known)
+        return 4 * self.threshold / slope + 4 * self.delays.get(known, 10e-9)
+
+    def slope(self, code):
+        """Slope at sp - sn, the mean of the rising and falling ramps' magnitudes.
+
+        The first run takes one ramp each way after the first slow edge past reset release. Later
+        runs stop after one full ramp, scaled by the first run's ratio of the mean to that ramp's
+        direction, since the pump's source and sink differ by about a percent.
+        """
+        if code not in self.slopes:
+            length = self.period_estimate(code)
+            ramps = 1.15 if self.sides else 1.65
+            for attempt in range(2):
+                stop = RELEASE + (ramps + attempt) * length
+                table, _, edges = self.loop_run(code, stop, 2 * stop)
+                try:
+                    slopes = ramp_slopes(table["time"], table["sdiff"], edges, edges[0], stop)
+                    if not self.sides:
+                        mean = mean_magnitude(slopes[:2])
+                        self.sides = {1.0: mean / slopes[slopes > 0][0], -1.0: -mean / slopes[slopes < 0][0]}
+                    break
+                except MeasureError:
+                    if attempt:
+                        raise
+            self.slopes[code] = abs(slopes[0]) * self.sides[float(np.sign(slopes[0]))]
+            self.runs[code] = stop - RELEASE
+        return self.slopes[code]
+
+    def final(self, code, period):
+        """Period and slope at the final code over two periods, then the slope after a supply step."""
+        step_time = RELEASE + 2.1 * period
+        stop = step_time + STEP_SETTLE + 1.1 * period
+        table, rising, edges = self.loop_run(code, stop, step_time)
+        time, sdiff = table["time"], table["sdiff"]
+        rising = rising[(rising >= edges[0]) & (rising < step_time)]
+        if rising.size < 2:
+            raise MeasureError(f"fewer than two rising slow edges before the supply step at code {code}")
+        before = ramp_slopes(time, sdiff, edges, edges[0], step_time)
+        after = ramp_slopes(time, sdiff, edges, step_time + STEP_SETTLE, stop)
+        same = before[np.sign(before) == np.sign(after[0])]
+        if same.size == 0:
+            raise MeasureError("no ramp before the supply step runs the same way as the one after it")
+        self.slopes[code] = mean_magnitude(before)
+        self.slope_per_volt = (abs(after[0]) / abs(same[-1]) - 1) / SUPPLY_STEP
+        self.runs[code] = stop - RELEASE
+        return rising[1] - rising[0]
+
+    def noise(self, code):
+        self.run("whole_noise.sp", "noise.sp", [code_params(code)])
+        spectrum = read_table(self.folder / "noise.dat", ["frequency", "onoise_spectrum"])
+        return spectrum["frequency"], spectrum["onoise_spectrum"]
+
+    def amplifier_per_volt(self):
+        values = self.run("model_psrr.sp", "psrr.sp")
+        return values["amplifier_mv_per_v"] * 1e-3
+
+    def ring(self):
+        extra = [f".param step_time={RING_STEP:.4e} supply_step={SUPPLY_STEP} stop_time={RING_STOP:.4e} record_time=0"]
+        self.run("model_ring.sp", "ring.sp", extra)
+        table = read_table(self.folder / "ring.dat", ["time", "v(fast)"])
+        time, fast = table["time"], table["v(fast)"]
+        period, duty = period_and_duty(time, fast, self.vdd / 2, RING_START, RING_STEP)
+        stepped, _ = period_and_duty(time, fast, (self.vdd + SUPPLY_STEP) / 2, RING_STEP + STEP_SETTLE, RING_STOP)
+        return Ring(period, duty, (period / stepped - 1) / SUPPLY_STEP)
+
+    def loop(self, code, amplifier_per_volt=0.0, slope_per_volt=0.0):
+        return Loop(self.threshold, self.delay(code), self.slope(code), self.threshold_per_volt,
+                    self.offset_per_volt, slope_per_volt, amplifier_per_volt)
+
+
+def fitted(blocks, amplifier_per_volt, slope_per_volt):
+    """Loops at every code: simulated where the search went, a straight line in the code elsewhere."""
+    codes = np.array(sorted(blocks.slopes))
+    slope_line = np.polyfit(codes, [blocks.slopes[code] for code in codes], 1)
+    delay_line = np.polyfit(codes, [blocks.delay(code) for code in codes], 1)
+
+    def loop_of(code):
+        if code in blocks.slopes:
+            return blocks.loop(code, amplifier_per_volt, slope_per_volt)
+        return Loop(blocks.threshold, float(np.polyval(delay_line, code)), float(np.polyval(slope_line, code)),
+                    blocks.threshold_per_volt, blocks.offset_per_volt, slope_per_volt, amplifier_per_volt)
+
+    return loop_of
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    rng = np.random.default_rng(SEED)
+    try:
+        blocks = Blocks(folder, vdd)
+
+        # the model's own search, noiseless, simulating each code when it first needs it
+        search = calibrate(blocks.loop, 1, rng, reference_phase=[0.5 * REFERENCE_PERIOD], slow_phase=[0.0],
+                           windows_after=1, record=True)
+        if search.settle_edges[0] == 0:
+            raise ModelError("the noiseless search never reached ready")
+        code = int(search.final_code[0])
+
+        model_period = blocks.loop(code).period
+        transistor_period = blocks.final(code, model_period)
+        model_period = blocks.loop(code).period
+
+        frequency, density = blocks.noise(code)
+        sigma = noise_rms(frequency, density, *BAND)
+        amplifier_per_volt = blocks.amplifier_per_volt() / 2
+        ring = blocks.ring()
+        loop = blocks.loop(code, amplifier_per_volt, blocks.slope_per_volt)
+        jitter = math.sqrt(2) * sigma / loop.slope
+
+        # raw bits with the tone, then the white part of the noise alone
+        bits = raw_bits(BITS, loop, ring, sigma, rng, Tone(phase=rng.uniform(0, 2 * math.pi)), frequency, density)
+        write_bits(folder / "bits.bin", bits)
+        report = stream_report(read_bits(folder / "bits.bin"))
+        white = stream_report(raw_bits(BITS, loop, ring, sigma, rng))
+
+        resets = calibrate(fitted(blocks, amplifier_per_volt, blocks.slope_per_volt), RESETS, rng,
+                           windows_after=WINDOWS_AFTER, sigma=sigma, frequency=frequency, density=density,
+                           tone_amplitude=TONE_AMPLITUDE, tone_frequency=TONE_FREQUENCY)
+
+        period_per_volt = (4 * blocks.threshold_per_volt / loop.slope
+                           - 4 * blocks.threshold * blocks.slope_per_volt / loop.slope)
+        print(figure("entropy_bits", report["entropy_bits"]))
+        print(figure("period_error_pct", abs(model_period - transistor_period) / transistor_period * 100))
+        print(figure("ready_14_pct", resets.ready_within(14) * 100))
+        print(figure("window_drop_pct", resets.window_drop_share() * 100))
+        print(figure("entropy_white_bits", white["entropy_bits"]))
+        print(figure("bias", report["bias"]))
+        print(figure("lag1", report["lag1"]))
+        print(figure("monobit_p", report["monobit_p"]))
+        print(figure("runs_p", report["runs_p"]))
+        print(figure("lag1_p", report["lag1_p"]))
+        print(figure("trim_code", code))
+        print(figure("slow_period_model_ns", model_period * 1e9))
+        print(figure("slow_period_tran_ns", transistor_period * 1e9))
+        print(figure("vh_mv", blocks.threshold * 1e3))
+        print(figure("offset_mv", blocks.offset * 1e3))
+        print(figure("delay_ns", loop.delay * 1e9))
+        print(figure("slope_mv_per_ns", loop.slope * 1e-6))
+        print(figure("sigma_sp_mv", sigma * 1e3))
+        print(figure("jitter_ns", jitter * 1e9))
+        print(figure("jitter_fast_periods", jitter / ring.period))
+        print(figure("fast_period_ns", ring.period * 1e9))
+        print(figure("duty_pct", ring.duty * 100))
+        print(figure("tone_mhz", TONE_FREQUENCY * 1e-6))
+        print(figure("amplifier_mv_per_v", amplifier_per_volt * 2e3))
+        print(figure("vh_mv_per_v", blocks.threshold_per_volt * 1e3))
+        print(figure("offset_mv_per_v", blocks.offset_per_volt * 1e3))
+        print(figure("slope_pct_per_v", blocks.slope_per_volt * 100))
+        print(figure("slow_period_ns_per_v", period_per_volt * 1e9))
+        print(figure("ring_frequency_pct_per_v", ring.frequency_per_volt * 100))
+        print(figure("ready_13_pct", resets.ready_within(13) * 100))
+        print(figure("resets", RESETS))
+        print(figure("windows_after_ready", resets.after_ready.size))
+        print("search: " + ", ".join(f"code {trial}" for trial in search.codes[0]) + f", window counts {search.counts[0]}")
+        print("simulated codes: " + ", ".join(f"{trial} ({blocks.runs[trial] * 1e6:.2f} us)" for trial in sorted(blocks.runs)))
+    except (MeasureError, ModelError, BitFileError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

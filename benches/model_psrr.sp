@@ -1,0 +1,42 @@
+noise amplifier differential output per volt of supply at 2 MHz
+vdd vdd 0 {vdd}
+
+* external 1 ua bias from a quiet reference supply
+vext ext 0 1.8
+iext ext ibias 1u
+rext ext ibias 50meg
+xbias vdd 0 ibias ib_a ib_b ibamp ib_tri ib_cmp ib_ring trng_bias
+vring vdd ib_ring 0
+vtri vdd ib_tri 0
+
+* estimated wire load, 20 ff a bias net
+cwirea ib_a 0 20f
+cwireb ib_b 0 20f
+cwireamp ibamp 0 20f
+
+* out of reset
+vrst rst 0 0
+
+xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
+xamp vdd 0 ibamp rst np nn ap an noise_amp
+
+* next stage as load: the triangle and the comparator on sp and sn. the pump's bias is left open,
+* so tp and tn rest at the amplifier's common mode through the summing resistors, since a static
+* pump with mismatched source and sink currents would drive them to a rail
+vmid mid 0 {vdd/2}
+vcode code 0 0
+xtriangle vdd 0 pumpoff rst code mid mid vdd code code code code ap an sp sn triangle
+xcomparator vdd 0 ib_cmp sp sn slow slowb comparator
+cslow slow 0 30f
+cslowb slowb 0 15f
+
+.control
+set num_threads=1
+save ap an
+op
+alter vdd acmag=1
+ac lin 1 2meg 2meg
+let amplifier_mv_per_v = 1000*mag(v(ap)-v(an))
+echo "amplifier_mv_per_v = $&amplifier_mv_per_v"
+.endc
+.end
