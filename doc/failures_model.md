@@ -58,9 +58,12 @@ half period moves by about 1.4 ns, with an envelope that varies at the 10 kHz al
 against the slow clock. The first-order Markov estimate from bias and lag-1 correlation takes that
 slow, deterministic modulation for randomness. The entropy row as specified therefore does not show a loss of jitter
 while the tone is present, and entropy_white_bits and jitter_fast_periods are the figures that do.
-The bench takes the threshold sensitivities at dc. A trial run of the comparator deck at tt with a
-20 mV, 2.1 MHz supply tone and a triangle at the loop's slope, outside the bench, gave -21.7 and
--25.8 mV/V for the upper and lower thresholds, so the offset moves by -24 mV/V at 2 MHz against
--21 mV/V at dc while the hysteresis moves by only 2 mV/V against 56 mV/V. The offset path is
-therefore no artefact of the dc reading. The planted fault is a ring output pull-up drawn at ten times its length, which moves
+The bench takes the threshold sensitivities at dc. Two trial runs of the comparator deck at tt,
+outside the bench, applied a 20 mV supply tone with a triangle at the loop's slope and fitted each
+trip level against the supply at that moment. At 2.1 MHz the upper and lower thresholds moved by
+-21.7 and -25.8 mV/V, an offset of -24 mV/V against -21 mV/V at dc. At 1.99 MHz the upper
+threshold moved by -23.2 mV/V but the lower one by only -1.1 mV/V. The hysteresis part is much
+smaller at these frequencies than at dc (56 mV/V), as its filter predicts, but the offset at
+2 MHz is not settled by these two runs, and a bench reading of it waits until the difference is
+understood. The planted fault is a ring output pull-up drawn at ten times its length, which moves
 the duty, and the summing fault is not kept.
