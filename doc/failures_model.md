@@ -48,22 +48,24 @@ and the difference has not been resolved.
 ## Entropy with collapsed jitter
 
 The circuit fault first tried for the model tied the first segment of the sn summing resistor to
-ap, so that the amplified noise reached sp and sn as common mode. On a patched copy at tt the
-noise at sp - sn fell from 4.72 to 0.57 mV and the jitter from 1.18 to 0.15 fast periods, and the
-entropy of the white part alone fell to 0.970 bits. With the 20 mV tone the entropy was still
-0.9975 bits and the row was met. Trials of the model with one path of the tone left out at a time
-showed that the comparator offset carries the effect. The offset moves with the supply by
--21 mV/V at dc at tt, and crossings 250 ns apart see a tone near 2 MHz in opposite phase, so every
-half period moves by about 1.4 ns, with an envelope that varies at the 10 kHz alias of 1.99 MHz
-against the slow clock. The first-order Markov estimate from bias and lag-1 correlation takes that
-slow, deterministic modulation for randomness. The entropy row as specified therefore does not show a loss of jitter
+ap, so that the amplified noise reached sp and sn as common mode. On a patched copy at tt the noise
+at sp - sn fell from 4.72 to 0.57 mV and the jitter from 1.18 to 0.15 fast periods, and the entropy
+of the white part alone fell to 0.970 bits. With the 20 mV tone the entropy was still 0.9975 bits
+and the row was met. Trials of the model with one path of the tone left out at a time showed that
+the comparator offset carries the effect. The offset moves with the supply by -21 mV/V at dc at tt,
+and crossings 250 ns apart see a tone near 2 MHz in opposite phase, so every half period moves by
+about 1.4 ns, with an envelope that varies at the 10 kHz alias of 1.99 MHz against the slow clock.
+The first-order Markov estimate from bias and lag-1 correlation takes that slow, deterministic
+modulation for randomness. The entropy row as specified therefore does not show a loss of jitter
 while the tone is present, and entropy_white_bits and jitter_fast_periods are the figures that do.
+
 The bench takes the threshold sensitivities at dc. Two trial runs of the comparator deck at tt,
 outside the bench, applied a 20 mV supply tone with a triangle at the loop's slope and fitted each
 trip level against the supply at that moment. At 2.1 MHz the upper and lower thresholds moved by
--21.7 and -25.8 mV/V, an offset of -24 mV/V against -21 mV/V at dc. At 1.99 MHz the upper
-threshold moved by -23.2 mV/V but the lower one by only -1.1 mV/V. The hysteresis part is much
-smaller at these frequencies than at dc (56 mV/V), as its filter predicts, but the offset at
-2 MHz is not settled by these two runs, and a bench reading of it waits until the difference is
-understood. The planted fault is a ring output pull-up drawn at ten times its length, which moves
-the duty, and the summing fault is not kept.
+-21.7 and -25.8 mV/V, an offset of -24 mV/V against -21 mV/V at dc. At 1.99 MHz the upper threshold
+moved by -23.2 mV/V but the lower one by only -1.1 mV/V. The hysteresis part is much smaller at
+these frequencies than at dc (56 mV/V), as its filter predicts, but the offset at 2 MHz is not
+settled by these two runs, and a bench reading of it waits until the difference is understood.
+
+The planted fault is a ring output pull-up drawn at ten times its length, which moves the duty, and
+the summing fault is not kept.
