@@ -3,22 +3,22 @@
 ## Operating point of the slow loop
 
 The slow loop keeps oscillating in reset, because the pump runs into the precharge gates and the
-comparator still switches. The deck therefore has no stable operating point. Newton iteration,
-gmin stepping and source stepping all fail, and ngspice falls back on its transient op, which by
-default runs a 10 us pseudo-transient. That took about 17 s at tt and 28 to 36 s at ff_hot, more
-than the rest of a run of under 2 us, and the first cut of the model bench spent about 140 s of CPU
-at ff_hot against its budget of 150 s. The model bench now runs the transient op for 4 us, which
-gave the same loop at ff_hot and code 16 (periods 465.7 to 466.4 ns against 465.6 to 467.2 ns,
-slopes within 0.1 %), and only the first loop run of a corner computes it. The later runs start
-with `uic` from that run's initial solution, with their own trim bits.
+comparator still switches. The deck therefore has no stable operating point. Newton iteration, gmin
+stepping and source stepping all fail, and ngspice falls back on its transient op, which by default
+runs a 10 us pseudo-transient. That took about 17 s at tt and 28 to 36 s at ff_hot, more than the
+rest of a run of under 2 us, and the first cut of the model bench spent about 140 s of CPU at
+ff_hot against its budget of 150 s. The model bench now runs the transient op for 4 us, which gave
+the same loop at ff_hot and code 16 (periods 465.7 to 466.4 ns against 465.6 to 467.2 ns, slopes
+within 0.1 %), and only the first loop run of a corner computes it. The later runs start with `uic`
+from that run's initial solution, with their own trim bits.
 
 ## First period after the operating point
 
 Started from its own operating point, the loop at tt and code 15 gave a first period of 500.7 ns
-and a first ramp of 0.615 mV/ns, against 494.0 to 494.2 ns and 0.605 mV/ns over the next 3 us.
-The bench read this first period and put the model 1.2 % off. Started from the held state of the
-first run, the first period was 493.8 ns and every ramp was steady from the first one, so the held
-state is also the better start.
+and a first ramp of 0.615 mV/ns, against 494.0 to 494.2 ns and 0.605 mV/ns over the next 3 us. The
+bench read this first period and put the model 1.2 % off. Started from the held state of the first
+run, the first period was 493.8 ns and every ramp was steady from the first one, so the held state
+is also the better start.
 
 ## Ring bias after a supply ramp
 
@@ -31,19 +31,20 @@ apart by `.ic`, and the ring then runs at 9.311 ns from its first period.
 ## Supply sensitivities
 
 After a 50 mV supply step the ring period falls by about 1.2 % and recovers over several hundred
-nanoseconds, as the bias filters catch up. The bench reads the ring over the 110 ns that follow
-the step by 30 ns, and the pump slope on the first full ramp after it, which is closer to what a
-tone near 2 MHz sees than a dc sweep. These sensitivities are estimates. The comparator thresholds are read at dc, which is pessimistic, because the
-supply-following part of the hysteresis current is filtered at about 190 kHz.
+nanoseconds, as the bias filters catch up. The bench reads the ring over the 110 ns that follow the
+step by 30 ns, and the pump slope on the first full ramp after it, which is closer to what a tone
+near 2 MHz sees than a dc sweep. These sensitivities are estimates. The comparator thresholds are
+read at dc, which is pessimistic, because the supply-following part of the hysteresis current is
+filtered at about 190 kHz.
 
 ## Ready drops against the whole bench
 
-The model gives 0.9, 2.4 and 0.9 % of the two-period windows after ready outside 30 to 35 counts at tt, ss_cold and
-ff_hot. The whole bench of the CI runs of 8ecef5f and b25ad6a saw 6 of 56 windows drop ready, and
-the review's Monte Carlo gave about 2 to 5 % at E of 10 to 13 ns. The model keeps the mean period
-at its noiseless value, while the transistor loop with noise ran 0.9 % long in the review's 100 us
-transient. The 56 windows of the whole bench are too few to tell the rates apart with confidence,
-and the difference has not been resolved.
+The model gives 0.9, 2.4 and 0.9 % of the two-period windows after ready outside 30 to 35 counts at
+tt, ss_cold and ff_hot. The whole bench of the CI runs of 8ecef5f and b25ad6a saw 6 of 56 windows
+drop ready, and the review's Monte Carlo gave about 2 to 5 % at E of 10 to 13 ns. The model keeps
+the mean period at its noiseless value, while the transistor loop with noise ran 0.9 % long in the
+review's 100 us transient. The 56 windows of the whole bench are too few to tell the rates apart
+with confidence, and the difference has not been resolved.
 
 ## Entropy with collapsed jitter
 
