@@ -4,8 +4,8 @@ Design review
 The plan was reviewed twice before design work. The first review worked concrete cases through
 ordinary operation, limits and mode changes, and the budgets. The second review read the plan and
 the specification again and found the cases C1 to C4. The review of the first cut gave R1 to R7 and
-that of the revised plan P1 to P5. Q1 was found while the revised triangle, comparator and precharge
-were read for this issue. Each finding is listed with its failing case, its severity, the fix taken
+that of the revised plan P1 to P5. Q1 was found while the revised triangle, comparator and
+precharge were read, and M1 and M2 with the jitter model. Each finding is listed with its failing case, its severity, the fix taken
 and the test or run that covers it. A test marked *to come* does not exist yet and its row stands in
 ``signoff/pending``. Met and unmet refer to the schematic at the corners tt, ss_cold and ff_hot, as
 run by ``signoff sim`` on the benches named, unless a row says extracted.
@@ -76,7 +76,8 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
        (n0 + 2 n1 + 2 n2 + 2 n3 + n4)/S and its sigma is sqrt(7) E. The noise is muted during the
        search and the first verification (P1), E is held between 1.05 and 1.35 fast periods, and
        the model runs the counting on jittered edges and reports the ready-drop rate.
-     - model bench (to come); whole bench with injected noise (present)
+     - model bench, window_drop_pct printed (present: 0.9, 2.4 and 0.9 % at tt, ss_cold and
+       ff_hot); whole bench with injected noise (present); see M2
    * - B5
      - The triangle's common mode settles through 2 R_sum C = 5 us at power-up, so the whole run
        is about 18 us.
@@ -100,7 +101,8 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
        reset in ten misses the first verification. trng_cal mutes the noise from reset until ready
        (P1), so the search and the first verification are deterministic. The share of later
        windows that drop ready is counted by the model over many seeds.
-     - model bench (to come)
+     - model bench, own row ready_14_pct at every corner over 10,000 resets (present, met at
+       100 %)
    * - C3
      - Capacitance from the mirror's reference node to vss draws a supply current that the
        mirror multiplies by 20, limiting rejection to 25 to 34 dB with mismatch.
@@ -186,7 +188,7 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
        while the common mode passes. A first switch 100 k into the summing resistors changed the
        share of the ramp at sp - sn and left the slow clock 11 % fast after the mute
        (doc/failures_calibration.md).
-     - whole bench (mute_periods, settle_periods); the model for the later windows (to come)
+     - whole bench (mute_periods, settle_periods); model bench (ready_14_pct, window_drop_pct)
    * - P2
      - Long res_high_po resistors are RC lines that the kit models as lumped.
      - serious
@@ -221,4 +223,22 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
        is not what limits supply rejection. A fix (a keeper on pre, or the switch wells on a rail)
        changes the drawn core and waits for its next layout change.
      - review_q1_floating_precharge in pending
+   * - M1
+     - With the amplified noise lost (the sn summing resistor tied to ap on a patched copy at tt)
+       the jitter falls to 0.15 fast periods, but the model's entropy with the 20 mV tone stays at
+       0.9975 bits and meets its row. The comparator offset moves with the supply (-21 mV/V at
+       dc), so the tone modulates every half period by about 1.4 ns, and the estimate from bias
+       and lag-1 correlation takes this slow, deterministic movement for randomness.
+     - moderate
+     - Open. The model also prints the entropy of the white noise alone (0.970 bits in that case),
+       and the jitter row catches a lost noise path (mute_switch_swapped). The offset's response to
+       a tone near 2 MHz is not settled (doc/failures_model.md).
+     - model_tone_offset in pending
+   * - M2
+     - The whole bench drops ready in 6 of 56 windows after ready, while the model gives 0.9 to
+       2.4 % of windows, where six or more in 56 have a chance of about 0.2 %.
+     - moderate
+     - Open. The model keeps the noiseless mean period, while the noisy transistor loop ran 0.9 %
+       long in the review's transient. The cause is not found.
+     - review_c2_drop_share in pending
 

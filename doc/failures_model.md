@@ -43,8 +43,10 @@ The model gives 0.9, 2.4 and 0.9 % of the two-period windows after ready outside
 tt, ss_cold and ff_hot. The whole bench of the CI runs of 8ecef5f and b25ad6a saw 6 of 56 windows
 drop ready, and the review's Monte Carlo gave about 2 to 5 % at E of 10 to 13 ns. The model keeps
 the mean period at its noiseless value, while the transistor loop with noise ran 0.9 % long in the
-review's 100 us transient. The 56 windows of the whole bench are too few to tell the rates apart
-with confidence, and the difference has not been resolved.
+review's 100 us transient. Six drops or more in 56 windows have a chance of about 0.2 % at a rate of
+2.4 % and far less at 0.9 %, so the whole bench drops ready more often than the model, even
+allowing that its windows are few. The cause has not been found, and the difference stands in
+signoff/pending.
 
 ## Entropy with collapsed jitter
 
