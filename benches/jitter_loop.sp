@@ -35,6 +35,9 @@ csn sn 0 8f
 .tran 0.5n {stop_time}
 
 .control
+* the loop runs on in reset, so its operating point comes from ngspice's transient op. 4 us of it
+* gives the same loop as the default 10 us in less than half the time
+optran 0 0 0 100n 4u 0
 run
 let half = v(vdd)[length(v(vdd)) - 1]/2
 meas tran first when v(slow)=half rise=2 td=0.301u

@@ -129,6 +129,19 @@ def model(runs, out):
     save(figure, out / "model.png")
 
 
+def routing(runs, out):
+    picture = runs / "trng/spec/flow/tt/orfs/reports/sky130hd/trng_cal/base/final_routing.webp.png"
+    if not picture.is_file():
+        raise SystemExit(f"curves: {picture} is missing")
+    image = plt.imread(picture)
+    figure, axes = plt.subplots(figsize=(3.2, 3.2 * image.shape[0] / image.shape[1]), dpi=110)
+    axes.imshow(image)
+    axes.set_axis_off()
+    figure.subplots_adjust(0, 0, 1, 1)
+    figure.savefig(out / "layout_trng_cal.png")
+    plt.close(figure)
+
+
 def main(runs, out):
     runs, out = Path(runs), Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -136,6 +149,7 @@ def main(runs, out):
     noise_density(runs, out)
     corners(runs, out)
     model(runs, out)
+    routing(runs, out)
     return 0
 
 

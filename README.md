@@ -21,6 +21,9 @@ ibias 1 uA -> trng_bias --> cascoded bias currents to every block
 
 ## Results
 
+The [datasheet](doc/datasheet.md) gives the pins, the operating conditions, the calibration timing, the
+minimum reset time, the rule for ready drops and every result with the run that made it.
+
 The noise amplifier's two leaves and the high-noise mirror are drawn, and every bench simulates
 them from their extracted netlists (capacitance only, fingers merged by layout/merge_fingers.py).
 The triangle, the comparator, the ring, the sampler and trng_bias are schematics with junction
@@ -47,17 +50,26 @@ a transient. `signoff run` in .ci/run repeats every row and prints the figures i
 | whole circuit: slow periods from reset release to ready | at most 14 | 13 | 13 | 13 | whole, extracted (1) |
 | whole circuit: slow clock after trim (final code) | 1.8 to 2.2 MHz | 2.02 (15) | 2.01 (16) | 2.09 (15) | whole, extracted (1) |
 | whole circuit: supply power | at most 2.0 mW at tt | 0.49 | 0.43 | 0.57 | whole, extracted (1) |
+| raw-bit entropy, 20 mV supply tone at 1.99 MHz | at least 0.997 bits (stretch 0.999) | 0.99998 | 0.99998 | 0.99997 | model (1) |
+| calibrated slow period, model against transistors | at most 5 % | 0.53 | 1.56 | 2.14 | model (1) |
+| resets ready within 14 slow periods, of 10,000 | at least 99 % (own row) | 100 | 100 | 100 | model (1) |
+| two-period windows after ready that drop ready | | 0.87 % | 2.36 % | 0.86 % | model (1) |
+| trng_cal testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, RTL in Icarus (1) |
+| trng_cal setup slack (slow), hold slack (fast), 5 % derate | at least 0 ns | 23.98, 0.225 | | | flow (1) |
+| trng_cal routing violations | 0 | 0 | | | flow (1) |
 
-(1) `signoff run signoff/trng.toml` in `bash .ci/run` on a clean clone of 8ecef5f. The four
+(1) `signoff run signoff/trng.toml` in `bash .ci/run` on a clean clone of 803643a, which gave the
+same whole-circuit figures as the earlier run of 8ecef5f. The four
 mismatch samples at tt gave 2.02 to 2.08 MHz at codes 14 to 17, 13 periods to ready and 7 to 9 bit
 edges. In the 16 slow periods after ready first rose, ready dropped for one two-period window and
 came back six times in the seven runs, in 6 of their 56 windows: twice at ff_hot and in tt sample
-1, once in tt samples 2 and 4.
+1, once in tt samples 2 and 4. The model's share of dropping windows is much lower, and the
+difference is open (doc/design_review.rst, M2).
 
 The psrr row holds its 20 samples at tt in CI; `make psrr_corners` runs ss_cold and ff_hot. The
 start-up row is not met: reset must stay high about 4 us after the supply ramp, and with that hold
 the three corners and three of the four crossings settle within 1.8 us of the release, while
-ss_cold_rc_low takes 5.2 us (doc/crossings.md). The jitter is
+ss_cold_rc_low takes 5.2 us (doc/crossings.md), so the datasheet asks for a 10 us hold. The jitter is
 held near its floor rather than at the 1.5 stretch, because the count noise of a calibration window
 is sqrt(7) times the period jitter and the ready window is 30 to 35 counts. The open rows and parts
 are listed in `signoff/pending`.
@@ -81,9 +93,11 @@ signoff/noise_amp.toml and signoff/noise_mirror.toml. The pictures are made by
 Icarus, runs the pytest cases, builds the GDS of the drawn cells into build/gds with their Magic
 scripts, extracts and merges their netlists, runs `signoff run` on signoff/trng.toml,
 signoff/noise_amp.toml and signoff/noise_mirror.toml, prints the run time of every bench and prints
-`signoff/pending`. On the 8-core design machine `bash .ci/run` took 35 minutes and 194 minutes of
-CPU (clean clone of 8ecef5f), within the budget of about 200 core-minutes; the seven whole runs are
-most of it (doc/failures_extraction.md, Run time).
+`signoff/pending`. On the 8-core design machine `bash .ci/run` took 32 minutes and 200 minutes of
+CPU on a clean clone of 803643a, at the budget of about 200 core-minutes. The seven whole runs are
+most of it (doc/failures_extraction.md, Run time). After that run the jitter bench's slow-loop
+runs got a shorter transient operating point, which took its run at tt from 258 to 144 s of CPU
+(`signoff sim signoff/trng.toml jitter --corner tt`, run alone).
 Other targets run one bench at one corner, for example `make jitter CORNER=ss_cold`,
 `make model CORNER=ff_hot` or `make psrr SAMPLES=20`. `make logic` runs the testbench of trng_cal in
 Icarus and `make flow` the OpenROAD flow, each once. `make curves` draws the datasheet's curves from

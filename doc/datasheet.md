@@ -52,9 +52,9 @@ ibias 1 uA -> trng_bias --> cascoded bias currents to every block
 | vss | ground | |
 | ibias | input | 1 uA bias current into the pin, from a source of at least 100 Mohm |
 | clk | input | 32 MHz reference clock of trng_cal |
-| rst | input | analog reset, active high; precharges the triangle and the amplifier's coupling nodes |
-| rst_n | input | reset of trng_cal, active low; released with rst |
-| slow | output | slow clock, about 2 MHz after calibration; a raw bit is latched on each rising edge |
+| rst | input | analog reset, active high, which precharges the triangle and the amplifier's coupling nodes |
+| rst_n | input | reset of trng_cal, active low and asynchronous, released with rst |
+| slow | output | slow clock of about 2 MHz after calibration, whose rising edge latches the raw bit |
 | bit | output | raw bit, valid 1 ns after the rising edge of slow |
 | ready | output | calibration done and the last count window in range |
 | trim[4:0] | output | trim code found by the search, for test |
@@ -69,7 +69,7 @@ mute connects trng_cal to the core inside the macro.
 | temperature | -40 | 27 | 85 | C |
 | bias current ibias | | 1.0 | | uA |
 | reference clock clk | | 32 | | MHz |
-| reset hold after vdd reaches 1.62 V | 10 | | | us |
+| reset hold after the supply ramp | 10 | | | us |
 | supply tone at 2 MHz that the entropy figure holds | | | 20 | mV |
 
 ## Calibration timing
@@ -79,9 +79,11 @@ the synchronised level at release, so a slow clock that is already high is not t
 Each window runs from a rising slow edge to the second one after it and decides one bit of the
 trim, most significant first, keeping the bit while the count is 32 or more. The new trim is
 applied at the edge that closes a window, which also opens the next one. One more window verifies
-the final code. ready, trim and mute change 2 to 3 reference cycles after the slow edge that closes a
-window. Reset release to ready takes one period to the first edge, ten periods for the
-search and two for the verification, 13 slow periods or about 6.5 us. mute falls when ready rises.
+the final code. ready, trim and mute change 2 to 3 reference cycles after the slow edge that
+closes a window. Reset release to ready takes one period to the first edge, ten periods for the
+search and two for the verification, 13 slow periods or about 6.5 us. Depending on where the
+release falls against the slow clock, ready can come one period later, and the model gives 13
+periods in about 90 % of resets and 14 in the others. mute falls when ready rises.
 
 After ready, each window's count must lie in 30 to 35. ready falls at the close of a window whose
 count is below 30, and as soon as a running count passes 35, so a slow clock that stops drops it.
@@ -89,10 +91,13 @@ The counter saturates at 127 and never wraps.
 
 ## Minimum reset time
 
-The noise chain must settle before calibration uses the triangle. rst and rst_n must stay asserted
-at least 10 us after vdd reaches 1.62 V. The whole-circuit runs hold reset 4 us after the supply
-ramp at the three corners; the slowest crossing corner (slow transistors, -40 C, 1.62 V, low
-resistors) needed 9.2 us for the noise amplifier to settle after the ramp.
+The noise chain must settle before calibration uses the triangle, so rst and rst_n must stay
+asserted at least 10 us after the supply ramp. The whole-circuit runs of the results hold reset
+4 us after the ramp, which is enough at tt, ss_cold and ff_hot. At the worst crossing corner (slow
+transistors, -40 C, 1.62 V, low resistors) the noise amplifier's output settled 9.2 us after the
+ramp with a 4 us hold (startup bench, doc/crossings.md), so 10 us leaves 0.8 us of margin there. No
+whole-circuit run has been made with a 10 us hold. The start-up row of the specification (2.0 us)
+is not met.
 
 ## Ready drops
 
@@ -112,8 +117,84 @@ and ready drops for that window. The host must treat ready as follows:
 
 ## Results
 
-RESULTS
+All figures below come from `bash .ci/run` on a clean clone of 803643a, which runs `signoff run`
+on signoff/trng.toml, signoff/noise_amp.toml and signoff/noise_mirror.toml, unless a row names
+another run. *Extracted* means that the noise amplifier's two leaves and the high-noise mirror are
+simulated from their extracted layout (capacitance only) and the triangle, the comparator, the
+ring, the sampler and trng_bias from their schematics with junction areas and estimated wire
+loads. *Model* means the Python jitter model of the model bench, which takes its parameters from
+its own block simulations of the extracted core at the same corner. The jitter figures are
+estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in
+a transient.
+
+| quantity | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| slow clock after calibration (MHz) | 1.8 to 2.2 | 2.02 | 2.01 | 2.09 | whole, extracted |
+| final trim code | 4 to 27 | 15 | 16 | 15 | whole, extracted |
+| reset release to ready (slow periods) | at most 14 | 13 | 13 | 13 | whole, extracted |
+| raw-bit changes in 16 slow periods after ready | at least 2 | 10 | 7 | 6 | whole, extracted |
+| supply power (mW) | at most 2.0 at tt | 0.49 | 0.43 | 0.57 | whole, extracted |
+| slow-period jitter over the fast period (rms) | at least 1.0, stretch 1.5 | 1.23 | 1.28 | 1.23 | jitter, extracted, estimate |
+| slow-period jitter (ns rms) | | 11.5 | 13.0 | 10.4 | jitter, extracted, estimate |
+| noise at sp - sn, 200 kHz to 100 MHz (mV rms) | | 4.72 | 4.81 | 4.80 | jitter, extracted, estimate |
+| ring period (ns) and duty at the sampler (%) | | 9.31, 50.3 | 10.21, 50.3 | 8.49, 50.3 | model bench, schematic |
+| hysteresis V_H (mV) and comparator delay (ns) | | 71.3, 6.2 | 60.0, 8.7 | 81.5, 5.9 | model bench, schematic |
+| phase margin, differential and common-mode loop (deg) | at least 55 | 89.1, 86.6 | 114.6, 87.1 | 73.1, 87.9 | loop, extracted |
+| phase margin in reset (deg) | at least 55 | 99.8, 68.6 | 92.3, 73.0 | 103.0, 69.7 | loop, extracted |
+| supply rejection at 2 MHz, worst of 20 samples (dB) | at least 40 at tt | 41.1 | 36.5 (1) | 41.1 (1) | psrr, extracted |
+| noise chain settled after the supply ramp (us) | at most 2.0, unmet | 2.7 | 10.1 | 8.6 | startup, extracted |
+| raw-bit entropy with a 20 mV tone at 1.99 MHz (bits) | at least 0.997, stretch 0.999 | 0.99998 | 0.99998 | 0.99997 | model, 10^6 bits |
+| raw-bit entropy with white noise alone (bits) | | 0.99998 | 0.99998 | 0.99998 | model, 10^6 bits |
+| bias and lag-1 correlation | | 0.0028, -0.0012 | 0.0028, -0.0006 | 0.0035, -0.0001 | model, 10^6 bits |
+| calibrated period, model against transistors (%) | at most 5 | 0.53 | 1.56 | 2.14 | model |
+| resets ready within 14 slow periods (%) | at least 99 | 100 | 100 | 100 | model, 10,000 resets |
+| resets ready within 13 slow periods (%) | | 90.5 | 90.8 | 90.4 | model, 10,000 resets |
+| windows after ready that drop ready (%) | | 0.87 | 2.36 | 0.86 | model, 80,000 windows (2) |
+| trng_cal testbench failures and unknown outputs | 0 and 0 | 0, 0 | | | logic, RTL in Icarus |
+| trng_cal setup slack at the slow and hold slack at the fast Liberty corner, 5 % derate (ns) | at least 0 | 23.98, 0.225 | | | flow |
+| trng_cal routing violations | 0 | 0 | | | flow |
+| trng_cal power (mW), cells and area (um2) | | 0.077, 107, 1,309 | | | flow, typical Liberty |
+
+(1) The psrr row holds its 20 samples at tt. The ss_cold and ff_hot figures come from the psrr
+bench with `--samples 20` at each corner on the present drawn core (doc/failures_extraction.md,
+Supply rejection), and ss_cold misses 40 dB.
+
+(2) The whole bench, with seeded noise injected at np and nn, dropped ready in 6 of the 56
+two-period windows that followed the first ready over its seven runs. The model's rate would make
+that outcome unlikely, and the difference is open.
+
+The model's entropy is taken from bias and lag-1 correlation as the entropy rate of a first-order
+Markov chain fitted to the stream, without post-processing. The monobit and runs tests flag the raw
+stream at every corner, because a duty of 50.3 % is a real bias over 10^6 bits. Note that the
+supply tone moves the comparator's offset and so modulates every half period deterministically,
+which this estimate counts as randomness. With the amplified noise lost, the entropy with the tone
+still read 0.9975 bits while the white-noise entropy fell to 0.970 bits, so the jitter row and the
+white-noise entropy are the figures that show a loss of noise.
+
+| drawn cell | area (um2) |
+|---|---|
+| noise_amp_core | 5,820 |
+| noise_amp_network | 43,783 |
+| noise_mirror | 99,408 |
+| trng_cal, routed die (70 x 70 um) | 4,900 |
 
 ## Curves
 
-CURVES
+The curves are drawn by `make curves` (doc/curves.py) from the run folders of the CI run named
+above. The layout pictures of the drawn cells come from `make plots` and that of trng_cal from the
+flow's own routing picture in the same run.
+
+![Triangle at sp - sn and the slow clock at tt, final code, noiseless](triangle.png)
+
+![Noise density at sp - sn and at np over the corners](noise_density.png)
+
+![Jitter estimate and final trim code of the jitter bench over the corners](corners.png)
+
+![Model entropy and bias over the corners](model.png)
+
+| cell | picture |
+|---|---|
+| noise_amp_core | ![noise_amp_core](layout_noise_amp_core.png) |
+| noise_amp_network | ![noise_amp_network](layout_noise_amp_network.png) |
+| noise_mirror | ![noise_mirror](layout_noise_mirror.png) |
+| trng_cal | ![trng_cal](layout_trng_cal.png) |

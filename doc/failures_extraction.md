@@ -86,7 +86,16 @@ and sample 1 went on to 23 us, and samples 2 and 4 stopped at 20.9 and 20.2 us. 
 starts at the first ready after reset and keeps counting, and stops the run 30 ns after the 18th
 slow edge, one past the last edge read. The whole run at ff_hot with it stopped at 19.26 us, took
 822 s of CPU and gave the figures of the CI run of 8ecef5f. The dropped windows belong to the count
-noise of P1 and C2 (review_c2_count_noise in signoff/pending).
+noise of P1 and C2, which the model now counts (doc/design_review.rst, M2).
+
+The model, logic and flow benches and their two faults took CI to 31.7 minutes and 200 minutes of
+CPU in the clean-clone run of 803643a, at the budget. The jitter bench was the next largest cost.
+Its slow loop keeps oscillating in reset, so each of its runs found the operating point by
+ngspice's transient op of 10 us, as the model bench's did (doc/failures_model.md). Stopping each
+slow-loop run at 4.0 us in place of 5.8 us, one rise past the last one read, left the jitter bench
+at tt at 258 s of CPU run alone (`signoff sim signoff/trng.toml jitter --corner tt`), and a 4 us
+transient op then took it to 144 s. The figure moved from 1.23343 to 1.23342 and then 1.23323 fast
+periods, and the period at code 14 from 509.76 to 509.70 ns.
 
 ## Supply rejection
 
