@@ -28,14 +28,21 @@ def noise_rms(freq, density, f_low, f_high):
     return math.sqrt(np.trapezoid(power, grid))
 
 
-def ramp_slope(time, value, low, high):
-    """Mean slope of the first ramp that passes from low to high, or from high to low."""
+def ramp_slope(time, value, low, high, direction=None):
+    """Mean slope of the first ramp that passes from low to high, or from high to low.
+
+    direction "rising" or "falling" takes the first ramp of that sense only.
+    """
     if not low < high:
         raise MeasureError("slope levels out of order")
+    if direction not in (None, "rising", "falling"):
+        raise MeasureError(f"unknown ramp direction {direction!r}")
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     for start in range(len(value) - 1):
-        if value[start] <= low < value[start + 1] or value[start] >= high > value[start + 1]:
+        up = value[start] <= low < value[start + 1]
+        down = value[start] >= high > value[start + 1]
+        if direction == "rising" and up or direction == "falling" and down or direction is None and (up or down):
             rising = value[start + 1] > value[start]
             target = high if rising else low
             begin = low if rising else high
@@ -49,6 +56,11 @@ def ramp_slope(time, value, low, high):
                 if rising and value[stop + 1] < low or not rising and value[stop + 1] > high:
                     break
     raise MeasureError("no full ramp between the slope levels")
+
+
+def mean_ramp_slope(time, value, low, high):
+    """Mean of the first rising and the first falling ramp's slopes, since the pump's source and sink differ."""
+    return 0.5 * (ramp_slope(time, value, low, high, "rising") + ramp_slope(time, value, low, high, "falling"))
 
 
 def _cross(time, value, index, level):

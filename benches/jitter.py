@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from decks import ROOT, code_params, deck, ngspice  # noqa: E402
-from estimate import jitter_estimate, noise_rms, ramp_slope, trim_search  # noqa: E402
+from estimate import jitter_estimate, mean_ramp_slope, noise_rms, trim_search  # noqa: E402
 from waves import MeasureError, figure, read_table  # noqa: E402
 
 TARGET = 500e-9
@@ -49,7 +49,7 @@ def main():
         table = tables[code]
         steady = table["time"] > SETTLE + period
         low, high, swing = ramp_levels(table["sdiff"][steady])
-        slope = ramp_slope(table["time"][steady], table["sdiff"][steady], low, high)
+        slope = mean_ramp_slope(table["time"][steady], table["sdiff"][steady], low, high)
 
         ngspice(deck(ROOT / "benches" / "whole_noise.sp", folder, "noise.sp", [code_params(code)]), folder)
         spectrum = read_table(folder / "noise.dat", ["frequency", "onoise_spectrum"])

@@ -199,9 +199,10 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
    * - P3
      - The planted loop fault patched a cell that is now drawn.
      - serious
-     - The circuit fault mute_switch_swapped patches the triangle and is caught by the jitter bench.
-       The layout fault dropped_coupling_unit patches the network's Magic script and is caught by
-       LVS.
+     - The circuit fault mute_switch_swapped patches the triangle and is caught by the jitter bench,
+       and ring_pullup_length patches the ring and is caught by the model bench's entropy row. The
+       layout fault dropped_coupling_unit patches the network's Magic script and is caught by LVS.
+       The logic fault search_compare_off_by_one patches trng_cal and is caught by the logic bench.
      - faults check of signoff/trng.toml and signoff/noise_amp.toml
    * - P4
      - The reset precharge made the amplifier a unity-gain buffer, 35 degrees of phase margin.

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from estimate import jitter_estimate, noise_rms, ramp_slope, trim_search  # noqa: E402
+from estimate import jitter_estimate, mean_ramp_slope, noise_rms, ramp_slope, trim_search  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
 
@@ -64,6 +64,23 @@ def test_ramp_slope_takes_first_ramp():
     time = np.linspace(0, 2e-6, 20001)
     wave = triangle(time, 0.3e6, 0.9e6, -0.06, 0.06)
     assert ramp_slope(time, wave, -0.04, 0.04) == pytest.approx(0.3e6, rel=1e-3)
+
+
+def test_ramp_slope_by_direction_in_both_orders():
+    time = np.linspace(0, 2e-6, 20001)
+    wave = triangle(time, 0.3e6, 0.9e6, -0.06, 0.06)
+    for signal, up, down in ((wave, 0.3e6, 0.9e6), (-wave, 0.9e6, 0.3e6)):
+        assert ramp_slope(time, signal, -0.04, 0.04, "rising") == pytest.approx(up, rel=1e-3)
+        assert ramp_slope(time, signal, -0.04, 0.04, "falling") == pytest.approx(down, rel=1e-3)
+        assert mean_ramp_slope(time, signal, -0.04, 0.04) == pytest.approx(0.6e6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        ramp_slope(time, wave, -0.04, 0.04, "up")
+
+
+def test_mean_ramp_slope_needs_both_ramps():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        mean_ramp_slope(time, 0.1e6 * time - 0.05, -0.04, 0.04)
 
 
 def test_ramp_slope_without_ramp_fails():

@@ -130,7 +130,7 @@ a transient.
 | quantity | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | slow clock after calibration (MHz) | 1.8 to 2.2 | 2.02 | 2.01 | 2.09 | whole, extracted |
-| final trim code | 4 to 27 | 15 | 16 | 15 | whole, extracted |
+| final trim code | 4 to 27 (review R1) | 15 | 16 | 15 | whole, extracted |
 | reset release to ready (slow periods) | at most 14 | 13 | 13 | 13 | whole, extracted |
 | raw-bit changes in 16 slow periods after ready | at least 2 | 10 | 7 | 6 | whole, extracted |
 | supply power (mW) | at most 2.0 at tt | 0.49 | 0.43 | 0.57 | whole, extracted |
@@ -167,9 +167,10 @@ The model's entropy is taken from bias and lag-1 correlation as the entropy rate
 Markov chain fitted to the stream, without post-processing. The monobit and runs tests flag the raw
 stream at every corner, because a duty of 50.3 % is a real bias over 10^6 bits. Note that the
 supply tone moves the comparator's offset and so modulates every half period deterministically,
-which this estimate counts as randomness. With the amplified noise lost, the entropy with the tone
-still read 0.9975 bits while the white-noise entropy fell to 0.970 bits, so the jitter row and the
-white-noise entropy are the figures that show a loss of noise.
+which this estimate counts as randomness. With the amplified noise lost (the model bench at tt on
+a copy with the sn summing resistor tied to ap), the entropy with the tone still read 0.9975 bits
+while the white-noise entropy fell to 0.970 bits, so the jitter row and the white-noise entropy are
+the figures that show a loss of noise (doc/design_review.rst, M1).
 
 | drawn cell | area (um2) |
 |---|---|
@@ -186,7 +187,7 @@ flow's own routing picture in the same run.
 
 ![Triangle at sp - sn and the slow clock at tt, final code, noiseless](triangle.png)
 
-![Noise density at sp - sn and at np over the corners](noise_density.png)
+![Noise density at sp - sn and at np over the corners, with np loaded by the amplifier's input](noise_density.png)
 
 ![Jitter estimate and final trim code of the jitter bench over the corners](corners.png)
 

@@ -97,6 +97,16 @@ at tt at 258 s of CPU run alone (`signoff sim signoff/trng.toml jitter --corner 
 transient op then took it to 144 s. The figure moved from 1.23343 to 1.23342 and then 1.23323 fast
 periods, and the period at code 14 from 509.76 to 509.70 ns.
 
+## Slope of one ramp
+
+The jitter bench took the slope from the first full ramp after the loop had settled, whichever way
+it ran. The pump's source and sink differ, so the rising and falling ramps differ by about 1.4 % at
+ff_hot. With the shorter transient op the loop started in another phase, the first ramp changed
+sense, and the clean-clone CI run of 3dde968 gave 1.2094 fast periods at ff_hot against 1.2258
+before (slopes of 0.6601 and 0.6513 mV/ns at the same code and period). The bench now takes the mean
+of the first rising and the first falling ramp, which gave 0.6557 mV/ns and 1.2175 fast periods
+(`signoff sim signoff/trng.toml jitter --corner ff_hot`).
+
 ## Supply rejection
 
 The worst of 20 samples at tt fell from 45.5 dB on the schematic to 39.1 dB extracted (sample 10,

@@ -44,8 +44,8 @@ A window that passes 35 counts drops ready 38 to 39 reference cycles after its o
 window of 36, 37 or 38 counts that is after its closing edge, and only a window of 39 counts or
 more drops ready before its closing edge. The host still discards every bit of the bad window,
 because the last two rising edges before the fall are then its middle and closing edges, and the
-bench checks this at every drop. The rule for ready drops should therefore say that a window
-whose running count passes 35 drops ready at most 39 reference cycles after its opening edge.
+bench checks this at every drop. The datasheet's rule for ready drops therefore says that a
+window whose running count passes 35 drops ready 39 reference cycles after its opening edge.
 
 ## Edges on the reference edge
 
