@@ -140,8 +140,8 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
      - serious
      - V_H = n i_h R/2 with i_h the sum of a fixed part and (vdd - vsg)/r_v, so V_H rises with the
        supply and with a fast, hot process, as the ring does. The 1.5 fast-period stretch is traded
-       for the count window. E is 1.23 / 1.28 / 1.23 fast periods extracted at tt / ss_cold /
-       ff_hot and 1.02 to 1.50 at the four crossings.
+       for the count window. E is 1.23 / 1.28 / 1.22 fast periods extracted at tt / ss_cold /
+       ff_hot (CI run of 07dd5f2) and 1.02 to 1.50 at the four crossings.
      - jitter bench at every corner (row jitter_periods)
    * - R4
      - loop, psrr and startup loaded the amplifier with kit resistors and capacitors in place of the

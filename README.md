@@ -35,9 +35,9 @@ a transient. `signoff run` in .ci/run repeats every row and prints the figures i
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| slow-period jitter over the fast period | at least 1.0 (stretch 1.5) | 1.23 | 1.28 | 1.23 | jitter, extracted |
-| slow-period jitter | | 11.5 ns | 13.0 ns | 10.4 ns | jitter, extracted |
-| final trim code of the search | 4 to 27 | 14 | 16 | 13 | jitter, extracted |
+| slow-period jitter over the fast period | at least 1.0 (stretch 1.5) | 1.23 | 1.28 | 1.22 | jitter, extracted (1) |
+| slow-period jitter | | 11.4 ns | 13.0 ns | 10.3 ns | jitter, extracted (1) |
+| final trim code of the search | 4 to 27 | 14 | 16 | 13 | jitter, extracted (1) |
 | phase margin, differential loop | at least 55 deg | 89.1 | 114.6 | 73.1 | loop, extracted |
 | phase margin, common-mode loop | at least 55 deg | 86.6 | 87.1 | 87.9 | loop, extracted |
 | phase margin in reset, differential / common mode | at least 55 deg (own rows) | 99.8 / 68.6 | 92.3 / 73.0 | 103.0 / 69.7 | loop, extracted |
@@ -58,7 +58,7 @@ a transient. `signoff run` in .ci/run repeats every row and prints the figures i
 | trng_cal setup slack (slow), hold slack (fast), 5 % derate | at least 0 ns | 23.98, 0.225 | | | flow (1) |
 | trng_cal routing violations | 0 | 0 | | | flow (1) |
 
-(1) `signoff run signoff/trng.toml` in `bash .ci/run` on a clean clone of 803643a, which gave the
+(1) `signoff run signoff/trng.toml` in `bash .ci/run` on a clean clone of 07dd5f2, which gave the
 same whole-circuit figures as the earlier run of 8ecef5f. The four
 mismatch samples at tt gave 2.02 to 2.08 MHz at codes 14 to 17, 13 periods to ready and 7 to 9 bit
 edges. In the 16 slow periods after ready first rose, ready dropped for one two-period window and
@@ -93,11 +93,9 @@ signoff/noise_amp.toml and signoff/noise_mirror.toml. The pictures are made by
 Icarus, runs the pytest cases, builds the GDS of the drawn cells into build/gds with their Magic
 scripts, extracts and merges their netlists, runs `signoff run` on signoff/trng.toml,
 signoff/noise_amp.toml and signoff/noise_mirror.toml, prints the run time of every bench and prints
-`signoff/pending`. On the 8-core design machine `bash .ci/run` took 32 minutes and 200 minutes of
-CPU on a clean clone of 803643a, at the budget of about 200 core-minutes. The seven whole runs are
-most of it (doc/failures_extraction.md, Run time). After that run the jitter bench's slow-loop
-runs got a shorter transient operating point, which took its run at tt from 258 to 144 s of CPU
-(`signoff sim signoff/trng.toml jitter --corner tt`, run alone).
+`signoff/pending`. On the 8-core design machine `bash .ci/run` took 33 minutes and 193 minutes of
+CPU on a clean clone of 07dd5f2, within the budget of about 200 core-minutes. The seven whole runs
+are most of it (doc/failures_extraction.md, Run time).
 Other targets run one bench at one corner, for example `make jitter CORNER=ss_cold`,
 `make model CORNER=ff_hot` or `make psrr SAMPLES=20`. `make logic` runs the testbench of trng_cal in
 Icarus and `make flow` the OpenROAD flow, each once. `make curves` draws the datasheet's curves from

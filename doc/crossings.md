@@ -31,7 +31,11 @@ The jitter, loop, psrr, startup, mirror_density and slow_vh rows were run again 
 design: the trim of Ip = I_u (14 + code) with I_u = ib/10, the 22 kohm hysteresis resistor, the
 mute switch at the amplifier outputs and the 9 k sections of the mirror's supply filter. The
 amp_gain, ring and sampler rows come from the first crossing run; those cells have not changed
-since.
+since. The jitter rows were taken while the jitter bench read the slope of one ramp, before it
+averaged a rising and a falling ramp (doc/failures_extraction.md, Slope of one ramp). That change
+moved the figure at ff_hot by 0.7 %. Run again with it, the jitter bench gave 1.022 fast periods at
+ss_cold_high_vdd (`signoff sim benches/blocks.toml jitter --corner ss_cold_high_vdd` on 07dd5f2),
+and the other three crossings have not been run again.
 
 What the first crossing run missed, and how it was mended:
 

@@ -117,7 +117,7 @@ and ready drops for that window. The host must treat ready as follows:
 
 ## Results
 
-All figures below come from `bash .ci/run` on a clean clone of 803643a, which runs `signoff run`
+All figures below come from `bash .ci/run` on a clean clone of 07dd5f2, which runs `signoff run`
 on signoff/trng.toml, signoff/noise_amp.toml and signoff/noise_mirror.toml, unless a row names
 another run. *Extracted* means that the noise amplifier's two leaves and the high-noise mirror are
 simulated from their extracted layout (capacitance only) and the triangle, the comparator, the
@@ -134,8 +134,8 @@ a transient.
 | reset release to ready (slow periods) | at most 14 | 13 | 13 | 13 | whole, extracted |
 | raw-bit changes in 16 slow periods after ready | at least 2 | 10 | 7 | 6 | whole, extracted |
 | supply power (mW) | at most 2.0 at tt | 0.49 | 0.43 | 0.57 | whole, extracted |
-| slow-period jitter over the fast period (rms) | at least 1.0, stretch 1.5 | 1.23 | 1.28 | 1.23 | jitter, extracted, estimate |
-| slow-period jitter (ns rms) | | 11.5 | 13.0 | 10.4 | jitter, extracted, estimate |
+| slow-period jitter over the fast period (rms) | at least 1.0, stretch 1.5 | 1.23 | 1.28 | 1.22 | jitter, extracted, estimate |
+| slow-period jitter (ns rms) | | 11.4 | 13.0 | 10.3 | jitter, extracted, estimate |
 | noise at sp - sn, 200 kHz to 100 MHz (mV rms) | | 4.72 | 4.81 | 4.80 | jitter, extracted, estimate |
 | ring period (ns) and duty at the sampler (%) | | 9.31, 50.3 | 10.21, 50.3 | 8.49, 50.3 | model bench, schematic |
 | hysteresis V_H (mV) and comparator delay (ns) | | 71.3, 6.2 | 60.0, 8.7 | 81.5, 5.9 | model bench, schematic |
