@@ -29,6 +29,7 @@ BITS = 10**6
 RESETS = 10000
 WINDOWS_AFTER = 8
 SEED = 1990
+TURN_PAST = 10e-3
 TRIM_NODES = ["t0", "t1", "t2", "t3", "t4"]
 
 
@@ -60,7 +61,8 @@ class Blocks:
     def delay(self, code):
         if code not in self.delays:
             slope = self.slope(code)
-            self.run("model_delay.sp", f"delay{code}.sp", [f".param slope={slope:.6e}"])
+            turns = f"ramp_low={self.down - TURN_PAST:.5e} ramp_high={self.up + TURN_PAST:.5e}"
+            self.run("model_delay.sp", f"delay{code}.sp", [f".param slope={slope:.6e} {turns}"])
             table = read_table(self.folder / "delay.dat", ["time", "v(ramp)", "v(slow)"])
             self.delays[code] = comparator_delay(table["time"], table["v(ramp)"], table["v(slow)"], self.vdd / 2, self.up, self.down)
         return self.delays[code]

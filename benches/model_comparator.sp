@@ -15,8 +15,9 @@ rtri vdd ib_tri 300k
 rring vdd ib_ring 100k
 cwire ib_cmp 0 15f
 
-* slow ramp through the summing network's source resistance
-vramp ramp 0 pwl(0 -100m 0.2u -100m 4.2u 100m 8.2u -100m)
+* slow ramp through the summing network's source resistance. +-150 mV, because the lower threshold
+* reaches -108 mV at ff_hot with high resistors
+vramp ramp 0 pwl(0 -150m 0.2u -150m 6.2u 150m 12.2u -150m)
 vcm cm 0 0.9
 ep spd cm ramp 0 0.5
 en snd cm ramp 0 -0.5
@@ -33,7 +34,7 @@ set num_threads=1
 save v(ramp) v(slow)
 
 * static thresholds at three supplies
-tran 2n 8.2u 0 5n
+tran 2n 12.2u 0 5n
 let half = v(slow)[0]/2
 meas tran up_v find v(ramp) when v(slow)=$&half fall=1
 meas tran down_v find v(ramp) when v(slow)=$&half rise=1
@@ -42,7 +43,7 @@ set down0 = "$&down_v"
 
 alterparam dvdd=0.05
 reset
-tran 2n 8.2u 0 5n
+tran 2n 12.2u 0 5n
 let half = v(slow)[0]/2
 meas tran up_v find v(ramp) when v(slow)=$&half fall=1
 meas tran down_v find v(ramp) when v(slow)=$&half rise=1
@@ -51,7 +52,7 @@ set downhigh = "$&down_v"
 
 alterparam dvdd=-0.05
 reset
-tran 2n 8.2u 0 5n
+tran 2n 12.2u 0 5n
 let half = v(slow)[0]/2
 meas tran up_v find v(ramp) when v(slow)=$&half fall=1
 meas tran down_v find v(ramp) when v(slow)=$&half rise=1

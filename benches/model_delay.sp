@@ -14,8 +14,11 @@ rtri vdd ib_tri 300k
 rring vdd ib_ring 100k
 cwire ib_cmp 0 15f
 
-* triangle at the loop's slope through the summing network's source resistance
-vramp ramp 0 pwl(0 -100m 0.1u -100m {0.1u+0.2/slope} 100m {0.1u+0.4/slope} -100m {0.1u+0.6/slope} 100m)
+* triangle at the loop's slope through the summing network's source resistance. it turns 10 mV past
+* each static threshold, since the loop's own triangle turns only S t_d past them, and a deeper
+* overdrive before each turn shortens the delay
+.param swing={ramp_high-ramp_low}
+vramp ramp 0 pwl(0 {ramp_low} 0.1u {ramp_low} {0.1u+swing/slope} {ramp_high} {0.1u+2*swing/slope} {ramp_low} {0.1u+3*swing/slope} {ramp_high})
 vcm cm 0 0.9
 ep spd cm ramp 0 0.5
 en snd cm ramp 0 -0.5
@@ -29,7 +32,7 @@ csn sn 0 8f
 
 .save v(ramp) v(slow)
 
-.tran 0.1n {0.1u+0.6/slope} 0 0.5n
+.tran 0.1n {0.1u+3*swing/slope} 0 0.5n
 
 .control
 run
