@@ -76,7 +76,7 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
        (n0 + 2 n1 + 2 n2 + 2 n3 + n4)/S and its sigma is sqrt(7) E. The noise is muted during the
        search and the first verification (P1), E is held between 1.05 and 1.35 fast periods, and
        the model runs the counting on jittered edges and reports the ready-drop rate.
-     - model bench, window_drop_pct printed (present: 0.9, 2.4 and 0.9 % at tt, ss_cold and
+     - model bench, window_drop_pct printed (present: 1.0, 2.4 and 0.8 % at tt, ss_cold and
        ff_hot); whole bench with injected noise (present); see M2
    * - B5
      - The triangle's common mode settles through 2 R_sum C = 5 us at power-up, so the whole run
@@ -236,7 +236,7 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
        a tone near 2 MHz is not settled (doc/failures_model.md).
      - model_tone_offset in pending
    * - M2
-     - The whole bench drops ready in 6 of 56 windows after ready, while the model gives 0.9 to
+     - The whole bench drops ready in 6 of 56 windows after ready, while the model gives 0.8 to
        2.4 % of windows, where six or more in 56 have a chance of about 0.2 %.
      - moderate
      - Open. The model keeps the noiseless mean period, while the noisy transistor loop ran 0.9 %

@@ -50,10 +50,10 @@ a transient. `signoff run` in .ci/run repeats every row and prints the figures i
 | whole circuit: slow periods from reset release to ready | at most 14 | 13 | 13 | 13 | whole, extracted (1) |
 | whole circuit: slow clock after trim (final code) | 1.8 to 2.2 MHz | 2.02 (15) | 2.01 (16) | 2.09 (15) | whole, extracted (1) |
 | whole circuit: supply power | at most 2.0 mW at tt | 0.49 | 0.43 | 0.57 | whole, extracted (1) |
-| raw-bit entropy, 20 mV supply tone at 1.99 MHz | at least 0.997 bits (stretch 0.999) | 0.99998 | 0.99998 | 0.99997 | model (1) |
-| calibrated slow period, model against transistors | at most 5 % | 0.53 | 1.56 | 2.14 | model (1) |
-| resets ready within 14 slow periods, of 10,000 | at least 99 % (own row) | 100 | 100 | 100 | model (1) |
-| two-period windows after ready that drop ready | | 0.87 % | 2.36 % | 0.86 % | model (1) |
+| raw-bit entropy, 20 mV supply tone at 1.99 MHz | at least 0.997 bits (stretch 0.999) | 0.99998 | 0.99998 | 0.99999 | model (2) |
+| calibrated slow period, model against transistors | at most 5 % | 0.25 | 1.54 | 2.12 | model (2) |
+| resets ready within 14 slow periods, of 10,000 | at least 99 % (own row) | 100 | 100 | 100 | model (2) |
+| two-period windows after ready that drop ready | | 0.99 % | 2.42 % | 0.84 % | model (2) |
 | trng_cal testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, RTL in Icarus (1) |
 | trng_cal setup slack (slow), hold slack (fast), 5 % derate | at least 0 ns | 23.98, 0.225 | | | flow (1) |
 | trng_cal routing violations | 0 | 0 | | | flow (1) |
@@ -65,6 +65,8 @@ edges. In the 16 slow periods after ready first rose, ready dropped for one two-
 came back six times in the seven runs, in 6 of their 56 windows: twice at ff_hot and in tt sample
 1, once in tt samples 2 and 4. The model's share of dropping windows is much lower, and the
 difference is open (doc/design_review.rst, M2).
+
+(2) `signoff sim signoff/trng.toml model --corner CORNER` on f3f7f72, one corner at a time.
 
 The psrr row holds its 20 samples at tt in CI; `make psrr_corners` runs ss_cold and ff_hot. The
 start-up row is not met: reset must stay high about 4 us after the supply ramp, and with that hold

@@ -118,8 +118,9 @@ and ready drops for that window. The host must treat ready as follows:
 ## Results
 
 All figures below come from `bash .ci/run` on a clean clone of 07dd5f2, which runs `signoff run`
-on signoff/trng.toml, signoff/noise_amp.toml and signoff/noise_mirror.toml, unless a row names
-another run. *Extracted* means that the noise amplifier's two leaves and the high-noise mirror are
+on signoff/trng.toml, signoff/noise_amp.toml and signoff/noise_mirror.toml, except the rows of the
+model bench, which come from `signoff sim signoff/trng.toml model --corner CORNER` on f3f7f72
+(one corner at a time), and rows that name another run. *Extracted* means that the noise amplifier's two leaves and the high-noise mirror are
 simulated from their extracted layout (capacitance only) and the triangle, the comparator, the
 ring, the sampler and trng_bias from their schematics with junction areas and estimated wire
 loads. *Model* means the Python jitter model of the model bench, which takes its parameters from
@@ -138,18 +139,18 @@ a transient.
 | slow-period jitter (ns rms) | | 11.4 | 13.0 | 10.3 | jitter, extracted, estimate |
 | noise at sp - sn, 200 kHz to 100 MHz (mV rms) | | 4.72 | 4.81 | 4.80 | jitter, extracted, estimate |
 | ring period (ns) and duty at the sampler (%) | | 9.31, 50.3 | 10.21, 50.3 | 8.49, 50.3 | model bench, schematic |
-| hysteresis V_H (mV) and comparator delay (ns) | | 71.3, 6.2 | 60.0, 8.7 | 81.5, 5.9 | model bench, schematic |
+| hysteresis V_H (mV) and comparator delay (ns) | | 71.4, 5.7 | 60.0, 8.7 | 81.6, 5.8 | model bench, schematic |
 | phase margin, differential and common-mode loop (deg) | at least 55 | 89.1, 86.6 | 114.6, 87.1 | 73.1, 87.9 | loop, extracted |
 | phase margin in reset (deg) | at least 55 | 99.8, 68.6 | 92.3, 73.0 | 103.0, 69.7 | loop, extracted |
 | supply rejection at 2 MHz, worst of 20 samples (dB) | at least 40 at tt | 41.1 | 36.5 (1) | 41.1 (1) | psrr, extracted |
 | noise chain settled after the supply ramp (us) | at most 2.0, unmet | 2.7 | 10.1 | 8.6 | startup, extracted |
-| raw-bit entropy with a 20 mV tone at 1.99 MHz (bits) | at least 0.997, stretch 0.999 | 0.99998 | 0.99998 | 0.99997 | model, 10^6 bits |
+| raw-bit entropy with a 20 mV tone at 1.99 MHz (bits) | at least 0.997, stretch 0.999 | 0.99998 | 0.99998 | 0.99999 | model, 10^6 bits |
 | raw-bit entropy with white noise alone (bits) | | 0.99998 | 0.99998 | 0.99998 | model, 10^6 bits |
-| bias and lag-1 correlation | | 0.0028, -0.0012 | 0.0028, -0.0006 | 0.0035, -0.0001 | model, 10^6 bits |
-| calibrated period, model against transistors (%) | at most 5 | 0.53 | 1.56 | 2.14 | model |
+| bias and lag-1 correlation | | 0.0025, -0.0010 | 0.0026, -0.0026 | 0.0021, -0.0017 | model, 10^6 bits |
+| calibrated period, model against transistors (%) | at most 5 | 0.25 | 1.54 | 2.12 | model |
 | resets ready within 14 slow periods (%) | at least 99 | 100 | 100 | 100 | model, 10,000 resets |
-| resets ready within 13 slow periods (%) | | 90.5 | 90.8 | 90.4 | model, 10,000 resets |
-| windows after ready that drop ready (%) | | 0.87 | 2.36 | 0.86 | model, 80,000 windows (2) |
+| resets ready within 13 slow periods (%) | | 90.5 | 90.7 | 90.4 | model, 10,000 resets |
+| windows after ready that drop ready (%) | | 0.99 | 2.42 | 0.84 | model, 80,000 windows (2) |
 | trng_cal testbench failures and unknown outputs | 0 and 0 | 0, 0 | | | logic, RTL in Icarus |
 | trng_cal setup slack at the slow and hold slack at the fast Liberty corner, 5 % derate (ns) | at least 0 | 23.98, 0.225 | | | flow |
 | trng_cal routing violations | 0 | 0 | | | flow |
@@ -182,7 +183,7 @@ the figures that show a loss of noise (doc/design_review.rst, M1).
 ## Curves
 
 The curves are drawn by `make curves` (doc/curves.py) from the run folders of the CI run named
-above. The layout pictures of the drawn cells come from `make plots` and that of trng_cal from the
+above, and the model's curve from those of the model runs named there. The layout pictures of the drawn cells come from `make plots` and that of trng_cal from the
 flow's own routing picture in the same run.
 
 ![Triangle at sp - sn and the slow clock at tt, final code, noiseless](triangle.png)

@@ -37,14 +37,27 @@ near 2 MHz sees than a dc sweep. These sensitivities are estimates. The comparat
 read at dc, which is pessimistic, because the supply-following part of the hysteresis current is
 filtered at about 190 kHz.
 
+## Comparator stimuli short of the thresholds
+
+The comparator decks drove sp - sn between -100 and +100 mV. At ff_hot the lower threshold sits
+at -95.5 mV, and at the crossing ff_hot_rc_high (ff, 1.98 V, 85 C, high resistors) at -107.8 mV, so
+there the static ramp never crossed it and the model bench failed (`signoff sim` of the model bench
+on benches/blocks.toml, outside CI). The static ramp now spans +-150 mV at the same rate. The delay
+triangle spanned +-100 mV at every corner, so before each turn it drove the comparator 20 to 30 mV
+past its threshold at tt, where the loop's own triangle goes only S t_d, about 4 mV. It now turns
+10 mV past each measured threshold. t_d at tt fell from 6.15 to 5.69 ns and the period error from
+0.53 to 0.25 %. At ss_cold and ff_hot t_d moved by 0.13 ns or less, and the model bench at
+ff_hot_rc_high gave 1.01 % (`signoff sim signoff/trng.toml model --corner CORNER` on f3f7f72, and
+the same bench on benches/blocks.toml at the crossing).
+
 ## Ready drops against the whole bench
 
-The model gives 0.9, 2.4 and 0.9 % of the two-period windows after ready outside 30 to 35 counts at
+The model gives 1.0, 2.4 and 0.8 % of the two-period windows after ready outside 30 to 35 counts at
 tt, ss_cold and ff_hot. The whole bench of the CI runs of 8ecef5f and b25ad6a saw 6 of 56 windows
 drop ready, and the review's Monte Carlo gave about 2 to 5 % at E of 10 to 13 ns. The model keeps
 the mean period at its noiseless value, while the transistor loop with noise ran 0.9 % long in the
 review's 100 us transient. Six drops or more in 56 windows have a chance of about 0.2 % at a rate of
-2.4 % and far less at 0.9 %, so the whole bench drops ready more often than the model, even
+2.4 % and far less at 0.8 %, so the whole bench drops ready more often than the model, even
 allowing that its windows are few. The cause has not been found, and the difference stands in
 signoff/pending.
 
