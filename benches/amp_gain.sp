@@ -1,9 +1,11 @@
 noise amplifier closed-loop gain and band
+.param mute=0
 .include "$ROOT/ip/noise_amp.spice"
 vdd vdd 0 {vdd}
 iamp ibamp 0 5u
 ramp ibamp 0 50meg
 vrst rst 0 0
+vmute mute 0 {mute*vdd}
 
 * differential source through r_n, biased at the mirror's output level
 vcm cm 0 0.36
@@ -12,7 +14,7 @@ xsp sigp np 0 sky130_fd_pr__res_high_po w=0.35 l=80
 xsn sign nn 0 sky130_fd_pr__res_high_po w=0.35 l=80
 vsn sign cm dc 0
 
-xamp vdd 0 ibamp rst np nn ap an noise_amp
+xamp vdd 0 ibamp rst mute np nn ap an noise_amp
 
 * triangle summing network as load
 xsumap ap sp 0 sky130_fd_pr__res_high_po w=0.35 l=500

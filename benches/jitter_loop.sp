@@ -1,4 +1,5 @@
 slow loop at one trim code, noiseless
+.param mute=0
 
 * starts from the operating point in reset, so the noise chain is settled when the loop starts
 vsupply vdd 0 {vdd}
@@ -8,6 +9,7 @@ rbias vb ibias 100meg
 cbias ibias 0 1p
 
 vrst rst 0 pwl(0 {vdd} 0.3u {vdd} 0.301u 0)
+vmute mute 0 {mute*vdd}
 vt4 t4 0 {vdd*bit4}
 vt3 t3 0 {vdd*bit3}
 vt2 t2 0 {vdd*bit2}
@@ -16,8 +18,8 @@ vt0 t0 0 {vdd*bit0}
 
 xbias vdd 0 ibias ib_a ib_b ib_amp ib_tri ib_cmp ib_ring trng_bias
 xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
-xamp vdd 0 ib_amp rst np nn ap an noise_amp
-xtriangle vdd 0 ib_tri rst 0 slow slowb t4 t3 t2 t1 t0 ap an sp sn triangle
+xamp vdd 0 ib_amp rst mute np nn ap an noise_amp
+xtriangle vdd 0 ib_tri rst slow slowb t4 t3 t2 t1 t0 ap an sp sn triangle
 xcomparator vdd 0 ib_cmp sp sn slow slowb comparator
 rring vdd ib_ring 100k
 

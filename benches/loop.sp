@@ -1,5 +1,5 @@
 noise amplifier loop gain, differential and common mode
-.param reset=0
+.param reset=0 mute=0
 vdd vdd 0 {vdd}
 
 * ideal bias sinks, 50 meg each
@@ -10,12 +10,13 @@ ra ib_a 0 50meg
 rb ib_b 0 50meg
 ramp ibamp 0 50meg
 vrst rst 0 {reset*vdd}
+vmute mute 0 {mute*vdd}
 
 xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
 
 * both loops broken at the ota outputs
 xcore vdd 0 ibamp rst drivep driven inp inn cms pre noise_amp_core
-xnetwork vdd 0 rst np nn loadp loadn inp inn cms pre noise_amp_network
+xnetwork vdd 0 rst mute np nn loadp loadn ap an inp inn cms pre noise_amp_network
 vinjp loadp drivep dc 0 ac 0
 vinjn loadn driven dc 0 ac 0
 iinjp 0 loadp dc 0 ac 0
@@ -28,7 +29,7 @@ icmp ibcmp 0 2u
 rcmp ibcmp 0 50meg
 vmid mid 0 {vdd/2}
 vcode code 0 0
-xtriangle vdd 0 pumpoff rst code mid mid vdd code code code code loadp loadn sp sn triangle
+xtriangle vdd 0 pumpoff rst mid mid vdd code code code code ap an sp sn triangle
 xcomparator vdd 0 ibcmp sp sn slow slowb comparator
 cslow slow 0 30f
 cslowb slowb 0 15f

@@ -1,4 +1,5 @@
 high-noise mirror, noise at the amplifier input
+.param mute=0
 .include "$ROOT/ip/noise_amp.spice"
 vdd vdd 0 {vdd}
 
@@ -18,8 +19,9 @@ rd ic_b 0 50meg
 iamp ibamp 0 5u
 ramp ibamp 0 50meg
 vrst rst 0 0
+vmute mute 0 {mute*vdd}
 xchain vdd 0 ic_a ic_b rst cp cn noise_mirror
-xamp vdd 0 ibamp rst cp cn ap an noise_amp
+xamp vdd 0 ibamp rst mute cp cn ap an noise_amp
 
 .control
 set num_threads=1

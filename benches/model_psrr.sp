@@ -1,4 +1,5 @@
 noise amplifier differential output per volt of supply at 2 MHz
+.param mute=0
 vdd vdd 0 {vdd}
 
 * external 1 ua bias from a quiet reference supply
@@ -16,16 +17,17 @@ cwireamp ibamp 0 20f
 
 * out of reset
 vrst rst 0 0
+vmute mute 0 {mute*vdd}
 
 xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
-xamp vdd 0 ibamp rst np nn ap an noise_amp
+xamp vdd 0 ibamp rst mute np nn ap an noise_amp
 
 * next stage as load: the triangle and the comparator on sp and sn. the pump's bias is left open,
 * so tp and tn rest at the amplifier's common mode through the summing resistors, since a static
 * pump with mismatched source and sink currents would drive them to a rail
 vmid mid 0 {vdd/2}
 vcode code 0 0
-xtriangle vdd 0 pumpoff rst code mid mid vdd code code code code ap an sp sn triangle
+xtriangle vdd 0 pumpoff rst mid mid vdd code code code code ap an sp sn triangle
 xcomparator vdd 0 ib_cmp sp sn slow slowb comparator
 cslow slow 0 30f
 cslowb slowb 0 15f

@@ -38,7 +38,7 @@ vt4 t4d 0 pwl(0 0 10n 0 11n {vdd*b4})
 rt4 t4d t4 100
 
 * loop
-xtri vtri 0 ibtri rst 0 slow slowb t4 t3 t2 t1 t0 ap an sp sn triangle
+xtri vtri 0 ibtri rst slow slowb t4 t3 t2 t1 t0 ap an sp sn triangle
 xcmp vcmp 0 ibcmp sp sn slow slowb comparator
 
 * sampler clock and logic input on slow, pump switches only on slowb

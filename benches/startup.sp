@@ -1,6 +1,6 @@
 noise amplifier start-up from a supply ramp
 .include "$ROOT/ip/noise_amp.spice"
-.param tramp=1u trst=2.5u tone=4meg
+.param tramp=1u trst=2.5u tone=4meg mute=0
 
 * supply and the external 1 ua bias ramp together over 1 us
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -16,6 +16,7 @@ cwireamp ibamp 0 20f
 
 * reset follows the supply and is released 1.5 us after the ramp, 1 ns edge, 1 k source
 vrst rstsource 0 pwl(0 0 {tramp} {vdd} {trst} {vdd} {trst+1n} 0)
+vmute mute 0 {mute*vdd}
 rrst rstsource rst 1k
 crst rst 0 20f
 
@@ -26,14 +27,14 @@ rtonen tonen nn 1meg
 vtonecm tonen 0 dc 0.3
 
 xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
-xamp vdd 0 ibamp rst np nn ap an noise_amp
+xamp vdd 0 ibamp rst mute np nn ap an noise_amp
 
 * next stage as load: the triangle and the comparator on sp and sn. the pump's bias is left open,
 * so tp and tn rest at the amplifier's common mode through the summing resistors, since a static
 * pump with mismatched source and sink currents would drive them to a rail
 vmid mid 0 {vdd/2}
 vcode code 0 0
-xtriangle vdd 0 pumpoff rst code mid mid vdd code code code code ap an sp sn triangle
+xtriangle vdd 0 pumpoff rst mid mid vdd code code code code ap an sp sn triangle
 xcomparator vdd 0 ib_cmp sp sn slow slowb comparator
 cslow slow 0 30f
 cslowb slowb 0 15f

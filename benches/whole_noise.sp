@@ -1,4 +1,5 @@
 noise at the comparator input with the relaxation loop open
+.param mute=0
 
 * The comparator is left out of the loop here. At the operating point it sits in its linear
 * region, and a closed loop would cancel the noise at sp - sn. Both steering inputs sit at
@@ -15,6 +16,7 @@ rbias vb ibias 100meg
 cbias ibias 0 1p
 
 vrst rst 0 0
+vmute mute 0 {mute*vdd}
 vup up 0 {vdd/2}
 vdn dn 0 {vdd/2}
 vt4 t4 0 {vdd*bit4}
@@ -25,8 +27,8 @@ vt0 t0 0 {vdd*bit0}
 
 xbias vdd 0 ibias ib_a ib_b ib_amp ib_tri ib_cmp ib_ring trng_bias
 xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
-xamp vdd 0 ib_amp rst np nn ap an noise_amp
-xtriangle vdd 0 ib_tri rst 0 up dn t4 t3 t2 t1 t0 ap an sp sn triangle
+xamp vdd 0 ib_amp rst mute np nn ap an noise_amp
+xtriangle vdd 0 ib_tri rst up dn t4 t3 t2 t1 t0 ap an sp sn triangle
 xcomparator vdd 0 ib_cmp sp sn slow slowb comparator
 cslow slow 0 30f
 cslowb slowb 0 15f

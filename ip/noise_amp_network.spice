@@ -1,4 +1,4 @@
-.subckt noise_amp_network vdd vss rst np nn ap an inp inn cms pre
+.subckt noise_amp_network vdd vss rst mute np nn outp outn ap an inp inn cms pre
 
 * coupling, 24 pf a side
 * sixteen 1.5 pf units a side, corner under 100 khz with r_n and r_in at ff_hot
@@ -44,7 +44,7 @@ rinp xp inp vss sky130_fd_pr__res_high_po w=0.35 l=10
 rinn xn inn vss sky130_fd_pr__res_high_po w=0.35 l=10
 
 * 900 k in ten segments, since the kit lumps a resistor's capacitance at its ends
-rfbp1 an fbp1 vss sky130_fd_pr__res_high_po w=0.35 l=90
+rfbp1 outn fbp1 vss sky130_fd_pr__res_high_po w=0.35 l=90
 rfbp2 fbp1 fbp2 vss sky130_fd_pr__res_high_po w=0.35 l=90
 rfbp3 fbp2 fbp3 vss sky130_fd_pr__res_high_po w=0.35 l=90
 rfbp4 fbp3 fbp4 vss sky130_fd_pr__res_high_po w=0.35 l=90
@@ -56,7 +56,7 @@ rfbp9 fbp8 fbp9 vss sky130_fd_pr__res_high_po w=0.35 l=90
 rfbp10 fbp9 inp vss sky130_fd_pr__res_high_po w=0.35 l=90
 
 * matched to rfbp
-rfbn1 ap fbn1 vss sky130_fd_pr__res_high_po w=0.35 l=90
+rfbn1 outp fbn1 vss sky130_fd_pr__res_high_po w=0.35 l=90
 rfbn2 fbn1 fbn2 vss sky130_fd_pr__res_high_po w=0.35 l=90
 rfbn3 fbn2 fbn3 vss sky130_fd_pr__res_high_po w=0.35 l=90
 rfbn4 fbn3 fbn4 vss sky130_fd_pr__res_high_po w=0.35 l=90
@@ -69,13 +69,13 @@ rfbn10 fbn9 inn vss sky130_fd_pr__res_high_po w=0.35 l=90
 
 * 20 ff, closed-loop band near 9 mhz, and the lead that keeps the loop stable against the
 * capacitance along rf
-cfbp an inp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+cfbp outn inp sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * 20 ff
-cfbn ap inn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+cfbn outp inn sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * common-mode sense
 * 2 meg in ten segments, keeps the open-loop gain above 50 db
-rcmp1 ap cmp1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+rcmp1 outp cmp1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 rcmp2 cmp1 cmp2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 rcmp3 cmp2 cmp3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 rcmp4 cmp3 cmp4 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -87,7 +87,7 @@ rcmp9 cmp8 cmp9 vss sky130_fd_pr__res_high_po w=0.35 l=200
 rcmp10 cmp9 cms vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * matched to rcmp
-rcmn1 an cmn1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+rcmn1 outn cmn1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 rcmn2 cmn1 cmn2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 rcmn3 cmn2 cmn3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 rcmn4 cmn3 cmn4 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -99,9 +99,9 @@ rcmn9 cmn8 cmn9 vss sky130_fd_pr__res_high_po w=0.35 l=200
 rcmn10 cmn9 cms vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * 34 ff, keeps the sense pole out of the cmfb loop
-ccmp ap cms sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+ccmp outp cms sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * 34 ff
-ccmn an cms sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+ccmn outn cms sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * precharge during reset
 * both coupling nodes are tied to the buffered common-mode reference
@@ -119,4 +119,19 @@ mprepp xp rstb pre pre sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=1.16 ad=1.16 p
 mprenn xn rst pre vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * same as mprepp
 mprepn xn rstb pre pre sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
+
+* noise mute, behind the loop
+* the summing network sees the amplifier through these, so a short across ap and an mutes the
+* noise while the loop keeps its feedback from outp and outn
+rsp outp ap vss sky130_fd_pr__res_high_po w=1 l=3
+* matched to rsp
+rsn outn an vss sky130_fd_pr__res_high_po w=1 l=3
+* minimum inverter
+mmuteinvp muteb mute vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* minimum inverter
+mmuteinvn muteb mute vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* transmission gate across the outputs
+mmuten ap mute an vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* pmos half
+mmutep ap muteb an vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
 .ends

@@ -1,4 +1,4 @@
-.subckt triangle vdd vss ib rst mute up dn t4 t3 t2 t1 t0 ap an sp sn
+.subckt triangle vdd vss ib rst up dn t4 t3 t2 t1 t0 ap an sp sn
 
 * unit current
 * ten fingers against one-finger units, so a unit is ib/10 (100 nA) and tt lands near code 14
@@ -128,19 +128,5 @@ m25 tp rstb ap tp sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 as=4.64 ad=4.64 ps=36
 m26 tn rst an vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * as m25, well on tn
 m27 tn rstb an tn sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 as=4.64 ad=4.64 ps=36.64 pd=36.64
-
-* noise mute
-* shorts ap to an during calibration. the switch sits at the amplifier outputs, where the ramp
-* sees no difference in either state, because a short further into the summing resistors would
-* change the share of tp - tn at sp - sn and so the trimmed period. the noise is divided by the
-* switch against the amplifier's closed-loop output resistance, and the common mode passes
-* minimum inverter
-m28 muteb mute vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* minimum inverter
-m29 muteb mute vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-* a few kohm at mid rail with m31
-m30 ap mute an vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* pmos half
-m31 ap muteb an vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=1.16 ad=1.16 ps=9.16 pd=9.16
 
 .ends

@@ -3,8 +3,8 @@
 
 xbias vdd vss ibias ib_a ib_b ib_amp ib_tri ib_cmp ib_ring trng_bias
 xmirror vdd vss ib_a ib_b rst np nn noise_mirror
-xamp vdd vss ib_amp rst np nn ap an noise_amp
-xtriangle vdd vss ib_tri rst mute slow slowb t4 t3 t2 t1 t0 ap an sp sn triangle
+xamp vdd vss ib_amp rst mute np nn ap an noise_amp
+xtriangle vdd vss ib_tri rst slow slowb t4 t3 t2 t1 t0 ap an sp sn triangle
 xcomparator vdd vss ib_cmp sp sn slow slowb comparator
 xring vdd vss ib_ring fast ring
 xsampler vdd vss fast slow bit sampler
