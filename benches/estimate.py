@@ -89,3 +89,51 @@ def jitter_estimate(sigma_v, slope):
     if not sigma_v > 0 or not slope > 0:
         raise MeasureError("jitter estimate needs a positive noise and slope")
     return math.sqrt(2) * sigma_v / slope
+
+
+def count_noise_cycles(jitter, reference_period):
+    """Count noise of a two-period window in reference cycles.
+
+    The triangle turns where the comparator trips, so each crossing's noise also sets the next ramp,
+    and a window carries sqrt(7) times the period jitter.
+    """
+    if not jitter >= 0 or not reference_period > 0:
+        raise MeasureError("count noise needs a jitter and a positive reference period")
+    return math.sqrt(7) * jitter / reference_period
+
+
+def relative_distance_pct(value, reference):
+    """Distance of value from reference in percent of reference."""
+    if not math.isfinite(value) or not reference > 0:
+        raise MeasureError("relative distance needs a finite value and a positive reference")
+    return 100 * abs(value - reference) / reference
+
+
+def period_modulation(edges, frequency):
+    """Mean period and amplitude of the period's modulation by a tone of the given frequency.
+
+    Each period is fitted as mean + a cos + b sin of the tone's phase at its middle, and the amplitude
+    is the peak deviation sqrt(a^2 + b^2). The tone's phase must step round a whole cycle over the
+    periods, which keeps the three terms apart. A drift term was left out, because over a single
+    cycle it takes up part of the tone and doubles the scatter of the amplitude.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 6:
+        raise MeasureError("period modulation needs at least five periods")
+    if not np.all(np.isfinite(edges)) or not np.all(np.diff(edges) > 0):
+        raise MeasureError("edge times are not finite and increasing")
+    if not frequency > 0:
+        raise MeasureError("tone frequency must be positive")
+    periods = np.diff(edges)
+    middles = 0.5 * (edges[:-1] + edges[1:])
+    mean_period = float(np.mean(periods))
+    turns = frequency * mean_period
+    slip = abs(turns - round(turns))
+    if slip > 0.25:
+        raise MeasureError(f"the tone's phase steps {slip:.2f} of a cycle a period, too far from a harmonic of the slow clock")
+    if periods.size * slip < 0.95:
+        raise MeasureError(f"the tone's phase turns {periods.size * slip:.2f} cycles over the periods, not a whole one")
+    phase = 2 * math.pi * frequency * middles
+    basis = np.column_stack([np.ones_like(periods), np.cos(phase), np.sin(phase)])
+    (mean, cosine, sine), *_ = np.linalg.lstsq(basis, periods, rcond=None)
+    return float(mean), float(math.hypot(cosine, sine))
