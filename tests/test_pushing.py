@@ -84,3 +84,16 @@ def test_relative_distance_in_both_orders():
         relative_distance_pct(float("nan"), 511e-9)
     with pytest.raises(MeasureError):
         relative_distance_pct(511e-9, 0.0)
+
+
+def test_muted_deck(tmp_path):
+    from jitter import muted
+
+    path = tmp_path / "noise.sp"
+    path.write_text("title\n.param mute=0\nvmute mute 0 {mute*vdd}\nwrdata noise.dat x\nwrdata np_noise.dat y\n")
+    text = muted(path, ["noise", "np_noise"]).read_text()
+    assert ".param mute=1\n" in text and ".param mute=0" not in text
+    assert "wrdata noise_mute.dat x" in text and "wrdata np_noise_mute.dat y" in text
+    path.write_text("title\n.param mute=0 other=1\nwrdata noise.dat x\n")
+    with pytest.raises(MeasureError):
+        muted(path, ["noise"])
