@@ -84,9 +84,10 @@ the mute behind it.
 count_noise_mute_cycles is sqrt(7) times the jitter estimate with mute high, over the 31.25 ns
 reference period, with the slope and band of the jitter estimate. It is 0.13 at tt and 0.11 at
 ff_hot, where the summing resistors' own noise sets the floor (0.63 and 0.61 mV at sp - sn), and
-0.66 at ss_cold, where 2.90 of the 4.84 mV remain. The transmission gate across ap and an at
-1.62 V and -40 C is too weak against rsp and rsn. A wider gate, or a mute that does not rely on a
-gate at mid-rail, is needed.
+0.66 at ss_cold, where 2.90 of the 4.84 mV remain. The transmission gate across ap and an is too
+weak there. At the operating point of the muted noise deck, with ap and an at 0.98 V, its NMOS half
+is off (33 nS) and its PMOS half gives 22 uS, about 45 kohm in all, against about 2 kohm at tt.
+A wider gate, or a mute that does not rely on a gate at mid-rail, is needed.
 
 ## Step at mute release
 
