@@ -13,7 +13,7 @@ The psrr_split bench is the psrr bench with three supplies at the same dc level:
 comparator. Each is rippled alone at 2 MHz, so the three responses add up to the psrr figure of the
 same sample, and the bench prints each path, the total, and the sum of the three magnitudes as if
 they were in phase. Sample N has the seed of psrr sample N, so the split of a psrr sample is read
-from `signoff sim signoff/trng.toml psrr_split --corner CORNER --schematic --samples 20` in the
+from `signoff sim benches/blocks.toml psrr_split --corner CORNER --schematic --samples 20` in the
 folder of that sample. One corner of 20 samples takes about 28 s of CPU.
 
 | corner, worst psrr sample | amplifier (dB) | mirror (dB) | bias, triangle, comparator (dB) | total (dB) | in phase (dB) | amplifier output common mode (dB) |
