@@ -1,12 +1,14 @@
-noise amplifier start-up from a supply ramp
+noise chain start-up from a supply ramp
 .include "$ROOT/ip/noise_amp.spice"
 .param tramp=1u trst=2.5u tone=4meg mute=0
 
-* supply and the external 1 ua bias ramp together over 1 us
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
-vext ext 0 pwl(0 0 {tramp} 1.8)
-iext ext ibias pwl(0 0 {tramp} 1u)
+* supply and the external 1 ua bias ramp together over 1 us. the dc values set the steady state
+* that the operating point gives, and the transient starts from zero with uic
+vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vext ext 0 dc 1.8 pwl(0 0 {tramp} 1.8)
+iext ext ibias dc 1u pwl(0 0 {tramp} 1u)
 rext ext ibias 50meg
+cext ibias 0 1p
 xbias vdd 0 ibias ib_a ib_b ibamp ib_tri ib_cmp ib_ring trng_bias
 vring vdd ib_ring 0
 vtri vdd ib_tri 0
@@ -15,13 +17,13 @@ cwireb ib_b 0 20f
 cwireamp ibamp 0 20f
 
 * reset follows the supply and is released 1.5 us after the ramp, 1 ns edge, 1 k source
-vrst rstsource 0 pwl(0 0 {tramp} {vdd} {trst} {vdd} {trst+1n} 0)
+vrst rstsource 0 dc 0 pwl(0 0 {tramp} {vdd} {trst} {vdd} {trst+1n} 0)
 vmute mute 0 {mute*vdd}
 rrst rstsource rst 1k
 crst rst 0 20f
 
 * differential test tone, 10 na into np and nn through 1 meg
-vtone tonep tonen dc 0 sin(0 10m {tone})
+vtone tonep tonen dc 0 ac 10m sin(0 10m {tone})
 rtonep tonep np 1meg
 rtonen tonen nn 1meg
 vtonecm tonen 0 dc 0.3
@@ -39,61 +41,76 @@ xcomparator vdd 0 ib_cmp sp sn slow slowb comparator
 cslow slow 0 30f
 cslowb slowb 0 15f
 
+* the operating point with reset low has a second, unpowered solution through the bias start-up
+* path, so the solver is started near the running one
+.nodeset v(ibias)=0.7 v(xbias.cas)=0.95 v(xbias.cd)=0.7 v(xbias.det)=0
+
 .control
 set num_threads=1
-save ap an xamp.inp xamp.inn
-tran 2n 12u 0 10n uic
-linearize ap an xamp.inp xamp.inn
+save ap an np nn xamp.inp xamp.inn ib_a ib_b vring#branch vtri#branch
+
+* steady state, reset low
+op
+let outcm_ss = (v(ap)+v(an))/2
+let incm_ss = (v(xamp.inp)+v(xamp.inn))/2
+let np_ss = v(np)
+let nn_ss = v(nn)
+let pina_ss = v(ib_a)
+let pinb_ss = v(ib_b)
+let ring_ss = i(vring)
+let tri_ss = i(vtri)
+let ss_valid = (abs(ring_ss) gt 3u) and (abs(ring_ss) lt 8u) and (outcm_ss gt 0.5) and (outcm_ss lt 1.5)
+ac lin 1 4meg 4meg
+let tone_ss = 4*abs(v(ap)-v(an))
 
 * 2.5 ns steps, 100 a tone period
-let step = 2.5n
+tran 2.5n 8u 0 10n uic
+linearize ap an np nn xamp.inp xamp.inn ib_a ib_b vring#branch vtri#branch
 let count = length(time)
 let half = 50
-let tail = 400
 let outcm = (v(ap)+v(an))/2
 let incm = (v(xamp.inp)+v(xamp.inn))/2
+
+* last time at which each condition is broken, 0 if never
+let outcm_bad = abs(outcm-op1.outcm_ss) gt 0.01*op1.outcm_ss
+let incm_bad = abs(incm-op1.incm_ss) gt 0.01
+let np_bad = (abs(v(np)-op1.np_ss) gt 0.01*op1.np_ss) or (abs(v(nn)-op1.nn_ss) gt 0.01*op1.nn_ss)
+let pin_bad = (abs(v(ib_a)-op1.pina_ss) gt 0.005) or (abs(v(ib_b)-op1.pinb_ss) gt 0.005)
+
+* the bias currents are averaged over 50 ns, since the integration leaves a 1 % ripple on them
+let ring = i(vring)[0,count-20]
+let tri = i(vtri)[0,count-20]
+let k = 1
+while k < 20
+  let ring = ring + i(vring)[k,count-20+k]
+  let tri = tri + i(vtri)[k,count-20+k]
+  let k = k + 1
+end
+let ring = ring/20
+let tri = tri/20
+let bias_bad = (abs(ring-op1.ring_ss) gt 0.01*abs(op1.ring_ss)) or (abs(tri-op1.tri_ss) gt 0.01*abs(op1.tri_ss))
+let outcm_last = vecmax(outcm_bad*time)
+let incm_last = vecmax(incm_bad*time)
+let np_last = vecmax(np_bad*time)
+let pin_last = vecmax(pin_bad*time)
+let bias_last = vecmax(bias_bad*time[19,count-1])
+
+* the tone is taken as x(t) - x(t - T/2), which doubles it and turns a slow drift into a constant.
+* each 250 ns window must hold its peak-to-peak within 10 % of the small-signal value
 let outdiff = v(ap)-v(an)
-
-* final values over the last 1 us
-let outcm_end = mean(outcm[count-tail,count-1])
-let incm_end = mean(incm[count-tail,count-1])
-
-* the tone is taken as x(t) - x(t - T/2), which doubles it and turns a slow drift into a constant
 let tonediff = outdiff[half,count-1] - outdiff[0,count-1-half]
-let tone_end = vecmax(tonediff[count-half-tail,count-half-1]) - vecmin(tonediff[count-half-tail,count-half-1])
-
-* last sample at which each condition is broken
-let outcm_last = 0
-let incm_last = 0
-let k = count-1
-while k > 0
-  if abs(outcm[k]-outcm_end) > 0.01*outcm_end
-    let outcm_last = time[k]
-    let k = 0
-  end
-  let k = k - 1
-end
-let k = count-1
-while k > 0
-  if abs(incm[k]-incm_end) > 0.01
-    let incm_last = time[k]
-    let k = 0
-  end
-  let k = k - 1
-end
-
-* tone amplitude in each 250 ns window within 10 % of its final value
 let gain_last = 0
 let first = 0
-while first < count-half-tail
+while first < count-half-100
   let window = tonediff[first,first+99]
   let swing = vecmax(window) - vecmin(window)
-  if abs(swing-tone_end) > 0.1*tone_end
+  if abs(swing-ac1.tone_ss) > 0.1*ac1.tone_ss
     let gain_last = time[first+99+half]
   end
   let first = first + 100
 end
 
+* a condition still broken at the end of the run reads as the run's length
 let last = outcm_last
 if incm_last > last
   let last = incm_last
@@ -101,17 +118,31 @@ end
 if gain_last > last
   let last = gain_last
 end
-let settle = (last-1u)*1e6
-let outcm_us = (outcm_last-1u)*1e6
-let incm_us = (incm_last-1u)*1e6
-let gain_us = (gain_last-1u)*1e6
-let tone_pp_mv = tone_end*500
-echo "settle_us = $&settle"
+let ramp = 1u
+let settle = (last-ramp)*1e6
+let outcm_us = (outcm_last-ramp)*1e6
+let incm_us = (incm_last-ramp)*1e6
+let gain_us = (gain_last-ramp)*1e6
+let np_us = (np_last-ramp)*1e6
+let pin_us = (pin_last-ramp)*1e6
+let bias_us = (bias_last-ramp)*1e6
+let tone_pp_mv = ac1.tone_ss*500
+let outcm_v = op1.outcm_ss
+let incm_v = op1.incm_ss
+let np_v = op1.np_ss
+* a steady state outside these bounds means the operating point failed, and no figure is printed
+if op1.ss_valid
+  echo "settle_us = $&settle"
+end
 echo "outcm_us = $&outcm_us"
 echo "incm_us = $&incm_us"
 echo "gain_us = $&gain_us"
-echo "out_cm_v = $&outcm_end"
-echo "in_cm_v = $&incm_end"
+echo "np_us = $&np_us"
+echo "pin_us = $&pin_us"
+echo "bias_us = $&bias_us"
+echo "out_cm_v = $&outcm_v"
+echo "in_cm_v = $&incm_v"
+echo "np_v = $&np_v"
 echo "tone_pp_mv = $&tone_pp_mv"
 .endc
 .end
