@@ -36,16 +36,24 @@ mfilter26 vss vf vss vss sky130_fd_pr__nfet_01v8 w=160 l=20 nf=8 as=26.1 ad=26.1
 minvp rstb rst vf vf sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * minimum inverter
 minvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* 3 k, with the 12 k chain a fifth of the filter resistance while the fast copies draw five times the current
-rfilterfast vdd ffilter vss sky130_fd_pr__res_high_po w=1.4 l=12
-* wide, 20 ohm against 2.4 k
-mfiltersw vf rstb ffilter vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6 ad=6 ps=50 pd=50
+* follower and filter power, its own inverter on vdd. the weak pull-up lets power rise about
+* 5 ns after reset falls, so the follower's gates open first
+mpowerp power rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* minimum inverter
+mpowern power rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* about 1 k to both filter nodes in reset, so vf settles within 0.3 us of the ramp and stands
+* still while the pins settle; a moving vf drags the small pin away from its level
+rfilterfast vdd ffilter vss sky130_fd_pr__res_high_po w=4.2 l=12
+* wide, 20 ohm; the gate swings to vdd outside reset so the switch does not leak past the filter
+mfiltersw vf power ffilter vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6 ad=6 ps=50 pd=50
+* same as mfiltersw, for the first section
+mfiltersw1 vmid power ffilter vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6 ad=6 ps=50 pd=50
 
-xa vf vss ib_a rst rstb np side
-xb vf vss ib_b rst rstb nn side
+xa vf vdd vss ib_a rst rstb power np side
+xb vf vdd vss ib_b rst rstb power nn side
 .ends
 
-.subckt side vf vss ib rst rstb out
+.subckt side vf vdd vss ib rst rstb power out
 
 * reference
 * short l, two 1 um fingers, weak inversion at 0.25 ua for the most noise per current
@@ -106,20 +114,35 @@ mcgbypass vf cg vf vf sky130_fd_pr__pfet_01v8 w=20 l=12 as=5.8 ad=5.8 ps=40.58 p
 
 * precharge follower
 * during reset the bypass and cascode-gate capacitors leave the pin and follow it through a
-* unity-gain buffer, so the 0.25 ua sink settles the pin alone and the capacitors hold its
-* final level, to within the buffer offset, when reset is released
-* powered from vf in reset only, so its idle wells carry no raw supply ripple onto the pin
-mfolsw ftop rstb vf vf sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* 15 k tail, 0.7 to 4 ua, since the pair has little headroom under vf at ff_hot
-rfoltail ftop ftail vss sky130_fd_pr__res_high_po w=0.35 l=15
-* l of 0.5 against the drain-voltage offset of a short pair, wide and in its own well for a low vsg
-mfolin fdiode ib ftail ftail sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 as=6.53 ad=6.53 ps=51.16 pd=51.16
+* unity-gain buffer, so the 0.25 ua sink settles the small pin alone and the capacitors hold its
+* final level, to within the buffer offset, when reset is released. the buffer runs from vdd in
+* reset only and slews the 6.8 pf with its whole tail of 17 to 30 ua. both pair drains sit on
+* matched nmos diodes, since a short pair's drain-voltage offset is tens of mv
+* off outside reset; its gate swings to vdd so that nothing leaks into the tail
+mfolsw ftop power vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 12 k tail, the pin sits at 1.3 v in reset at ff_hot
+rfoltail ftop ftail vss sky130_fd_pr__res_high_po w=0.35 l=13
+* short l for a low vsg, own well, wide against mismatch
+mfolin fd1 fin ftail ftail sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6.53 ad=6.53 ps=51.16 pd=51.16
 * matched to mfolin
-mfolfb follow follow ftail ftail sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 as=6.53 ad=6.53 ps=51.16 pd=51.16
+mfolfb fd2 follow ftail ftail sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6.53 ad=6.53 ps=51.16 pd=51.16
 * long l for matching
-mfoldiode fdiode fdiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 as=0.87 ad=0.87 ps=8.58 pd=8.58
-* matched to mfoldiode
-mfolload follow fdiode vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 as=0.87 ad=0.87 ps=8.58 pd=8.58
+mfold1 fd1 fd1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 as=1.16 ad=1.16 ps=12.64 pd=12.64
+* matched to mfold1
+mfold2 fd2 fd2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 as=1.16 ad=1.16 ps=12.64 pd=12.64
+* sinks the input side's current from the output
+mfolsink follow fd1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 as=1.16 ad=1.16 ps=12.64 pd=12.64
+* turns the feedback side's current up to the pmos mirror
+mfolturn fp fd2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 as=1.16 ad=1.16 ps=12.64 pd=12.64
+* l of 0.18, the lowest vsg at ss_cold that still mirrors well
+mfolpd fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=8 as=6.53 ad=6.53 ps=51.16 pd=51.16
+* sources the feedback side's current into the output
+mfolsrc follow fp vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.18 nf=7 as=5.8 ad=5.8 ps=44.66 pd=44.66
+* the buffer input joins the pin through a small transmission gate that opens at release, before
+* the buffer powers down, so the input pair's channel charge never reaches the pin
+mfolsensen fin rst ib vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* pmos half
+mfolsensep fin rstb ib vf sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * transmission gates onto the follower output in reset
 mfolholdn hold rst follow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * pmos half
@@ -136,14 +159,38 @@ mfolcgp cg rstb follow vf sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=
 mfast fdrain fgate vf vf sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=120 as=17.69 ad=17.69 ps=157.38 pd=157.38
 * four times mcas
 mfastcas out fcas fdrain fdrain sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=60 as=17.69 ad=17.69 ps=145.98 pd=145.98
-* four copies of rload in parallel, so the reset level matches to the contact resistance
-rfast1 out fbottom vss sky130_fd_pr__res_high_po w=0.35 l=80
-* same as rfast1
-rfast2 out fbottom vss sky130_fd_pr__res_high_po w=0.35 l=80
-* same as rfast1
-rfast3 out fbottom vss sky130_fd_pr__res_high_po w=0.35 l=80
-* same as rfast1
-rfast4 out fbottom vss sky130_fd_pr__res_high_po w=0.35 l=80
+* four copies of rload in parallel, four segments each, so the reset level matches
+rfast11 out f11 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast12 f11 f12 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast13 f12 f13 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast14 f13 fbottom vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast21 out f21 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast22 f21 f22 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast23 f22 f23 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast24 f23 fbottom vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast31 out f31 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast32 f31 f32 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast33 f32 f33 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast34 f33 fbottom vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast41 out f41 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast42 f41 f42 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast43 f42 f43 vss sky130_fd_pr__res_high_po w=0.35 l=20
+* same as rload1
+rfast44 f43 fbottom vss sky130_fd_pr__res_high_po w=0.35 l=20
 * wide, 0.1 % of r_n / 4
 mfastsw fbottom rst vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 as=6 ad=6 ps=50 pd=50
 * the fast copy's gate joins the reference only in reset, to keep the mirror pole free
