@@ -28,7 +28,7 @@ echo "itri_ua = $&itri"
 echo "icmp_ua = $&icmp"
 echo "iring_ua = $&iring"
 echo "bias_supply_ua = $&isup"
-print v(ibias) v(xbias.gate) v(xbias.mid) v(xbias.xa)
+print v(ibias) v(xbias.cas) v(xbias.mid) v(xbias.xa)
 dc va 0.2 1.8 0.05
 meas dc ia_035 find i(va) at=0.35
 meas dc ia_05 find i(va) at=0.5
