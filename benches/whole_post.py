@@ -40,6 +40,11 @@ def whole_figures(table, vdd):
     bits = sample(time, table["bit"], middles) > vdd / 2
     bit_edges = int(np.count_nonzero(bits[1:] != bits[:-1]))
 
+    # windows after ready close on every second edge from the one that ready rose on. ready half a
+    # period after each close tells whether that window's count stayed within 30 to 35
+    closed = middles[1::2]
+    drops = int(np.count_nonzero(sample(time, table["ready"], closed) < vdd / 2))
+
     power = average(time, table["vdd"] * table["isup"], window[0], window[-1])
     result = {
         "settle_periods": settle,
@@ -48,6 +53,8 @@ def whole_figures(table, vdd):
         "power_mw": power * 1e3,
         "ready_us": ready * 1e6,
         "ones": int(np.count_nonzero(bits)),
+        "ready_drops": drops,
+        "windows_after_ready": len(closed),
     }
     if "t0" in table:
         levels = [sample(time, table[f"t{bit}"], [window[-1]])[0] > vdd / 2 for bit in range(5)]

@@ -1,5 +1,6 @@
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -9,6 +10,7 @@ from waves import MeasureError, read_table  # noqa: E402
 from whole_post import whole_figures  # noqa: E402
 
 VDD = 1.8
+CASES = Path(__file__).parent / "cases"
 
 
 def square(time, period, start, duty=0.5, rise=2e-9):
@@ -134,3 +136,46 @@ def test_mute_never_falls_fails():
     table["mute"] = np.full_like(table["time"], VDD)
     with pytest.raises(MeasureError):
         whole_figures(table, VDD)
+
+
+def with_drops(table, under=(), over=(), period=500e-9, release=1e-6, ready_edge=13):
+    """ready as trng_cal drives it when the windows after ready numbered in under close below 30
+    counts (ready falls 100 ns after the close) or those in over pass 35 (ready falls 0.9 us into
+    the window); it rises again 100 ns after the close of the next good window."""
+    time = table["time"]
+    first_edge = release + period / 2
+    close = [first_edge + (ready_edge - 1 + 2 * window) * period + 100e-9 for window in range(12)]
+    ready = table["ready"].copy()
+    for window in sorted(set(under) | set(over)):
+        fall = close[window] if window in under else close[window - 1] + 0.9e-6
+        good = next(later for later in range(window + 1, 12) if later not in under and later not in over)
+        ready[(time >= fall) & (time < close[good])] = 0.0
+    table["ready"] = ready
+    return table
+
+
+@pytest.mark.parametrize("under, over, drops", [((), (), 0), ((1,), (), 1), ((8,), (), 1), ((3, 4), (), 2),
+                                                ((), (6,), 1), ((2, 5), (6,), 3), ((9,), (10,), 0)])
+def test_ready_drops_known_answers(under, over, drops):
+    result = whole_figures(with_drops(make_table(), under, over), VDD)
+    assert result["ready_drops"] == drops
+    assert result["windows_after_ready"] == 8
+    assert result["settle_periods"] == 13
+
+
+def test_ready_drops_from_case_table():
+    # windows 2 and 5 close under 30, window 6 right after 5 and window 8 pass 35
+    names = ["time", "slow", "bit", "ready", "rst", "vdd", "isup"]
+    result = whole_figures(read_table(CASES / "whole_drops.dat", names), VDD)
+    assert (result["ready_drops"], result["windows_after_ready"]) == (4, 8)
+    assert result["settle_periods"] == 13
+    assert result["fslow_mhz"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_ready_drops_with_garbled_ready_fails(tmp_path):
+    text = (CASES / "whole_drops.dat").read_text().splitlines()
+    text[40] = " ".join(text[40].split()[:3] + ["high"] + text[40].split()[4:])
+    path = tmp_path / "whole.dat"
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError):
+        read_table(path, ["time", "slow", "bit", "ready", "rst", "vdd", "isup"])
