@@ -1,7 +1,7 @@
 """trng_cal's search and ready window, cycle by cycle on the reference clock, over many resets."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -34,32 +34,76 @@ class Calibration:
         return float(np.mean((self.after_ready < READY_LOW) | (self.after_ready > READY_HIGH)))
 
 
+@dataclass
+class Noise:
+    """Noise at sp - sn: its rms and, where known, the .noise spectrum that shapes it."""
+
+    sigma: float = 0.0
+    frequency: np.ndarray = None
+    density: np.ndarray = None
+
+
+@dataclass
+class Release:
+    """Offset at sp - sn against the time since the mute fell, held at its last value after the record."""
+
+    elapsed: np.ndarray
+    offset: np.ndarray
+
+    def __post_init__(self):
+        self.elapsed = np.asarray(self.elapsed, dtype=float)
+        self.offset = np.asarray(self.offset, dtype=float)
+        if (self.elapsed.ndim != 1 or self.elapsed.size < 2 or self.elapsed.shape != self.offset.shape
+                or self.elapsed[0] != 0.0 or not np.all(np.diff(self.elapsed) > 0)
+                or not np.all(np.isfinite(self.offset))):
+            raise ModelError("the release record must start at the release and run forward")
+
+    def __call__(self, elapsed):
+        elapsed = np.asarray(elapsed, dtype=float)
+        return np.where(elapsed < 0, 0.0, np.interp(elapsed, self.elapsed, self.offset))
+
+
 def calibrate(loop_of, resets, rng, windows_after=8, sigma=0.0, frequency=None, density=None,
               tone_amplitude=0.0, tone_frequency=0.0, reference_period=REFERENCE_PERIOD,
-              reference_phase=None, slow_phase=None, record=False):
+              reference_phase=None, slow_phase=None, record=False, released_of=None, mute_noise=None,
+              release=None):
     """Resets released at time 0, each with its own reference phase, slow phase and tone phase.
 
-    loop_of(code) gives the loop at a trim code. The noise is switched out from reset until the
-    first good verification, together with the tone's path through the amplifier, which the same
-    mute shorts. The tone's paths through the threshold and the slope stay.
+    loop_of(code) gives the muted loop at a trim code and released_of(code) the loop once the mute
+    has fallen (loop_of itself when not given). From reset until the first good verification the
+    crossings carry mute_noise alone, with no tone through the amplifier, which the same mute
+    shorts. After the release they carry the amplifier's noise, its tone path and the release
+    offset. The tone's paths through the threshold and the slope stay in both states.
     """
+    released_of = loop_of if released_of is None else released_of
+    mute_noise = Noise() if mute_noise is None else mute_noise
+
     # the slowest code runs at most 2.5 times and the fastest 1.6 times the start code's period
     base = loop_of(CODE_START)
+    noisy_base = released_of(CODE_START)
     cycles = int(math.ceil((2 * 14 + 2 * windows_after + 6) * 2.5 * base.period / reference_period))
     crossings = int(math.ceil(2 * cycles * reference_period * 1.6 / base.period)) + 8
-    slopes = np.full(32, np.nan)
-    delays = np.full(32, np.nan)
+    slopes = np.full((2, 32), np.nan)
+    delays = np.full((2, 32), np.nan)
 
-    def table(codes):
-        for code in np.unique(codes[np.isnan(slopes[codes])]):
-            loop = loop_of(int(code))
-            slopes[code], delays[code] = loop.slope, loop.delay
-        return slopes[codes], delays[codes]
+    def table(codes, muted):
+        state = np.where(muted, 0, 1)
+        for which, source in ((0, loop_of), (1, released_of)):
+            wanted = codes[(state == which) & np.isnan(slopes[which, codes])]
+            for code in np.unique(wanted):
+                loop = source(int(code))
+                slopes[which, code], delays[which, code] = loop.slope, loop.delay
+        return slopes[state, codes], delays[state, codes]
 
     reference_phase = rng.uniform(0, reference_period, resets) if reference_phase is None else np.asarray(reference_phase, dtype=float)
     slow_phase = rng.uniform(0, 1, resets) if slow_phase is None else np.asarray(slow_phase, dtype=float)
     tone_phase = rng.uniform(0, 2 * math.pi, resets)
     noise = crossing_noise(crossings, sigma, 2 / base.period, rng, frequency, density, resets=resets)
+    if mute_noise.sigma > 0:
+        muted_noise = crossing_noise(crossings, mute_noise.sigma, 2 / base.period, rng, mute_noise.frequency,
+                                     mute_noise.density, resets=resets)
+    else:
+        muted_noise = np.zeros((resets, 1))
     index = np.arange(resets)
 
     def tone(time, rows):
@@ -67,7 +111,8 @@ def calibrate(loop_of, resets, rng, windows_after=8, sigma=0.0, frequency=None, 
 
     # analog state: the last turn, the ramp's direction after it, and the next trip
     trim = np.full(resets, CODE_START)
-    slope, delay = table(trim)
+    muted = np.ones(resets, dtype=bool)
+    slope, delay = table(trim, muted)
     half = 2 * base.threshold / slope + 2 * delay
     halves = 2 * np.asarray(slow_phase, dtype=float)
     direction = np.where(halves < 1, 1.0, -1.0)
@@ -77,16 +122,26 @@ def calibrate(loop_of, resets, rng, windows_after=8, sigma=0.0, frequency=None, 
     crossing = np.zeros(resets, dtype=np.int64)
     target = np.zeros(resets)
     trip_time = np.zeros(resets)
-    muted = np.ones(resets, dtype=bool)
+    release_time = np.full(resets, np.inf)
 
-    def aim(rows):
-        supply = tone(turn_time[rows] + half[rows] - delay[rows], rows)
-        noisy = crossing_levels(direction[rows], noise[rows, crossing[rows]], supply, base)
-        quiet = crossing_levels(direction[rows], 0.0, supply, base, noisy=False)
-        target[rows] = np.where(muted[rows], quiet, noisy)
+    def aim(rows, under_way=False):
+        # the tone and the release offset are read where the quiet ramp would trip
+        quiet = crossing_levels(direction[rows], 0.0, 0.0, base, noisy=False)
+        estimate = turn_time[rows] + direction[rows] * (quiet - turn_level[rows]) / slope[rows]
+        supply = tone(estimate, rows)
+        column = np.minimum(crossing[rows], muted_noise.shape[1] - 1)
+        muted_target = crossing_levels(direction[rows], muted_noise[rows, column], supply, replace(base, amplifier_per_volt=0.0))
+        released_target = crossing_levels(direction[rows], noise[rows, crossing[rows]], supply, noisy_base)
+        if release is not None:
+            released_target = released_target - release(estimate - release_time[rows])
+        target[rows] = np.where(muted[rows], muted_target, released_target)
         ramp = slope[rows] * (1 + base.slope_per_volt * tone(turn_time[rows], rows))
         trip_time[rows] = turn_time[rows] + direction[rows] * (target[rows] - turn_level[rows]) / ramp
-        if np.any(trip_time[rows] < turn_time[rows]):
+        early = trip_time[rows] < turn_time[rows]
+        if under_way:
+            # an offset that jumps past the threshold trips the comparator at once
+            trip_time[rows] = np.where(early, turn_time[rows], trip_time[rows])
+        elif np.any(early):
             raise ModelError("a trip fell before its turn; the noise exceeds the hysteresis")
 
     aim(index)
@@ -170,16 +225,17 @@ def calibrate(loop_of, resets, rng, windows_after=8, sigma=0.0, frequency=None, 
                 codes[row].append(int(trim[row]))
 
         # a new code or the end of the mute takes effect on the ramp under way
-        retarget = index[(changed | unmuted) & (trip_time > now)]
+        muted = muted & ~unmuted
+        release_time[unmuted] = now[unmuted]
+        moved = changed | unmuted
+        retarget = index[moved & (trip_time > now)]
         if retarget.size:
             level = turn_level[retarget] + direction[retarget] * slope[retarget] * (now[retarget] - turn_time[retarget])
             turn_level[retarget] = level
             turn_time[retarget] = now[retarget]
-            slope[retarget], delay[retarget] = table(trim[retarget])
-            muted[retarget] = mute[retarget]
-            aim(retarget)
-        slope[changed], delay[changed] = table(trim[changed])
-        muted[unmuted] = False
+        slope[moved], delay[moved] = table(trim[moved], muted[moved])
+        if retarget.size:
+            aim(retarget, under_way=True)
 
         if np.all(closed >= windows_after):
             break

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from model.calibration import calibrate  # noqa: E402
+from model.calibration import Noise, Release, calibrate  # noqa: E402
 from model.edges import Loop, ModelError  # noqa: E402
 
 # Reference edges at 10 ns + i * 31.25 ns. With no delay the period is 4 V_H / S, and a new code
@@ -76,3 +76,61 @@ def test_noisy_resets_spread_their_counts():
     assert result.ready_within(14) == 1.0
     spread = np.std(result.after_ready)
     assert 0.6 < spread < 1.6
+
+
+def released(factor):
+    def loop(code):
+        return Loop(threshold=1.0, delay=0.0, slope=4 / (PERIODS[code] * factor))
+    return loop
+
+
+@pytest.mark.parametrize("factor, counts", [(1.0, {32, 33}), (1.16, {37, 38}), (0.87, {28, 29})])
+def test_search_muted_and_windows_unmuted(factor, counts):
+    # the search is the hand-worked one whatever the unmuted loop does; two periods of 505 ns
+    # times factor after ready are 32.3, 37.5 and 28.1 reference cycles
+    result = calibrate(loop_of, 1, np.random.default_rng(0), windows_after=3, reference_phase=[PHASE],
+                       slow_phase=[0.0], record=True, released_of=released(factor))
+    assert result.codes[0] == [16, 8, 12, 14, 13]
+    assert result.counts[0][:6] == [30, 38, 34, 31, 32, 33]
+    assert set(result.after_ready[0][1:]) <= counts
+    assert result.window_drop_share() == (0.0 if factor == 1.0 else 1.0)
+
+
+@pytest.mark.parametrize("offset, first", [(0.99, (28, 29)), (-0.99, (36, 37)), (0.495, (30, 31))])
+def test_release_offset_moves_the_first_window(offset, first):
+    # the mute falls on the rising ramp just after the verification closes, so a step of the
+    # offset moves the next top trip by offset / S, 125 ns or 4 cycles at 0.99, and the later
+    # windows, which see a steady offset, keep their 32 or 33
+    release = Release([0.0, 10e-6], [offset, offset])
+    result = calibrate(loop_of, 1, np.random.default_rng(0), windows_after=3, reference_phase=[PHASE],
+                       slow_phase=[0.0], release=release)
+    assert first[0] <= result.after_ready[0][0] <= first[1]
+    assert set(result.after_ready[0][1:]) <= {32, 33}
+
+
+def test_offset_past_the_threshold_trips_at_once():
+    result = calibrate(loop_of, 1, np.random.default_rng(0), windows_after=2, reference_phase=[PHASE],
+                       slow_phase=[0.0], release=Release([0.0, 10e-6], [1.5, 1.5]))
+    assert result.after_ready[0][0] < 28
+    assert result.after_ready[0][1] in (32, 33)
+
+
+def test_release_record():
+    release = Release([0.0, 1e-6, 2e-6], [0.2, 0.1, 0.0])
+    assert release(np.array([-1e-9, 0.0, 0.5e-6, 1.5e-6, 5e-6])) == pytest.approx([0.0, 0.2, 0.15, 0.05, 0.0])
+    for elapsed, offset in (([1e-9, 1e-6], [0.1, 0.1]), ([0.0, 2e-6, 1e-6], [0, 0, 0]), ([0.0, 1e-6], [0.1, np.nan]),
+                            ([0.0], [0.1])):
+        with pytest.raises(ModelError):
+            Release(elapsed, offset)
+
+
+def test_mute_noise_spreads_the_search():
+    def loop(code):
+        return Loop(threshold=0.05, delay=5e-9, slope=0.4e6 * (14 + code) / 30)
+
+    # a muted search with 12 ns of jitter misses its first verification in about a tenth of resets
+    quiet = calibrate(loop, 400, np.random.default_rng(4))
+    assert quiet.ready_within(14) == 1.0
+    sigma = 12e-9 * loop(15).slope / math.sqrt(2)
+    noisy = calibrate(loop, 400, np.random.default_rng(4), mute_noise=Noise(sigma))
+    assert 0.75 < noisy.ready_within(14) < 0.97
