@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from waves import MeasureError, crossings
+from waves import MeasureError, average, crossings
 
 
 def slow_edges(time, slow, level, after):
@@ -76,6 +76,28 @@ def period_and_duty(time, fast, level, start, stop):
         high.append(fall[0] - begin)
     span = rising[-1] - rising[0]
     return span / (rising.size - 1), float(np.sum(high) / span)
+
+
+def release_change(time, value, release, before=0.5e-6):
+    """value from release on, less its mean over the given time before release, against the time since release."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if np.count_nonzero((time >= release - before) & (time < release)) < 5:
+        raise MeasureError("the record holds too little before the release")
+    later = time > release
+    if np.count_nonzero(later) < 5:
+        raise MeasureError("the record ends at the release")
+    base = average(time, value, release - before, release)
+    elapsed = np.concatenate(([0.0], time[later] - release))
+    change = np.concatenate(([np.interp(release, time, value)], value[later])) - base
+    return elapsed, change
+
+
+def window_mean(time, value, start, stop):
+    """Mean of value over start to stop, which the record must cover."""
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("the averaging window lies outside the record")
+    return average(time, value, start, stop)
 
 
 def initial_solution(text):

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 from model_waves import (comparator_delay, held_state, initial_solution, mean_magnitude,  # noqa: E402
-                         period_and_duty, ramp_slopes, slow_edges)
+                         period_and_duty, ramp_slopes, release_change, slow_edges, window_mean)
 from waves import MeasureError  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
@@ -100,3 +100,28 @@ def test_garbled_or_missing_solution_fails():
     text = (CASES / "initial_solution.log").read_text().replace("0.933536", "0.93x")
     with pytest.raises(MeasureError):
         initial_solution(text)
+
+
+@pytest.mark.parametrize("step, final", [(0.12, 0.02), (-0.05, 0.01)])
+def test_release_change_known_answer(step, final):
+    # ap - an rests at 3 mV, jumps by step at 2 us and settles to final above its old level with 0.8 us
+    time = np.arange(0, 6e-6, 5e-9)
+    after = time > 2e-6
+    value = np.full_like(time, 3e-3)
+    value[after] += final + (step - final) * np.exp(-(time[after] - 2e-6) / 0.8e-6)
+    elapsed, change = release_change(time, value, 2e-6)
+    assert elapsed[0] == 0.0 and np.all(np.diff(elapsed) > 0)
+    assert change[0] == pytest.approx(0.0, abs=1e-9)
+    assert window_mean(elapsed, change, 50e-9, 150e-9) == pytest.approx(final + (step - final) * 0.88307, rel=1e-3)
+    assert change[np.searchsorted(elapsed, 0.8e-6)] == pytest.approx(final + (step - final) / np.e, rel=1e-3)
+    assert window_mean(elapsed, change, 3.9e-6, elapsed[-1]) == pytest.approx(final, abs=2e-3)
+
+
+def test_release_record_too_short_fails():
+    time = np.arange(0, 3e-6, 5e-9)
+    with pytest.raises(MeasureError):
+        release_change(time, np.zeros_like(time), 2.99e-6)
+    with pytest.raises(MeasureError):
+        release_change(time, np.zeros_like(time), 0.01e-6)
+    with pytest.raises(MeasureError):
+        window_mean(time, np.zeros_like(time), 2e-6, 3.1e-6)
