@@ -85,3 +85,86 @@ settled by these two runs, and a bench reading of it waits until the difference 
 
 The planted fault is a ring output pull-up drawn at ten times its length, which moves the duty, and
 the summing fault is not kept.
+
+## Search muted, windows after ready unmuted
+
+The model now runs trng_cal's search and first verification on the muted loop and the windows
+after ready on the unmuted one. Every loop run of the search is made with mute high, from an
+initial solution taken with mute high in reset, as after power-up. At the final code the loop is
+run once more muted and once unmuted, each over two periods. The unmuted run starts from the same
+muted reset state with mute low, and also gives the pump's supply sensitivity. The muted slopes of
+the simulated codes are fitted by a straight line in the code as before, and the unmuted loop at
+every code is that line scaled by the ratio of the two slopes at the final code, so only one loop
+run is added. The .noise run at sp - sn is made in both states. In mute the crossings carry the
+muted spectrum (the summing resistors' noise and what the mute switch lets through) and no tone
+through the amplifier.
+
+A separate short run (benches/model_release.sp) holds reset and mute high, releases reset and,
+13 periods later, the mute, with the triangle held still as the load. The change of ap - an from
+its mean over the 0.5 us before the release is recorded for 4 us. Half of it is applied as an
+offset at sp - sn from the reference edge on which the model's mute falls, read at each crossing's
+time since the release and held at its last value after the record. An offset that jumps past
+the threshold trips the comparator at once. The tone and the offset are now read at the time
+where the noiseless ramp would trip at the present slope, where the tone was read half a period
+of the start code after the turn.
+
+The figures below are from `signoff sim signoff/trng.toml model --corner CORNER --schematic` on
+8a65ba0, with the drawn cells as schematics. The slow periods are those of the transistor loop at
+the final code, in the first two periods after reset release.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| final code | 15 | 16 | 15 |
+| muted slow period (ns) | 499.61 | 505.07 | 488.76 |
+| unmuted slow period (ns) | 493.51 | 501.12 | 479.78 |
+| muted against unmuted | +1.24 % | +0.79 % | +1.87 % |
+| noise at sp - sn muted, unmuted (mV rms) | 0.63, 4.86 | 2.85, 4.85 | 0.62, 5.09 |
+| count noise in mute (reference cycles) | 0.13 | 0.65 | 0.11 |
+| step of ap - an at release (mV) | 3e-7 | 8e-8 | 7e-7 |
+| resets ready within 14 periods | 100 % | 99.39 % | 100 % |
+| windows after ready that drop ready | 2.50 % | 3.94 % | 2.96 % |
+| calibrated period, model against transistors | 0.51 % | 1.66 % | 1.26 % |
+| CPU time of the bench | 58 s | 85 s | 65 s |
+
+The CPU time varies with the load of the machine. An earlier run of the same code took 61 s at
+ss_cold and 49 s at ff_hot. At tt the bench before the change (ca4f654) gave 1.17 % of windows
+dropping ready in 52 s. The search now
+aims at the muted period, and the unmuted period after ready is 1.2 % shorter, so the windows
+after ready count about 0.4 cycles low. At ss_cold the mute gate lets 2.85 mV through (count noise
+0.65 cycles against 0.2), so the muted search is no longer exact, and 0.6 % of resets miss ready
+within 14 periods.
+
+The release step is zero at every corner, because a corner run has no mismatch and the
+amplifier is symmetric. The step that the whole bench's mismatch samples see at tt (6 to
+320 mV in the review's draw, with the mute then in the triangle) is therefore not in the model.
+The model's shares hold for the nominal corners, and a comparison with the mismatch samples counts
+that step against the model.
+
+Two longer runs of the noiseless loop at tt and code 15 outside the bench (14 us unmuted, 5 us
+muted, both from the bench's reset state) show that the period is not steady after reset release.
+Unmuted it wanders between 493.1 and 495.0 ns, and muted it rises from 499.6 to about 501 ns over
+the first 2 us. The triangle's common mode falls from 0.918 to 0.887 V over the 14 us. The model
+reads the first two periods, so its muted periods are about 0.2 % short of those late in the
+search.
+
+## Ready drops from the whole bench
+
+benches/whole_post.py now prints ready_drops, the number of the eight two-period windows after
+the first ready whose count left 30 to 35. It reads ready half a period after the edge that closes
+each window, which catches a count above 35 (ready falls inside the window) as well as one below
+30 (ready falls at the close), and counts two dropping windows in a row as two.
+benches/drop_share.py compares the drops of the whole runs with the model's window_drop_pct at each
+run's corner: the expected count, and the probability of a count at least as far from it as the
+one observed, with each window dropping on its own at its corner's share (Poisson-binomial). It
+reads command.log of every whole and model run in a sign-off folder, or the figures from its
+arguments:
+
+    python3 benches/drop_share.py --run build/signoff/trng
+    python3 benches/drop_share.py --whole tt=0/8 ss_cold=0/8 ff_hot=2/8 tt_sample_1=2/8 \
+        tt_sample_2=1/8 tt_sample_3=0/8 tt_sample_4=1/8 --model tt=2.50 ss_cold=3.94 ff_hot=2.96
+
+The second line, with the drops of the CI run of 07dd5f2 (mute in the triangle) and the model's
+shares above, expects 1.55 drops in 56 windows against 6 seen, p = 0.0045, so the two still
+disagree at the 5 % level. The old shares (0.99, 2.42 and 0.84 %) gave 0.66 and p = 5e-5. Four of
+the six drops came in the mismatch samples, where the release step is largest. Adjacent windows
+share a crossing, so their counts are not quite independent, and the test takes them as such.
