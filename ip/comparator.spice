@@ -30,7 +30,7 @@ r3 hvdiode hvgate vdd sky130_fd_pr__res_high_po w=0.35 l=500
 m29 vdd hvgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
 * copy, 1:1
 m28 hyst hvgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* the steering pair takes its gates from the first inverters and not from slow, so the feedback
+* the steering pair takes its gates from outb and outbb and not from slow, so the feedback
 * acts before the heavily loaded slow edge. both gates swing rail to rail, because a gate left
 * at out would lift hyst and starve i_h at 1.62 V
 * steers i_h to the sp side while slow is high, small so that outb stays light
@@ -64,13 +64,16 @@ m15 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4
 * as m15
 m16 out mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
+* decision stage
+* m17 takes out and m18 the load diode d1, so outb switches where the two currents meet and not at
+* an inverter's half-supply threshold, which the output stage's low gain would pass to the input as
+* supply pushing of the slow period
+* minimum width keeps out light. l as m16, so the switching point follows out's balance
+m17 outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* about 2.5 times d1's current, short for a fast rise of outb. about 7 ua flows while out is high
+m18 outb d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * output buffers
-* out crosses the first threshold slowly, so outb carries only one steering gate and one minimum
-* inverter, which keeps the first inverter's linear region short
-* minimum, keeps the out node light
-m17 outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* minimum
-m18 outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 * minimum, drives the second steering gate and the predriver
 m19 outbb outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * minimum
