@@ -3,8 +3,9 @@
 The figures below come from `signoff sim signoff/trng.toml BENCH --corner CORNER --schematic`, with
 `--samples 20` where a row holds mismatch samples, on the schematic of fe92423 (the mute behind rsp
 and rsn in noise_amp_network). The benches were those of 3fb9b0a (psrr_split) and 8b5a5c1 (jitter,
-release, loop, psrr). None of the failures below has been mended yet, because each fix lies in a
-cell that is being changed elsewhere. The extracted figures will differ.
+release, loop, psrr). The supply pushing is mended in the comparator (5c55fd8). The other failures
+are not, because each fix lies in a cell that is being changed elsewhere. The extracted figures
+will differ.
 
 ## Supply rejection by path
 
@@ -49,7 +50,7 @@ corner to the jitter bench.
 | ss_cold | 0.033 | 0.039 | 0.001 | 0.005 |
 | ff_hot | 0.016 | 0.024 | 0.006 | 0.005 |
 
-The row (at most 0.02 % per mV) is missed at tt and ss_cold. The trials were made on scratch copies
+With the old comparator the row (at most 0.02 % per mV) was missed at tt and ss_cold. The trials were made on scratch copies
 of the pushing deck in each corner's run folder, with each block on its own supply (the deck's
 tone_NAME parameters). At tt, the tone on the triangle alone (pump current) gave 0.005 % per mV, on
 the amplifier alone (output common mode) 0.005, on trng_bias alone 0.005 and on the mirror alone
@@ -60,13 +61,81 @@ source in place of m6 and m28 (509.8 ns at code 14) still gave 0.027 % per mV wi
 comparator, so the hysteresis current moves the period little at 2 MHz, where the r3 and m29 filter
 keeps the ripple out of m28 (doc/hysteresis.md).
 
-The cause is the first inverter's trip point. It follows the supply, and the output stage (gain of
-about 25) brings out through it slowly, so a supply ripple shifts the comparator's threshold as
-seen from sp - sn, and the slow ramp (0.52 to 0.66 mV/ns) turns that shift into time. The ramp is
-slowest at ss_cold, where the pushing is largest. This is a
-design failure of the comparator, which is not part of this work. Possible fixes, none tried: more
-gain ahead of the first inverter, or an out node whose level follows the inverter's trip point, or
-the first inverter on a filtered rail.
+The cause was the first inverter's trip point. It followed the supply, and the output stage (gain
+of about 25) brings out through it slowly, so a supply ripple shifted the comparator's threshold as
+seen from sp - sn, and the slow ramp (0.52 to 0.66 mV/ns) turned that shift into time. Both
+thresholds moved together, by -21.5, -29.8 and -17.0 mV per volt of supply at tt, ss_cold and
+ff_hot on the model bench's comparator deck. Such an offset enters each period through the second
+difference of three successive crossings, about 3.85 times the offset over S for a tone at 9/8 of
+the slow frequency, which accounts for the 0.028 % per mV at tt. A change of V_H enters with the
+sum of the crossings instead and is about 25 times smaller there.
+
+### Attempts
+
+The trials below ran on scratch copies of the run folders of 1f41d30: the model bench's comparator
+and delay decks (benches/model_comparator.sp and benches/model_delay.sp at the slope of codes 15,
+15 and 14), and the pushing deck at the jitter bench's final code. The delay t_d of the old
+comparator was 6.16, 8.34 and 5.71 ns at tt, ss_cold and ff_hot on those decks.
+
+| change to the stage after out | offset per volt, tt (mV/V) | pushing, tt (% per mV) | t_d, tt / ss_cold / ff_hot (ns) | why it was not kept |
+|---|---|---|---|---|
+| m18 a 2 uA PMOS source from the ib diode | +0.4 | 0.0074 | 10.8 at tt | outb lags out |
+| the same at 4 uA | -0.8 | | 11.5 at tt | outb lags out |
+| m18 weakened to 0.42/0.5 | -19.0 | 0.020 | 8.0 at tt | the trip point still follows the supply |
+| m18 on a rail behind 200 kohm and 1.7 pF | | 0.0082 | fails | the static and dynamic thresholds part |
+| m18 gated from d1, 2/0.3 | +3.2 | 0.0075 | 7.1 / 6.7 / 8.0 | 2.3 ns slower at ff_hot |
+| m18 gated from d1, 0.84/0.15 | +0.2 | 0.0061 | 5.5 / 5.9 / 5.0 | 64.4 uA at tt, over budget |
+| m18 from d1, 0.42/0.15, and m17 0.42/0.3 | +0.4 | 0.0072 | 6.3 / 6.3 / 6.5 | kept |
+
+A current source in place of the inverter's PMOS sets the trip point against vss, as out's balance
+is, but it leaves outb a high-impedance node that a minimum NMOS drives against a few microamperes,
+and outb then lags out by its own time constant. A larger source was slower still, because its
+drain loads outb and its trip point sits higher. On the filtered rail the inverter's crossbar current
+flows through the resistor while out passes the trip point, so the rail droops by an amount that
+depends on how slowly out moves. The thresholds read on the static ramp (0.05 mV/ns) then lay above
+those at the loop's slope, slow switched before the delay deck's ramp reached them, and the model
+bench could not read t_d. A weaker PMOS lowers the trip point but leaves it on the supply.
+
+### Fix
+
+The first stage after out is now a current comparator. m17 takes out, and m18 takes the load
+diode d1 and copies about 2.5 times its current. Both gate drives are independent of the
+supply, so outb switches where the two currents meet and not at half the supply. The steering
+keeps d1's current low while out is high, so m18 conducts about 7 uA in that state, and it adds its
+pull to the rise of outb once the hysteresis current moves. m17 has m16's length, so the switching
+point follows out's balance over the corners. A 0.84 um m18 was faster at every corner but drew
+64.4 uA, over the comparator's 60 uA budget.
+
+| figure | run | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pushing (% per mV), before / after | jitter | 0.028 / 0.0053 | 0.033 / 0.0080 | 0.016 / 0.0048 |
+| jitter (fast periods), before / after | jitter | 1.263 / 1.263 | 1.282 / 1.330 | 1.289 / 1.244 |
+| final code, before / after | jitter | 14 / 14 | 16 / 15 | 13 / 14 |
+| V_H (mV), before / after | model | 71.4 / 71.7 | 60.0 / 60.1 | 81.6 / 82.3 |
+| t_d (ns), before / after | model | 6.16 / 6.06 | 8.34 / 6.13 | 5.71 / 6.54 |
+| threshold offset per volt of supply (mV/V), before / after | model | -21.5 / +1.2 | -29.8 / +1.3 | -17.0 / +1.3 |
+| V_H (mV), before / after | slow_vh | 71.2 / 71.5 | 59.3 / 59.5 | 82.0 / 82.6 |
+| supply current (uA), before / after | slowloop | 52.3 / 56.5 | | |
+
+The runs were `signoff sim signoff/trng.toml jitter --corner CORNER --schematic` and the same for
+model, and `signoff sim benches/blocks.toml slow_vh --corner CORNER --schematic` and slowloop, on
+1f41d30 (before) and 5c55fd8 (after). The shorter delay at ss_cold moves the final code from 16 to
+15, and the lower slope there raises the jitter to 1.33 fast periods, inside the 1.05 to 1.35 band. With the
+input common mode at 0.85 V instead of 0.9 V on a scratch copy of the slow_vh deck at ss_cold, V_H
+fell from 59.5 to 56.5 mV, as it did with the old comparator (59.3 to 56.4 mV). The worst of 20
+psrr samples at tt stayed at 46.3 dB (sample 3).
+
+At the crossings (`signoff sim benches/blocks.toml jitter --corner CORNER --schematic`) the
+pushing fell from 0.024 to 0.0060 % per mV at ss_cold_high_vdd, from 0.029 to 0.0039 at
+ff_hot_low_vdd and from 0.021 to 0.0027 at ff_hot_rc_high, with the same final codes (23, 7 and 25)
+and jitter (1.024, 1.595 and 1.196 fast periods). The jitter at ff_hot_low_vdd lies above the 1.05
+to 1.35 band before and after. At ss_cold_rc_low the bench stops in its pushing
+read with the old comparator and the new one alike, because the loop has not settled: without a
+tone the noiseless period falls from 490 to 333 ns over 17 us at code 6, while the common mode of
+ap and an drifts from 1.0 to 0.78 V and takes tp and tn from about 1.38 to 0.76 V. The trim search
+at that crossing reads the same unsettled 4 us loop, so its code (6) and its jitter (1.38 fast
+periods, from a scratch copy of the bench that reads the tone 20 periods later) are not figures of
+the settled loop.
 
 ## Noiseless period with the mute
 
