@@ -36,24 +36,49 @@ mfilter26 vss vf vss vss sky130_fd_pr__nfet_01v8 w=160 l=20 nf=8 as=26.1 ad=26.1
 minvp rstb rst vf vf sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * minimum inverter
 minvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* follower and filter power, its own inverter on vdd. the weak pull-up lets power rise about
-* 5 ns after reset falls, so the follower's gates open first
+* follower power, its own inverter on vdd. the weak pull-up lets power rise about 5 ns after reset
+* falls, so the followers' gates open first
 mpowerp power rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * minimum inverter
 mpowern power rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* about 1 k to both filter nodes in reset, so vf settles within 0.3 us of the ramp and stands
-* still while the pins settle; a moving vf drags the small pin away from its level
-rfilterfast vdd ffilter vss sky130_fd_pr__res_high_po w=4.2 l=12
-* wide, 20 ohm; the gate swings to vdd outside reset so the switch does not leak past the filter
-mfiltersw vf power ffilter vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6 ad=6 ps=50 pd=50
-* same as mfiltersw, for the first section
-mfiltersw1 vmid power ffilter vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6 ad=6 ps=50 pd=50
+* follower switches and the hold dummy, the power signal turned around on vf, so that they act a
+* few ns after the hold switches have closed
+mlatep late power vf vf sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* minimum inverter
+mlaten late power vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* minimum inverter
+mlatebp lateb late vf vf sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* minimum inverter
+mlatebn lateb late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* ladder joins, their own inverter on vdd, sized to open the joins as fast as the bank stops, since
+* the unloaded ladder would otherwise lift vf
+mladderp ladder rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* half of mladderp
+mladdern ladder rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-xa vf vdd vss ib_a rst rstb power np side
-xb vf vdd vss ib_b rst rstb power nn side
+* reset ladder
+* in reset the bank, its diode, the master and the replica draw 34 copies of the output current
+* from vdd through a ladder of thirty-two filter units a section, which is the mirror's own current over
+* one unit to within 0.5 % at every corner. the ladder's nodes join vmid and vf, which then settle
+* through sections of about 300 ohm and stand at their operating levels. the joins carry only the
+* ratio error, and outside reset the ladder carries nothing
+xladder1 vdd ladder1 vss ladder
+* same as xladder1
+xladder2 ladder1 supply vss ladder
+* wide, since the filter capacitors charge through the joins; the gate swings to vdd outside reset
+mjoinmid vmid ladder ladder1 vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 as=15.95 ad=15.95 ps=116.38 pd=116.38
+* same as mjoinmid
+mjoinvf vf ladder supply vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 as=15.95 ad=15.95 ps=116.38 pd=116.38
+* nmos halves, so that vf and vmid follow the ladder while the supply is still too low for the pmos
+mjoinmidn vmid rst ladder1 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 as=15.95 ad=15.95 ps=116.38 pd=116.38
+* same as mjoinmidn
+mjoinvfn vf rst supply vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 as=15.95 ad=15.95 ps=116.38 pd=116.38
+
+xa vf vdd vss ib_a rst rstb power late lateb supply np side
+xb vf vdd vss ib_b rst rstb power late lateb supply nn side
 .ends
 
-.subckt side vf vdd vss ib rst rstb power out
+.subckt side vf vdd vss ib rst rstb power late lateb supply out
 
 * reference
 * short l, two 1 um fingers, weak inversion at 0.25 ua for the most noise per current
@@ -80,17 +105,17 @@ mbypass vf hold vf vf sky130_fd_pr__pfet_01v8 w=48 l=12 nf=4 as=10.44 ad=10.44 p
 mholdn hold rstb ib vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 as=1.74 ad=1.74 ps=13.16 pd=13.16
 * pmos half for the high pin at ff_hot
 mholdp hold rst ib vf sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 as=2.9 ad=2.9 ps=25.16 pd=25.16
+* dummy on the hold side, on in reset and off after it, so that the channel charge that mholdp
+* takes from the pin at release, about 25 fc at ff_hot, is handed back
+mholdpd hold lateb hold vf sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 as=2.9 ad=2.9 ps=25.16 pd=25.16
 
 * output
 * fifteen times mref at the same vds, so the ratio holds over the corners
 mcopy drain gate vf vf sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=30 as=4.64 ad=4.64 ps=41.28 pd=41.28
 * fifteen times mrefcas, own well
 mcas out cg drain drain sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=15 as=4.64 ad=4.64 ps=36.69 pd=36.69
-* r_n, 80 k in four segments for matching
-rload1 out load1 vss sky130_fd_pr__res_high_po w=0.35 l=20
-rload2 load1 load2 vss sky130_fd_pr__res_high_po w=0.35 l=20
-rload3 load2 load3 vss sky130_fd_pr__res_high_po w=0.35 l=20
-rload4 load3 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+* r_n
+xload out vss vss load
 
 * cascode gate
 * the cascode gates hang off the pin through 100 k and their own 2 pf, so out's swing through the
@@ -115,95 +140,275 @@ mcgbypass vf cg vf vf sky130_fd_pr__pfet_01v8 w=20 l=12 as=5.8 ad=5.8 ps=40.58 p
 * precharge follower
 * during reset the bypass and cascode-gate capacitors leave the pin and follow it through a
 * unity-gain buffer, so the 0.25 ua sink settles the small pin alone and the capacitors hold its
-* final level, to within the buffer offset, when reset is released. the buffer runs from vdd in
-* reset only and slews the 6.8 pf with its whole tail of 17 to 30 ua. both pair drains sit on
-* matched nmos diodes, since a short pair's drain-voltage offset is tens of mv
-* off outside reset; its gate swings to vdd so that nothing leaks into the tail
-mfolsw ftop power vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* 12 k tail, the pin sits at 1.3 v in reset at ff_hot
-rfoltail ftop ftail vss sky130_fd_pr__res_high_po w=0.35 l=13
-* short l for a low vsg, own well, wide against mismatch
-mfolin fd1 fin ftail ftail sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6.53 ad=6.53 ps=51.16 pd=51.16
-* matched to mfolin
-mfolfb fd2 follow ftail ftail sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6.53 ad=6.53 ps=51.16 pd=51.16
-* long l for matching
-mfold1 fd1 fd1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 as=1.16 ad=1.16 ps=12.64 pd=12.64
-* matched to mfold1
-mfold2 fd2 fd2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 as=1.16 ad=1.16 ps=12.64 pd=12.64
-* sinks the input side's current from the output
-mfolsink follow fd1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 as=1.16 ad=1.16 ps=12.64 pd=12.64
-* turns the feedback side's current up to the pmos mirror
-mfolturn fp fd2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 as=1.16 ad=1.16 ps=12.64 pd=12.64
-* l of 0.18, the lowest vsg at ss_cold that still mirrors well
-mfolpd fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=8 as=6.53 ad=6.53 ps=51.16 pd=51.16
-* sources the feedback side's current into the output
-mfolsrc follow fp vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.18 nf=7 as=5.8 ad=5.8 ps=44.66 pd=44.66
+* final level, to within the buffer offset, when reset is released
+xfollower fin follow power vdd vss follower
 * the buffer input joins the pin through a small transmission gate that opens at release, before
 * the buffer powers down, so the input pair's channel charge never reaches the pin
-mfolsensen fin rst ib vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+mfolsensen fin late ib vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * pmos half
-mfolsensep fin rstb ib vf sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+mfolsensep fin lateb ib vf sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* grounds the buffer input after the gate has opened, since the tail's fall would pull it below
+* ground and open the nmos half onto the pin
+mfinoff fin lateb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * transmission gates onto the follower output in reset
-mfolholdn hold rst follow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+mfolholdn hold late follow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * pmos half
-mfolholdp hold rstb follow vf sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+mfolholdp hold lateb follow vf sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * same as mfolholdn, for the cascode gate
-mfolcgn cg rst follow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+mfolcgn cg late follow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * same as mfolholdp
-mfolcgp cg rstb follow vf sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+mfolcgp cg lateb follow vf sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* fast settling during reset
-* four copies of the output stage drive four copies of r_n in parallel, so the reset level equals
-* the normal one while the r_n times c_c settling runs five times faster
-* four times mcopy
-mfast fdrain fgate vf vf sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=120 as=17.69 ad=17.69 ps=157.38 pd=157.38
-* four times mcas
-mfastcas out fcas fdrain fdrain sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=60 as=17.69 ad=17.69 ps=145.98 pd=145.98
-* four copies of rload in parallel, four segments each, so the reset level matches
-rfast11 out f11 vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast12 f11 f12 vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast13 f12 f13 vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast14 f13 fbottom vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast21 out f21 vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast22 f21 f22 vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast23 f22 f23 vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast24 f23 fbottom vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast31 out f31 vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast32 f31 f32 vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast33 f32 f33 vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast34 f33 fbottom vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast41 out f41 vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast42 f41 f42 vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast43 f42 f43 vss sky130_fd_pr__res_high_po w=0.35 l=20
-* same as rload1
-rfast44 f43 fbottom vss sky130_fd_pr__res_high_po w=0.35 l=20
-* wide, 0.1 % of r_n / 4
-mfastsw fbottom rst vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 as=6 ad=6 ps=50 pd=50
-* the fast copy's gate joins the reference only in reset, to keep the mirror pole free
-* transmission gates, since the reference gate sits near 0.7 v at ss_cold and 1.5 v at ff_hot
-mgatesw fgate rstb gate vf sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* nmos half
-mgateswn fgate rst gate vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* holds the fast copy off outside reset
-mgateoff fgate rst vf vf sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* the fast cascode gate leaves cg outside reset, so turning the fast copy off does not kick cg
-mcassw fcas rstb cg vf sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* nmos half, the cascode gate falls to 0.4 v at ss_cold
-mcasswn fcas rst cg vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* holds the fast cascode off outside reset
-mcasoff fcas rst vf vf sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* reset bank
+* in reset a bank of thirty-one output copies drives thirty-one copies of r_n on its own node, which joins out,
+* so r_n times c_c settles 32 times faster. the bank has its own gate, because the reference
+* gate slews at the 0.25 ua sink and would take microseconds to pull a bank that size down. a
+* servo holds a master copy on the bank gate at the level of a replica copy on the reference gate,
+* both on copies of r_n, so that the bank matches the output to the servo's offset
+* the replica gate joins the reference gate in reset only, to keep the mirror pole free. nmos only,
+* as a pmos half would leak from vf into the reference gate outside reset; the reference gate is
+* 0.56 v below vdd at ff_hot
+mrepsw repgate rst gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* holds the replica gate at vf outside reset, 0.2 v below its source, so that the replica's drain
+* stays defined while its cascode is off
+mrepoff repgate rst vf vf sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* the copies' cascode gate joins cg in reset; nmos only, so that it can be held at vdd without a
+* pmos half leaking into cg
+mfcassw fcas rst cg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* holds the cascodes off outside reset
+mfcasoff fcas rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* same as mcopy, fed from the ladder
+mrep repdrain repgate supply supply sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=30 as=4.64 ad=4.64 ps=41.28 pd=41.28
+* same as mcas
+mrepcas level fcas repdrain repdrain sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=15 as=4.64 ad=4.64 ps=36.69 pd=36.69
+* same as r_n
+xrepload level vss vss load
+
+* servo
+xservo mlevel level ctl power vdd vss servo
+* holds the servo output low outside reset
+mctloff ctl rstb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* degenerated by a copy of r_n, so that the loop gain past the amplifier stays near 1
+mconvert fgate ctl sense vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 as=1.39 ad=1.39 ps=11.16 pd=11.16
+* same as r_n
+xsenseload sense vss vss load
+* the bank gate's diode, one cascoded copy, so that the bank gate settles within about 10 ns and
+* the diode draws about one copy's current from the ladder
+mfgate gdrain fgate supply supply sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=30 as=4.64 ad=4.64 ps=41.28 pd=41.28
+* same as mcas
+mfgatecas fgate fcas gdrain gdrain sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=15 as=4.64 ad=4.64 ps=36.69 pd=36.69
+* holds the bank gate at its source outside reset. it pulls from the ladder, which leaves vf at
+* release, since the bank gate's 1 pc would otherwise come out of vf
+mfgateoff fgate rst supply supply sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* keepers. outside reset the bank's inner nodes would float between two off devices and leave the
+* operating point ill-defined at ss_cold
+mbankkeep bdrain rst supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* same as mbankkeep
+mboutkeep bout rst supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* same as mcopy, on the bank gate
+mmaster mdrain fgate supply supply sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=30 as=4.64 ad=4.64 ps=41.28 pd=41.28
+* same as mcas
+mmastercas mlevel fcas mdrain mdrain sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=15 as=4.64 ad=4.64 ps=36.69 pd=36.69
+* same as r_n
+xmasterload mlevel vss vss load
+
+* bank
+* thirty-one times mmaster
+mbank bdrain fgate supply supply sky130_fd_pr__pfet_01v8 w=930 l=0.15 nf=930 as=135.14 ad=135.14 ps=1202.28 pd=1202.28
+* thirty-one times mmastercas
+mbankcas bout fcas bdrain bdrain sky130_fd_pr__pfet_01v8 w=930 l=0.18 nf=465 as=135.14 ad=135.14 ps=1067.14 pd=1067.14
+* r_n each
+xbankload1 fout vss vss load
+* same as xbankload1
+xbankload2 fout vss vss load
+* same as xbankload1
+xbankload3 fout vss vss load
+* same as xbankload1
+xbankload4 fout vss vss load
+* same as xbankload1
+xbankload5 fout vss vss load
+* same as xbankload1
+xbankload6 fout vss vss load
+* same as xbankload1
+xbankload7 fout vss vss load
+* same as xbankload1
+xbankload8 fout vss vss load
+* same as xbankload1
+xbankload9 fout vss vss load
+* same as xbankload1
+xbankload10 fout vss vss load
+* same as xbankload1
+xbankload11 fout vss vss load
+* same as xbankload1
+xbankload12 fout vss vss load
+* same as xbankload1
+xbankload13 fout vss vss load
+* same as xbankload1
+xbankload14 fout vss vss load
+* same as xbankload1
+xbankload15 fout vss vss load
+* same as xbankload1
+xbankload16 fout vss vss load
+* same as xbankload1
+xbankload17 fout vss vss load
+* same as xbankload1
+xbankload18 fout vss vss load
+* same as xbankload1
+xbankload19 fout vss vss load
+* same as xbankload1
+xbankload20 fout vss vss load
+* same as xbankload1
+xbankload21 fout vss vss load
+* same as xbankload1
+xbankload22 fout vss vss load
+* same as xbankload1
+xbankload23 fout vss vss load
+* same as xbankload1
+xbankload24 fout vss vss load
+* same as xbankload1
+xbankload25 fout vss vss load
+* same as xbankload1
+xbankload26 fout vss vss load
+* same as xbankload1
+xbankload27 fout vss vss load
+* same as xbankload1
+xbankload28 fout vss vss load
+* same as xbankload1
+xbankload29 fout vss vss load
+* same as xbankload1
+xbankload30 fout vss vss load
+* same as xbankload1
+xbankload31 fout vss vss load
+* in series with the bank's cascoded output, so its resistance costs nothing; outside reset it
+* keeps the off bank from leaking into the loads (0.3 ua a side at ff_hot)
+mbanksw fout rst bout vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 as=4.35 ad=4.35 ps=31.74 pd=31.74
+* a few hundred ohm, since fout stands at the level of out and the join carries only the coupling
+* capacitor's current
+mbankjoin out rst fout vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+.ends
+
+.subckt servo inp inn out power vdd vss
+* off outside reset, long l against the leakage into the grounded tail, 60 na at ff_hot at l = 0.15
+mservosw stop power vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* grounds the tail outside reset, where it would float
+mservokeep stail power vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* about 100 k, 5 to 10 ua
+rservotail stop stail vss sky130_fd_pr__res_high_po w=0.35 l=95
+* low inputs near 0.3 v, own well
+mservop s1d inp stail stail sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 as=3.63 ad=3.63 ps=29.74 pd=29.74
+* matched to mservop
+mservon s1 inn stail stail sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 as=3.63 ad=3.63 ps=29.74 pd=29.74
+* long l
+mservod s1d s1d vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* matched to mservod
+mservom s1 s1d vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* second stage, four times mservod at about four times its current, so that s1 sits near the
+* diode's level and the offset stays under a millivolt
+mservo2 out s1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=3.48 ps=25.74 pd=25.74
+* about 50 k load from the tail's top
+rservoload stop out vss sky130_fd_pr__res_high_po w=0.35 l=47
+* about 2 pf in two units, a crossover near 4 mhz, below the bank gate's and the master output's
+* poles near 13 mhz
+cservo1 out s1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* same as cservo1
+cservo2 out s1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+.ends
+
+.subckt follower in out power vdd vss
+* off outside reset; its gate swings to vdd so that nothing leaks into the tail
+mfolsw ftop power vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 12 k tail, 17 to 30 ua, the input sits at 1.3 v in reset at ff_hot
+rfoltail ftop ftail vss sky130_fd_pr__res_high_po w=0.35 l=13
+* short l for a low vsg, own well, wide against mismatch
+mfolin fd1 in ftail ftail sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6.53 ad=6.53 ps=51.16 pd=51.16
+* matched to mfolin
+mfolfb fd2 out ftail ftail sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6.53 ad=6.53 ps=51.16 pd=51.16
+* both pair drains sit on matched diodes, since a short pair's drain-voltage offset is tens of mv.
+* long l, so that the output's drain voltage costs under a millivolt of offset
+mfold1 fd1 fd1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=3.48 ps=25.74 pd=25.74
+* matched to mfold1
+mfold2 fd2 fd2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=3.48 ps=25.74 pd=25.74
+* sinks the input side's current from the output
+mfolsink out fd1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=3.48 ps=25.74 pd=25.74
+* turns the feedback side's current up to the pmos mirror
+mfolturn fp fd2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=3.48 ps=25.74 pd=25.74
+* l of 1 for the output's drain voltage, wide for a vsg that fits at ss_cold
+mfolpd fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1.0 nf=16 as=13.05 ad=13.05 ps=95.22 pd=95.22
+* sources the feedback side's current into the output
+mfolsrc out fp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1.0 nf=16 as=13.05 ad=13.05 ps=95.22 pd=95.22
+.ends
+
+.subckt load top bottom vss
+* 80 k in four segments for matching
+rload1 top load1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+rload2 load1 load2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+rload3 load2 load3 vss sky130_fd_pr__res_high_po w=0.35 l=20
+rload4 load3 bottom vss sky130_fd_pr__res_high_po w=0.35 l=20
+.ends
+
+.subckt ladder top bottom vss
+* filter units in parallel, so that the ratio to rfilter1 holds over the resistor corners
+runit1 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit2 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit3 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit4 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit5 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit6 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit7 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit8 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit9 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit10 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit11 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit12 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit13 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit14 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit15 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit16 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit17 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit18 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit19 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit20 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit21 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit22 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit23 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit24 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit25 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit26 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit27 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit28 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit29 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit30 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit31 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
+* same as runit1
+runit32 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
 .ends
