@@ -95,6 +95,21 @@ let np_last = vecmax(np_bad*time)
 let pin_last = vecmax(pin_bad*time)
 let bias_last = vecmax(bias_bad*time[19,count-1])
 
+* the mirror's state at the release, against the operating point; reset falls at trst, 2.5 us
+let release = 2.5u/2.5n
+let np_err = abs(v(np)[release]-op1.np_ss)
+let nn_err = abs(v(nn)[release]-op1.nn_ss)
+let pina_err = abs(v(ib_a)[release]-op1.pina_ss)
+let pinb_err = abs(v(ib_b)[release]-op1.pinb_ss)
+let np_release = np_err*1000
+if nn_err > np_err
+  let np_release = nn_err*1000
+end
+let pin_release = pina_err*1000
+if pinb_err > pina_err
+  let pin_release = pinb_err*1000
+end
+
 * the tone is taken as x(t) - x(t - T/2), which doubles it and turns a slow drift into a constant.
 * each 250 ns window must hold its peak-to-peak within 10 % of the small-signal value
 let outdiff = v(ap)-v(an)
@@ -140,6 +155,8 @@ echo "gain_us = $&gain_us"
 echo "np_us = $&np_us"
 echo "pin_us = $&pin_us"
 echo "bias_us = $&bias_us"
+echo "np_release_mv = $&np_release"
+echo "pin_release_mv = $&pin_release"
 echo "out_cm_v = $&outcm_v"
 echo "in_cm_v = $&incm_v"
 echo "np_v = $&np_v"
