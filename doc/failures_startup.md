@@ -218,7 +218,10 @@ Worst of 20 samples, `signoff sim benches/blocks.toml psrr_split --corner C --sc
 The phase margins of the loop bench on the same commit are 94.9, 90.6 and 96.5 degrees for the
 differential loop out of reset at tt, ss_cold and ff_hot (101.4, 99.9 and 97.9 on c5030e6) and
 100.9, 84.1 and 104.1 degrees in reset. The jitter bench gives 1.264, 1.286 and 1.299 fast periods
-at tt, ss_cold and ff_hot (1.286 at ss_cold on c5030e6).
+at tt, ss_cold and ff_hot (1.286 at ss_cold on c5030e6). The whole bench at tt (`signoff sim
+signoff/trng.toml whole --corner tt --schematic`, 6ee3b83) meets its rows with 3 bit edges, 13
+periods to ready, 1.98 MHz and 0.50 mW, and its four mismatch samples give 4 to 8 edges, 13
+periods and 2.05 to 2.08 MHz.
 
 ## np density at the low-resistor crossings
 
