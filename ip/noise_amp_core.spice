@@ -1,98 +1,163 @@
 .subckt noise_amp_core vdd vss ib rst outp outn inp inn cms pre
 
-* bias from the 5 ua sink
-* long l, master of the top sources
-mbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-* same as mbias, 5 ua into the nmos master
-mncopy nbias ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-* 3 pf, ties the pmos bias to vdd at 2 mhz so wire load on ib does not move the top currents
-mbypass vdd ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* long l, nmos master
-mndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
+* pmos bias from the 5 ua sink
+* wide, so the pin stays near 0.47 v at ss_cold for the sink's cascode, and matched to the copies
+mbias ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 as=5.22 ad=5.22 ps=38.61 pd=38.61
+* 1.5 pf to vdd
+cbypass1 ib vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* 1.5 pf to vdd
+cbypass2 ib vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* filtered gate of the copies
+* the pin does not follow vdd closely at 2 mhz, so the copies hang off it through 280 k and 3 pf.
+* the resistor sits over an n-well on vdd, so its own capacitance does not pull the gate to vss
+rpfilter ib pbias vdd sky130_fd_pr__res_high_po w=0.35 l=300
+* shorts the filter in reset, so the bias is up at once
+mpfast ib rst pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 1.5 pf to vdd
+cpbypass1 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* 1.5 pf to vdd
+cpbypass2 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* nmos bias
+* twice mbias, 10 ua, so the nmos gates charge within the reset
+mncopy ncopyd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 as=9.86 ad=9.86 ps=72.93 pd=72.93
+* cascode keeps vdd off nbias
+mncopycas nbias pcas ncopyd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 as=2.9 ad=2.9 ps=21.45 pd=21.45
+* long l, master of every nmos source
+mndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 as=2.9 ad=2.9 ps=21.45 pd=21.45
+* 190 k with mnbypass, 500 khz
+rnfilter nbias nbf vss sky130_fd_pr__res_high_po w=0.35 l=200
+* shorts the filter in reset
+mnfast nbias rst nbf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 1.7 pf
+mnbypass vss nbf vss vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 as=7.25 ad=7.25 ps=51.45 pd=51.45
 
 * cascode gate biases
-* 5 ua for the pmos cascode bias
-mpcsink pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-* narrow long diode, cascode gates about 0.3 v inside the rail
-mpcdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* 5 ua for the nmos cascode bias
-mnccopy ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-* narrow long diode, sinks get 0.1 v above vdsat at ss_cold
-mncdiode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 as=0.17 ad=0.17 ps=1.78 pd=1.78
+* nbias needs pcas and pcas needs nbf, so pcas is pulled low in reset to leave no zero-current state
+mpcreset pcas rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* 5 ua for the pmos cascode gate
+mpcsink pcas nbf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=12.87 pd=12.87
+* narrow long diode, pcas 0.18 v at ss_cold, where the trims keep 0.15 v of margin
+mpcdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 1.5 pf, so the fold nodes follow vdd
+cpcbypass pcas vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* same as mbias, 5 ua
+mnccopy nccopyd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 as=5.22 ad=5.22 ps=38.61 pd=38.61
+* cascode keeps vdd off ncas
+mnccopycas ncas pcas nccopyd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=12.87 pd=12.87
+* narrow long diode, sinks 0.2 v above vdsat at ss_cold
+mncdiode ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 as=0.145 ad=0.145 ps=1.58 pd=1.58
+* 0.3 pf
+mncbypass vss ncas vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 as=4.35 ad=4.35 ps=30.87 pd=30.87
 
-* common-mode reference
-* 5 ua into rref
-mrefcopy vref ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-* 180 k, 0.9 v at tt, tracks the resistor corner like r_n
+* common-mode reference and input cascode gate
+* same as mbias, 5 ua
+mrefcopy icas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 as=5.22 ad=5.22 ps=38.61 pd=38.61
+* 45 k, icas 0.22 v above vref, so the input pair keeps its drain margin as the common mode moves.
+* more leaves mrefcopy in triode at ss_cold when the bias current runs 10 % high
+rcasshift icas vref vss sky130_fd_pr__res_high_po w=0.35 l=48
+* 170 k, 0.9 v at tt, tracks the resistor corner like r_n
 rref vref vss vss sky130_fd_pr__res_high_po w=0.35 l=180
-* 0.8 pf, small enough to settle in 0.2 us
-cref vref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 0.3 pf, small enough to settle within the reset
+mibypass vss icas vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 as=4.35 ad=4.35 ps=30.87 pd=30.87
+* 0.3 pf
+mrefbypass vss vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 as=4.35 ad=4.35 ps=30.87 pd=30.87
 
-* input pair, 40 ua a side
+* first stage, folded cascode
 * wide, moderate inversion for gm, l of 0.5 for offset
-min1 foldn inp tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 as=9.42 ad=9.42 ps=123.48 pd=123.48
+min1 drainn inp tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 as=9.42 ad=9.42 ps=68.77 pd=68.77
 * matched to min1
-min2 foldp inn tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 as=9.42 ad=9.42 ps=123.48 pd=123.48
-* 80 ua tail, wide for 0.1 v margin at ss_cold
-mtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 nf=32 as=19.14 ad=19.14 ps=265.28 pd=265.28
-
-* top sources, 60 ua fixed and 10 ua from the cmfb
-* twelve times mbias
-mtopn foldn ib vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=24 as=14.5 ad=14.5 ps=198.96 pd=198.96
-* twelve times mbias
-mtopp foldp ib vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=1 nf=24 as=14.5 ad=14.5 ps=198.96 pd=198.96
-* same as mcmdiode, small share keeps the cmfb loop slow
-mtrimn foldn pcm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-* same as mcmdiode
-mtrimp foldp pcm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-
-* folded cascodes, 30 ua a side
-* wide, low vsg for headroom at ss_cold
-mpcasn outn pcas foldn vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 as=7.83 ad=7.83 ps=98.32 pd=98.32
+min2 drainp inn tail vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 as=9.42 ad=9.42 ps=68.77 pd=68.77
+* the fold nodes follow vdd, and without these cascodes their swing reaches the input gates through
+* the pair's gate-drain capacitance
+mincasn foldn icas drainn vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 as=7.54 ad=7.54 ps=55.77 pd=55.77
+* matched to mincasn
+mincasp foldp icas drainp vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=12 as=7.54 ad=7.54 ps=55.77 pd=55.77
+* 60 ua tail, six times mndiode, wide for 0.18 v margin at ss_cold
+mtail tail nbf vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 nf=24 as=14.5 ad=14.5 ps=107.2 pd=107.2
+* the whole top current comes from the cmfb. with the pair off the sinks then win and pull the
+* first stage down, which breaks the latch at the rail that a fixed top current would allow
+* 45 ua, 4.5 times mcmdiode
+mtrimn foldn pcm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=9 as=5.8 ad=5.8 ps=42.9 pd=42.9
+* matched to mtrimn
+mtrimp foldp pcm vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=9 as=5.8 ad=5.8 ps=42.9 pd=42.9
+* wide, low vsg, so the fold nodes sit high enough for the trims at ss_cold
+mpcasn firstn pcas foldn vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 as=9.86 ad=9.86 ps=72.93 pd=72.93
 * matched to mpcasn
-mpcasp outp pcas foldp vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 as=7.83 ad=7.83 ps=98.32 pd=98.32
-* moderate inversion, 0.5 v margin
-mncasn outn ncas sinkn vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 as=3.77 ad=3.77 ps=30.5 pd=30.5
+mpcasp firstp pcas foldp vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 as=9.86 ad=9.86 ps=72.93 pd=72.93
+* moderate inversion, 0.26 v margin at ff_hot
+mncasn firstn ncas sinkn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 as=2.9 ad=2.9 ps=21.45 pd=21.45
 * matched to mncasn
-mncasp outp ncas sinkp vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 as=3.77 ad=3.77 ps=30.5 pd=30.5
-* six times mndiode
-msinkn sinkn nbias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 as=7.54 ad=7.54 ps=99.48 pd=99.48
-* six times mndiode
-msinkp sinkp nbias vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=12 as=7.54 ad=7.54 ps=99.48 pd=99.48
+mncasp firstp ncas sinkp vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 as=2.9 ad=2.9 ps=21.45 pd=21.45
+* 15 ua, 1.5 times mndiode
+msinkn sinkn nbf vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 as=4.06 ad=4.06 ps=30.03 pd=30.03
+* matched to msinkn
+msinkp sinkp nbf vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=6 as=4.06 ad=4.06 ps=30.03 pd=30.03
 
-* cmfb amplifier, 20 ua
-* small, low gm keeps the cm crossover near 40 mhz
-mcmsense cmd cms cmtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* matched to mcmsense
-mcmref pcm vref cmtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* four times mndiode
-mcmtail cmtail nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 as=5.22 ad=5.22 ps=66.32 pd=66.32
+* output stage
+* the load gate comes from a diode of its own, since the 40 um load devices on pbias pulled that
+* filtered node off vdd through their gate-drain capacitance
+* 20 ua, twice mndiode
+mloadsink pload nbf vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 as=5.22 ad=5.22 ps=38.61 pd=38.61
+* 20 ua diode, low impedance at 2 mhz
+mloaddiode pload pload vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 as=5.22 ad=5.22 ps=38.61 pd=38.61
+* 40 ua, gm near 0.7 ms, output common mode near 0.9 v
+mdrvn outn firstp vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 as=3.62 ad=3.62 ps=26.45 pd=26.45
+* matched to mdrvn
+mdrvp outp firstn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 as=3.62 ad=3.62 ps=26.45 pd=26.45
+* 40 ua, twice mloaddiode
+mloadn outn pload vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 as=9.86 ad=9.86 ps=72.93 pd=72.93
+* matched to mloadn
+mloadp outp pload vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 as=9.86 ad=9.86 ps=72.93 pd=72.93
+* miller compensation, 0.15 pf. it sets both loops, so a larger value narrows the closed-loop band
+* and a smaller one lifts the common-mode crossover into the second pole
+ccompn outn zeron sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* 13 k, zero in the left half plane
+rzeron zeron firstp vss sky130_fd_pr__res_high_po w=1 l=40
+* matched to ccompn
+ccompp outp zerop sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+* matched to rzeron
+rzerop zerop firstn vss sky130_fd_pr__res_high_po w=1 l=40
+
+* common-mode feedback, 20 ua
+* the second stage inverts, so cms drives the side whose diode sets the trims
+* narrow, vgs near 0.8 v, so the pair stays saturated under the 0.42 v diode drains at ss_cold
+mcmref cmd vref cmsrcr vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* matched to mcmref
+mcmsense pcm cms cmsrcs vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+* 1.9 k, lowers the common-mode crossover by a few degrees of margin
+rcmdegr cmsrcr cmtail vss sky130_fd_pr__res_high_po w=0.35 l=2
+* matched to rcmdegr
+rcmdegs cmsrcs cmtail vss sky130_fd_pr__res_high_po w=0.35 l=2
+* 20 ua
+mcmtail cmtail nbf vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=9 as=5.8 ad=5.8 ps=42.9 pd=42.9
 * matched to mcmdiode
-mcmload cmd cmd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
-* l of 0.5 keeps the pcm pole above 150 mhz
-mcmdiode pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
+mcmload cmd cmd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=12.87 pd=12.87
+* l of 0.5 keeps the pcm pole high
+mcmdiode pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=12.87 pd=12.87
 
-* precharge buffer of the common-mode reference, on in reset only
-* the coupling nodes are charged from here and not from the outputs, because an output tied back
-* to an input makes the amplifier a unity-gain buffer with 35 degrees of phase margin
-* minimum inverter
+* precharge buffer of the sensed common mode, on in reset only
+* the input common mode equals the output common mode, so the coupling nodes are charged to cms.
+* they are not tied to the outputs, because that makes a unity-gain buffer of the amplifier
+* minimum inverter, drives the tail switch only
 mbufinvp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * minimum inverter
 mbufinvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* passes nbias to the tail in reset
-mbufonn bufgate rst nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* passes nbf to the tail in reset
+mbufonn bufgate rst nbf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * pmos half
-mbufonp bufgate rstb nbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+mbufonp bufgate rstb nbf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * holds the tail off outside reset
 mbufoff bufgate rstb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* 40 ua, slews 48 pf by 0.9 v in about 1 us
-mbuftail buftail bufgate vss vss sky130_fd_pr__nfet_01v8 w=64 l=1 nf=16 as=9.57 ad=9.57 ps=132.64 pd=132.64
-* twice mcmsense, 20 ua a side
-mbufin bufd vref buftail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
+* 100 ua, up to 50 ua into each 24 pf coupling node
+mbuftail buftail bufgate vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=40 as=23.8 ad=23.8 ps=175.9 pd=175.9
+* small gate on cms, which sets the common-mode loop in reset
+mbufin bufd cms buftail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 as=2.61 ad=2.61 ps=20.61 pd=20.61
 * matched to mbufin, output tied back to its gate
-mbuffb pre pre buftail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=16.58 pd=16.58
+mbuffb pre pre buftail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=8 as=2.61 ad=2.61 ps=20.61 pd=20.61
 * load diode
-mbufload bufd bufd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 as=2.32 ad=2.32 ps=20.64 pd=20.64
+mbufload bufd bufd vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 as=7.54 ad=7.54 ps=55.77 pd=55.77
 * matched to mbufload
-mbufout pre bufd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 as=2.32 ad=2.32 ps=20.64 pd=20.64
+mbufout pre bufd vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=12 as=7.54 ad=7.54 ps=55.77 pd=55.77
 .ends
