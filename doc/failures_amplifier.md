@@ -1,0 +1,133 @@
+# Design failures of the noise amplifier with an output stage
+
+The amplifier is a folded cascode with an NMOS common-source second stage, PMOS current-source
+loads and Miller compensation with a nulling resistor. Its closed-loop output impedance is a few
+hundred ohms at 2 MHz, so the summing network sees nearly the same source at ap and an whatever
+the mute does. This note records what failed on the way there, with cause and fix, and the figures
+that are still short. Figures are schematic. `loop`, `psrr`, `startup` and `jitter` name
+`signoff sim signoff/trng.toml BENCH --corner CORNER --schematic` (with `--at mute=1` for the
+muted loop and `--samples 20` for psrr), `amp_gain` names the same command on benches/blocks.toml,
+all on commit 6d02b5f. Scratch decks were copies of the named benches run by ngspice with the
+header, seeds and cell netlists that signoff writes into its run folders.
+
+## Results
+
+| figure | limit or goal | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| phase margin, differential / common mode | at least 65 deg on the schematic | 102.3 / 74.6 | 118.5 / 81.3 | 86.5 / 67.1 | loop |
+| the same in reset | at least 65 deg | 109.2 / 73.9 | 133.4 / 82.1 | 97.4 / 66.5 | loop |
+| the same with mute high | at least 65 deg | 93.9 / 74.6 | 110.3 / 81.2 | 76.3 / 67.3 | loop, --at mute=1 |
+| the same with mute high, in reset | at least 65 deg | 109.2 / 73.9 | 133.4 / 82.1 | 97.4 / 66.5 | loop, --at mute=1 |
+| source impedance at ap, unmuted / muted, 2 MHz | change at most 2 kohm | 4.23 / 4.21 k | 4.64 / 4.62 k | 3.77 / 3.75 k | scratch amp_gain with a current into ap and an |
+| the same at 10 MHz | change at most 2 kohm | 4.32 / 4.00 k | 4.76 / 4.52 k | 3.80 / 3.39 k | the same |
+| closed-loop gain | at least 19 dB | 19.75 | 19.72 | 19.76 | amp_gain |
+| closed-loop band | at least 8 MHz | 10.9 | 8.7 | 14.2 | amp_gain |
+| supply rejection of the amplifier path, worst of 20 | at least 54 dB | 56.0 | 54.8 | 53.3 (missed) | scratch psrr, amplifier alone on the rippled supply |
+| supply rejection, whole bench, worst of 20 | at least 40 dB (46 dB budget) | 51.2 | 50.2 | 49.1 | psrr |
+| output offset of ap - an, 20 samples | under 9 mV | -3.6 to 2.8 mV | -3.5 to 2.8 mV | -3.7 to 2.9 mV | psrr |
+| slow period muted against unmuted, final code | within 0.3 % | +0.08 % (code 14) | +0.08 % (code 16) | +0.11 % (code 14) | scratch jitter_loop, periods 50 to 60 |
+| sqrt(14) sigma_mute / S | at most 0.2 cycles of 31.25 ns | 0.178 | 0.149 | 0.190 | scratch whole_noise, mute high, S from jitter |
+| jitter | at least 1.0 fast periods | 1.276 | 1.270 | 1.293 | jitter |
+| supply current of noise_amp | at most 300 uA | 231 uA | | | scratch operating point |
+| start-up, reset released 1.5 us after the ramp | at most 2.0 us | 10.1 (missed) | 10.3 (missed) | 9.7 (missed) | startup |
+
+The source impedance includes the 4 kohm series resistor, so the amplifier's own closed-loop output
+impedance is a few hundred ohms up to 10 MHz. The periods are means over periods 50 to 60 after reset release, 25 to 30 us. Over periods 3 to 13
+the muted period is 0.05 % long at tt, 0.375 % long at ss_cold and 0.02 % short at ff_hot, see
+Start-up. Muted, sigma at sp - sn is 0.86, 0.65 and 1.06 mV against 4.85, 4.75 and 5.20 mV
+unmuted.
+
+## The mute cannot sit at ap and an
+
+The mute first shorted ap to an through a transmission gate behind series resistors. Both nodes
+rest at the output common mode, 0.97 V at ss_cold, where the NMOS half has 0.65 V of gate drive
+against a threshold near 0.95 V with body effect, and the PMOS half 0.97 V against 0.98 V. A gate
+of 8 um PMOS and 4 um NMOS measured 8.9 kohm at ss_cold (operating point, mute high), and 20 dB of
+attenuation within a 2 kohm change of source impedance needs about 450 ohm there. No width that
+fits does this. The mute therefore opens the path from each mirror output to its coupling
+capacitors, where np and nn sit near 0.36 V and an NMOS switch conducts well. The loop keeps its
+feedback from outp and outn and its DC, and the outputs keep driving ap and an. In reset the
+switches stay closed, so the coupling capacitors are precharged against the mirror.
+
+A 2 Mohm resistor across each switch first held the open plate at the DC of np. It loaded np with
+its own capacitance and let the amplifier's input noise through at a noise gain set by that
+capacitance, so the muted count noise was 0.215 cycles at ff_hot (scratch whole_noise, code 14).
+Without the resistor and with the feedback capacitors raised from 20 to 22 fF it is 0.190 cycles
+there (0.201 with the resistor kept), and the muted phase margin at ff_hot is 76.3 deg. The plate
+floats only after reset, and the switch leaks femtoamperes at zero drain-source voltage.
+
+## Latch at the rail with an inverting second stage
+
+With a fixed top current in the folded cascode, the operating point went to the first-stage
+outputs at the rail and both outputs at 4 mV (operating point at tt). The input common mode
+equals the output common mode through Rf, so with the outputs low the input pair is off, the top
+current has nowhere to go but the first-stage outputs, and the inverting second stage holds the
+outputs low. The whole top current now comes from the common-mode feedback devices, so with the
+pair off and the outputs low the sinks win and pull the first stage down.
+
+## Common-mode loop faster than the differential loop
+
+The common-mode feedback must be able to remove at least the pair current, so its
+transconductance is near that of the input pair while the differential loop has a feedback factor
+near 0.1. With 0.15 pF of Miller capacitance the common-mode loop crossed at 97 MHz with 24 deg at
+tt (scratch loop). A capacitor from cms to vss (0.25 pF against 34 fF from each output) sets
+the sensed common mode to about 0.4 of the output's at the crossover, and 1.9 kohm in the sources
+of the feedback pair takes a few more degrees. Larger capacitors in the same ratio moved their lag
+toward the crossover in reset (59.0 deg at ff_hot with 0.2 pF and 1.25 pF), so the ratio is kept
+with small ones.
+
+## The triangle's capacitors in reset
+
+In reset the triangle's precharge switches put its 5 pF on ap and an, and with 1 kohm series
+resistors the common-mode margin in reset fell to 57.5 deg at ff_hot (scratch loop). The series
+resistors are now 4 kohm, which gave 66.5 deg.
+
+## A zero-current state of the NMOS bias
+
+The PMOS copies that feed nbias and ncas got cascodes on pcas, and pcas is pulled down by a sink
+on nbias. At power-up pcas followed vdd, the copies stayed off and nbias stayed at 10 mV for the
+whole start-up run. pcas is now pulled to vss in reset, and the bias filters are shorted in reset.
+
+## Supply rejection of the amplifier path
+
+The figure is the worst of 20 samples at 2 MHz with the amplifier alone on the rippled supply. Four
+attempts:
+
+1. The two-stage amplifier as first built gave 45.7 dB at ss_cold. The pcas sink was in triode
+   at ss_cold, so the fold nodes missed the supply ripple by 30 %, the uncascoded copies put the
+   supply on nbias at -47 dB, and the fold nodes, which follow vdd by design, sat on the drains of
+   the input pair. The PMOS bias nodes got MIM capacitors to vdd, the copies a filtered
+   gate (pbias) and cascodes, the pcas diode was made shorter and the input pair got NMOS
+   cascodes. Their gate first came from two diodes, which left its current source in triode at
+   ss_cold, and now sits 0.22 V above vref on the reference resistor. 48.4 dB at ss_cold.
+2. In the worst sample the supply reached the mirror through trng_bias: the amplifier's bias pin
+   follows vdd, and with the pin at 0.395 V at ss_cold the cascode in trng_bias passed that swing
+   to the gate node that it shares with the mirror references. A 5 pF capacitor on that node
+   (scratch, not in the design) gave 56.6 dB. The amplifier's pin diode was made four times
+   wider, which lifted the pin to 0.475 V and removed that path, with the second-stage loads
+   scaled to 256 um on pbias. 50.2 / 54.4 / 47.0 dB at ss_cold / tt / ff_hot.
+3. Those loads pulled pbias toward vss through their gate-drain capacitance, so they now hang off
+   a 20 uA diode of their own at 64 um. 51.4 / 55.6 / 50.3 dB.
+4. In one sample at ss_cold vref was 10 % high, because the bias current from trng_bias was, and
+   the common-mode feedback pair went into triode under its 0.42 V diode drains. A narrower pair
+   with less degeneration stays saturated. 54.8 / 56.0 / 53.3 dB with the final network.
+
+The worst sample at ff_hot still misses 54 dB by 0.7 dB. There the output common mode follows the
+supply at -28.5 dB, the input common mode at -41 dB through Rf, and the mirror outputs of that
+sample load the coupling capacitors unequally, so np - nn carries -70 dB. Making any one bias node
+ideal in a scratch run (pbias, pload, pcas or vref) lowers the output common-mode ripple by at most
+1.5 dB, so it is the sum of several common-mode error currents against the common-mode loop gain
+at 2 MHz. With the whole bench the worst samples are 51.2, 50.2 and 49.1 dB at tt, ss_cold and
+ff_hot, against 45.5, 42.2 and 44.1 dB before on the schematic.
+
+## Start-up
+
+With reset released 1.5 us after the supply ramp, the start-up bench settles at 10.1, 10.3 and
+9.7 us at tt, ss_cold and ff_hot. The amplifier's bias arrives from trng_bias about 1.2 us after
+the ramp, and the reference, the common-mode loop and the precharge need about 1 us more in reset.
+Released earlier, the coupling nodes are left low, the input pair is starved and the input common
+mode recovers through C_c (R_n + Rin + Rf), about 24 us. With reset released 3.5 us after the ramp
+(scratch startup, trst = 4.5 us) tt settles 0.4 us and ff_hot 1.0 us after release. At ss_cold np
+sits 0.1 V higher in reset than after it, which the precharge cannot see and which settles with the
+same 24 us. The same mirror step is why the muted and unmuted periods at ss_cold differ by 0.375 %
+over the first ten periods after reset release and by 0.08 % after 25 us.
