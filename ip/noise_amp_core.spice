@@ -126,10 +126,11 @@ rzerop zerop firstn vss sky130_fd_pr__res_high_po w=1 l=40
 mcmref cmd vref cmsrcr vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 * matched to mcmref
 mcmsense pcm cms cmsrcs vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-* 1.9 k, lowers the common-mode crossover by a few degrees of margin
-rcmdegr cmsrcr cmtail vss sky130_fd_pr__res_high_po w=0.35 l=2
+* 0.9 k, a few degrees of common-mode margin. more lowers the loop gain at 2 mhz and with it the
+* supply rejection
+rcmdegr cmsrcr cmtail vss sky130_fd_pr__res_high_po w=0.35 l=1
 * matched to rcmdegr
-rcmdegs cmsrcs cmtail vss sky130_fd_pr__res_high_po w=0.35 l=2
+rcmdegs cmsrcs cmtail vss sky130_fd_pr__res_high_po w=0.35 l=1
 * 20 ua
 mcmtail cmtail nbf vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=9 as=5.8 ad=5.8 ps=42.9 pd=42.9
 * matched to mcmdiode
