@@ -7,33 +7,33 @@ the mute does. This note records what failed on the way there, with cause and fi
 that are still short. Figures are schematic. `loop`, `psrr`, `startup` and `jitter` name
 `signoff sim signoff/trng.toml BENCH --corner CORNER --schematic` (with `--at mute=1` for the
 muted loop and `--samples 20` for psrr), `amp_gain` names the same command on benches/blocks.toml,
-all on commit 6d02b5f. Scratch decks were copies of the named benches run by ngspice with the
+all on commit 74c7a80. Scratch decks were copies of the named benches run by ngspice with the
 header, seeds and cell netlists that signoff writes into its run folders.
 
 ## Results
 
 | figure | limit or goal | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| phase margin, differential / common mode | at least 65 deg on the schematic | 102.3 / 74.6 | 118.5 / 81.3 | 86.5 / 67.1 | loop |
-| the same in reset | at least 65 deg | 109.2 / 73.9 | 133.4 / 82.1 | 97.4 / 66.5 | loop |
-| the same with mute high | at least 65 deg | 93.9 / 74.6 | 110.3 / 81.2 | 76.3 / 67.3 | loop, --at mute=1 |
-| the same with mute high, in reset | at least 65 deg | 109.2 / 73.9 | 133.4 / 82.1 | 97.4 / 66.5 | loop, --at mute=1 |
+| phase margin, differential / common mode | at least 65 deg on the schematic | 102.3 / 73.0 | 118.6 / 79.7 | 86.6 / 65.7 | loop |
+| the same in reset | at least 65 deg | 109.2 / 73.0 | 134.0 / 80.9 | 97.5 / 65.9 | loop |
+| the same with mute high | at least 65 deg | 93.9 / 72.9 | 110.3 / 79.5 | 76.4 / 65.9 | loop, --at mute=1 |
+| the same with mute high, in reset | at least 65 deg | 109.2 / 73.0 | 134.0 / 80.9 | 97.5 / 65.9 | loop, --at mute=1 |
 | source impedance at ap, unmuted / muted, 2 MHz | change at most 2 kohm | 4.23 / 4.21 k | 4.64 / 4.62 k | 3.77 / 3.75 k | scratch amp_gain with a current into ap and an |
 | the same at 10 MHz | change at most 2 kohm | 4.32 / 4.00 k | 4.76 / 4.52 k | 3.80 / 3.39 k | the same |
 | closed-loop gain | at least 19 dB | 19.75 | 19.72 | 19.76 | amp_gain |
 | closed-loop band | at least 8 MHz | 10.9 | 8.7 | 14.2 | amp_gain |
-| supply rejection of the amplifier path, worst of 20 | at least 54 dB | 56.0 | 54.8 | 53.3 (missed) | scratch psrr, amplifier alone on the rippled supply |
-| supply rejection, whole bench, worst of 20 | at least 40 dB (46 dB budget) | 51.2 | 50.2 | 49.1 | psrr |
+| supply rejection of the amplifier path, worst of 20 | at least 54 dB | 55.7 | 54.2 | 54.5 | scratch psrr, amplifier alone on the rippled supply |
+| supply rejection, whole bench, worst of 20 | at least 40 dB (46 dB budget) | 51.1 | 50.1 | 49.0 | psrr |
 | output offset of ap - an, 20 samples | under 9 mV | -3.6 to 2.8 mV | -3.5 to 2.8 mV | -3.7 to 2.9 mV | psrr |
-| slow period muted against unmuted, final code | within 0.3 % | +0.08 % (code 14) | +0.08 % (code 16) | +0.11 % (code 14) | scratch jitter_loop, periods 50 to 60 |
+| slow period muted against unmuted, final code | within 0.3 % | +0.01 % (code 14) | +0.08 % (code 16) | +0.02 % (code 14) | scratch jitter_loop, periods 50 to 60 |
 | sqrt(14) sigma_mute / S | at most 0.2 cycles of 31.25 ns | 0.178 | 0.149 | 0.190 | scratch whole_noise, mute high, S from jitter |
-| jitter | at least 1.0 fast periods | 1.276 | 1.270 | 1.293 | jitter |
+| jitter | at least 1.0 fast periods | 1.277 | 1.269 | 1.293 | jitter |
 | supply current of noise_amp | at most 300 uA | 231 uA | | | scratch operating point |
 | start-up, reset released 1.5 us after the ramp | at most 2.0 us | 10.1 (missed) | 10.3 (missed) | 9.7 (missed) | startup |
 
 The source impedance includes the 4 kohm series resistor, so the amplifier's own closed-loop output
 impedance is a few hundred ohms up to 10 MHz. The periods are means over periods 50 to 60 after reset release, 25 to 30 us. Over periods 3 to 13
-the muted period is 0.05 % long at tt, 0.375 % long at ss_cold and 0.02 % short at ff_hot, see
+the muted period is 0.03 % long at tt, 0.32 % long at ss_cold and 0.07 % short at ff_hot, see
 Start-up. Muted, sigma at sp - sn is 0.86, 0.65 and 1.06 mV against 4.85, 4.75 and 5.20 mV
 unmuted.
 
@@ -71,7 +71,7 @@ The common-mode feedback must be able to remove at least the pair current, so it
 transconductance is near that of the input pair while the differential loop has a feedback factor
 near 0.1. With 0.15 pF of Miller capacitance the common-mode loop crossed at 97 MHz with 24 deg at
 tt (scratch loop). A capacitor from cms to vss (0.25 pF against 34 fF from each output) sets
-the sensed common mode to about 0.4 of the output's at the crossover, and 1.9 kohm in the sources
+X
 of the feedback pair takes a few more degrees. Larger capacitors in the same ratio moved their lag
 toward the crossover in reset (59.0 deg at ff_hot with 0.2 pF and 1.25 pF), so the ratio is kept
 with small ones.
@@ -110,11 +110,13 @@ attempts:
    a 20 uA diode of their own at 64 um. 51.4 / 55.6 / 50.3 dB.
 4. In one sample at ss_cold vref was 10 % high, because the bias current from trng_bias was, and
    the common-mode feedback pair went into triode under its 0.42 V diode drains. A narrower pair
-   with less degeneration stays saturated. 54.8 / 56.0 / 53.3 dB with the final network.
+   with less degeneration stays saturated. 54.8 / 56.0 / 53.3 dB with the final network, and
+   54.2 / 55.7 / 54.5 dB with the degeneration cut from 1.9 to 0.9 kohm, which costs about a
+   degree of common-mode margin at ff_hot.
 
-The worst sample at ff_hot still misses 54 dB by 0.7 dB. There the output common mode follows the
-supply at -28.5 dB, the input common mode at -41 dB through Rf, and the mirror outputs of that
-sample load the coupling capacitors unequally, so np - nn carries -70 dB. Making any one bias node
+The margin is thin in the worst sample at ff_hot. There the output common mode follows the supply
+at about -28 dB, the input common mode at -41 dB through Rf, and the mirror outputs of that sample
+load the coupling capacitors unequally, so np - nn carries -70 dB. Making any one bias node
 ideal in a scratch run (pbias, pload, pcas or vref) lowers the output common-mode ripple by at most
 1.5 dB, so it is the sum of several common-mode error currents against the common-mode loop gain
 at 2 MHz. With the whole bench the worst samples are 51.2, 50.2 and 49.1 dB at tt, ss_cold and
@@ -129,5 +131,5 @@ Released earlier, the coupling nodes are left low, the input pair is starved and
 mode recovers through C_c (R_n + Rin + Rf), about 24 us. With reset released 3.5 us after the ramp
 (scratch startup, trst = 4.5 us) tt settles 0.4 us and ff_hot 1.0 us after release. At ss_cold np
 sits 0.1 V higher in reset than after it, which the precharge cannot see and which settles with the
-same 24 us. The same mirror step is why the muted and unmuted periods at ss_cold differ by 0.375 %
+same 24 us. The same mirror step is why the muted and unmuted periods at ss_cold differ by 0.32 %
 over the first ten periods after reset release and by 0.08 % after 25 us.
