@@ -71,7 +71,7 @@ The common-mode feedback must be able to remove at least the pair current, so it
 transconductance is near that of the input pair while the differential loop has a feedback factor
 near 0.1. With 0.15 pF of Miller capacitance the common-mode loop crossed at 97 MHz with 24 deg at
 tt (scratch loop). A capacitor from cms to vss (0.25 pF against 34 fF from each output) sets
-X
+the sensed common mode to about 0.4 of the output's at the crossover, and 0.9 kohm in the sources
 of the feedback pair takes a few more degrees. Larger capacitors in the same ratio moved their lag
 toward the crossover in reset (59.0 deg at ff_hot with 0.2 pF and 1.25 pF), so the ratio is kept
 with small ones.
