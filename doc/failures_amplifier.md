@@ -32,17 +32,17 @@ header, seeds and cell netlists that signoff writes into its run folders.
 | start-up, reset released 1.5 us after the ramp | at most 2.0 us | 10.1 (missed) | 10.3 (missed) | 9.7 (missed) | startup |
 
 The source impedance includes the 4 kohm series resistor, so the amplifier's own closed-loop output
-impedance is a few hundred ohms up to 10 MHz. The periods are means over periods 50 to 60 after reset release, 25 to 30 us. Over periods 3 to 13
-the muted period is 0.03 % long at tt, 0.32 % long at ss_cold and 0.07 % short at ff_hot, see
-Start-up. Muted, sigma at sp - sn is 0.86, 0.65 and 1.06 mV against 4.85, 4.75 and 5.20 mV
+impedance is a few hundred ohms up to 10 MHz. The periods are means over periods 50 to 60 after
+reset release, 25 to 30 us. Over periods 3 to 13 the muted period is 0.03 % long at tt, 0.32 %
+long at ss_cold and 0.07 % short at ff_hot, see Start-up. Muted, sigma at sp - sn is 0.86, 0.65 and 1.06 mV against 4.85, 4.75 and 5.20 mV
 unmuted.
 
 ## The mute cannot sit at ap and an
 
 The mute first shorted ap to an through a transmission gate behind series resistors. Both nodes
 rest at the output common mode, 0.97 V at ss_cold, where the NMOS half has 0.65 V of gate drive
-against a threshold near 0.95 V with body effect, and the PMOS half 0.97 V against 0.98 V. A gate
-of 8 um PMOS and 4 um NMOS measured 8.9 kohm at ss_cold (operating point, mute high), and 20 dB of
+against a threshold of 0.94 V with body effect, and the PMOS half 0.98 V against 1.09 V. A gate
+of 48 um PMOS and 8 um NMOS measured 8.9 kohm at ss_cold (operating point, mute high), and 20 dB of
 attenuation within a 2 kohm change of source impedance needs about 450 ohm there. No width that
 fits does this. The mute therefore opens the path from each mirror output to its coupling
 capacitors, where np and nn sit near 0.36 V and an NMOS switch conducts well. The loop keeps its
@@ -53,7 +53,7 @@ A 2 Mohm resistor across each switch first held the open plate at the DC of np. 
 its own capacitance and let the amplifier's input noise through at a noise gain set by that
 capacitance, so the muted count noise was 0.215 cycles at ff_hot (scratch whole_noise, code 14).
 Without the resistor and with the feedback capacitors raised from 20 to 22 fF it is 0.190 cycles
-there (0.201 with the resistor kept), and the muted phase margin at ff_hot is 76.3 deg. The plate
+there (0.201 with the resistor kept), and the muted phase margin at ff_hot is 76.4 deg. The plate
 floats only after reset, and the switch leaks femtoamperes at zero drain-source voltage.
 
 ## Latch at the rail with an inverting second stage
@@ -80,7 +80,7 @@ with small ones.
 
 In reset the triangle's precharge switches put its 5 pF on ap and an, and with 1 kohm series
 resistors the common-mode margin in reset fell to 57.5 deg at ff_hot (scratch loop). The series
-resistors are now 4 kohm, which gave 66.5 deg.
+resistors are now 4 kohm, which gave 66.5 deg then and 65.9 deg in the final design.
 
 ## A zero-current state of the NMOS bias
 
@@ -119,7 +119,7 @@ at about -28 dB, the input common mode at -41 dB through Rf, and the mirror outp
 load the coupling capacitors unequally, so np - nn carries -70 dB. Making any one bias node
 ideal in a scratch run (pbias, pload, pcas or vref) lowers the output common-mode ripple by at most
 1.5 dB, so it is the sum of several common-mode error currents against the common-mode loop gain
-at 2 MHz. With the whole bench the worst samples are 51.2, 50.2 and 49.1 dB at tt, ss_cold and
+at 2 MHz. With the whole bench the worst samples are 51.1, 50.1 and 49.0 dB at tt, ss_cold and
 ff_hot, against 45.5, 42.2 and 44.1 dB before on the schematic.
 
 ## Start-up
@@ -127,9 +127,10 @@ ff_hot, against 45.5, 42.2 and 44.1 dB before on the schematic.
 With reset released 1.5 us after the supply ramp, the start-up bench settles at 10.1, 10.3 and
 9.7 us at tt, ss_cold and ff_hot. The amplifier's bias arrives from trng_bias about 1.2 us after
 the ramp, and the reference, the common-mode loop and the precharge need about 1 us more in reset.
-Released earlier, the coupling nodes are left low, the input pair is starved and the input common
-mode recovers through C_c (R_n + Rin + Rf), about 24 us. With reset released 3.5 us after the ramp
-(scratch startup, trst = 4.5 us) tt settles 0.4 us and ff_hot 1.0 us after release. At ss_cold np
-sits 0.1 V higher in reset than after it, which the precharge cannot see and which settles with the
-same 24 us. The same mirror step is why the muted and unmuted periods at ss_cold differ by 0.32 %
+Released at 1.5 us, the coupling nodes are left low, the input pair is starved and the input
+common mode recovers through C_c (R_n + Rin + Rf), about 24 us. With reset released 3.5 us after
+the ramp (scratch startup, trst = 4.5 us) tt settles 0.40 us and ff_hot 1.08 us after release. At
+ss_cold np sits 0.1 V higher in reset than after it, which the precharge cannot see and which
+settles with the same 24 us, so ss_cold settles only with reset held 7 us after the ramp (0.30 us
+after release, against 0.39 us at tt and 0.65 us at ff_hot). The same mirror step is why the muted and unmuted periods at ss_cold differ by 0.32 %
 over the first ten periods after reset release and by 0.08 % after 25 us.
