@@ -1,14 +1,14 @@
 # Design failures of the noise amplifier with an output stage
 
-The amplifier is a folded cascode with an NMOS common-source second stage, PMOS current-source
-loads and Miller compensation with a nulling resistor. Its closed-loop output impedance is a few
-hundred ohms at 2 MHz, so the summing network sees nearly the same source at ap and an whatever
-the mute does. This note records what failed on the way there, with cause and fix, and the figures
-that are still short. Figures are schematic. `loop`, `psrr`, `startup` and `jitter` name
-`signoff sim signoff/trng.toml BENCH --corner CORNER --schematic` (with `--at mute=1` for the
-muted loop and `--samples 20` for psrr), `amp_gain` names the same command on benches/blocks.toml,
-all on commit 74c7a80. Scratch decks were copies of the named benches run by ngspice with the
-header, seeds and cell netlists that signoff writes into its run folders.
+The amplifier is a folded cascode with an NMOS common-source second stage, PMOS current-source loads
+and Miller compensation with a nulling resistor. Its closed-loop output impedance is a few hundred
+ohms at 2 MHz, so the summing network sees nearly the same source at ap and an whatever the mute
+does. This note records what failed on the way there, with cause and fix, and the figures that are
+still short. Figures are schematic. `loop`, `psrr`, `startup` and `jitter` name `signoff sim
+signoff/trng.toml BENCH --corner CORNER --schematic` (with `--at mute=1` for the muted loop and
+`--samples 20` for psrr), `amp_gain` names the same command on benches/blocks.toml, all on commit
+74c7a80. Scratch decks were copies of the named benches run by ngspice with the header, seeds and
+cell netlists that signoff writes into its run folders.
 
 ## Results
 
@@ -33,21 +33,21 @@ header, seeds and cell netlists that signoff writes into its run folders.
 
 The source impedance includes the 4 kohm series resistor, so the amplifier's own closed-loop output
 impedance is a few hundred ohms up to 10 MHz. The periods are means over periods 50 to 60 after
-reset release, 25 to 30 us. Over periods 3 to 13 the muted period is 0.03 % long at tt, 0.32 %
-long at ss_cold and 0.07 % short at ff_hot, see Start-up. Muted, sigma at sp - sn is 0.86, 0.65 and 1.06 mV against 4.85, 4.75 and 5.20 mV
-unmuted.
+reset release, 25 to 30 us. Over periods 3 to 13 the muted period is 0.03 % long at tt, 0.32 % long
+at ss_cold and 0.07 % short at ff_hot, see Start-up. Muted, sigma at sp - sn is 0.86, 0.65 and 1.06
+mV against 4.85, 4.75 and 5.20 mV unmuted.
 
 ## The mute cannot sit at ap and an
 
-The mute first shorted ap to an through a transmission gate behind series resistors. Both nodes
-rest at the output common mode, 0.97 V at ss_cold, where the NMOS half has 0.65 V of gate drive
-against a threshold of 0.94 V with body effect, and the PMOS half 0.98 V against 1.09 V. A gate
-of 48 um PMOS and 8 um NMOS measured 8.9 kohm at ss_cold (operating point, mute high), and 20 dB of
-attenuation within a 2 kohm change of source impedance needs about 450 ohm there. No width that
-fits does this. The mute therefore opens the path from each mirror output to its coupling
-capacitors, where np and nn sit near 0.36 V and an NMOS switch conducts well. The loop keeps its
-feedback from outp and outn and its DC, and the outputs keep driving ap and an. In reset the
-switches stay closed, so the coupling capacitors are precharged against the mirror.
+The mute first shorted ap to an through a transmission gate behind series resistors. Both nodes rest
+at the output common mode, 0.97 V at ss_cold, where the NMOS half has 0.65 V of gate drive against a
+threshold of 0.94 V with body effect, and the PMOS half 0.98 V against 1.09 V. A gate of 48 um PMOS
+and 8 um NMOS measured 8.9 kohm at ss_cold (operating point, mute high), and 20 dB of attenuation
+within a 2 kohm change of source impedance needs about 450 ohm there. No width that fits does this.
+The mute therefore opens the path from each mirror output to its coupling capacitors, where np and
+nn sit near 0.36 V and an NMOS switch conducts well. The loop keeps its feedback from outp and outn
+and its DC, and the outputs keep driving ap and an. In reset the switches stay closed, so the
+coupling capacitors are precharged against the mirror.
 
 A 2 Mohm resistor across each switch first held the open plate at the DC of np. It loaded np with
 its own capacitance and let the amplifier's input noise through at a noise gain set by that
@@ -58,23 +58,22 @@ floats only after reset, and the switch leaks femtoamperes at zero drain-source 
 
 ## Latch at the rail with an inverting second stage
 
-With a fixed top current in the folded cascode, the operating point went to the first-stage
-outputs at the rail and both outputs at 4 mV (operating point at tt). The input common mode
-equals the output common mode through Rf, so with the outputs low the input pair is off, the top
-current has nowhere to go but the first-stage outputs, and the inverting second stage holds the
-outputs low. The whole top current now comes from the common-mode feedback devices, so with the
-pair off and the outputs low the sinks win and pull the first stage down.
+With a fixed top current in the folded cascode, the operating point went to the first-stage outputs
+at the rail and both outputs at 4 mV (operating point at tt). The input common mode equals the
+output common mode through Rf, so with the outputs low the input pair is off, the top current has
+nowhere to go but the first-stage outputs, and the inverting second stage holds the outputs low. The
+whole top current now comes from the common-mode feedback devices, so with the pair off and the
+outputs low the sinks win and pull the first stage down.
 
 ## Common-mode loop faster than the differential loop
 
-The common-mode feedback must be able to remove at least the pair current, so its
-transconductance is near that of the input pair while the differential loop has a feedback factor
-near 0.1. With 0.15 pF of Miller capacitance the common-mode loop crossed at 97 MHz with 24 deg at
-tt (scratch loop). A capacitor from cms to vss (0.25 pF against 34 fF from each output) sets
-the sensed common mode to about 0.4 of the output's at the crossover, and 0.9 kohm in the sources
-of the feedback pair takes a few more degrees. Larger capacitors in the same ratio moved their lag
-toward the crossover in reset (59.0 deg at ff_hot with 0.2 pF and 1.25 pF), so the ratio is kept
-with small ones.
+The common-mode feedback must be able to remove at least the pair current, so its transconductance
+is near that of the input pair while the differential loop has a feedback factor near 0.1. With 0.15
+pF of Miller capacitance the common-mode loop crossed at 97 MHz with 24 deg at tt (scratch loop). A
+capacitor from cms to vss (0.25 pF against 34 fF from each output) sets the sensed common mode to
+about 0.4 of the output's at the crossover, and 0.9 kohm in the sources of the feedback pair takes a
+few more degrees. Larger capacitors in the same ratio moved their lag toward the crossover in reset
+(59.0 deg at ff_hot with 0.2 pF and 1.25 pF), so the ratio is kept with small ones.
 
 ## The triangle's capacitors in reset
 
@@ -84,9 +83,9 @@ resistors are now 4 kohm, which gave 66.5 deg then and 65.9 deg in the final des
 
 ## A zero-current state of the NMOS bias
 
-The PMOS copies that feed nbias and ncas got cascodes on pcas, and pcas is pulled down by a sink
-on nbias. At power-up pcas followed vdd, the copies stayed off and nbias stayed at 10 mV for the
-whole start-up run. pcas is now pulled to vss in reset, and the bias filters are shorted in reset.
+The PMOS copies that feed nbias and ncas got cascodes on pcas, and pcas is pulled down by a sink on
+nbias. At power-up pcas followed vdd, the copies stayed off and nbias stayed at 10 mV for the whole
+start-up run. pcas is now pulled to vss in reset, and the bias filters are shorted in reset.
 
 ## Supply rejection of the amplifier path
 
@@ -114,23 +113,25 @@ attempts:
    54.2 / 55.7 / 54.5 dB with the degeneration cut from 1.9 to 0.9 kohm, which costs about a
    degree of common-mode margin at ff_hot.
 
-The margin is thin in the worst sample at ff_hot. There the output common mode follows the supply
-at about -28 dB, the input common mode at -41 dB through Rf, and the mirror outputs of that sample
-load the coupling capacitors unequally, so np - nn carries -70 dB. Making any one bias node
-ideal in a scratch run (pbias, pload, pcas or vref) lowers the output common-mode ripple by at most
-1.5 dB, so it is the sum of several common-mode error currents against the common-mode loop gain
-at 2 MHz. With the whole bench the worst samples are 51.1, 50.1 and 49.0 dB at tt, ss_cold and
-ff_hot, against 45.5, 42.2 and 44.1 dB before on the schematic.
+The margin is thin in the worst sample at ff_hot. There the output common mode follows the supply at
+about -28 dB, the input common mode at -41 dB through Rf, and the mirror outputs of that sample load
+the coupling capacitors unequally, so np - nn carries -70 dB. Making any one bias node ideal in a
+scratch run (pbias, pload, pcas or vref) lowers the output common-mode ripple by at most 1.5 dB, so
+it is the sum of several common-mode error currents against the common-mode loop gain at 2 MHz. With
+the whole bench the worst samples are 51.1, 50.1 and 49.0 dB at tt, ss_cold and ff_hot, against
+45.5, 42.2 and 44.1 dB before on the schematic.
 
 ## Start-up
 
-With reset released 1.5 us after the supply ramp, the start-up bench settles at 10.1, 10.3 and
-9.7 us at tt, ss_cold and ff_hot. The amplifier's bias arrives from trng_bias about 1.2 us after
-the ramp, and the reference, the common-mode loop and the precharge need about 1 us more in reset.
-Released at 1.5 us, the coupling nodes are left low, the input pair is starved and the input
-common mode recovers through C_c (R_n + Rin + Rf), about 24 us. With reset released 3.5 us after
-the ramp (scratch startup, trst = 4.5 us) tt settles 0.40 us and ff_hot 1.08 us after release. At
-ss_cold np sits 0.1 V higher in reset than after it, which the precharge cannot see and which
-settles with the same 24 us, so ss_cold settles only with reset held 7 us after the ramp (0.30 us
-after release, against 0.39 us at tt and 0.65 us at ff_hot). The same mirror step is why the muted and unmuted periods at ss_cold differ by 0.32 %
-over the first ten periods after reset release and by 0.08 % after 25 us.
+With reset released 1.5 us after the supply ramp, the start-up bench settles at 10.1, 10.3 and 9.7
+us at tt, ss_cold and ff_hot. The amplifier's bias arrives from trng_bias about 1.2 us after the
+ramp, and the reference, the common-mode loop and the precharge need about 1 us more in reset.
+Released at 1.5 us, the coupling nodes are left low, the input pair is starved and the input common
+mode recovers through C_c (R_n + Rin + Rf), about 24 us. With reset released 3.5 us after the ramp
+(scratch startup, trst = 4.5 us) tt settles 0.40 us and ff_hot 1.08 us after release. At ss_cold np
+sits 0.1 V higher in reset than after it, which the precharge cannot see and which settles with the
+same 24 us, so ss_cold settles only with reset held 7 us after the ramp (0.30 us after release,
+against 0.39 us at tt and 0.65 us at ff_hot). The same mirror step is why the muted and unmuted
+periods at ss_cold differ by 0.32 % over the first ten periods after reset release and by 0.08 %
+after 25 us.
+
