@@ -1,4 +1,6 @@
+drc off
 load noise_amp_core -force
+units microns
 
 proc um {v} {return [format %.3fum $v]}
 
@@ -25,10 +27,38 @@ proc via2 {x y} {
     square via2 $x $y 0.14
 }
 
+# the metal3 pad alone is under the minimum area, so it is drawn taller
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.22}] [expr {$y - 0.35}] [expr {$x + 0.22}] [expr {$y + 0.35}]
+    square metal4 $x $y 0.22
+    square via3 $x $y 0.16
+}
+
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+    via3 $x $y
+}
+
 proc clamp {v lo hi} {return [expr {$v < $lo ? $lo : ($v > $hi ? $hi : $v)}]}
 
+# the generators place a cell by its corner, so recentre it on (x, y)
+proc place {name device x y args} {
+    set flip [expr {[lindex $args 0] eq "flip"}]
+    if {$flip} {set args [lrange $args 1 end]}
+    box 0 0 0 0
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    if {$flip} {sideways}
+    lassign [box values] x1 y1 x2 y2
+    set dx [expr {$x - ($x1 + $x2) / 2.0}]
+    set dy [expr {$y - ($y1 + $y2) / 2.0}]
+    if {$dx != 0} {move e [um $dx]}
+    if {$dy != 0} {move n [um $dy]}
+    select clear
+}
+
 # pad offsets from the diffusion edge, as the generator draws them
-set edge 42.0
 set padext(nfet) 0.39
 set padext(pfet) 0.435
 set padin(nfet) 0.16
@@ -40,20 +70,27 @@ set padin(pfet) 0.205
 # dummy whose gate is joined to the strip at its own end of the device.
 set devices {}
 proc dev {row name type w l x strips gates} {
-    global devices
+    global devices used
+    if {[info exists used($name)]} {
+        incr used($name)
+        set name $name$used($name)
+    } else {
+        set used($name) 1
+    }
     if {[llength $strips] != [llength $gates] + 1} {error "$name: strips and gates disagree"}
     lappend devices [dict create row $row name $name type $type w $w l $l x $x strips $strips gates $gates]
 }
 
 proc width {l nf} {return [expr {$nf * ($l + 0.29) + 0.29}]}
 
-# a mirror of two-finger drains between source strips, with a tied dummy finger at each end
-proc mirror {drains gate src} {
+# two fingers on each drain between shared sources, ENTRIES as {drain gate},
+# with a tied dummy finger at each end
+proc pairs {entries src} {
     set strips [list $src $src]
     set gates [list tie]
-    foreach d $drains {
+    foreach {d g} $entries {
         lappend strips $d $src
-        lappend gates $gate $gate
+        lappend gates $g $g
     }
     lappend strips $src
     lappend gates tie
@@ -66,77 +103,129 @@ proc abba {a b n} {
     return $out
 }
 
-# ib mirror: top sources and bias copies
-set drains [concat {vref ncas} [abba foldn foldp 6] {ib nbias}]
-lassign [mirror $drains ib vdd] strips gates
-dev p1 mtop pfet 4 1 [expr {-[width 1 58] / 2}] $strips $gates
-
-# mos capacitor, drawn as four fingers of w 5 so that it fits one row
-dev p0 mbypass pfet 5 20 [expr {-[width 20 4] / 2}] {vdd vdd vdd vdd vdd} {ib ib ib ib}
-
-# pmos cascodes, trims, cmfb loads, precharge buffer
-set unit 3.45
-set dummy 1.87
-set gap 0.6
-set x [expr {-(4 * $unit + 2 * $dummy + 5 * $gap) / 2}]
-dev p2 mpcasdl pfet 6 0.5 $x {vdd vdd vdd} {tie tie}
-set x [expr {$x + $dummy + $gap}]
-foreach {name a d} {mpcasn1 foldn outn mpcasp1 foldp outp mpcasp2 foldp outp mpcasn2 foldn outn} {
-    dev p2 $name pfet 6 0.5 $x [list $a $d $a $d $a] {pcas pcas pcas pcas}
-    set x [expr {$x + $unit + $gap}]
+proc repeat {n args} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {lappend out {*}$args}
+    return $out
 }
-dev p2 mpcasdr pfet 6 0.5 $x {vdd vdd vdd} {tie tie}
-set cascright [expr {$x + $dummy}]
-dev p2 mtrimn pfet 4 0.5 [expr {-$cascright - 1.0 - [width 0.5 6]}] \
-    {vdd vdd cmd vdd foldn vdd vdd} {tie cmd cmd pcm pcm tie}
-dev p2 mtrimp pfet 4 0.5 [expr {$cascright + 1.0}] \
-    {vdd vdd foldp vdd pcm vdd vdd} {tie pcm pcm pcm pcm tie}
-lassign [mirror {bufd pre pre bufd} bufd vdd] strips gates
-dev p2 mbufp pfet 4 0.5 18.0 $strips $gates
-dev p2 mpcdiode pfet 1 2 28.0 {vdd pcas} {pcas}
-dev p2 mbufinvp pfet 1 0.15 31.5 {vdd rstb} {rst}
-dev p2 mbufonp pfet 1 0.15 33.0 {nbias bufgate} {rstb}
 
-# nmos cascodes, cmfb pair, buffer pair, reset logic
-set x [expr {-(4 * $dummy + 2 * $dummy + 5 * $gap) / 2}]
-dev n1 mncasdl nfet 6 0.5 $x {vss vss vss} {tie tie}
-set x [expr {$x + $dummy + $gap}]
-foreach {name a d} {mncasn1 sinkn outn mncasp1 sinkp outp mncasp2 sinkp outp mncasn2 sinkn outn} {
-    dev n1 $name nfet 6 0.5 $x [list $a $d $a] {ncas ncas}
-    set x [expr {$x + $dummy + $gap}]
+# devices of one type left to right from X, as {name w l strips gates}
+proc lay {row type x items} {
+    foreach item $items {
+        lassign $item name w l strips gates
+        dev $row $name $type $w $l $x $strips $gates
+        set x [expr {$x + [width $l [llength $gates]] + 0.6}]
+    }
+    return [expr {$x - 0.6}]
 }
-dev n1 mncasdr nfet 6 0.5 $x {vss vss vss} {tie tie}
-dev n1 mcmpair nfet 4 0.5 -17.0 {cmd cmd cmtail pcm pcm} {tie cms vref tie}
-dev n1 mbufpair nfet 4 0.5 11.0 {bufd bufd buftail pre buftail bufd bufd} {tie vref pre pre vref tie}
-dev n1 mncdiode nfet 0.6 2 -31.0 {vss ncas} {ncas}
-dev n1 mbufinvn nfet 0.5 0.15 28.0 {vss rstb} {rst}
-dev n1 mbufonn nfet 1 0.15 29.5 {nbias bufgate} {rst}
-dev n1 mbufoff nfet 0.5 0.15 31.0 {vss bufgate} {rstb}
 
-# input pair, common centroid, dummies on the tail
-set strips {tail tail}
-set gates {tie}
-foreach d [abba foldn foldp 3] {
-    set g [expr {$d eq "foldn" ? "inp" : "inn"}]
-    lappend strips $d tail
-    lappend gates $g $g
+proc span {items} {
+    set total -0.6
+    foreach item $items {
+        lassign $item name w l strips gates
+        set total [expr {$total + [width $l [llength $gates]] + 0.6}]
+    }
+    return $total
 }
-lappend strips tail
-lappend gates tie
-dev n2 min nfet 5 0.5 [expr {-[width 0.5 26] / 2}] $strips $gates
 
-# nbias mirror: sinks and cascode bias
-set drains [concat {nbias} [abba sinkn sinkp 3] {pcas}]
-lassign [mirror $drains nbias vss] strips gates
-dev n3 msink nfet 4 1 [expr {-[width 1 30] / 2}] $strips $gates
+# na1: mos capacitors, precharge tail, reset switches
+set items {
+    {mnbypass 10 5 {vss vss vss vss vss} {nbf nbf nbf nbf}}
+    {mncbypass 10 2 {vss vss vss} {ncas ncas}}
+    {mibypass 10 2 {vss vss vss} {icas icas}}
+    {mrefbypass 10 2 {vss vss vss} {vref vref}}
+}
+lassign [pairs [repeat 20 buftail bufgate] vss] strips gates
+lappend items [list mbuftail 4 1 $strips $gates]
+lappend items {mncdiode 0.5 2 {vss ncas} {ncas}}
+lappend items {mnfast 1 0.15 {nbias nbf} {rst}}
+lappend items {mpfast 1 0.15 {ib pbias} {rst}}
+lappend items {mpcreset 1 0.15 {vss pcas} {rst}}
+lappend items {mbufonn 1 0.15 {nbf bufgate} {rst}}
+lappend items {mbufoff 0.5 0.15 {vss bufgate} {rstb}}
+lappend items {mbufinvn 0.5 0.15 {vss rstb} {rst}}
+lay na1 nfet [expr {-[span $items] / 2}] $items
 
-# tails: buffer, cmfb, input pair
-set drains [concat {buftail buftail buftail buftail cmtail cmtail} \
-    [lrepeat 16 tail] {cmtail cmtail buftail buftail buftail buftail}]
-lassign [mirror $drains nbias vss] strips gates
-for {set i 1} {$i <= 8} {incr i} {lset gates $i bufgate}
-for {set i 49} {$i <= 56} {incr i} {lset gates $i bufgate}
-dev n4 mtails nfet 4 1 [expr {-[width 1 58] / 2}] $strips $gates
+# na2: sinks of the first stage, tail, output-stage and cascode bias sinks.
+# The sinks sit at the centre of the row.
+set entries [concat {nbias nbias} [repeat 2 pload nbf] [repeat 6 tail nbf] \
+    {sinkn nbf sinkp nbf sinkp nbf sinkn nbf sinkn nbf sinkp nbf} \
+    [repeat 6 tail nbf] [repeat 2 pload nbf] {nbias nbias pcas nbf}]
+lassign [pairs $entries vss] strips gates
+set x [expr {-(0.145 + 25 * 1.29)}]
+lay na2 nfet $x [list [list msinks 4 1 $strips $gates]]
+lay na2 nfet [expr {$x - 0.6 - [width 1 10]}] [list [list mcmtail 4 1 \
+    [concat vss vss [repeat 4 cmtail vss] cmtail] [concat tie [repeat 9 nbf]]]]
+
+# nb1: input pair in common centroid, common-mode pair, precharge buffer pair
+set entries {}
+foreach d [abba drainn drainp 3] {lappend entries $d [expr {$d eq "drainn" ? "inp" : "inn"}]}
+lassign [pairs $entries tail] strips gates
+set x [expr {-[width 0.5 26] / 2}]
+lay nb1 nfet $x [list [list min 5 0.5 $strips $gates]]
+lay nb1 nfet [expr {$x - 1.5 - [width 1 1] * 2 - 0.6}] {
+    {mcmref 3 1 {cmd cmsrcr} {vref}}
+    {mcmsense 3 1 {cmsrcs pcm} {cms}}
+}
+set entries {}
+foreach d [abba bufd pre 2] {lappend entries $d [expr {$d eq "bufd" ? "cms" : "pre"}]}
+lassign [pairs $entries buftail] strips gates
+lay nb1 nfet [expr {-$x + 1.5}] [list [list mbufpair 2 0.5 $strips $gates]]
+
+# nb2: input cascodes at the centre, sink cascodes left, output drivers right
+set items {}
+foreach s {n p p n} {
+    lappend items [list mincas$s 4 0.5 [concat [repeat 3 drain$s fold$s] drain$s] [repeat 6 icas]]
+}
+set x [expr {-[span $items] / 2}]
+set right [lay nb2 nfet $x $items]
+set items [list {mncasdl 4 0.5 {vss vss vss} {tie tie}}]
+foreach s {n p p n} {
+    lappend items [list mncas$s 4 0.5 [list sink$s first$s sink$s] {ncas ncas}]
+}
+lay nb2 nfet [expr {$x - 0.6 - [span $items]}] $items
+set items {}
+foreach s {n p p n} o {p n n p} {
+    lappend items [list mdrv$s 5 0.5 [list vss out$s vss] [list first$o first$o]]
+}
+lappend items {mdrvdr 5 0.5 {vss vss vss} {tie tie}}
+lay nb2 nfet [expr {$right + 0.6}] $items
+
+# pa1: pmos cascodes at the centre, trims on both sides, cmfb loads and
+# copy cascodes left, precharge buffer loads and reset logic right
+set items {}
+foreach s {n p p n n p p n} {
+    lappend items [list mpcas$s 4 0.5 [list fold$s first$s fold$s first$s fold$s] [repeat 4 pcas]]
+}
+set x [expr {-[span $items] / 2}]
+set right [lay pa1 pfet $x $items]
+set items {
+    {mcopycas 4 0.5 {nccopyd ncas nccopyd} {pcas pcas}}
+    {mncopycas 4 0.5 {ncopyd nbias ncopyd nbias ncopyd} {pcas pcas pcas pcas}}
+    {mcmloads 4 0.5 {vdd vdd cmd vdd pcm vdd vdd} {tie cmd cmd pcm pcm tie}}
+}
+lappend items [list mtrimleft 4 0.5 {vdd vdd foldn vdd foldp vdd foldn vdd foldp vdd foldn} \
+    [concat tie [repeat 9 pcm]]]
+lay pa1 pfet [expr {$x - 0.6 - [span $items]}] $items
+set items [list [list mtrimright 4 0.5 {foldp vdd foldn vdd foldp vdd foldn vdd foldp vdd vdd} \
+    [concat [repeat 9 pcm] tie]]]
+set entries {}
+foreach d [abba bufd pre 3] {lappend entries $d bufd}
+lassign [pairs $entries vdd] strips gates
+lappend items [list mbufloads 4 0.5 $strips $gates]
+lappend items {mpcdiode 2 2 {vdd pcas} {pcas}}
+lappend items {mbufinvp 1 0.15 {vdd rstb} {rst}}
+lappend items {mbufonp 1 0.15 {nbf bufgate} {rstb}}
+lay pa1 pfet [expr {$right + 0.6}] $items
+
+# pa2: pmos bias copies and output-stage loads, the loads interleaved at the centre
+set entries [concat [repeat 2 ib ib] [repeat 4 ncopyd pbias] [repeat 2 nccopyd pbias] \
+    [repeat 2 icas pbias] [repeat 2 pload pload]]
+foreach d [abba outn outp 4] {lappend entries $d pload}
+lappend entries {*}[concat [repeat 2 pload pload] [repeat 2 icas pbias] \
+    [repeat 2 nccopyd pbias] [repeat 4 ncopyd pbias] [repeat 2 ib ib]]
+lassign [pairs $entries vdd] strips gates
+lay pa2 pfet [expr {-[width 1 82] / 2}] [list [list mtop 4 1 $strips $gates]]
 
 # rows
 # SIDE is where the gate contacts face, and the strips run the other way to
@@ -148,28 +237,21 @@ proc row {name side rail strips gates} {
     set rowstrips($name) $strips
     set rowgates($name) $gates
 }
-row p0 down vdd {} {ib}
-row p1 up vdd {foldn foldp vref ib ncas nbias} {ib}
-row p2 down vdd {foldn foldp outn outp cmd pcm bufd pre pcas rstb nbias bufgate} \
-    {pcas pcm cmd bufd rst rstb}
-row n1 up vss {outn outp sinkn sinkp cmd pcm cmtail bufd pre buftail ncas rstb nbias bufgate} \
-    {ncas cms vref pre rst rstb}
-row n2 down vss {tail foldn foldp} {inp inn}
-row n3 up vss {sinkn sinkp pcas nbias} {nbias}
-row n4 down vss {tail cmtail buftail} {nbias bufgate}
+row na1 down vss {buftail bufgate rstb nbf nbias ib pbias pcas ncas} \
+    {nbf ncas icas vref bufgate rstb rst}
+row na2 up vss {tail sinkn sinkp pload nbias pcas cmtail} {nbf nbias}
+row nb1 down vss {tail drainn drainp buftail bufd pre cmd cmsrcr cmsrcs pcm} \
+    {inp inn cms pre vref}
+row nb2 up vss {drainn drainp foldn foldp sinkn sinkp firstn firstp outn outp} \
+    {icas ncas firstn firstp}
+row pa1 down vdd {foldn foldp firstn firstp pcm cmd ncopyd nbias nccopyd ncas bufd pre pcas \
+    rstb bufgate nbf} {pcas pcm cmd bufd rstb rst}
+row pa2 up vdd {outn outp pload icas nccopyd ncopyd ib} {pload pbias ib}
+set roworder {na1 na2 nb1 nb2 pa1 pa2}
 
-# net columns on metal3
-array set column {
-    foldn -10.9 foldp 10.9 outn -2.0 outp 2.0
-    sinkn -13.2 sinkp 13.2 tail {-12.2 12.2}
-    cmd -15.2 pcm -9.6 cmtail -14.6
-    bufd 16.6 pre 17.8 buftail 19.0
-    pcas 20.2 ncas -34.8 vref -39.4 ib 36.8 nbias 35.6
-    rst 26.6 rstb 25.4 bufgate 27.8
-}
-
-# vss track levels around the input gate tracks
-set shields(n2) {0 2 4}
+# the input gate tracks lie between vss shields
+set shielded(nb1) {inp 1 inn 3}
+set shieldlevels(nb1) {0 2 4}
 
 # contacts of every device
 proc stripx {d k} {
@@ -225,24 +307,133 @@ proc segvia {d seg} {
 }
 
 # vias to the tracks, as x lists under via(ROW,strip|gate,NET)
-foreach d $devices {
-    set r [dict get $d row]
-    set k 0
-    foreach net [dict get $d strips] {
-        if {$net ne $rowrail($r)} {lappend via($r,strip,$net) [stripx $d $k]}
-        incr k
-    }
-    foreach seg [segments $d] {
-        set net [lindex $seg 0]
-        if {$net ne "tie"} {lappend via($r,gate,$net) [segvia $d $seg]}
+proc findvias {} {
+    global devices rowrail via
+    array unset via
+    foreach d $devices {
+        set r [dict get $d row]
+        set k 0
+        foreach net [dict get $d strips] {
+            if {$net ne $rowrail($r)} {lappend via($r,strip,$net) [stripx $d $k]}
+            incr k
+        }
+        foreach seg [segments $d] {
+            set net [lindex $seg 0]
+            if {$net ne "tie"} {lappend via($r,gate,$net) [segvia $d $seg]}
+        }
     }
 }
+findvias
+
+# column plan
+# Every net on more than one track gets a metal3 column. Columns are kept
+# apart by row span, since the track heights follow from the columns.
+set edge 55.0
+set shieldx 12.4
+set index 0
+foreach r $roworder {set rowindex($r) $index; incr index}
+set rowindex(caps) $index
+foreach key [array names via] {
+    lassign [split $key ,] r side net
+    lappend nettracks($net) $key
+    lappend netrows($net) $rowindex($r)
+    lappend netvias($net) {*}$via($key)
+}
+
+# links to the blocks beside and above the rows, by row
+foreach {net r} {
+    firstn pa1 firstp pa1 outn nb2 outp nb2
+    ib nb2 pbias nb2 ib caps pbias caps pcas caps
+    nbias na1 nbf na1 icas na1 vref na1 cmsrcr nb1 cmsrcs nb1 cmtail nb1
+} {
+    lappend netrows($net) $rowindex($r)
+    lappend nettracks($net) link
+}
+
+# preferred places, the differential ones as mirrored pairs
+array set prefer {
+    tail 0.8 drainn -4.0 foldn -6.0 firstn -8.0 sinkn -10.0 outn -2.5
+    ib -50.0 pbias -45.0 pcas 5.0 nbias -38.0 nbf -42.0 icas -33.0 vref -30.0
+    cmtail -47.0 cmsrcr -25.0 cmsrcs -23.0 pcm -20.0 cmd -22.0
+}
+set mirrored {drainn drainp foldn foldp firstn firstp sinkn sinkp outn outp}
+
+proc rowspan {net} {
+    global netrows
+    return [list [tcl::mathfunc::min {*}$netrows($net)] [tcl::mathfunc::max {*}$netrows($net)]]
+}
+
+# reserved: the shield drops in na2 and nb1
+set taken [list [list -$shieldx 1 2] [list $shieldx 1 2]]
+
+proc fits {net x} {
+    global taken netvias edge
+    if {abs($x) > $edge - 1.5} {return 0}
+    foreach v $netvias($net) {
+        if {abs($x - $v) < 0.55} {return 0}
+    }
+    lassign [rowspan $net] a b
+    foreach t $taken {
+        lassign $t c ta tb
+        if {$a <= $tb && $b >= $ta && abs($x - $c) < 1.0} {return 0}
+    }
+    return 1
+}
+
+proc search {net x0 {other ""}} {
+    for {set k 0} {$k < 4000} {incr k} {
+        set d [expr {($k % 2 ? -1 : 1) * (($k + 1) / 2) * 0.05}]
+        set x [expr {$x0 + $d}]
+        if {$other eq ""} {
+            if {[fits $net $x]} {return $x}
+        } elseif {$x < 0 && [fits $net $x] && [fits $other [expr {-$x}]]} {
+            return $x
+        }
+    }
+    error "no column for $net"
+}
+
+proc claim {net x} {
+    global taken column
+    lassign [rowspan $net] a b
+    lappend taken [list $x $a $b]
+    lappend column($net) $x
+}
+
+array unset column
+foreach {n p} $mirrored {
+    set x [search $n $prefer($n) $p]
+    claim $n $x
+    claim $p [expr {-$x}]
+}
+set others {}
+foreach net [lsort [array names nettracks]] {
+    if {[lsearch $mirrored $net] >= 0} continue
+    if {[llength $nettracks($net)] < 2} continue
+    lappend others $net
+}
+foreach net $others {
+    if {[info exists prefer($net)]} {
+        set x0 $prefer($net)
+    } else {
+        set xs $netvias($net)
+        set x0 [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+    }
+    claim $net [search $net $x0]
+}
+
+# gate vias move next to the columns
+findvias
 
 # track levels, first free level in the row's order
 foreach r [array names rowside] {
     foreach side {strip gate} nets [list $rowstrips($r) $rowgates($r)] {
         set taken {}
         set nlevels 0
+        set start 0
+        if {$side eq "gate" && [info exists shielded($r)]} {
+            set start [expr {[lindex $shieldlevels($r) end] + 1}]
+        }
         foreach net $nets {
             if {![info exists via($r,$side,$net)]} {error "$r $side: no contact on $net"}
             set xs [concat $via($r,$side,$net) [columns $net]]
@@ -250,10 +441,10 @@ foreach r [array names rowside] {
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
             if {$x2 - $x1 < 2.0} {set x2 [expr {$x1 + 2.0}]}
             set span($r,$side,$net) [list $x1 $x2]
-            if {[info exists shields($r)] && $side eq "gate"} {
-                set n [expr {2 * [lsearch $nets $net] + 1}]
+            if {$side eq "gate" && [info exists shielded($r)] && [dict exists $shielded($r) $net]} {
+                set n [dict get $shielded($r) $net]
             } else {
-                set n 0
+                set n $start
                 while {1} {
                     set free 1
                     foreach t $taken {
@@ -268,7 +459,6 @@ foreach r [array names rowside] {
             set level($r,$side,$net) $n
             set nlevels [expr {max($nlevels, $n + 1)}]
         }
-        if {[info exists shields($r)] && $side eq "gate"} {set nlevels [expr {2 * [llength $nets] + 1}]}
         set levels($r,$side) $nlevels
     }
 }
@@ -299,7 +489,8 @@ proc railat {net bottom} {
 
 # pads down, strips up to a rail above; returns the rail top
 proc rowdown {r bottom} {
-    global levels padext rowtype rowwidth diffedge rowrail railc
+    global levels padext rowtype rowwidth diffedge rowrail railc rowbottom
+    set rowbottom($r) $bottom
     set t $rowtype($r)
     set padlow [expr {$bottom + 0.13 + ($levels($r,gate) - 1) * 0.5 + 0.43}]
     set diffedge($r) [expr {$padlow + $padext($t) + $rowwidth($r)}]
@@ -311,17 +502,22 @@ proc rowdown {r bottom} {
 
 # pads up, strips down to the rail below; returns the top of the gate tracks
 proc rowup {r railtop} {
-    global levels padext rowtype rowwidth diffedge railc
+    global levels padext rowtype rowwidth diffedge railc rowtop
     set t $rowtype($r)
     set railc($r) [expr {$railtop - 0.8}]
     set diffedge($r) [expr {$railtop + 0.43 + ($levels($r,strip) - 1) * 0.5 + 0.45}]
     set padhigh [expr {$diffedge($r) + $rowwidth($r) + $padext($t)}]
-    return [expr {$padhigh + 0.43 + ($levels($r,gate) - 1) * 0.5 + 0.13}]
+    set rowtop($r) [expr {$padhigh + 0.43 + ($levels($r,gate) - 1) * 0.5 + 0.13}]
+    return $rowtop($r)
 }
 
 proc tracky {r side net} {
-    global rowside diffedge level padext rowtype rowwidth
-    set n $level($r,$side,$net)
+    global level
+    return [levely $r $side $level($r,$side,$net)]
+}
+
+proc levely {r side n} {
+    global rowside diffedge padext rowtype rowwidth
     set s [expr {$rowside($r) eq "up" ? 1 : -1}]
     if {$side eq "strip"} {
         return [expr {$diffedge($r) - $s * (0.45 + $n * 0.5)}]
@@ -331,17 +527,15 @@ proc tracky {r side net} {
 }
 
 set y [railat vss 0.0]
-set y [rowdown n4 [expr {$y + 0.5}]]
-set raild [expr {$y - 0.8}]
-set y [rowup n3 $y]
-set n2bottom [expr {$y + 0.5}]
-set y [rowdown n2 $n2bottom]
-set y [rowup n1 $y]
+set y [rowdown na1 [expr {$y + 0.5}]]
+set y [rowup na2 $y]
+set y [rowdown nb1 [expr {$y + 0.5}]]
+set y [rowup nb2 $y]
 set wellbottom [expr {$y + 0.3}]
-set y [rowdown p2 [expr {$y + 0.6}]]
-set y [rowup p1 $y]
-set y [rowdown p0 [expr {$y + 0.5}]]
-set top $y
+set y [rowdown pa1 [expr {$y + 0.6}]]
+set y [rowup pa2 $y]
+set pa2top $y
+set capbottom [expr {$y + 4.0}]
 
 # devices
 foreach d $devices {
@@ -369,7 +563,7 @@ foreach d $devices {
     set dx [expr {$t eq "pfet" ? 0.18 : 0.0}]
     box [um [expr {$x - $dx}]] [um [expr {$y0 - $dy}]] [um [expr {$x - $dx}]] [um [expr {$y0 - $dy}]]
     magic::gencell sky130::sky130_fd_pr__${t}_01v8 [dict get $d name] \
-        w $w l $l nf $nf guard 0 {*}$options
+        w [expr {double($w)}] l $l nf $nf guard 0 {*}$options
 
     set k 0
     foreach net [dict get $d strips] {
@@ -413,107 +607,284 @@ foreach key [array names span] {
     lappend trackys($net) $ty
 }
 
-# columns on metal3
-foreach net [array names column] {
-    set ys $trackys($net)
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    foreach x $column($net) {
-        rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-        foreach ty $ys {via2 $x $ty}
+# columns on metal3, reaching the tracks and the links of their net
+proc drawcolumns {} {
+    global column trackys linkys columnspan
+    foreach net [array names column] {
+        set ys {}
+        if {[info exists trackys($net)]} {lappend ys {*}$trackys($net)}
+        if {[info exists linkys($net)]} {lappend ys {*}$linkys($net)}
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        foreach x $column($net) {
+            rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+            if {[info exists trackys($net)]} {foreach ty $trackys($net) {via2 $x $ty}}
+        }
+        set columnspan($net) [list $y1 $y2]
     }
-    set columnspan($net) [list $y1 $y2]
 }
 
 # rails with taps, straps at both ends
-foreach key [array names rail] {
-    lassign [split $key ,] net
-    set rb $rail($key)
-    set c [expr {$rb + 0.8}]
-    set x1 [expr {-$edge + 0.5}]
-    set x2 [expr {$edge - 0.5}]
-    set diff [expr {$net eq "vdd" ? "nsd" : "psd"}]
-    set cont [expr {$net eq "vdd" ? "nsc" : "psc"}]
-    rect metal1 -$edge $rb $edge [expr {$rb + 1.6}]
-    rect $diff $x1 [expr {$c - 0.3}] $x2 [expr {$c + 0.3}]
-    rect locali $x1 [expr {$c - 0.25}] $x2 [expr {$c + 0.25}]
-    rect $cont [expr {$x1 + 0.2}] [expr {$c - 0.085}] [expr {$x2 - 0.2}] [expr {$c + 0.085}]
-    rect viali [expr {$x1 + 0.2}] [expr {$c - 0.085}] [expr {$x2 - 0.2}] [expr {$c + 0.085}]
-    lappend railys($net) $rb
-}
-foreach net {vdd vss} {
-    set y1 [tcl::mathfunc::min {*}$railys($net)]
-    set y2 [expr {[tcl::mathfunc::max {*}$railys($net)] + 1.6}]
-    rect metal1 -$edge $y1 [expr {-$edge + 1.0}] $y2
-    rect metal1 [expr {$edge - 1.0}] $y1 $edge $y2
-}
-rect nwell [expr {-$edge - 0.5}] $wellbottom [expr {$edge + 0.5}] [expr {$top + 0.3}]
-
-# shields: vss tracks beside the gate tracks and a metal4 plate over them
-foreach r [array names shields] {
-    set s [expr {$rowside($r) eq "up" ? 1 : -1}]
-    set pad [expr {$diffedge($r) + $s * ($rowwidth($r) + $padext($rowtype($r)))}]
-    set ys {}
-    foreach n $shields($r) {
-        set ty [expr {$pad + $s * (0.43 + $n * 0.5)}]
-        lappend ys $ty
-        rect metal2 [expr {-$edge + 0.3}] [expr {$ty - 0.13}] [expr {$edge - 0.3}] [expr {$ty + 0.13}]
-        via1 [expr {-$edge + 0.5}] $ty
-        via1 [expr {$edge - 0.5}] $ty
+proc drawrails {} {
+    global rail edge railleft
+    foreach key [array names rail] {
+        lassign [split $key ,] net
+        set rb $rail($key)
+        set c [expr {$rb + 0.8}]
+        set x1 [expr {-$edge + 0.5}]
+        set x2 [expr {$edge - 0.5}]
+        set diff [expr {$net eq "vdd" ? "nsd" : "psd"}]
+        set cont [expr {$net eq "vdd" ? "nsc" : "psc"}]
+        if {[info exists railleft($key)]} {set x1 [expr {$railleft($key) + 0.5}]}
+        rect metal1 [expr {$x1 - 0.5}] $rb $edge [expr {$rb + 1.6}]
+        rect $diff $x1 [expr {$c - 0.3}] $x2 [expr {$c + 0.3}]
+        rect locali $x1 [expr {$c - 0.25}] $x2 [expr {$c + 0.25}]
+        rect $cont [expr {$x1 + 0.2}] [expr {$c - 0.085}] [expr {$x2 - 0.2}] [expr {$c + 0.085}]
+        rect viali [expr {$x1 + 0.2}] [expr {$c - 0.085}] [expr {$x2 - 0.2}] [expr {$c + 0.085}]
+        lappend railys($net) $rb
     }
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
-    set half [expr {[lindex $column(tail) 1] - 0.8}]
-    foreach x [list -$half $half] {
-        rect metal3 [expr {$x - 0.22}] [expr {$y1 - 0.2}] [expr {$x + 0.22}] [expr {$y2 + 0.2}]
-        via2 $x $y1
-        via2 $x $y2
-        square metal4 $x [expr {($y1 + $y2) / 2}] 0.22
-        square via3 $x [expr {($y1 + $y2) / 2}] 0.16
+    foreach net {vdd vss} {
+        set y1 [tcl::mathfunc::min {*}$railys($net)]
+        set y2 [expr {[tcl::mathfunc::max {*}$railys($net)] + 1.6}]
+        if {[info exists ::strapto($net)]} {set y2 $::strapto($net)}
+        rect metal1 -$edge $y1 [expr {-$edge + 1.0}] $y2
+        rect metal1 [expr {$edge - 1.0}] $y1 $edge $y2
     }
-    rect metal4 [expr {-$half - 0.22}] [expr {$y1 - 0.2}] [expr {$half + 0.22}] [expr {$y2 + 0.2}]
 }
 
-# common-mode reference
-# cref lies over the left of the nbias and tail rows, where no column runs,
-# and rref in the free left end of the input pair row.
-set capleft -38.0
-set capbottom 2.0
-box [um $capleft] [um $capbottom] [um $capleft] [um $capbottom]
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cref w 20 l 20
-set resleft -35.0
-set resbottom [expr {$n2bottom + 0.5}]
-box [um $resleft] [um $resbottom] [um $resleft] [um $resbottom]
-# Magic extracts the snake shorter than the sum of its segments, so each
-# segment is drawn longer to give the schematic's 180 um.
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 rref l 7.55 nx 24 snake 1 guard 0
-set resright [expr {$resleft + 24 * 0.83 - 0.48}]
-
-# rref ends: vref on a track to its column, vss down to the lowest shield track
-set shieldy [expr {$n2bottom + 0.13}]
-set fromy [expr {$shieldy + 0.5}]
-foreach x [list [expr {$resleft + 0.175}] [expr {$resright - 0.175}]] ty [list $fromy $shieldy] {
-    rect metal1 [expr {$x - 0.175}] [expr {$resbottom + 0.2}] [expr {$x + 0.175}] [expr {$resbottom + 1.96}]
-    rect viali [expr {$x - 0.085}] [expr {$resbottom + 0.3}] [expr {$x + 0.085}] [expr {$resbottom + 1.86}]
-    rect metal1 [expr {$x - 0.13}] $ty [expr {$x + 0.13}] [expr {$resbottom + 0.3}]
-    via1 $x $ty
+# resistor banks
+# Segments are spaced by the generator; a spot is the via place on a head.
+proc bank {name w l nx x y} {
+    global banks
+    place $name sky130_fd_pr__res_high_po_0p35 $x $y w $w wmax $w l $l nx $nx guard 0
+    set pitch [expr {$w + 0.48}]
+    set h [expr {$l + 4.16}]
+    set banks($name) [list [expr {$x - ($nx * $pitch - 0.48) / 2 + $w / 2}] $pitch \
+        [expr {$y - $h / 2 + 1.0}] [expr {$y + $h / 2 - 1.0}] $w [expr {$y - $h / 2}] [expr {$y + $h / 2}]]
 }
-set colx [lindex $column(vref) 0]
-rect metal2 [expr {$colx - 0.2}] [expr {$fromy - 0.13}] [expr {$resleft + 0.375}] [expr {$fromy + 0.13}]
-rect metal3 [expr {$colx - 0.2}] [expr {$capbottom + 10.0}] [expr {$colx + 0.2}] [lindex $columnspan(vref) 0]
-via2 $colx $fromy
 
-# cref top plate to the vref column on metal4
-set ty [expr {$capbottom + 10.2}]
-rect metal4 [expr {$colx - 0.3}] [expr {$ty - 0.5}] [expr {$capleft + 1.0}] [expr {$ty + 0.5}]
-square metal3 $colx $ty 0.22
-square via3 $colx $ty 0.16
+proc spot {name k end} {
+    lassign $::banks($name) x0 pitch bottom top
+    return [list [expr {$x0 + $k * $pitch}] [expr {$end eq "top" ? $top : $bottom}]]
+}
 
-# cref bottom plate to the vss rail under its contact strip
-set x [expr {$capleft + 20.8}]
-via1 $x [expr {$raild - 0.3}]
-via2 $x [expr {$raild + 0.3}]
-rect metal2 [expr {$x - 0.16}] [expr {$raild - 0.46}] [expr {$x + 0.16}] [expr {$raild + 0.5}]
+# neighbours joined on metal1, others on metal2 over the heads between
+proc link {name k1 k2 end} {
+    lassign [spot $name $k1 $end] x1 y
+    lassign [spot $name $k2 $end] x2 y
+    if {abs($k1 - $k2) == 1} {
+        rect metal1 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
+    } else {
+        via1 $x1 $y
+        via1 $x2 $y
+        rect metal2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
+    }
+}
+
+# series chain through SEGS, whose first head at END is a terminal
+proc chain {name segs end} {
+    set other [expr {$end eq "top" ? "bottom" : "top"}]
+    for {set i 1} {$i < [llength $segs]} {incr i} {
+        link $name [lindex $segs [expr {$i - 1}]] [lindex $segs $i] [expr {$i % 2 ? $other : $end}]
+    }
+}
+
+# a dummy segment of a bank, both heads on metal1 down to RAILTOP
+proc dummy {name k railtop} {
+    lassign $::banks($name) x0 pitch bottom top w lo hi
+    set x [expr {$x0 + $k * $pitch}]
+    set half [expr {max($w / 2 - 0.05, 0.125)}]
+    rect metal1 [expr {$x - $half}] $railtop [expr {$x + $half}] [expr {$hi - 0.03}]
+}
+
+# one resistor bent into NX segments, both terminals at the bottom. The
+# generator leaves the heads on local interconnect, so metal1 is added.
+proc snake {name w l nx x y {flip ""}} {
+    global banks
+    place $name sky130_fd_pr__res_high_po_0p35 $x $y {*}$flip w $w wmax $w l $l nx $nx snake 1 guard 0
+    set pitch [expr {$w + 0.48}]
+    set x0 [expr {$x - ($nx * $pitch - 0.48) / 2 + $w / 2}]
+    set lo [expr {$y - $l / 2}]
+    set banks($name) [list $x0 $pitch [expr {$lo + 1.08}] {} $w $lo [expr {$y + $l / 2}]]
+    foreach k [list 0 [expr {$nx - 1}]] {
+        set sx [expr {$x0 + $k * $pitch}]
+        rect metal1 [expr {$sx - 0.175}] [expr {$lo + 0.2}] [expr {$sx + 0.175}] [expr {$lo + 1.96}]
+        rect viali [expr {$sx - 0.085}] [expr {$lo + 0.3}] [expr {$sx + 0.085}] [expr {$lo + 1.86}]
+    }
+}
+
+# metal4 lanes: from a terminal at (X, Y) to the lane height, then along it to
+# the net's column, where a via3 lands
+set metal4 {}
+proc m4rect {net x1 y1 x2 y2} {
+    global metal4
+    rect metal4 $x1 $y1 $x2 $y2
+    lappend metal4 [list $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+proc lane {net x y ly} {
+    global column linkys
+    set c [lindex $column($net) 0]
+    m4rect $net [expr {$x - 0.2}] [expr {min($y, $ly) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $ly) + 0.2}]
+    m4rect $net [expr {min($x, $c) - 0.2}] [expr {$ly - 0.2}] [expr {max($x, $c) + 0.2}] [expr {$ly + 0.2}]
+    lappend linkys($net) $ly
+    set ::lanevias($net,$ly) $c
+}
+
+set top [expr {$capbottom + 27.4}]
+set left -95.0
+set r0top 1.6
+set r2bottom $rail(vss,2)
+set r2top [expr {$rail(vss,2) + 1.6}]
+set r3bottom $rail(vdd,0)
+set railleft(vss,0) $left
+set railleft(vss,2) $left
+
+# miller pairs: nulling resistors mirrored between dummies, capacitors on both sides
+set lo [expr {$r2top + 1.5}]
+set y [expr {$lo + 11.43 / 2}]
+snake rzeron 1.0 11.43 4 -79.02 $y
+snake rzerop 1.0 11.43 4 -72.98 $y flip
+foreach name {rzerol rzeror} x {-83.24 -68.76} {
+    bank $name 1.0 7.27 1 $x $y
+    rect metal1 [expr {$x - 0.45}] $r2top [expr {$x + 0.45}] [expr {$y + 5.68}]
+}
+place ccompn sky130_fd_pr__cap_mim_m3_1 -90.1 [expr {$lo + 4.2}] w 8 l 8
+place ccompp sky130_fd_pr__cap_mim_m3_1 -61.9 [expr {$lo + 4.2}] flip w 8 l 8
+
+# outer heads to the capacitors, inner heads to the first-stage outputs
+lassign [spot rzeron 0 bottom] x yb
+via1 $x $yb
+via2 $x $yb
+rect metal3 $x [expr {$yb - 0.2}] -85.17 [expr {$yb + 0.2}]
+set x [expr {-152.0 - $x}]
+via1 $x $yb
+via2 $x $yb
+rect metal3 $x [expr {$yb - 0.2}] -66.83 [expr {$yb + 0.2}]
+set ly [expr {$y + 11.43 / 2 + 0.6}]
+foreach x {-76.8 -75.2} net {firstp firstn} dy {0.8 0.0} {
+    stack $x $yb
+    lane $net $x $yb [expr {$ly + $dy}]
+}
+set capy [expr {$lo + 1.0}]
+lane outn -90.1 $capy [expr {$r2top + 0.2}]
+lane outp -61.17 $capy [expr {$r2top + 1.0}]
+
+# bias resistors beside the nmos rows, terminals on lanes below them
+set bottom 7.2
+snake rnfilter 0.35 25.41 8 -89.0 [expr {$bottom + 25.41 / 2}]
+snake rref 0.35 30.585 6 -80.0 [expr {$bottom + 30.585 / 2}]
+snake rcasshift 0.35 26.015 2 -74.5 [expr {$bottom + 26.015 / 2}]
+
+# rref to vss, and to the vref end of rcasshift on metal2
+lassign [spot rref 5 bottom] x yb
+rect metal1 [expr {$x - 0.125}] $r0top [expr {$x + 0.125}] $yb
+lassign [spot rref 0 bottom] x1 yb
+lassign [spot rcasshift 1 bottom] x2 yb
+set wy [expr {$yb - 1.6}]
+foreach x [list $x1 $x2] {
+    rect metal1 [expr {$x - 0.125}] $wy [expr {$x + 0.125}] $yb
+    via1 $x $wy
+}
+rect metal2 $x1 [expr {$wy - 0.16}] $x2 [expr {$wy + 0.16}]
+
+set ly 2.6
+foreach {name k net} {rnfilter 0 nbias rnfilter 7 nbf rcasshift 0 icas rcasshift 1 vref} {
+    lassign [spot $name $k bottom] x yb
+    stack $x $yb
+    lane $net $x $yb $ly
+    set ly [expr {$ly + 0.8}]
+}
+
+# common-mode degeneration pair between dummies
+bank rcmdeg 0.35 1 4 -65.0 33.0
+link rcmdeg 1 2 bottom
+dummy rcmdeg 0 [lindex $banks(rcmdeg) 5]
+dummy rcmdeg 3 [lindex $banks(rcmdeg) 5]
+foreach k {0 3} {
+    lassign [spot rcmdeg $k top] x yt
+    rect metal1 [expr {$x - 0.125}] $yt [expr {$x + 0.125}] $r2bottom
+}
+lassign [spot rcmdeg 1 bottom] x yb
+stack $x $yb
+lane cmtail $x $yb [expr {$yb - 2.4}]
+foreach k {1 2} net {cmsrcr cmsrcs} ly {37.8 37.0} {
+    lassign [spot rcmdeg $k top] x yt
+    stack $x $yt
+    lane $net $x $yt $ly
+}
+
+# bias filter of the pmos copies, over an n-well of its own on vdd
+set y [expr {$r3bottom + 0.3 + 12.55 / 2}]
+snake rpfilter 0.35 12.55 24 -76.0 $y
+foreach k {0 23} net {ib pbias} ly {61.0 61.8} {
+    lassign [spot rpfilter $k bottom] x yb
+    stack $x $yb
+    lane $net $x $yb $ly
+}
+set rpwell [expr {$r3bottom - 0.4}]
+
+# supply bypass capacitors in one row over the rows, bottom plates on vdd
+# and joined into one sheet, since the gaps between them left notches
+set capy [expr {$capbottom + 14.7}]
+set ly [expr {$pa2top + 0.6}]
+foreach name {cbypass1 cbypass2 cpcbypass cpbypass1 cpbypass2} net {ib ib pcas pbias pbias} k {0 1 2 3 4} {
+    set cx [expr {$left + 14.43 + 30.0 * $k}]
+    place $name sky130_fd_pr__cap_mim_m3_1 $cx $capy w 27 l 27
+}
+rect metal3 $left $capbottom $edge [expr {$capbottom + 28.4}]
+set plate [expr {$capbottom + 2.0}]
+lane ib -80.0 $plate $ly
+lane ib [lindex $column(ib) 0] $plate $ly
+lane pbias 10.0 $plate [expr {$ly + 0.8}]
+lane pbias 40.0 $plate [expr {$ly + 0.8}]
+lane pcas -20.0 $plate [expr {$ly + 1.6}]
+set strapto(vdd) [expr {$capbottom + 0.5}]
+foreach x [list [expr {-$edge + 0.5}] [expr {$edge - 0.5}]] {
+    rect metal3 [expr {$x - 0.3}] [expr {$capbottom - 0.9}] [expr {$x + 0.3}] $capbottom
+    via1 $x [expr {$capbottom - 0.5}]
+    via2 $x [expr {$capbottom - 0.5}]
+}
+
+# shields: vss tracks around the input gate tracks, tied down to the rail
+# below by metal3 drops, and a metal4 plate over them
+set ys {}
+foreach n $shieldlevels(nb1) {
+    set ty [levely nb1 gate $n]
+    lappend ys $ty
+    rect metal2 [expr {-$shieldx - 0.2}] [expr {$ty - 0.13}] [expr {$shieldx + 0.2}] [expr {$ty + 0.13}]
+}
+set y1 [tcl::mathfunc::min {*}$ys]
+set y2 [tcl::mathfunc::max {*}$ys]
+set r1c [expr {$rail(vss,1) + 0.8}]
+foreach x [list -$shieldx $shieldx] {
+    rect metal3 [expr {$x - 0.2}] [expr {$r1c - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+    foreach ty $ys {via2 $x $ty}
+    via1 $x $r1c
+    via2 $x $r1c
+    via3 $x [expr {($y1 + $y2) / 2}]
+}
+m4rect vss [expr {-$shieldx - 0.22}] [expr {$y1 - 0.2}] [expr {$shieldx + 0.22}] [expr {$y2 + 0.2}]
+
+drawcolumns
+foreach key [array names lanevias] {
+    lassign [split $key ,] net ly
+    via3 $lanevias($key) $ly
+}
+drawrails
+rect nwell [expr {-$edge - 0.5}] $wellbottom [expr {$edge + 0.5}] [expr {$capbottom + 0.5}]
+rect nwell [expr {$left - 0.5}] $rpwell [expr {-$edge}] [expr {$capbottom + 0.5}]
+
+# metal4 of different nets must not meet
+foreach a $metal4 {
+    foreach b $metal4 {
+        lassign $a na ax1 ay1 ax2 ay2
+        lassign $b nb bx1 by1 bx2 by2
+        if {$na ne $nb && $ax1 < $bx2 + 0.3 && $bx1 < $ax2 + 0.3 && $ay1 < $by2 + 0.3 && $by1 < $ay2 + 0.3} {
+            error "metal4 of $na meets $nb"
+        }
+    }
+}
 
 # ports
 proc pin {name layer x y} {
@@ -521,13 +892,13 @@ proc pin {name layer x y} {
     label $name c $layer
     port make
 }
-pin vdd metal1 0 [expr {$top - 0.8}]
+pin vdd metal1 0 [expr {$rail(vdd,0) + 0.8}]
 pin vss metal1 0 0.8
 foreach net {ib outp outn pre rst} {
     lassign $columnspan($net) y1 y2
     pin $net metal3 [lindex $column($net) 0] [expr {($y1 + $y2) / 2}]
 }
-foreach {net r} {cms n1 inp n2 inn n2} {
+foreach {net r} {cms nb1 inp nb1 inn nb1} {
     lassign $span($r,gate,$net) x1 x2
     pin $net metal2 [expr {($x1 + $x2) / 2}] [tracky $r gate $net]
 }
