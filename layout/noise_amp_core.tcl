@@ -139,7 +139,6 @@ lassign [pairs [repeat 20 buftail bufgate] vss] strips gates
 lappend items [list mbuftail 4 1 $strips $gates]
 lappend items {mncdiode 0.5 2 {vss ncas} {ncas}}
 lappend items {mnfast 1 0.15 {nbias nbf} {rst}}
-lappend items {mpfast 1 0.15 {ib pbias} {rst}}
 lappend items {mpcreset 1 0.15 {vss pcas} {rst}}
 lappend items {mbufonn 1 0.15 {nbf bufgate} {rst}}
 lappend items {mbufoff 0.5 0.15 {vss bufgate} {rstb}}
@@ -219,11 +218,12 @@ lappend items {mbufonp 1 0.15 {nbf bufgate} {rstb}}
 lay pa1 pfet [expr {$right + 0.6}] $items
 
 # pa2: pmos bias copies and output-stage loads, the loads interleaved at the centre
-set entries [concat [repeat 2 ib ib] [repeat 4 ncopyd pbias] [repeat 2 nccopyd pbias] \
-    [repeat 2 icas pbias] [repeat 2 pload pload]]
+# the reference copies sit at the left end next to their column, since icas
+# and nccopyd pick up the supply along a track over the n-well
+set entries [concat [repeat 4 ib ib] [repeat 4 icas pbias] [repeat 4 nccopyd pbias] \
+    [repeat 2 pload pload]]
 foreach d [abba outn outp 4] {lappend entries $d pload}
-lappend entries {*}[concat [repeat 2 pload pload] [repeat 2 icas pbias] \
-    [repeat 2 nccopyd pbias] [repeat 4 ncopyd pbias] [repeat 2 ib ib]]
+lappend entries {*}[concat [repeat 2 pload pload] [repeat 8 ncopyd pbias]]
 lassign [pairs $entries vdd] strips gates
 lay pa2 pfet [expr {-[width 1 82] / 2}] [list [list mtop 4 1 $strips $gates]]
 
@@ -237,7 +237,7 @@ proc row {name side rail strips gates} {
     set rowstrips($name) $strips
     set rowgates($name) $gates
 }
-row na1 down vss {buftail bufgate rstb nbf nbias ib pbias pcas ncas} \
+row na1 down vss {buftail bufgate rstb nbf nbias pcas ncas} \
     {nbf ncas icas vref bufgate rstb rst}
 row na2 up vss {tail sinkn sinkp pload nbias pcas cmtail} {nbf nbias}
 row nb1 down vss {tail drainn drainp buftail bufd pre cmd cmsrcr cmsrcs pcm} \
@@ -343,7 +343,7 @@ foreach key [array names via] {
 # links to the blocks beside and above the rows, by row
 foreach {net r} {
     firstn pa1 firstp pa1 outn nb2 outp nb2
-    ib nb2 pbias nb2 ib caps pbias caps pcas caps
+    ib pa1 pbias pa1 ib caps pbias caps pcas caps rst pa1
     nbias na1 nbf na1 icas na1 vref na1 cmsrcr nb1 cmsrcs nb1 cmtail nb1
 } {
     lappend netrows($net) $rowindex($r)
@@ -366,9 +366,19 @@ proc rowspan {net} {
 # reserved: the shield drops in na2 and nb1
 set taken [list [list -$shieldx 1 2] [list $shieldx 1 2]]
 
+# columns that cross the shielded input tracks pick up supply there, so
+# only the tail and sink columns may run over them
+proc crosses {net} {
+    global netrows via
+    lassign [rowspan $net] a b
+    if {$a <= 1 && $b >= 2} {return 1}
+    return [expr {[info exists via(nb1,gate,$net)] && ($b >= 3 || [info exists via(nb1,strip,$net)])}]
+}
+
 proc fits {net x} {
-    global taken netvias edge
+    global taken netvias edge shieldx
     if {abs($x) > $edge - 1.5} {return 0}
+    if {abs($x) < $shieldx + 0.9 && [lsearch {tail sinkn sinkp} $net] < 0 && [crosses $net]} {return 0}
     foreach v $netvias($net) {
         if {abs($x - $v) < 0.55} {return 0}
     }
@@ -421,6 +431,10 @@ foreach net $others {
     }
     claim $net [search $net $x0]
 }
+
+# nbf also rises at the right end, so that its pmos switch keeps a short
+# track over the n-well on vdd
+claim nbf [search nbf 50.0]
 
 # gate vias move next to the columns
 findvias
@@ -824,6 +838,35 @@ foreach k {0 23} net {ib pbias} ly {61.0 61.8} {
 }
 set rpwell [expr {$r3bottom - 0.4}]
 
+# the switch that shorts the filter in reset sits beside it, so that pbias
+# never runs over the nmos rows
+set x -60.365
+set y0 [expr {$rpwell - 2.2}]
+box [um $x] [um [expr {$y0 - 0.13}]] [um $x] [um [expr {$y0 - 0.13}]]
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 mpfast w 1.0 l 0.15 nf 1 guard 0 topc 1 botc 0
+set xd [expr {$x + 0.145}]
+set xs [expr {$x + 0.585}]
+rect metal1 [expr {$xd - 0.115}] 61.0 [expr {$xd + 0.115}] $y0
+stack $xd 61.0
+rect metal1 [expr {$xs - 0.115}] [expr {$y0 - 0.9}] [expr {$xs + 0.115}] $y0
+rect metal1 [expr {$xs - 0.115}] [expr {$y0 - 1.06}] -58.64 [expr {$y0 - 0.74}]
+rect metal1 -58.96 61.8 -58.64 [expr {$y0 - 0.74}]
+stack -58.8 61.8
+set xg [expr {$x + 0.365}]
+set yg [expr {$y0 + 1.0 + 0.39}]
+rect metal1 [expr {$xg - 0.145}] [expr {$y0 + 1.16}] [expr {$xg + 0.145}] [expr {$yg + 0.3}]
+stack $xg [expr {$yg + 0.3}]
+lane rst $xg [expr {$yg + 0.3}] [expr {$yg + 0.3}]
+
+# substrate tap beside it, on metal1 down to the vss rail
+set tx [expr {$x - 1.5}]
+set ty [expr {$y0 + 0.5}]
+square psd $tx $ty 0.3
+square locali $tx $ty 0.25
+square psc $tx $ty 0.085
+square viali $tx $ty 0.085
+rect metal1 [expr {$tx - 0.2}] $r2top [expr {$tx + 0.2}] [expr {$ty + 0.2}]
+
 # supply bypass capacitors in one row over the rows, bottom plates on vdd
 # and joined into one sheet, since the gaps between them left notches
 set capy [expr {$capbottom + 14.7}]
@@ -836,7 +879,7 @@ rect metal3 $left $capbottom $edge [expr {$capbottom + 28.4}]
 set plate [expr {$capbottom + 2.0}]
 lane ib -80.0 $plate $ly
 lane ib [lindex $column(ib) 0] $plate $ly
-lane pbias 10.0 $plate [expr {$ly + 0.8}]
+lane pbias 20.0 $plate [expr {$ly + 0.8}]
 lane pbias 40.0 $plate [expr {$ly + 0.8}]
 lane pcas -20.0 $plate [expr {$ly + 1.6}]
 set strapto(vdd) [expr {$capbottom + 0.5}]
