@@ -57,3 +57,74 @@ its cause and the fix in the Magic scripts under layout/.
 - **Wiring on the mirror gate.** The first cut carried 141 fF of wiring on each side's gate node,
   which left the np density at ff_hot 3.7 nV/rtHz above its limit. Shorter tracks and the gate
   switches placed in the mirror row brought it to 56 fF.
+
+## noise_amp_core, two-stage amplifier
+
+The cell was redrawn for the two-stage schematic with the same row and track router. The rows are,
+from the bottom, the MOS capacitors with the precharge tail and reset switches, the first-stage
+sinks and tail, the input pair in common centroid with the common-mode and buffer pairs, the
+cascodes and output drivers, the PMOS cascodes and trims, and the PMOS mirror with the interleaved
+output loads. The resistors, the Miller pairs and the filter switch stand in a band on the left,
+and the five 1.5 pF bypass capacitors in one row on top.
+
+- **Series segments are not merged.** rref drawn as six straight 30 um segments was compared
+  segment by segment (L=30 against 180). Every single resistor of the schematic is now one snake.
+  Magic extracts a snake of nx segments of length l as nx l + 0.13 (nx - 1) - 4.16 um at w 0.35
+  and nx l - 0.52 (nx - 1) - 4.16 um at w 1, so the segment lengths are 12.55, 25.41, 30.585 and
+  26.015 um for rpfilter, rnfilter, rref and rcasshift, and 11.43 um for each nulling resistor.
+- **Snake heads on local interconnect.** The generator leaves the two heads of a snake without
+  metal1, and the first terminals were open. Contacts and metal1 are added on both heads.
+- **Nulling resistor width.** The kit's generator stops at its own widths, so w 1 is drawn with
+  its wmax raised to 1.
+- **Cells of one name.** Units placed as mpcasn, mpcasp, mpcasp, mpcasn reused the first cell of
+  each name. Repeated names now get a count.
+- **Miller pair heads touching.** The two snakes were placed edge to edge, their inner heads
+  touched and LVS found firstn shorted to firstp. They are 0.6 um apart.
+- **Metal3 short of a plate (met3.2).** The zeron wire ended 0.24 um below the Miller capacitor's
+  bottom plate. The capacitors now start at the resistors' bottom edge.
+- **Lanes short of the bypass plates (met4.2).** The generator's box of a 27 um capacitor is not
+  the plate, and the metal4 lanes stopped 0.2 um under the top plates, so LVS lost pbias and pcas
+  there. The lanes now end 2 um into the plate row. The gaps between the bottom plates left
+  notches (met3.3c), so the bottom plates are one metal3 sheet.
+- **Latch-up (LU.2).** The filter switch beside the filter had no substrate tap within 15 um. A
+  tap on metal1 to the vss rail is placed next to it.
+- **Supply coupling.** With the first layout (73becba) the worst of 20 psrr samples fell from
+  54.4 / 51.5 / 54.6 dB on the schematic to 47.3 / 42.2 / 49.7 dB at tt / ss_cold / ff_hot.
+  With mismatch switched off the extracted core alone gave -62.5 dB, and removing groups of wiring
+  capacitors showed two causes. The pcas, pload and ncas columns crossed the shielded input tracks
+  under the metal4 plate, which put 0.1 fF more of supply on inp than on inn. Only the tail and
+  sink columns may now cross them, which gave -74 dB without mismatch. The output common mode also
+  followed the supply at -10.7 dB against -17.9 dB on the schematic, because pbias, which must
+  follow vdd within about 1 %, ran over the NMOS rows to the filter switch, and icas and nccopyd
+  ran across the PMOS row. The switch now sits beside the filter, and the reference copies at one
+  end of the row, which gave -13.0 dB. Most of the remaining gap is still pbias (6.7 fF to vss,
+  4.6 fF to pcas).
+
+Figures of 378915f, with only noise_amp_core extracted (network and mirror as schematics, since
+their drawn cells do not match their present schematics), from a copy of signoff/trng.toml and
+benches/blocks.toml whose cell list holds noise_amp_core alone:
+
+| figure | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+| phase margin, differential / common mode | at least 55 deg | 94.2 / 68.9 | 105.9 / 75.2 | 80.2 / 62.2 | loop |
+| the same in reset | at least 55 deg | 103.7 / 71.2 | 125.8 / 78.5 | 92.4 / 64.0 | loop |
+| the same with mute high | at least 55 deg | 86.2 / 69.1 | 102.0 / 75.4 | 69.0 / 62.6 | loop |
+| the same with mute high, in reset | at least 55 deg | 103.7 / 71.2 | 125.8 / 78.5 | 92.4 / 64.0 | loop |
+| phase margin on the schematic, differential / common mode | | 101.4 / 72.7 | 113.7 / 79.4 | 86.9 / 65.6 | loop --schematic |
+| supply rejection, worst of 20 | at least 40 dB (46 dB budget) | 47.6 | 46.4 | 47.5 | psrr --samples 20 |
+| the same on the schematic | | 54.4 | 51.5 | 54.6 | psrr --samples 20 --schematic |
+| closed-loop gain | at least 19 dB | 19.75 | 19.72 | 19.76 | amp_gain |
+| closed-loop band | at least 8 MHz | 11.07 | 8.76 | 14.48 | amp_gain |
+
+The psrr samples draw their mismatch per device instance, so the extracted and schematic samples
+are different draws and a single sample cannot be compared across them.
+
+| net pair | wiring (fF) | net pair | wiring (fF) |
+|---|---|---|---|
+| inp / inn | 12.89 / 12.07 | sinkn / sinkp | 16.30 / 20.34 |
+| drainn / drainp | 26.99 / 24.64 | outn / outp | 45.92 / 44.39 |
+| foldn / foldp | 40.84 / 43.20 | zeron / zerop | 10.66 / 11.27 |
+| firstn / firstp | 44.67 / 45.31 | cmsrcr / cmsrcs | 10.40 / 10.46 |
+
+The cell is 15,926 um2 with 1,659 fF of wiring (`signoff run signoff/noise_amp.toml --only
+drc,lvs,pex`), and passes DRC in both decks and LVS with 66 devices.
