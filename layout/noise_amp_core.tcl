@@ -503,8 +503,7 @@ proc railat {net bottom} {
 
 # pads down, strips up to a rail above; returns the rail top
 proc rowdown {r bottom} {
-    global levels padext rowtype rowwidth diffedge rowrail railc rowbottom
-    set rowbottom($r) $bottom
+    global levels padext rowtype rowwidth diffedge rowrail railc
     set t $rowtype($r)
     set padlow [expr {$bottom + 0.13 + ($levels($r,gate) - 1) * 0.5 + 0.43}]
     set diffedge($r) [expr {$padlow + $padext($t) + $rowwidth($r)}]
@@ -516,13 +515,12 @@ proc rowdown {r bottom} {
 
 # pads up, strips down to the rail below; returns the top of the gate tracks
 proc rowup {r railtop} {
-    global levels padext rowtype rowwidth diffedge railc rowtop
+    global levels padext rowtype rowwidth diffedge railc
     set t $rowtype($r)
     set railc($r) [expr {$railtop - 0.8}]
     set diffedge($r) [expr {$railtop + 0.43 + ($levels($r,strip) - 1) * 0.5 + 0.45}]
     set padhigh [expr {$diffedge($r) + $rowwidth($r) + $padext($t)}]
-    set rowtop($r) [expr {$padhigh + 0.43 + ($levels($r,gate) - 1) * 0.5 + 0.13}]
-    return $rowtop($r)
+    return [expr {$padhigh + 0.43 + ($levels($r,gate) - 1) * 0.5 + 0.13}]
 }
 
 proc tracky {r side net} {
@@ -745,7 +743,6 @@ proc lane {net x y ly} {
     set ::lanevias($net,$ly) $c
 }
 
-set top [expr {$capbottom + 27.4}]
 set left -95.0
 set r0top 1.6
 set r2bottom $rail(vss,2)
