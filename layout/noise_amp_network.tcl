@@ -30,6 +30,29 @@ proc v3 {x y} {
     pad via3 $x $y 0.32 0.32
 }
 
+# a via4 contact is drawn with its metal4 enclosure, and Magic writes the 0.8 um cut inside it
+proc v4 {x y} {
+    pad metal4 $x $y 1.2 1.2
+    pad metal5 $x $y 1.6 1.6
+    pad via4 $x $y 1.2 1.2
+}
+
+# metal1 to metal4, with the metal3 pad enlarged to its minimum area
+proc stack {x y} {
+    v1 $x $y
+    v2 $x $y
+    v3 $x $y
+    pad metal3 $x $y 0.38 0.7
+}
+
+proc hwire {layer y x1 x2 {w 0.3}} {
+    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+}
+
+proc vwire {layer x y1 y2 {w 0.3}} {
+    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+}
+
 proc pin {name layer x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     label $name c $layer
@@ -37,8 +60,11 @@ proc pin {name layer x y} {
 }
 
 # the generators place a cell by its corner, so recentre it on its origin
+# and start each one away from the drawing, because units generated with the box at the origin
+# took the place of earlier ones
 proc place {name device x y orient args} {
-    box 0 0 0 0
+    select clear
+    box -2000um -2000um -2000um -2000um
     magic::gencell sky130::$device $name {*}$args
     select cell $name
     switch $orient {
@@ -53,14 +79,16 @@ proc place {name device x y orient args} {
     select clear
 }
 
-# resistor banks, local coordinates turned with the bank
+# resistor banks, local coordinates turned with the bank. the head end, where the chains end,
+# is at +ly, and an east bank has it on the right
 set pitch 0.83
 proc bpoint {lx ly} {
     global bank
-    if {$bank(turn)} {
-        return [list [expr {$bank(x) + $ly}] [expr {$bank(y) - $lx}]]
+    switch $bank(orient) {
+        up {return [list [expr {$bank(x) + $lx}] [expr {$bank(y) + $ly}]]}
+        down {return [list [expr {$bank(x) + $lx}] [expr {$bank(y) - $ly}]]}
+        east {return [list [expr {$bank(x) + $ly}] [expr {$bank(y) - $lx}]]}
     }
-    return [list [expr {$bank(x) + $lx}] [expr {$bank(y) + $ly}]]
 }
 proc brect {layer lx1 ly1 lx2 ly2} {
     lassign [bpoint $lx1 $ly1] x1 y1
@@ -76,10 +104,11 @@ proc bx {p} {
     return [expr {($p - ($bank(nx) - 1) / 2.0) * $pitch}]
 }
 
-proc bank {name length nx x y turn} {
+# dummies at both ends, tied to the guard ring
+proc bank {name length nx x y orient} {
     global bank
-    array set bank [list x $x y $y nx $nx l $length turn $turn]
-    place $name sky130_fd_pr__res_high_po_0p35 $x $y [expr {$turn ? "turn" : "none"}] \
+    array set bank [list x $x y $y nx $nx l $length orient $orient]
+    place $name sky130_fd_pr__res_high_po_0p35 $x $y [expr {$orient eq "east" ? "turn" : "none"}] \
         l $length nx $nx guard 1 viagl 100 viagr 100
     set half [expr {$length / 2.0}]
     set ring [expr {[bx [expr {$nx - 1}]] + 0.74}]
@@ -100,7 +129,8 @@ proc strap {p q end track} {
     brect metal2 [bx $p] [expr {$ly - 0.16}] [bx $q] [expr {$ly + 0.16}]
 }
 
-# two chains of ten interleaved segments, odd from 19 down to 1, even from 2 up to 20
+# two chains of ten interleaved segments, odd from 1 to 19 and even from 2 to 20, both ending
+# at the head
 proc chains {} {
     foreach {p q} {3 5 7 9 11 13 15 17} {strap $p $q 1 outer}
     foreach {p q} {1 3 5 7 9 11 13 15 17 19} {strap $p $q -1 outer}
@@ -108,252 +138,485 @@ proc chains {} {
     foreach {p q} {2 4 6 8 10 12 14 16 18 20} {strap $p $q -1 inner}
 }
 
-# head end of segment p, extended out of the bank by reach
-proc lead {p reach} {
+# end of segment p, extended out of the bank by reach
+proc lead {p end reach} {
     global bank
     set half [expr {$bank(l) / 2.0}]
-    brect metal1 [expr {[bx $p] - 0.125}] [expr {$half + 1.5}] [expr {[bx $p] + 0.125}] [expr {$half + 2.05 + $reach}]
-    return [bpoint [bx $p] [expr {$half + 2.05 + $reach}]]
+    brect metal1 [expr {[bx $p] - 0.125}] [expr {$end * ($half + 1.5)}] \
+        [expr {[bx $p] + 0.125}] [expr {$end * ($half + 2.05 + $reach)}]
+    return [bpoint [bx $p] [expr {$end * ($half + 2.05 + $reach)}]]
 }
 
-# coupling capacitors, sixteen units a side
-set unit_x 30.26
-set unit_y 28.8
-set array_y 40.0
-set array_top [expr {$array_y + 4 * $unit_y - 1.0}]
-proc unit_center {n} {
-    global unit_x unit_y array_y
-    return [list [expr {29.63 + ($n / 4) * $unit_x}] [expr {$array_y + 13.9 + ($n % 4) * $unit_y}]]
-}
-for {set n 0} {$n < 16} {incr n} {
-    lassign [unit_center $n] x y
-    place ccoupp[expr {$n + 1}] sky130_fd_pr__cap_mim_m3_1 -$x $y none w 27.4 l 27.4
-}
-for {set n 0} {$n < 16} {incr n} {
-    lassign [unit_center $n] x y
-    place ccoupn[expr {$n + 1}] sky130_fd_pr__cap_mim_m3_1 $x $y flip w 27.4 l 27.4
+# 1 um poly resistors, which no generator draws: a bank of bars at the generator's 0.48 um
+# spacing inside a tap ring, with the body 0.16 um shorter than l as the kit extracts it
+proc bars {x y length nets} {
+    set n [llength $nets]
+    set half [expr {$length / 2.0 - 0.08}]
+    set side [expr {($n - 1) * 0.74 + 0.5 + 0.48}]
+    set end [expr {$half + 2.16 + 0.48}]
+    rect pwell [expr {$x - $side - 0.35}] [expr {$y - $end - 0.35}] [expr {$x + $side + 0.35}] [expr {$y + $end + 0.35}]
+    for {set k 0} {$k < $n} {incr k} {
+        set bx [expr {$x + ($k - ($n - 1) / 2.0) * 1.48}]
+        rect xhrpoly [expr {$bx - 0.5}] [expr {$y - $half}] [expr {$bx + 0.5}] [expr {$y + $half}]
+        foreach s {-1 1} {
+            rect xpolycontact [expr {$bx - 0.5}] [expr {$y + $s * $half}] [expr {$bx + 0.5}] [expr {$y + $s * ($half + 2.16)}]
+            rect viali [expr {$bx - 0.42}] [expr {$y + $s * ($half + 0.085)}] [expr {$bx + 0.42}] [expr {$y + $s * ($half + 2.07)}]
+            rect metal1 [expr {$bx - 0.45}] [expr {$y + $s * ($half + 0.025)}] [expr {$bx + 0.45}] [expr {$y + $s * ($half + 2.13)}]
+        }
+        if {[lindex $nets $k] eq "dummy"} {
+            foreach s {-1 1} {
+                set ring [expr {$bx < $x ? -1 : 1}]
+                rect metal1 $bx [expr {$y + $s * ($half + 0.6)}] [expr {$x + $ring * ($side + 0.1)}] [expr {$y + $s * ($half + 1.6)}]
+            }
+        }
+    }
+    foreach s {-1 1} {
+        rect psubdiffcont [expr {$x + $s * $side}] [expr {$y - $end + 0.31}] [expr {$x + $s * ($side + 0.17)}] [expr {$y + $end - 0.31}]
+        rect psubdiffcont [expr {$x - $side + 0.31}] [expr {$y + $s * $end}] [expr {$x + $side - 0.31}] [expr {$y + $s * ($end + 0.17)}]
+        foreach t {-1 1} {
+            rect psubdiff [expr {$x + $s * ($side - 0.31)}] [expr {$y + $t * $end}] [expr {$x + $s * ($side + 0.17)}] [expr {$y + $t * ($end + 0.17)}]
+            rect psubdiff [expr {$x + $s * $side}] [expr {$y + $t * ($end - 0.31)}] [expr {$x + $s * ($side + 0.17)}] [expr {$y + $t * ($end + 0.17)}]
+        }
+        rect locali [expr {$x + $s * $side}] [expr {$y - $end - 0.17}] [expr {$x + $s * ($side + 0.17)}] [expr {$y + $end + 0.17}]
+        rect locali [expr {$x - $side - 0.17}] [expr {$y + $s * $end}] [expr {$x + $side + 0.17}] [expr {$y + $s * ($end + 0.17)}]
+        rect viali [expr {$x + $s * $side}] [expr {$y - $end + 0.5}] [expr {$x + $s * ($side + 0.17)}] [expr {$y + $end - 0.5}]
+        rect metal1 [expr {$x + $s * ($side - 0.03)}] [expr {$y - $end + 0.44}] [expr {$x + $s * ($side + 0.2)}] [expr {$y + $end - 0.44}]
+    }
 }
 
-# bottom plates as one sheet a side, top plates by column to a bus
-set outer [expr {29.63 + 3 * $unit_x + 14.63}]
+# coupling array
+# one array of 4 rows and 8 columns, split by a spine that holds the feedback bank. each column
+# belongs to one side, in the order p n n p | n p p n, so the two sides share one centroid and
+# the right half is the left half mirrored with the sides swapped. a checkerboard was tried
+# first and needed routes over the other side's plates (doc/failures_layout.md)
+set unit_w 29.26
+set unit_h 27.8
+set pitch_x 30.6
+set pitch_y 29.4
+set spine 12.0
+set rows 4
+set array_top [expr {($rows - 1) * $pitch_y + $unit_h}]
+set columns {p n n p n p p n}
+
+# units a half, j counted from the spine outwards
+set units {}
+set count(p) 0
+set count(n) 0
+for {set row 0} {$row < $rows} {incr row} {
+    foreach half {-1 1} {
+        for {set j 0} {$j < 4} {incr j} {
+            set column [expr {$half < 0 ? 3 - $j : 4 + $j}]
+            set side [lindex $columns $column]
+            set name ccoup$side[incr count($side)]
+            set x [expr {$half * ($spine + $j * $pitch_x + $unit_w / 2.0)}]
+            set y [expr {$row * $pitch_y + $unit_h / 2.0}]
+            lappend units [list $name $half $x $y]
+        }
+    }
+}
+
+foreach unit $units {
+    lassign $unit name half x y
+    place $name sky130_fd_pr__cap_mim_m3_1 $x $y [expr {$half < 0 ? "none" : "flip"}] w 27.4 l 27.4
+}
+
+# lanes under the array: top plates on metal5, bottom plates on metal2
+array set lane {gatedp -2.5 gatedn -5.7 xp -8.0 xn -9.0}
+
+# each column: bottom plates joined across the row gaps into one sheet with a tab down to its
+# lane, top plates joined by a metal4 strap clear of the bottom-plate strips
+foreach half {-1 1} {
+    for {set j 0} {$j < 4} {incr j} {
+        set column [expr {$half < 0 ? 3 - $j : 4 + $j}]
+        set side [lindex $columns $column]
+        set x [expr {$half * ($spine + $j * $pitch_x + $unit_w / 2.0)}]
+        set towards [expr {-$half}]
+        for {set row 0} {$row < $rows - 1} {incr row} {
+            rect metal3 [expr {$x - $unit_w / 2.0}] [expr {$row * $pitch_y + $unit_h}] \
+                [expr {$x + $unit_w / 2.0}] [expr {($row + 1) * $pitch_y}]
+        }
+        set tab [expr {$x + $towards * 13.1}]
+        rect metal3 [expr {$tab - 1.5}] [expr {$lane(x$side) - 0.3}] [expr {$tab + 1.5}] 0.0
+        foreach dx {-1.0 0.0 1.0} {v2 [expr {$tab + $dx}] $lane(x$side)}
+        set strap [expr {$x - $towards * 0.73}]
+        rect metal4 [expr {$strap - 2.0}] [expr {$lane(gated$side) - 0.8}] [expr {$strap + 2.0}] [expr {$array_top - 0.5}]
+        foreach dx {-1.2 1.2} {v4 [expr {$strap + $dx}] $lane(gated$side)}
+        lappend stops($side) $tab $strap
+    }
+}
+foreach side {p n} {
+    set xs [lsort -real $stops($side)]
+    set x1 [expr {min([lindex $xs 0], -11.5)}]
+    set x2 [expr {max([lindex $xs end], 11.5)}]
+    hwire metal5 $lane(gated$side) [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] 1.6
+    hwire metal2 $lane(x$side) [expr {$x1 - 1.5}] [expr {$x2 + 1.5}] 0.5
+}
+
+# poly shield under each half, contacted along both edges, and a ring around the array on metal3
+# and metal4
+set outer [expr {$spine + 3 * $pitch_x + $unit_w}]
+foreach half {-1 1} {
+    rect poly [expr {$half * ($spine - 0.8)}] -0.5 [expr {$half * ($outer + 0.8)}] [expr {$array_top + 0.5}]
+    foreach edge [list [expr {$spine - 0.5}] [expr {$outer + 0.5}]] {
+        set x [expr {$half * $edge}]
+        rect polycont [expr {$x - 0.085}] -0.2 [expr {$x + 0.085}] [expr {$array_top + 0.2}]
+        rect viali [expr {$x - 0.085}] -0.2 [expr {$x + 0.085}] [expr {$array_top + 0.2}]
+        rect metal1 [expr {$x - 0.115}] -0.25 [expr {$x + 0.115}] [expr {$array_top + 0.25}]
+    }
+}
+set ring [expr {$outer + 1.5}]
+rect metal3 [expr {-$ring - 1.0}] [expr {$array_top + 1.5}] [expr {$ring + 1.0}] [expr {$array_top + 2.5}]
+rect metal4 [expr {-$ring - 1.0}] [expr {$array_top + 1.5}] [expr {$ring + 1.0}] [expr {$array_top + 2.5}]
+foreach half {-1 1} {
+    rect metal3 [expr {$half * $ring}] -1.0 [expr {$half * ($ring + 1.0)}] [expr {$array_top + 2.5}]
+    rect metal4 [expr {$half * $ring}] -1.0 [expr {$half * ($ring + 1.0)}] [expr {$array_top + 2.5}]
+    foreach y {10.0 40.0 70.0 100.0} {
+        pad via3 [expr {$half * ($ring + 0.5)}] $y 0.32 0.32
+    }
+}
+
+# feedback resistors in the spine, head down: odd segments outn to inp, even segments outp to inn
+bank rf 90 22 0 60.0 down
+chains
+foreach {p reach} {1 23.75 20 23.75 2 12.35 19 4.45} {lead $p 1 $reach}
+
+# feedback capacitors under the bank
+place cfbp sky130_fd_pr__cap_mim_m3_1 -3.5 4.6 none w 3.2 l 3.2
+place cfbn sky130_fd_pr__cap_mim_m3_1 3.5 4.6 flip w 3.2 l 3.2
 foreach s {-1 1} {
-    rect metal3 [expr {$s * 14.4}] 38.9 [expr {$s * $outer}] $array_top
-    for {set k 0} {$k < 4} {incr k} {
-        set x [expr {$s * (29.63 + $k * $unit_x)}]
-        rect metal4 [expr {$x + $s * 14.235}] [expr {$array_y + 0.395}] [expr {$x - $s * 12.775}] 158.5
-    }
-    rect metal4 [expr {$s * 16.855}] 155.5 [expr {$s * (29.63 + 3 * $unit_x + 14.235)}] 158.5
+    v1 [expr {$s * 7.885}] 4.6
+    v2 [expr {$s * 7.885}] 4.6
+    hwire metal3 4.6 [expr {$s * 7.885}] [expr {$s * 6.0}] 0.4
 }
-pin np metal4 -70.0 157.0
-pin nn metal4 70.0 157.0
 
-# shields around the arrays
-set edge [expr {$outer + 1.0}]
-rect metal4 [expr {-$edge - 1.5}] 160.0 [expr {$edge + 1.5}] 161.5
-foreach s {-1 1} {
-    rect metal4 [expr {$s * $edge}] 37.0 [expr {$s * ($edge + 1.5)}] 161.5
-    rect metal4 [expr {$s * 12.3}] 37.0 [expr {$s * 14.6}] 161.5
-    rect metal4 [expr {$s * 12.3}] 37.0 [expr {$s * $edge}] 38.5
-    rect metal3 [expr {$s * 12.0}] 21.3 [expr {$s * 13.0}] 161.2
-    rect metal3 [expr {$s * 12.0}] 37.2 [expr {$s * ($edge + 1.26)}] 38.2
-    rect metal3 [expr {$s * 12.0}] 160.2 [expr {$s * ($edge + 1.26)}] 161.2
-    rect metal3 [expr {$s * ($edge + 0.26)}] 37.2 [expr {$s * ($edge + 1.26)}] 161.2
-    foreach y {40.0 80.0 120.0 150.0} {
-        pad via3 [expr {$s * 12.65}] $y 0.32 0.32
-        pad via3 [expr {$s * ($edge + 0.76)}] $y 0.32 0.32
-    }
-    foreach x {30.0 60.0 90.0 120.0} {
-        pad via3 [expr {$s * $x}] 37.7 0.32 0.32
-        pad via3 [expr {$s * $x}] 160.7 0.32 0.32
-    }
-    v2 [expr {$s * 12.5}] 21.455
-    v1 [expr {$s * 12.5}] 21.455
+# outputs cross to the opposite capacitor on metal4, pass under the array lanes on metal3
+# and go down on metal4
+stack -7.055 0.6
+hwire metal4 0.6 -7.055 4.43 0.4
+vwire metal4 4.23 0.4 3.7 0.4
+stack 7.055 8.5
+hwire metal4 8.5 -4.43 7.055 0.4
+vwire metal4 -4.23 5.5 8.7 0.4
+foreach s {-1 1} y {0.6 8.5} {
+    hwire metal3 $y [expr {$s * 7.055}] [expr {$s * 8.85}] 0.3
+    vwire metal3 [expr {$s * 8.7}] -11.5 $y 0.3
+    v3 [expr {$s * 8.7}] -11.5
 }
+vwire metal4 -8.7 -43.7 -11.5 0.4
+vwire metal4 8.7 -42.5 -11.5 0.4
 
 # input resistors, dummies at both ends
-bank rin 10 4 0 146.0 0
+bank rin 10 4 0 -20.0 up
 foreach s {-1 1} {
-    v1 [expr {$s * 0.415}] 152.4
-    rect metal1 [expr {$s * 0.54}] 138.95 [expr {$s * 0.29}] 135.66
-    v1 [expr {$s * 0.415}] 135.5
+    v1 [expr {$s * 7.885}] -10.8
+    hwire metal2 -10.8 [expr {$s * 7.885}] [expr {$s * 0.415}] 0.32
+    v1 [expr {$s * 0.415}] -10.8
+    vwire metal1 [expr {$s * 0.415}] -13.0 -10.8 0.25
+    v1 [expr {$s * 0.415}] -26.0
+    hwire metal2 -26.0 [expr {$s * 0.415}] [expr {$s * 11.0}] 0.32
+    v2 [expr {$s * 11.0}] -26.0
 }
-foreach s {-1 1} {
-    v1 [expr {$s * 1.985}] 146.0
-    rect metal2 [expr {$s * 1.985}] 145.84 [expr {$s * 12.5}] 146.16
-    v2 [expr {$s * 12.5}] 146.0
+pin inp metal2 -4.0 -10.8
+pin inn metal2 4.0 -10.8
+
+# coupling nodes and plates down from their lanes on metal3
+foreach s {-1 1} side {p n} {
+    v2 [expr {$s * 11.0}] $lane(x$side)
+    vwire metal3 [expr {$s * 11.0}] -26.0 $lane(x$side) 0.32
+    v4 [expr {$s * 10.0}] $lane(gated$side)
+    v3 [expr {$s * 10.0}] $lane(gated$side)
+    vwire metal3 [expr {$s * 10.0}] -11.4 $lane(gated$side) 0.32
+    v2 [expr {$s * 10.0}] -11.4
 }
 
-# feedback resistors, odd segments an to inp, even segments ap to inn
-bank rf 90 22 0 85.2 0
-chains
-foreach s {-1 1} {
-    v1 [expr {$s * 9.455}] 85.2
-    rect metal2 [expr {$s * 9.455}] 85.04 [expr {$s * 12.5}] 85.36
-    v2 [expr {$s * 12.5}] 85.2
+# reset and mute lines, and the filtered rail, on metal3
+set line(pre) -28.0
+set line(pass) -28.8
+set line(rstb) -29.6
+set line(rst) -30.4
+set line(quiet) -31.4
+set line(vss) -32.4
+hwire metal3 $line(pre) -38.0 38.0
+hwire metal3 $line(pass) -20.0 20.0
+hwire metal3 $line(rstb) -44.5 44.5
+hwire metal3 $line(rst) -27.0 27.0
+hwire metal3 $line(quiet) -6.79 2.79
+pin pre metal3 0.0 $line(pre)
+pin rst metal3 -12.0 $line(rst)
+
+proc riser {x y net} {
+    global line
+    vwire metal2 $x $line($net) $y 0.26
+    v2 $x $line($net)
 }
 
-# summing nodes
-foreach p {1 20} s {-1 1} {
-    set x [bx $p]
-    rect metal1 [expr {$x - 0.125}] 132.0 [expr {$x + 0.125}] 135.66
-    v1 $x 135.5
-    rect metal2 $x 135.34 [expr {$s * 0.415}] 135.66
-    rect metal2 [expr {$s * 4.44}] 135.34 [expr {$s * 4.76}] 143.0
-    v2 [expr {$s * 4.6}] 143.0
-    rect metal2 [expr {$s * 3.85}] 135.85 [expr {$s * 4.15}] 146.0
-    rect metal2 [expr {$s * 5.05}] 135.85 [expr {$s * 5.35}] 146.0
-}
-rect metal2 -12.5 134.7 12.5 135.0
-v2 -12.5 134.85
-v2 12.5 134.85
-pin inp metal2 -3.0 135.5
-pin inn metal2 3.0 135.5
+# mute and precharge switches, the n side mirrored
+foreach s {-1 1} side {p n} {
+    set orient [expr {$s < 0 ? "none" : "flip"}]
 
-# coupling nodes to the input resistors, between vss tracks
-foreach s {-1 1} {
-    rect metal2 [expr {$s * 15.0}] 152.24 [expr {$s * 0.415}] 152.56
-    v2 [expr {$s * 15.0}] 152.4
-    foreach y {151.75 153.05} {
-        rect metal2 [expr {$s * 2.3}] [expr {$y - 0.15}] [expr {$s * 12.5}] [expr {$y + 0.15}]
-        v2 [expr {$s * 12.5}] $y
+    # mute switch, drain on the coupling plates and source on the mirror output
+    set x [expr {$s * 20.0}]
+    place mmute$side sky130_fd_pr__nfet_01v8 $x -12.0 $orient w 2 l 0.15 nf 1 guard 1 viagl 100
+    v1 [expr {$x - $s * 0.22}] -11.4 0.26 0.32
+    hwire metal2 -11.4 [expr {$x - $s * 0.22}] [expr {$s * 10.0}] 0.32
+    v1 [expr {$x + $s * 0.22}] -12.6 0.26 0.32
+    hwire metal2 -12.6 [expr {$x + $s * 0.22}] [expr {$x + $s * 3.0}] 0.32
+    pin n$side metal2 [expr {$x + $s * 2.5}] -12.6
+    vwire metal1 $x -14.4 -13.2 0.29
+    v1 $x -14.25
+    riser $x -14.25 pass
+    vwire metal1 $x -10.84 -10.5 0.29
+
+    # nmos half of the precharge
+    set x [expr {$s * 27.0}]
+    place mpren$side sky130_fd_pr__nfet_01v8 $x -19.5 $orient w 2 l 0.15 nf 1 guard 1 viagl 100
+    v1 [expr {$x - $s * 0.22}] -18.9 0.26 0.32
+    vwire metal2 [expr {$x - $s * 0.22}] -18.9 -17.0 0.26
+    v2 [expr {$x - $s * 0.22}] -17.0
+    v1 [expr {$x + $s * 0.22}] -20.1 0.26 0.32
+    hwire metal2 -20.1 [expr {$x + $s * 0.22}] [expr {$s * 29.2}] 0.32
+    riser [expr {$s * 29.2}] -20.1 pre
+    vwire metal1 $x -21.9 -20.7 0.29
+    v1 $x -21.75
+    riser $x -21.75 rst
+    vwire metal1 $x -18.34 -18.0 0.29
+
+    # pmos half, sixteen fingers in a well on the coupling node
+    set x [expr {$s * 38.0}]
+    place mprep$side sky130_fd_pr__pfet_01v8 $x -20.0 $orient w 8 l 0.15 nf 16 guard 1 viagr 100
+    for {set k 0} {$k <= 16} {incr k} {
+        set xs [expr {$x + ($k - 8) * 0.48}]
+        if {$k % 2} {v1 $xs -23.0 0.26 0.32} else {v1 $xs -17.0 0.26 0.32}
     }
+    hwire metal2 -23.0 [expr {$x - 3.36}] [expr {$x + 3.36}] 0.32
+    riser $x -23.0 pre
+    v1 [expr {$x - $s * 4.41}] -17.0
+    hwire metal2 -17.0 [expr {$x + $s * 3.84}] [expr {$x - $s * 4.41}] 0.32
+    v2 [expr {$x - $s * 4.41}] -17.0
+    hwire metal3 -17.0 [expr {$x - $s * 4.41}] [expr {$s * 11.0}] 0.32
+    set xg [expr {$x + $s * 4.275}]
+    # gate contacts alternate between the two ends, odd fingers at the top
+    foreach {y0 y1 reach} {-15.795 -15.565 3.745 -24.435 -24.205 3.265} {
+        rect metal1 [expr {$xg + $s * 0.13}] $y0 [expr {$x - $s * $reach}] $y1
+    }
+    vwire metal1 $xg -24.435 -15.565 0.26
+    v1 $xg -20.0
+    hwire metal2 -20.0 $xg [expr {$s * 44.5}] 0.32
+    riser [expr {$s * 44.5}] -20.0 rstb
 }
 
-# feedback capacitors
-place cfbp sky130_fd_pr__cap_mim_m3_1 -6.0 143.0 none w 3.0 l 3.0
-place cfbn sky130_fd_pr__cap_mim_m3_1 6.0 143.0 flip w 3.0 l 3.0
+# switch drivers, pmos above nmos in four columns: inverter, the nand's mute half, its rstb
+# half and the pre clamp. the nand's nmos pair is in series through passlow
+set prow -34.0
+set nrow -38.5
+place minvp sky130_fd_pr__pfet_01v8 -6.0 $prow none w 1 l 0.15 nf 1 guard 1 viagl 100
+place minvn sky130_fd_pr__nfet_01v8 -6.0 $nrow none w 0.5 l 0.15 nf 1 guard 1 viagl 100
+place mpassmp sky130_fd_pr__pfet_01v8 -2.0 $prow none w 1 l 0.15 nf 1 guard 1 viagl 100
+place mpassmn sky130_fd_pr__nfet_01v8 -2.0 $nrow none w 1 l 0.15 nf 1 guard 1 viagl 100
+place mpassrp sky130_fd_pr__pfet_01v8 2.0 $prow none w 1 l 0.15 nf 1 guard 1 viagr 100
+place mpassrn sky130_fd_pr__nfet_01v8 2.0 $nrow none w 1 l 0.15 nf 1 guard 1 viagr 100
+place mpreoff sky130_fd_pr__nfet_01v8 6.0 $nrow none w 1 l 0.15 nf 1 guard 1 viagl 100
 
-# outputs, an crosses on metal4 and ap on metal3
-set x [bx 19]
-rect metal1 [expr {$x - 0.125}] 132.0 [expr {$x + 0.125}] 136.99
-v1 $x 136.8
-v2 $x 136.8
-v3 $x 136.8
-rect metal4 [expr {$x + 0.19}] 136.6 -7.0 137.0
-rect metal4 -7.0 136.6 -6.6 142.5
-rect metal3 $x 136.6 10.8 137.0
-set x [bx 2]
-rect metal1 [expr {$x - 0.125}] 132.0 [expr {$x + 0.125}] 137.79
-v1 $x 137.6
-v2 $x 137.6
-rect metal3 -10.8 137.41 6.99 137.79
-v3 6.8 137.6
-rect metal4 6.6 137.41 7.0 142.5
+# gates of each column joined between the rows
+foreach x {-6.0 -2.0 2.0} {
+    vwire metal1 $x [expr {$prow - 0.935}] [expr {$nrow + 0.64}] 0.29
+}
+pin mute metal1 -2.0 [expr {$nrow + 2.25}]
 
-# output lanes down to the bottom tracks
-rect metal3 -10.8 23.2 -10.4 137.79
-v2 -10.6 23.4
-rect metal3 10.4 22.4 10.8 137.0
-v2 10.6 22.6
+# sources on the rail side bridged to the guard ring
+foreach {x y} [list -6.0 $prow -2.0 $prow -6.0 $nrow] {
+    rect metal1 [expr {$x - 0.79}] [expr {$y - 0.2}] [expr {$x - 0.22}] [expr {$y + 0.2}]
+}
+foreach {x y} [list 2.0 $prow 2.0 $nrow 6.0 $nrow] {
+    set side [expr {$x > 4.0 ? -1 : 1}]
+    rect metal1 [expr {$x + $side * 0.79}] [expr {$y - 0.2}] [expr {$x + $side * 0.22}] [expr {$y + 0.2}]
+}
 
-# common-mode sense resistors, odd segments ap to cms, even segments an to cms
-bank rcm 200 22 0 12.0 1
+# filtered rail to the pmos rings
+foreach x {-6.79 -2.79 2.79} {
+    v1 $x [expr {$prow + 0.8}]
+    riser $x [expr {$prow + 0.8}] quiet
+}
+
+# rstb from the inverter, to the nand and the clamp
+v1 -5.78 $prow 0.26 0.32
+v1 -5.78 $nrow 0.26 0.32
+hwire metal2 $prow -5.78 -5.3 0.32
+hwire metal2 $nrow -5.78 -5.3 0.32
+vwire metal2 -5.3 $nrow $prow 0.26
+riser -5.3 $prow rstb
+set y [expr {$nrow + 2.25}]
+v1 2.0 $y
+hwire metal2 $y 2.0 3.4 0.32
+riser 3.4 [expr {$nrow + 1.45}] rstb
+vwire metal1 6.0 [expr {$nrow + 0.66}] [expr {$nrow + 1.6}] 0.29
+v1 6.0 [expr {$nrow + 1.45}]
+hwire metal2 [expr {$nrow + 1.45}] 3.4 6.0 0.32
+
+# rst into the inverter
+v1 -6.0 $y
+hwire metal2 $y -8.0 -6.0 0.32
+riser -8.0 $y rst
+
+# pass from both nand halves
+v1 -1.78 $prow 0.26 0.32
+v1 1.78 $prow 0.26 0.32
+v1 -2.22 $nrow 0.26 0.32
+hwire metal2 $prow -2.22 1.78 0.32
+vwire metal2 -2.22 $nrow $prow 0.26
+riser -2.22 $prow pass
+
+# passlow between the nmos pair
+rect metal1 -1.78 [expr {$nrow - 0.2}] 1.78 [expr {$nrow + 0.2}]
+
+# pre clamp
+v1 6.22 $nrow 0.26 0.32
+hwire metal2 $nrow 6.22 7.8 0.32
+riser 7.8 $nrow pre
+
+# unused gate contacts are under the metal1 minimum area, so they are lengthened
+foreach x {-6.0 -2.0 2.0} {
+    vwire metal1 $x [expr {$prow + 0.7}] [expr {$prow + 1.05}] 0.29
+}
+vwire metal1 -6.0 [expr {$nrow - 0.875}] [expr {$nrow - 0.525}] 0.29
+foreach x {-2.0 2.0 6.0} {
+    vwire metal1 $x [expr {$nrow - 1.125}] [expr {$nrow - 0.775}] 0.29
+}
+
+# ground rail under the drivers
+set vssrow [expr {$nrow - 2.7}]
+hwire metal2 $vssrow -9.5 9.5 0.4
+foreach x {-6.79 -2.79 2.79 5.21} {
+    v1 $x [expr {$nrow - 0.8}]
+    vwire metal2 $x $vssrow [expr {$nrow - 0.8}] 0.26
+}
+pin vss metal2 -7.5 $vssrow
+
+# outputs along the bottom of the switch row
+set outp_y -43.5
+set outn_y -42.5
+hwire metal4 $outp_y -8.9 107.2 0.4
+hwire metal4 $outn_y 8.5 108.7 0.4
+pin outp metal4 20.0 $outp_y
+pin outn metal4 20.0 $outn_y
+
+# common-mode sense resistors, turned with the head on the right: odd segments cms to outp,
+# even segments outn to cms
+set ycm -56.0
+bank rcm 200 22 0 $ycm east
 chains
-lassign [lead 1 2.41] x y
-v1 104.3 $y
-lassign [lead 20 2.41] x y
-v1 104.3 $y
-rect metal2 104.14 4.115 104.46 19.885
-lassign [lead 2 3.61] x y
-v1 105.5 $y
-rect metal2 105.34 $y 105.66 22.75
-lassign [lead 19 5.075] x y
-rect metal1 106.875 $y 107.125 23.56
-v1 107.0 23.4
-# a label needs paint of the top cell, so the ring's metal1 is repeated under it
-rect metal1 -5.0 21.34 5.0 21.57
-pin vss metal1 0.0 21.455
-pin cms metal2 104.3 12.0
+foreach {p reach} {1 2.95 20 2.95 19 4.95 2 6.45} {
+    lassign [lead $p 1 $reach] x y
+    v1 $x $y
+}
+vwire metal2 105.0 [expr {$ycm - 7.885}] [expr {$ycm + 7.885}] 0.32
+stack 107.0 [expr {$ycm - 7.055}]
+vwire metal4 107.0 [expr {$ycm - 7.055}] $outp_y 0.4
+stack 108.5 [expr {$ycm + 7.055}]
+vwire metal4 108.5 [expr {$ycm + 3.8}] $outn_y 0.4
+pin cms metal2 105.0 $ycm
 
-# common-mode sense capacitors
-place ccmp sky130_fd_pr__cap_mim_m3_1 114.0 7.0 none w 4 l 4
-place ccmn sky130_fd_pr__cap_mim_m3_1 114.0 17.0 none w 4 l 4
-v2 104.3 12.0
-rect metal3 104.3 11.8 112.0 12.2
-rect metal3 111.07 9.0 112.0 15.0
-v1 107.0 7.0
-v2 107.0 7.0
-v3 107.0 7.0
-# the stacked vias alone are under the metal3 minimum area
-pad metal3 107.0 7.0 0.38 0.7
-rect metal4 107.0 6.8 112.0 7.2
-v2 105.5 21.0
-v3 105.5 21.0
-pad metal3 105.5 21.0 0.38 0.7
-rect metal4 105.5 20.8 113.0 21.2
-rect metal4 112.6 18.0 113.0 21.2
+# sense capacitors, and the one from cms to ground
+place ccmn sky130_fd_pr__cap_mim_m3_1 116.0 [expr {$ycm + 4.0}] none w 4 l 4
+place ccmp sky130_fd_pr__cap_mim_m3_1 116.0 [expr {$ycm - 2.0}] none w 4 l 4
+place ccmg sky130_fd_pr__cap_mim_m3_1 130.0 [expr {$ycm + 1.0}] none w 11 l 11
+set y [expr {$ycm + 1.0}]
+v2 105.0 $y
+hwire metal3 $y 105.0 113.2 0.4
+vwire metal3 113.2 [expr {$ycm - 3.8}] [expr {$ycm + 5.8}] 0.4
+v3 110.0 $y
+hwire metal4 $y 110.0 129.27 0.4
+hwire metal4 [expr {$ycm - 2.0}] 107.0 115.27 0.4
+hwire metal4 [expr {$ycm + 4.0}] 108.5 115.27 0.4
 
-# bottom tracks
-rect metal2 10.6 22.45 105.66 22.75
-rect metal2 -10.6 23.25 107.16 23.55
-rect metal2 -124.35 24.05 36.4 24.35
-rect metal2 -124.16 24.85 44.16 25.15
-rect metal2 -44.35 25.65 44.35 25.95
-pin an metal2 50.0 22.6
-pin ap metal2 50.0 23.4
-pin rst metal2 -80.0 25.0
-pin pre metal2 0.0 25.8
-
-# precharge switches, mirrored on the n side
-foreach m {1 -1} side {p n} {
-    set orient [expr {$m > 0 ? "none" : "flip"}]
-    set x [expr {-44.0 * $m}]
-    place mpren$side sky130_fd_pr__nfet_01v8 $x 30.0 $orient w 2 l 0.15 nf 1 guard 1 viagl 100
-    v1 [expr {$x - $m * 0.22}] 30.5 0.26 0.32
-    rect metal2 [expr {$x - $m * 0.35}] 25.65 [expr {$x - $m * 0.09}] 30.5
-    v1 [expr {$x + $m * 0.22}] 29.5 0.26 0.32
-    rect metal2 [expr {$x + $m * 0.09}] 29.5 [expr {$x + $m * 0.35}] 39.14
-    v2 [expr {$x + $m * 0.22}] 39.14
-    rect metal1 [expr {$x - 0.145}] 24.84 [expr {$x + 0.145}] 28.84
-    v1 $x 25.0
-    rect metal1 [expr {$x - $m * 0.905}] 21.4 [expr {$x - $m * 0.675}] 28.3
-    # the unused gate contact is under the metal1 minimum area, so it is lengthened
-    rect metal1 [expr {$x - 0.145}] 31.16 [expr {$x + 0.145}] 31.5
-
-    set x [expr {-36.0 * $m}]
-    place mprep$side sky130_fd_pr__pfet_01v8 $x 30.0 $orient w 4 l 0.15 nf 2 guard 1 viagl 100
-    v1 [expr {$x - $m * 0.48}] 31.0 0.26 0.32
-    rect metal2 [expr {$x - $m * 0.61}] 25.65 [expr {$x - $m * 0.35}] 31.0
-    v1 [expr {$x + $m * 0.48}] 29.0 0.26 0.32
-    rect metal2 [expr {$x + $m * 0.35}] 25.65 [expr {$x + $m * 0.61}] 29.0
-    v1 $x 30.0 0.26 0.32
-    rect metal2 [expr {$x - 0.13}] 30.0 [expr {$x + 0.13}] 39.14
-    v2 $x 39.14
-    rect metal1 [expr {$x - $m * 0.385}] 24.04 [expr {$x - $m * 0.095}] 27.8
-    v1 [expr {$x - $m * 0.24}] 24.2
-    # the two fingers have their gate contacts at opposite ends
-    rect metal1 [expr {$x + $m * 0.095}] 32.2 [expr {$x + $m * 0.385}] 33.8
-    rect metal1 [expr {$x + $m * 0.095}] 33.5 [expr {$x + $m * 2.0}] 33.8
-    rect metal1 [expr {$x + $m * 1.7}] 26.4 [expr {$x + $m * 2.0}] 33.8
-    rect metal1 [expr {$x - $m * 0.385}] 26.4 [expr {$x + $m * 2.0}] 26.7
-    rect metal1 [expr {$x - $m * 1.165}] 25.64 [expr {$x - $m * 0.935}] 28.0
-    v1 [expr {$x - $m * 1.05}] 25.8
+# series resistors to the summing network, with dummies
+bars 80.0 -33.0 12 {dummy rsp rsn dummy}
+stack 79.26 $outp_y
+vwire metal1 79.26 $outp_y -40.0 0.3
+stack 80.74 $outn_y
+vwire metal1 80.74 $outn_y -40.0 0.3
+foreach x {79.26 80.74} net {ap an} {
+    v1 $x -26.0
+    vwire metal2 $x -26.0 -23.5 0.32
+    pin $net metal2 $x -24.0
 }
 
-# reset inverter, kept in the corner away from the signal nets
-set x -118.0
-place minvn sky130_fd_pr__nfet_01v8 $x 12.0 none w 0.5 l 0.15 nf 1 guard 1 viagr 100
-v1 [expr {$x + 0.22}] 12.0 0.26 0.32
-v1 [expr {$x + 0.79}] 12.0
-rect metal2 [expr {$x + 0.22}] 11.84 [expr {$x + 0.79}] 12.16
-v1 [expr {$x - 0.22}] 12.0 0.26 0.32
-rect metal2 [expr {$x - 0.35}] 12.0 [expr {$x - 0.09}] 24.35
-rect metal1 [expr {$x - 0.145}] 12.5 [expr {$x + 0.145}] 25.16
-v1 $x 25.0
-rect metal1 [expr {$x - 0.145}] 11.25 [expr {$x + 0.145}] 11.59
-rect metal1 [expr {$x + 0.675}] 12.0 [expr {$x + 0.905}] 21.57
-rect metal1 [expr {$x + 0.675}] 21.34 -102.5 21.57
-set x -124.0
-place minvp sky130_fd_pr__pfet_01v8 $x 12.0 none w 1 l 0.15 nf 1 guard 1 viagl 100
-v1 [expr {$x - 0.22}] 12.0 0.26 0.32
-v1 [expr {$x - 0.79}] 12.0
-rect metal2 [expr {$x - 0.79}] 11.84 [expr {$x - 0.22}] 12.16
-v1 [expr {$x + 0.22}] 12.0 0.26 0.32
-rect metal2 [expr {$x + 0.09}] 12.0 [expr {$x + 0.35}] 24.35
-rect metal1 [expr {$x - 0.145}] 12.8 [expr {$x + 0.145}] 25.16
-rect metal1 [expr {$x - 0.145}] 10.955 [expr {$x + 0.145}] 11.295
-v1 $x 25.0
-rect metal1 [expr {$x - 0.905}] 11.0 [expr {$x - 0.675}] 13.0
-pin vdd metal1 [expr {$x - 0.79}] 12.5
+# supply filter for the drivers: each resistor is two segments of 100 um in series, joined at
+# the tail, and the two resistors meet at the head
+set yq -76.0
+bank rquiet 100 6 -66.0 $yq east
+strap 1 2 -1 outer
+strap 3 4 -1 outer
+strap 2 3 1 outer
+lassign [lead 1 1 1.5] x y
+v1 $x $y
+pin vdd metal2 $x $y
+set gate [expr {$yq + 5.3}]
+lassign [lead 3 1 2.95] x y
+v1 $x $y
+vwire metal2 $x $y [expr {$yq + 8.0}] 0.32
+hwire metal2 [expr {$yq + 8.0}] $x 45.0 0.32
+vwire metal2 45.0 $gate [expr {$yq + 8.0}] 0.32
+v1 45.0 $gate
+lassign [lead 4 1 4.95] x y
+v1 $x $y
+vwire metal2 $x $y $gate 0.32
+hwire metal2 $gate $x -4.0 0.32
+v1 -4.0 $gate
+
+# mos capacitors of the filter, sources and drains on the guard ring
+foreach name {mquietcap2 mquietcap1} x {16.0 62.0} {
+    place $name sky130_fd_pr__nfet_01v8 $x $yq none w 10 l 10 nf 4 guard 1 viagl 100 viagr 100
+    rect metal1 [expr {$x - 20.415}] [expr {$yq + 5.16}] [expr {$x + 20.415}] [expr {$yq + 5.46}]
+    foreach k {-2 -1 0 1 2} {v1 [expr {$x + $k * 10.29}] $yq}
+    foreach k {-1 1} {v1 [expr {$x + $k * 21.15}] $yq}
+}
+hwire metal2 $yq -5.15 83.15 0.32
+
+# filtered rail up to the drivers
+v1 0.0 $gate
+v2 0.0 $gate
+vwire metal3 0.0 $gate $line(quiet) 0.3
+v2 0.0 $line(quiet)
+
+
+# ground: guard rings, shields and the ground plate of ccmg tied by metal, not only through
+# the substrate
+foreach s {-1 1} {
+    foreach y {30.0 90.0} {
+        rect metal1 [expr {$s * 9.4}] [expr {$y - 0.5}] [expr {$s * ($spine - 0.5)}] [expr {$y + 0.5}]
+    }
+    foreach y [list 1.0 [expr {$array_top - 1.0}]] {
+        rect metal1 [expr {$s * ($outer + 0.5)}] [expr {$y - 0.5}] [expr {$s * ($ring + 0.5)}] [expr {$y + 0.5}]
+        v1 [expr {$s * ($ring + 0.5)}] $y
+        v2 [expr {$s * ($ring + 0.5)}] $y
+    }
+    vwire metal3 [expr {$s * ($ring + 0.5)}] $line(vss) -1.0 1.0
+    foreach x {20.79 27.79} y {-13.5 -21.0} {
+        v1 [expr {$s * $x}] $y
+        riser [expr {$s * $x}] $y vss
+    }
+    vwire metal2 [expr {$s * 9.0}] -46.545 $vssrow 0.32
+    riser [expr {$s * 9.0}] $vssrow vss
+    v1 [expr {$s * 9.0}] -46.545
+}
+hwire metal3 $line(vss) [expr {-$ring - 1.0}] -1.0
+hwire metal3 $line(vss) 1.0 [expr {$ring + 1.0}]
+v1 76.885 $line(vss)
+v2 76.885 $line(vss)
+set y [expr {$ycm - 9.455}]
+rect metal3 124.0 -67.3 126.0 -60.0
+hwire metal3 -67.0 100.0 126.0 0.6
+vwire metal3 100.0 -67.0 $y 0.4
+v2 100.0 $y
+v1 100.0 $y
+v1 -2.0 $y
+v2 -2.0 $y
+vwire metal3 -2.0 $yq $y 0.32
+v2 -2.0 $yq
+set y [expr {$yq - 2.815}]
+v1 -20.0 $y
+hwire metal2 $y -20.0 -5.15 0.32
+v1 -5.15 $y
 
 gds write build/gds/noise_amp_network.gds
