@@ -81,7 +81,6 @@ proc place {name device x y orient args} {
 
 # resistor banks, local coordinates turned with the bank. the head end, where the chains end,
 # is at +ly, and an east bank has it on the right
-set pitch 0.83
 proc bpoint {lx ly} {
     global bank
     switch $bank(orient) {
@@ -100,16 +99,16 @@ proc bv1 {lx ly} {
     v1 $x $y
 }
 proc bx {p} {
-    global bank pitch
-    return [expr {($p - ($bank(nx) - 1) / 2.0) * $pitch}]
+    global bank
+    return [expr {($p - ($bank(nx) - 1) / 2.0) * $bank(pitch)}]
 }
 
-# dummies at both ends, tied to the guard ring
-proc bank {name length nx x y orient} {
+# dummies at both ends, tied to the guard ring. space is the gap between segments
+proc bank {name length nx x y orient {space 0.48}} {
     global bank
-    array set bank [list x $x y $y nx $nx l $length orient $orient]
+    array set bank [list x $x y $y nx $nx l $length orient $orient pitch [expr {0.35 + $space}]]
     place $name sky130_fd_pr__res_high_po_0p35 $x $y [expr {$orient eq "east" ? "turn" : "none"}] \
-        l $length nx $nx guard 1 viagl 100 viagr 100
+        l $length nx $nx guard 1 viagl 100 viagr 100 res_spacing $space
     set half [expr {$length / 2.0}]
     set ring [expr {[bx [expr {$nx - 1}]] + 0.74}]
     foreach p [list 0 [expr {$nx - 1}]] side {-1 1} {
@@ -193,7 +192,7 @@ set unit_w 29.26
 set unit_h 27.8
 set pitch_x 30.6
 set pitch_y 29.4
-set spine 12.0
+set spine 17.0
 set rows 4
 set array_top [expr {($rows - 1) * $pitch_y + $unit_h}]
 set columns {p n n p n p p n}
@@ -246,8 +245,8 @@ foreach half {-1 1} {
 }
 foreach side {p n} {
     set xs [lsort -real $stops($side)]
-    set x1 [expr {min([lindex $xs 0], -11.5)}]
-    set x2 [expr {max([lindex $xs end], 11.5)}]
+    set x1 [expr {min([lindex $xs 0], -15.5)}]
+    set x2 [expr {max([lindex $xs end], 15.5)}]
     hwire metal5 $lane(gated$side) [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] 1.6
     hwire metal2 $lane(x$side) [expr {$x1 - 1.5}] [expr {$x2 + 1.5}] 0.5
 }
@@ -275,58 +274,64 @@ foreach half {-1 1} {
     }
 }
 
-# feedback resistors in the spine, head down: odd segments outn to inp, even segments outp to inn
-bank rf 90 22 0 60.0 down
+# feedback resistors in the spine, head down: odd segments outn to inp, even segments outp to inn.
+# the segments are spaced 0.98 um apart: at the generator's 0.48 um the heads of the two chains
+# put 1 fF between their nodes, and the differential margin at ff_hot fell by 7 degrees
+bank rf 90 22 0 60.0 down 0.98
 chains
 foreach {p reach} {1 23.75 20 23.75 2 12.35 19 4.45} {lead $p 1 $reach}
+set sum [bx 20]
+set out [bx 19]
+set rfring [expr {[bx 21] + 0.74}]
 
-# feedback capacitors under the bank
+# feedback capacitors under the bank, the bottom plates lengthened to take the summing nodes
 place cfbp sky130_fd_pr__cap_mim_m3_1 -3.5 4.6 none w 3.2 l 3.2
 place cfbn sky130_fd_pr__cap_mim_m3_1 3.5 4.6 flip w 3.2 l 3.2
 foreach s {-1 1} {
-    v1 [expr {$s * 7.885}] 4.6
-    v2 [expr {$s * 7.885}] 4.6
-    hwire metal3 4.6 [expr {$s * 7.885}] [expr {$s * 6.0}] 0.4
+    v1 [expr {$s * $sum}] 4.6
+    hwire metal2 4.6 [expr {$s * $sum}] [expr {$s * 6.7}] 0.32
+    rect metal3 [expr {$s * 6.0}] 4.4 [expr {$s * 7.0}] 4.8
+    v2 [expr {$s * 6.7}] 4.6
 }
 
 # outputs cross to the opposite capacitor on metal4, pass under the array lanes on metal3
 # and go down on metal4
-stack -7.055 0.6
-hwire metal4 0.6 -7.055 4.43 0.4
+stack -$out 0.6
+hwire metal4 0.6 -$out 4.43 0.4
 vwire metal4 4.23 0.4 3.7 0.4
-stack 7.055 8.5
-hwire metal4 8.5 -4.43 7.055 0.4
+stack $out 8.5
+hwire metal4 8.5 -4.43 $out 0.4
 vwire metal4 -4.23 5.5 8.7 0.4
 foreach s {-1 1} y {0.6 8.5} {
-    hwire metal3 $y [expr {$s * 7.055}] [expr {$s * 8.85}] 0.3
-    vwire metal3 [expr {$s * 8.7}] -11.5 $y 0.3
-    v3 [expr {$s * 8.7}] -11.5
+    hwire metal3 $y [expr {$s * $out}] [expr {$s * 9.35}] 0.3
+    vwire metal3 [expr {$s * 9.5}] -11.5 $y 0.3
+    v3 [expr {$s * 9.5}] -11.5
 }
-vwire metal4 -8.7 -43.7 -11.5 0.4
-vwire metal4 8.7 -42.5 -11.5 0.4
+vwire metal4 -9.5 -43.7 -11.5 0.4
+vwire metal4 9.5 -42.5 -11.5 0.4
 
 # input resistors, dummies at both ends
 bank rin 10 4 0 -20.0 up
 foreach s {-1 1} {
-    v1 [expr {$s * 7.885}] -10.8
-    hwire metal2 -10.8 [expr {$s * 7.885}] [expr {$s * 0.415}] 0.32
+    v1 [expr {$s * $sum}] -10.8
+    hwire metal2 -10.8 [expr {$s * $sum}] [expr {$s * 0.415}] 0.32
     v1 [expr {$s * 0.415}] -10.8
     vwire metal1 [expr {$s * 0.415}] -13.0 -10.8 0.25
     v1 [expr {$s * 0.415}] -26.0
-    hwire metal2 -26.0 [expr {$s * 0.415}] [expr {$s * 11.0}] 0.32
-    v2 [expr {$s * 11.0}] -26.0
+    hwire metal2 -26.0 [expr {$s * 0.415}] [expr {$s * 13.0}] 0.32
+    v2 [expr {$s * 13.0}] -26.0
 }
 pin inp metal2 -4.0 -10.8
 pin inn metal2 4.0 -10.8
 
 # coupling nodes and plates down from their lanes on metal3
 foreach s {-1 1} side {p n} {
-    v2 [expr {$s * 11.0}] $lane(x$side)
-    vwire metal3 [expr {$s * 11.0}] -26.0 $lane(x$side) 0.32
-    v4 [expr {$s * 10.0}] $lane(gated$side)
-    v3 [expr {$s * 10.0}] $lane(gated$side)
-    vwire metal3 [expr {$s * 10.0}] -11.4 $lane(gated$side) 0.32
-    v2 [expr {$s * 10.0}] -11.4
+    v2 [expr {$s * 13.0}] $lane(x$side)
+    vwire metal3 [expr {$s * 13.0}] -26.0 $lane(x$side) 0.32
+    v4 [expr {$s * 14.5}] $lane(gated$side)
+    v3 [expr {$s * 14.5}] $lane(gated$side)
+    vwire metal3 [expr {$s * 14.5}] -11.4 $lane(gated$side) 0.32
+    v2 [expr {$s * 14.5}] -11.4
 }
 
 # reset and mute lines, and the filtered rail, on metal3
@@ -358,7 +363,7 @@ foreach s {-1 1} side {p n} {
     set x [expr {$s * 20.0}]
     place mmute$side sky130_fd_pr__nfet_01v8 $x -12.0 $orient w 2 l 0.15 nf 1 guard 1 viagl 100
     v1 [expr {$x - $s * 0.22}] -11.4 0.26 0.32
-    hwire metal2 -11.4 [expr {$x - $s * 0.22}] [expr {$s * 10.0}] 0.32
+    hwire metal2 -11.4 [expr {$x - $s * 0.22}] [expr {$s * 14.5}] 0.32
     v1 [expr {$x + $s * 0.22}] -12.6 0.26 0.32
     hwire metal2 -12.6 [expr {$x + $s * 0.22}] [expr {$x + $s * 3.0}] 0.32
     pin n$side metal2 [expr {$x + $s * 2.5}] -12.6
@@ -393,7 +398,7 @@ foreach s {-1 1} side {p n} {
     v1 [expr {$x - $s * 4.41}] -17.0
     hwire metal2 -17.0 [expr {$x + $s * 3.84}] [expr {$x - $s * 4.41}] 0.32
     v2 [expr {$x - $s * 4.41}] -17.0
-    hwire metal3 -17.0 [expr {$x - $s * 4.41}] [expr {$s * 11.0}] 0.32
+    hwire metal3 -17.0 [expr {$x - $s * 4.41}] [expr {$s * 13.0}] 0.32
     set xg [expr {$x + $s * 4.275}]
     # gate contacts alternate between the two ends, odd fingers at the top
     foreach {y0 y1 reach} {-15.795 -15.565 3.745 -24.435 -24.205 3.265} {
@@ -495,8 +500,8 @@ pin vss metal2 -7.5 $vssrow
 # outputs along the bottom of the switch row
 set outp_y -43.5
 set outn_y -42.5
-hwire metal4 $outp_y -8.9 107.2 0.4
-hwire metal4 $outn_y 8.5 108.7 0.4
+hwire metal4 $outp_y -9.7 107.2 0.4
+hwire metal4 $outn_y 9.3 108.7 0.4
 pin outp metal4 20.0 $outp_y
 pin outn metal4 20.0 $outn_y
 
@@ -584,7 +589,7 @@ v2 0.0 $line(quiet)
 # the substrate
 foreach s {-1 1} {
     foreach y {30.0 90.0} {
-        rect metal1 [expr {$s * 9.4}] [expr {$y - 0.5}] [expr {$s * ($spine - 0.5)}] [expr {$y + 0.5}]
+        rect metal1 [expr {$s * ($rfring - 0.1)}] [expr {$y - 0.5}] [expr {$s * ($spine - 0.5)}] [expr {$y + 0.5}]
     }
     foreach y [list 1.0 [expr {$array_top - 1.0}]] {
         rect metal1 [expr {$s * ($outer + 0.5)}] [expr {$y - 0.5}] [expr {$s * ($ring + 0.5)}] [expr {$y + 0.5}]
