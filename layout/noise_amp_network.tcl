@@ -220,7 +220,7 @@ foreach unit $units {
 }
 
 # lanes under the array: top plates on metal5, bottom plates on metal2
-array set lane {gatedp -2.5 gatedn -5.7 xp -8.0 xn -9.0}
+array set lane {gatedp -2.5 gatedn -6.5 xp -2.5 xn -6.5}
 
 # each column: bottom plates joined across the row gaps into one sheet with a tab down to its
 # lane, top plates joined by a metal4 strap clear of the bottom-plate strips
@@ -341,10 +341,10 @@ set line(rstb) -29.6
 set line(rst) -30.4
 set line(quiet) -31.4
 set line(vss) -32.4
-hwire metal3 $line(pre) -38.0 38.0
+hwire metal3 $line(pre) -48.0 48.0
 hwire metal3 $line(pass) -20.0 20.0
-hwire metal3 $line(rstb) -44.5 44.5
-hwire metal3 $line(rst) -27.0 27.0
+hwire metal3 $line(rstb) -54.5 54.5
+hwire metal3 $line(rst) -37.0 37.0
 hwire metal3 $line(quiet) -6.79 2.79
 pin pre metal3 0.0 $line(pre)
 pin rst metal3 -12.0 $line(rst)
@@ -355,7 +355,8 @@ proc riser {x y net} {
     v2 $x $line($net)
 }
 
-# mute and precharge switches, the n side mirrored
+# mute and precharge switches, the n side mirrored. the precharge pair stands 17 um out from the
+# mute switch, which leaves room beside it for a resistor across the switch
 foreach s {-1 1} side {p n} {
     set orient [expr {$s < 0 ? "none" : "flip"}]
 
@@ -373,21 +374,21 @@ foreach s {-1 1} side {p n} {
     vwire metal1 $x -10.84 -10.5 0.29
 
     # nmos half of the precharge
-    set x [expr {$s * 27.0}]
+    set x [expr {$s * 37.0}]
     place mpren$side sky130_fd_pr__nfet_01v8 $x -19.5 $orient w 2 l 0.15 nf 1 guard 1 viagl 100
     v1 [expr {$x - $s * 0.22}] -18.9 0.26 0.32
     vwire metal2 [expr {$x - $s * 0.22}] -18.9 -17.0 0.26
     v2 [expr {$x - $s * 0.22}] -17.0
     v1 [expr {$x + $s * 0.22}] -20.1 0.26 0.32
-    hwire metal2 -20.1 [expr {$x + $s * 0.22}] [expr {$s * 29.2}] 0.32
-    riser [expr {$s * 29.2}] -20.1 pre
+    hwire metal2 -20.1 [expr {$x + $s * 0.22}] [expr {$s * 39.2}] 0.32
+    riser [expr {$s * 39.2}] -20.1 pre
     vwire metal1 $x -21.9 -20.7 0.29
     v1 $x -21.75
     riser $x -21.75 rst
     vwire metal1 $x -18.34 -18.0 0.29
 
     # pmos half, sixteen fingers in a well on the coupling node
-    set x [expr {$s * 38.0}]
+    set x [expr {$s * 48.0}]
     place mprep$side sky130_fd_pr__pfet_01v8 $x -20.0 $orient w 8 l 0.15 nf 16 guard 1 viagr 100
     for {set k 0} {$k <= 16} {incr k} {
         set xs [expr {$x + ($k - 8) * 0.48}]
@@ -406,8 +407,8 @@ foreach s {-1 1} side {p n} {
     }
     vwire metal1 $xg -24.435 -15.565 0.26
     v1 $xg -20.0
-    hwire metal2 -20.0 $xg [expr {$s * 44.5}] 0.32
-    riser [expr {$s * 44.5}] -20.0 rstb
+    hwire metal2 -20.0 $xg [expr {$s * 54.5}] 0.32
+    riser [expr {$s * 54.5}] -20.0 rstb
 }
 
 # switch drivers, pmos above nmos in four columns: inverter, the nand's mute half, its rstb
@@ -597,7 +598,7 @@ foreach s {-1 1} {
         v2 [expr {$s * ($ring + 0.5)}] $y
     }
     vwire metal3 [expr {$s * ($ring + 0.5)}] $line(vss) -1.0 1.0
-    foreach x {20.79 27.79} y {-13.5 -21.0} {
+    foreach x {20.79 37.79} y {-13.5 -21.0} {
         v1 [expr {$s * $x}] $y
         riser [expr {$s * $x}] $y vss
     }
