@@ -606,6 +606,8 @@ foreach s {-1 1} {
     riser [expr {$s * 9.0}] $vssrow vss
     v1 [expr {$s * 9.0}] -46.545
 }
+v1 1.985 -27.4
+riser 1.985 -27.4 vss
 hwire metal3 $line(vss) [expr {-$ring - 1.0}] -1.0
 hwire metal3 $line(vss) 1.0 [expr {$ring + 1.0}]
 v1 76.885 $line(vss)
