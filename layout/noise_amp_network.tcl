@@ -59,9 +59,8 @@ proc pin {name layer x y} {
     port make
 }
 
-# the generators place a cell by its corner, so recentre it on its origin
-# and start each one away from the drawing, because units generated with the box at the origin
-# took the place of earlier ones
+# the generators place a cell by its corner, so recentre it on its origin. each one starts away
+# from the drawing, because with the box at the origin 8 of the 32 coupling units went missing
 proc place {name device x y orient args} {
     select clear
     box -2000um -2000um -2000um -2000um
@@ -360,7 +359,7 @@ proc riser {x y net} {
 foreach s {-1 1} side {p n} {
     set orient [expr {$s < 0 ? "none" : "flip"}]
 
-    # mute switch, drain on the coupling plates and source on the mirror output
+    # mute switch between the mirror output and the coupling plates
     set x [expr {$s * 20.0}]
     place mmute$side sky130_fd_pr__nfet_01v8 $x -12.0 $orient w 2 l 0.15 nf 1 guard 1 viagl 100
     v1 [expr {$x - $s * 0.22}] -11.4 0.26 0.32
@@ -511,6 +510,7 @@ pin outn metal4 20.0 $outn_y
 set ycm -56.0
 bank rcm 200 22 0 $ycm east
 chains
+set cmring [expr {[bx 21] + 0.74}]
 foreach {p reach} {1 2.95 20 2.95 19 4.95 2 6.45} {
     lassign [lead $p 1 $reach] x y
     v1 $x $y
@@ -585,7 +585,6 @@ v2 0.0 $gate
 vwire metal3 0.0 $gate $line(quiet) 0.3
 v2 0.0 $line(quiet)
 
-
 # ground: guard rings, shields and the ground plate of ccmg tied by metal, not only through
 # the substrate
 foreach s {-1 1} {
@@ -602,9 +601,9 @@ foreach s {-1 1} {
         v1 [expr {$s * $x}] $y
         riser [expr {$s * $x}] $y vss
     }
-    vwire metal2 [expr {$s * 9.0}] -46.545 $vssrow 0.32
+    vwire metal2 [expr {$s * 9.0}] [expr {$ycm + $cmring}] $vssrow 0.32
     riser [expr {$s * 9.0}] $vssrow vss
-    v1 [expr {$s * 9.0}] -46.545
+    v1 [expr {$s * 9.0}] [expr {$ycm + $cmring}]
 }
 v1 1.985 -27.4
 riser 1.985 -27.4 vss
@@ -612,7 +611,7 @@ hwire metal3 $line(vss) [expr {-$ring - 1.0}] -1.0
 hwire metal3 $line(vss) 1.0 [expr {$ring + 1.0}]
 v1 76.885 $line(vss)
 v2 76.885 $line(vss)
-set y [expr {$ycm - 9.455}]
+set y [expr {$ycm - $cmring}]
 rect metal3 124.0 -67.3 126.0 -60.0
 hwire metal3 -67.0 100.0 126.0 0.6
 vwire metal3 100.0 -67.0 $y 0.4
