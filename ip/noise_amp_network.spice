@@ -116,10 +116,20 @@ mquietcap1 vss quietmid vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 as=7.25 a
 rquiet2 quietmid quiet vss sky130_fd_pr__res_high_po w=0.35 l=200
 * 3.4 pf
 mquietcap2 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 as=7.25 ad=7.25 ps=51.45 pd=51.45
+* shorted to vdd in reset. the rail would otherwise take several microseconds to charge, and the
+* mute switches would not follow np while the coupling nodes are precharged. quietmid then
+* charges from both ends within about 0.3 us
+mquietfast quiet fastb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* own inverter on vdd, since a gate on rstb, which hangs on quiet, gave the operating point a second
+* solution with quiet at 0 v at ss_cold
+mfastbp fastb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* minimum inverter
+mfastbn fastb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * switch drivers on the filtered rail
-* minimum inverter
-minvp rstb rst quiet quiet sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* drives the 256 um of precharge switches, so that they open within a nanosecond of release and
+* before the buffer in the core shuts down
+minvp rstb rst quiet quiet sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * minimum inverter
 minvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * pass is low while mute is high outside reset. in reset the mute switches stay closed, so the
