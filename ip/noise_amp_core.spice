@@ -13,11 +13,30 @@ cbypass2 ib vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * the resistor sits over an n-well on vdd, so its own capacitance does not pull the gate to vss
 rpfilter ib pbias vdd sky130_fd_pr__res_high_po w=0.35 l=300
 * shorts the filter in reset, so the bias is up at once
-mpfast ib rst pbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+mpfast ib rst pbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* pmos half, since the nmos passes 1 v poorly and left pbias 0.1 v behind the pin
+mpfastp ib rstb pbias vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * 1.5 pf to vdd
 cpbypass1 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 * 1.5 pf to vdd
 cpbypass2 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* start-up kick
+* the supply ramp leaves the pin and its 6 pf of bypass near vdd, and the 5 ua sink alone takes
+* about 1 us to pull them down, while the 5 pf of nmos gates on nbias charge at 10 ua. in reset a
+* sink on the pin and a follower on nbias help until a copy on the pin carries its share
+* about 100 ua while the kick runs
+mkick ib kickon vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* lifts nbias past its level, and mndiode brings it back within the reset
+mnkick vdd kickon nbias vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* twice mbias, lifts kickgate once the pin is close to its level
+mkickdet kickgate ib vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 as=9.86 ad=9.86 ps=72.93 pd=72.93
+* about 6 ua against the copy's 10 ua, in reset only. l of 20 failed the first time step at ss_cold
+mkickdown kickgate rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* minimum inverter, kickon is high while the kick runs and low outside reset
+mkickinvp kickon kickgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* minimum inverter
+mkickinvn kickon kickgate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * nmos bias
 * twice mbias, 10 ua, so the nmos gates charge within the reset
@@ -34,8 +53,9 @@ mnfast nbias rst nbf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2
 mnbypass vss nbf vss vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 as=7.25 ad=7.25 ps=51.45 pd=51.45
 
 * cascode gate biases
-* nbias needs pcas and pcas needs nbf, so pcas is pulled low in reset to leave no zero-current state
-mpcreset pcas rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* nbias needs pcas and pcas needs nbf, so pcas is pulled low while the kick runs, to leave no
+* zero-current state. it is released before the end of reset, so pcas does not step at release
+mpckick pcas kickon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * 5 ua for the pmos cascode gate
 mpcsink pcas nbf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=12.87 pd=12.87
 * narrow long diode, pcas 0.18 v at ss_cold, where the trims keep 0.15 v of margin
@@ -141,8 +161,9 @@ mcmdiode pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 
 * precharge buffer of the sensed common mode, on in reset only
 * the input common mode equals the output common mode, so the coupling nodes are charged to cms.
 * they are not tied to the outputs, because that makes a unity-gain buffer of the amplifier
-* minimum inverter, drives the tail switch only
-mbufinvp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* weak pull-up, so the buffer shuts down a few ns after the precharge switches have opened. the
+* other order lets the buffer output jump toward vdd and carries the jump onto the coupling nodes
+mbufinvp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * minimum inverter
 mbufinvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 * passes nbf to the tail in reset
