@@ -213,10 +213,10 @@ mmastercas mlevel fcas mdrain mdrain sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=15 a
 xmasterload mlevel vss vss load
 
 * bank
-* thirty-one times mmaster
-mbank bdrain fgate supply supply sky130_fd_pr__pfet_01v8 w=930 l=0.15 nf=930 as=135.14 ad=135.14 ps=1202.28 pd=1202.28
-* thirty-one times mmastercas
-mbankcas bout fcas bdrain bdrain sky130_fd_pr__pfet_01v8 w=930 l=0.18 nf=465 as=135.14 ad=135.14 ps=1067.14 pd=1067.14
+* thirty times mmaster and two thirds, which takes out the 1 % by which np stood high in reset
+mbank bdrain fgate supply supply sky130_fd_pr__pfet_01v8 w=920 l=0.15 nf=920 as=133.69 ad=133.69 ps=1189.35 pd=1189.35
+* same ratio to mmastercas
+mbankcas bout fcas bdrain bdrain sky130_fd_pr__pfet_01v8 w=920 l=0.18 nf=460 as=133.69 ad=133.69 ps=1055.68 pd=1055.68
 * r_n each
 xbankload1 fout vss vss load
 * same as xbankload1
