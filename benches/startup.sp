@@ -1,6 +1,6 @@
 noise chain start-up from a supply ramp
 .include "$ROOT/ip/noise_amp.spice"
-.param tramp=1u trst=2.5u tone=4meg mute=0
+.param tramp=1u trst=2.8u tone=4meg mute=0
 
 * supply and the external 1 ua bias ramp together over 1 us. the dc values set the steady state
 * that the operating point gives, and the transient starts from zero with uic
@@ -16,7 +16,8 @@ cwirea ib_a 0 20f
 cwireb ib_b 0 20f
 cwireamp ibamp 0 20f
 
-* reset follows the supply and is released 1.5 us after the ramp, 1 ns edge, 1 k source
+* reset follows the supply and is released 1.8 us after the ramp, 1 ns edge, 1 k source. the bias
+* is up 0.5 to 0.6 us after the ramp, and the precharge of the coupling nodes takes the rest
 vrst rstsource 0 dc 0 pwl(0 0 {tramp} {vdd} {trst} {vdd} {trst+1n} 0)
 vmute mute 0 {mute*vdd}
 rrst rstsource rst 1k
@@ -47,7 +48,7 @@ cslowb slowb 0 15f
 
 .control
 set num_threads=1
-save ap an np nn xamp.inp xamp.inn ib_a ib_b vring#branch vtri#branch
+save ap an np nn rst xamp.inp xamp.inn ib_a ib_b vring#branch vtri#branch
 
 * steady state, reset low
 op
@@ -65,7 +66,7 @@ let tone_ss = 4*abs(v(ap)-v(an))
 
 * 2.5 ns steps, 100 a tone period
 tran 2.5n 8u 0 10n uic
-linearize ap an np nn xamp.inp xamp.inn ib_a ib_b vring#branch vtri#branch
+linearize ap an np nn rst xamp.inp xamp.inn ib_a ib_b vring#branch vtri#branch
 let count = length(time)
 let half = 50
 let outcm = (v(ap)+v(an))/2
@@ -95,8 +96,9 @@ let np_last = vecmax(np_bad*time)
 let pin_last = vecmax(pin_bad*time)
 let bias_last = vecmax(bias_bad*time[19,count-1])
 
-* the mirror's state at the release, against the operating point; reset falls at trst, 2.5 us
-let release = 2.5u/2.5n
+* the mirror's state at the release, against the operating point
+meas tran release_time when v(rst)=0.9 fall=1
+let release = floor(release_time/2.5n)
 let np_err = abs(v(np)[release]-op1.np_ss)
 let nn_err = abs(v(nn)[release]-op1.nn_ss)
 let pina_err = abs(v(ib_a)[release]-op1.pina_ss)
