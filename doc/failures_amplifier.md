@@ -135,3 +135,46 @@ against 0.39 us at tt and 0.65 us at ff_hot). The same mirror step is why the mu
 periods at ss_cold differ by 0.32 % over the first ten periods after reset release and by 0.08 %
 after 25 us.
 
+
+## Release step
+
+The release row is missed by far: the step of ap - an at mute release is 3.0 to 60.3 times the output
+noise rms over the 20 samples at tt (`signoff sim signoff/trng.toml release --corner tt --schematic
+--samples 20` on c1f0600, sample 14 worst; 0.01 to 62.5 times on d8a7b91). The mute opens each
+coupling capacitor's plate from np at reset release, so the plate keeps the charge that reset left
+until the mute falls 6.5 us later. A scratch copy of the release deck on d8a7b91 read that charge
+against the operating point: the reset bank leaves np - nn between 68 mV below and 46 mV above its
+operating value (mean 17 mV high), because the bank, the master and the replica are copies whose own
+mismatch (about 7 % each) differs from that of the output copy. The amplifier's offset, up to 4.3 mV
+at its input, adds, since the precharge ties xp and xn together. The step is the gain of 10 times
+this error, so a frozen plate needs the reset correct within about 1 mV, which no copy of the
+output and no offset-bearing buffer can give.
+
+With the mute held low in the same scratch deck, so that the plates stay on np and the error decays
+through C_c (R_n + Rin) for the 6.5 us, ap - an still sat up to 35 mV off its operating value at
+the moment the mute would fall. A mute that keeps the plates on np therefore also needs a reset
+error under about 17 mV at np - nn. Four attempts, each an uncommitted variant of d8a7b91 (the
+fourth with a scratch wrapper):
+
+1. 100 k across each mute switch (C_c (R_n + R + Rin) about 4.6 us). The plate then passes np's
+   noise at a gain of 900 k over 190 k: the muted noise at sp - sn rose from 0.86 to 2.54 mV at tt,
+   0.509 reference cycles of count noise against 0.2 (scratch copy of the jitter bench's noise
+   deck at the final code 15). The release bench gave up to 7.2 times the noise rms, 17 of 20
+   samples above 1. A resistor that tracks np well under 6.5 us passes more noise still.
+2. The mute switches removed and a shunt of one Rf segment (90 k) with a 4 um pmos switch across
+   each Rf, so the gain from np falls to 0.9 while the loop keeps its dc and its low output
+   impedance. Muted count noise 0.182 cycles at tt, but the muted differential loop has 60.0 deg at
+   tt and 41.3 deg at ff_hot (scratch loop deck): the feedback factor rises from about 0.09 to 0.52,
+   and the loop crosses at about 70 MHz inside the phase dip of the input node.
+3. The same with 22, 44 or 220 fF across the shunt, to restore the lead. The feedback factor then
+   stays high up to the amplifier's own second pole, and the loop crosses at 210 to 326 MHz with
+   34, -12 and -53 deg at tt.
+4. The same shunt with 0.45 or 0.8 pF of Miller capacitance switched in by the mute across each
+   output stage in the core. The muted margins are 94.6 and 78.0 deg, or 101.1 and 88.4 deg, at tt
+   and ff_hot. This needs the mute signal in noise_amp_core, a port that the wrapper and the loop
+   bench do not have, and it still leaves the reset error above, so it was not committed.
+
+A fix therefore takes a mute that keeps the plates on np (the Rf shunt of attempt 4, with its
+compensation in the core) and a reset that brings np within about 17 mV of its operating value in
+every sample, for example the bank servoed to the output copy's own node on a private R_n during
+reset instead of to a replica.

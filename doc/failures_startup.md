@@ -258,3 +258,51 @@ mirror meets the tolerance at release at all four corners above. The drawn cell 
 reset circuits of 91d2d37 yet. They add, a side, a bank of 930 um of output copies with 31 copies
 of R_n, three single copies, a servo with 2 pF and two more copies of R_n, and 64 filter units and
 the joins in common.
+
+## Third round: the amplifier's reset
+
+With reset released 1.5 us after the ramp, the startup bench on d8a7b91 never settled at tt, ss_cold or
+ff_hot. A scratch copy of the bench with the amplifier's nodes saved showed four causes, in the order
+in which they act:
+
+1. The switch-driver rail quiet charges through two 190 k sections with 3.4 pF each, so it stood at
+   0.87 V 0.5 us after the ramp and 1.29 V at release. The mute switches, whose gates it drives, then
+   left the coupling capacitors' plates 0.19 V above np, and at release those plates pulled the
+   coupling nodes down by about 0.23 V. quiet is now shorted to vdd in reset by a pmos with its own
+   inverter on vdd. With its gate on rstb, which hangs on quiet, the operating point at ss_cold
+   found a second solution with quiet at 0 V.
+2. The amplifier's bias pin and its 6 pF of bypass follow the ramp up to vdd, and the 5 uA sink
+   alone brought the nmos bias up only 0.8 us after the ramp. The nmos pass switch across the pin
+   filter also left pbias 0.1 V behind the pin. A reset-only kick now sinks about 100 uA from the pin
+   and lifts nbias through a follower until a copy of mbias on the pin carries twice its share, and
+   the filter switch has a pmos half. The bias is up about 0.5 us after the ramp at every corner.
+3. pcas was pulled to 0 V for the whole reset and stepped to its level at release, which pulled the
+   output common mode down to 0.48 V at tt. It is now pulled down only while the kick runs. Two
+   versions failed first: a pmos pull-down gated by nbf stopped as soon as the kick had lifted nbf,
+   and one with its gate on vss stopped near its threshold, 0.8 V at ss_cold, where the cascodes
+   stay off. A pull-down of w 0.42 and l 20 in the kick's detector failed the first time step of the
+   ramp at ss_cold, so it has l 15.
+4. The precharge buffer shut down a few ns before its switches opened, and its output jumped toward
+   vdd while the switches still conducted. The buffer's inverter now has a weak pull-up and the
+   switches' inverter is four times wider.
+
+np stood 1 % high in reset at every corner, so the reset bank is two thirds of a copy smaller. The
+precharge buffer leaves the coupling nodes 3 mV low at tt and 7 to 9 mV low at ss_cold. Longer pair
+and load devices did not reduce that offset and twice threw the operating point at ss_cold into a
+wrong solution, so they were not kept. Together with np's error at release the input common mode at
+ss_cold starts 9 to 10 mV low after release, against the bench's 10 mV tolerance, and settles only
+with the 24 us common-mode time constant.
+
+Reset is now held 1.8 us after the ramp (trst = 2.8 us in the bench). `signoff sim
+signoff/trng.toml startup --corner C --schematic` on c1f0600:
+
+| hold after the ramp | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1.5 us (d8a7b91) | not settled | not settled | not settled |
+| 1.7 us (`--at trst=2.7e-6`) | 1.87 us | 3.72 us | 1.87 us |
+| 1.75 us (`--at trst=2.75e-6`) | 1.91 us | 2.73 us | 1.90 us |
+| 1.8 us | 1.96 us | 2.01 us (missed) | 1.95 us |
+
+At the 1.8 us hold np is within 0.02, 2.5 and 1.3 mV of its level at release and the bias is up
+0.57, 0.63 and 0.49 us after the ramp at tt, ss_cold and ff_hot. The drawn cells do not have these
+changes yet. Outside reset the new devices are off and draw no current.
