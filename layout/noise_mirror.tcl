@@ -34,7 +34,7 @@ proc gen {name dev args} {
     select cell $name
     set b [box values]
     select clear
-    return [list [expr {([lindex $b 2]-[lindex $b 0])/$::scale}] [expr {([lindex $b 3]-[lindex $b 1])/$::scale}]]
+    return [list [expr {([lindex $b 2]-[lindex $b 0])/double($::scale)}] [expr {([lindex $b 3]-[lindex $b 1])/double($::scale)}]]
 }
 
 proc put {name cx cy} {
@@ -57,18 +57,16 @@ proc tracks {sub y0 list} {
         set c [expr {$y+$w/2.0}]
         lappend ::tracklist($sub) $net $w
         set ::track($sub,$net) $c
+        set ::twidth($sub,$net) $w
         set y [expr {$y+$w+0.5}]
     }
     return $y
 }
 
-proc ty {sub net} { return $::track($sub,$net) }
+proc trackname {sub net} { return "$sub,$net" }
 
-# both halves of the vf band are one track
-proc trackname {sub net} {
-    if {$net eq "vf" && $sub ne "T"} { return "L,vf" }
-    return "$sub,$net"
-}
+proc ty {sub net} { return $::track([trackname $sub $net]) }
+proc tw {sub net} { return $::twidth([trackname $sub $net]) }
 
 proc reach {sub net x} {
     set k [trackname $sub $net]
@@ -83,8 +81,7 @@ proc paint_tracks {sub} {
         set k [trackname $sub $net]
         if {![info exists ::extent($k)]} continue
         lassign $::extent($k) a b
-        set c [expr {$k eq "L,vf" ? $::track(L,vf) + 0.4 : [ty $sub $net]}]
-        hwire m3 $c [expr {$a-0.3}] [expr {$b+0.3}] $w
+        hwire m3 [ty $sub $net] [expr {$a-0.3}] [expr {$b+0.3}] $w
     }
 }
 
@@ -100,18 +97,38 @@ proc drop {x y net sub} {
     land $x $net $sub
 }
 
+# a band is a channel between a lower row, hung from rowtop, and an upper row standing on
+# rowbottom. each row has its own tracks, since drops from both rows onto one track collide
+proc band {name rowtop ltracks utracks} {
+    set ::rowtop $rowtop
+    set ::rowmin $rowtop
+    set y [tracks ${name}L [expr {$rowtop + 1.0}] $ltracks]
+    set y [tracks ${name}U $y $utracks]
+    set ::rowbottom [expr {$y + 0.5}]
+    set ::rowmax $::rowbottom
+}
+
+proc span {y0 y1} {
+    set ::rowmin [expr {min($::rowmin, $y0)}]
+    set ::rowmax [expr {max($::rowmax, $y1)}]
+}
+
 # transistor from the kit generator, every strip and the gate taken to the channel
 # dir +1 has the channel above, -1 below; strips alternate between nets a and b
 proc fet {name dev w l nf cx cy dir sub a b g body} {
     set pmos [string match pfet* $dev]
     set guard [expr {$body ne ""}]
-    set size [gen $name $dev w $w l $l nf $nf guard $guard]
-    if {$cy eq "top"} { set cy [expr {$::rowtop - [lindex $size 1]/2.0}] }
-    if {$cy eq "bottom"} { set cy [expr {$::rowbottom + [lindex $size 1]/2.0}] }
+    lassign [gen $name $dev w $w l $l nf $nf guard $guard] sx sy
+    if {$cy eq "top"} { set cy [expr {$::rowtop - $sy/2.0}] }
+    if {$cy eq "bottom"} { set cy [expr {$::rowbottom + $sy/2.0}] }
     if {$cx eq "left"} {
-        set cx [expr {$::cursor - [lindex $size 0]/2.0}]
-        set ::cursor [expr {$::cursor - [lindex $size 0] - $::gap}]
+        set cx [expr {$::cursor - $sx/2.0}]
+        set ::cursor [expr {$::cursor - $sx - $::gap}]
+    } elseif {$cx eq "right"} {
+        set cx [expr {$::cursor + $sx/2.0}]
+        set ::cursor [expr {$::cursor + $sx + $::gap}]
     }
+    span [expr {$cy - $sy/2.0}] [expr {$cy + $sy/2.0}]
     put $name $cx $cy
     set short [expr {$l + 0.29 < 0.48}]
     set pitch [expr {($nf > 1 && $short) ? 0.48 : $l + 0.29}]
@@ -121,6 +138,10 @@ proc fet {name dev w l nf cx cy dir sub a b g body} {
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [expr {$cx + ($i - $nf/2.0)*$pitch}]
         drop $xs $yv [expr {$i % 2 ? $b : $a}] $sub
+    }
+    # strips of one net land side by side, so their pads are merged
+    if {$a eq $b} {
+        hwire m2 [ty $sub $a] [expr {$cx - $nf*$pitch/2.0}] [expr {$cx + $nf*$pitch/2.0}] 0.37
     }
     set po [expr {$pmos ? 0.205 : 0.16}]
     set ph [expr {$short ? 0.145 : $l/2.0 - 0.02}]
@@ -148,6 +169,7 @@ proc res {name dev l cx dir} {
     } else {
         set cy [expr {$::rowbottom + $l/2.0 + 2.3}]
     }
+    span [expr {$cy - $l/2.0 - 2.3}] [expr {$cy + $l/2.0 + 2.3}]
     put $name $cx $cy
     return [list [expr {$cy + $dir*($l/2.0 + 1.0)}] [expr {$cy - $dir*($l/2.0 + 1.0)}]]
 }
@@ -159,6 +181,17 @@ proc hres {name l cx cy} {
     rotate 90
     select clear
     put $name $cx $cy
+}
+
+# a resistor on its side at the cursor, ends taken to the channel
+proc hline {name l cy dir sub left right} {
+    set cx [expr {$::cursor - $l/2.0 - 2.4}]
+    hres $name $l $cx $cy
+    span [expr {$cy - 0.7}] [expr {$cy + 0.7}]
+    drop [expr {$cx - $l/2.0 - 1.0}] $cy $left $sub
+    drop [expr {$cx + $l/2.0 + 1.0}] $cy $right $sub
+    set ::cursor [expr {$cx - $l/2.0 - 2.4 - $::gap}]
+    return $cx
 }
 
 # series segments joined by metal1 at alternate ends, both chain ends at the near end
@@ -175,6 +208,13 @@ proc chain {prefix l n x0 step dir sub nets} {
     }
     drop $x([expr {$n-1}]) $near [lindex $nets end] $sub
     return [list $near $far]
+}
+
+# dummy segment, both heads on metal1 to the net
+proc dummyres {name l x dir sub net} {
+    lassign [res $name res_high_po_0p35 $l $x $dir] near far
+    vwire m1 $x $far $near 0.25
+    drop $x $near $net $sub
 }
 
 # far end of a resistor taken sideways, then to the channel
@@ -210,52 +250,54 @@ proc ntap {x y net sub} {
     drop $x $y $net $sub
 }
 
-# one side of the mirror, drawn with its inner edge at x = 0 and mirrored for nn
+# metal2 between the tracks of one net in one channel
+proc link {x pairs} {
+    set ys {}
+    foreach p $pairs {
+        lassign $p sub net
+        land $x $net $sub
+        lappend ys [ty $sub $net]
+    }
+    vwire m2 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# metal4 between the tracks of one net in several channels
+proc riser {x net subs} {
+    set ys {}
+    foreach sub $subs {
+        via3 $x [ty $sub $net]
+        reach $sub $net $x
+        lappend ys [ty $sub $net]
+    }
+    vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+}
+
+# one side of the mirror, drawn with its inner edge at x = 0 and mirrored for nn.
+# x from 0 to -3.5 holds the links between the halves of a channel, x from -4 to -14
+# the risers between channels, and the rows start at x = -16
 
 load noise_mirror_side -force
-
-set y [tracks L 0 {vss 0.6 out 0.4 vss1 0.6 drain 0.4 rdrain 0.4 fdrain 0.4 fbottom 0.4 rst 0.4 rstb 0.4 gate 0.4 ib 0.4 cg 0.4 fgate 0.4 fcas 0.4}]
-lappend tracklist(L) vf 1.6
-set track(L,vf) [expr {$y+0.4}]
-set track(U,vf) [expr {$y+1.2}]
-set chantop [tracks U [expr {$y+2.1}] {cg 0.4 fgate 0.4 fcas 0.4 ib 0.4 rst 0.4 rstb 0.4 hold 0.4 cglink 0.4 ftop 0.4 ftail 0.4 fdiode 0.4 follow 0.4 vss 0.6}]
-set chantop [expr {$chantop - 0.5}]
-
-# lower and upper tracks of one net joined at the inner edge
-set x -0.5
-foreach net {cg fgate fcas rst rstb ib} {
-    vwire m2 $x [ty L $net] [ty U $net]
-    land $x $net L
-    land $x $net U
-    set x [expr {$x - 0.6}]
-}
-vwire m2 $x [ty L vss] [ty U vss]
-foreach t {{L vss} {L vss1} {U vss}} { land $x [lindex $t 1] [lindex $t 0] }
-
-# nets that continue into the top cell
-foreach t {{L vss} {L vss1} {L out} {L vf} {U vss} {U rst} {U rstb}} { reach {*}$t 0 }
-
-# lower row: fast load switch, cascodes, gate switches, reference cascode, mirror row
-
-set rowtop -1.0
 set gap 2.0
+set rowstart -16.0
 
-set cursor -10.5
+# band 1: mirror row, cascodes and reference switches below; pin, bypass, cascode gate and
+# follower switches above
 
-fet mfastsw nfet_01v8 5 0.15 8 left top 1 L vss1 fbottom rst vss
+band 1 -1.0 {vss 0.6 out 0.4 vssb 0.6 drain 0.4 rdrain 0.4 gate 0.4 ib 0.4 repgate 0.4 fout 0.4 cg 0.4 rst 0.4 vf 0.6} \
+    {vf 0.6 rst 0.4 rstb 0.4 late 0.4 lateb 0.4 follow 0.4 fin 0.4 cglink 0.4 cg 0.4 hold 0.4 ib 0.4 vss 0.6}
 
-fet mcas pfet_01v8 2 0.18 15 left top 1 L drain out cg drain
-fet mfastcas pfet_01v8 2 0.18 60 left top 1 L fdrain out fcas fdrain
-fet mgateswn nfet_01v8 0.5 0.15 1 left top 1 L gate fgate rst vss
-fet mgatesw pfet_01v8 1 0.15 1 left top 1 L gate fgate rstb vf
+set cursor $rowstart
+fet mbankjoin nfet_01v8 5 0.15 1 left top 1 1L out fout rst vss
+fet mcas pfet_01v8 2 0.18 15 left top 1 1L drain out cg drain
+fet mrepoff pfet_01v8 1 0.15 1 left top 1 1L vf repgate rst vf
+fet mrepsw nfet_01v8 2 0.15 1 left top 1 1L repgate gate rst vss
+fet mrefcas pfet_01v8 2 0.18 1 left top 1 1L rdrain gate cg rdrain
 
-fet mrefcas pfet_01v8 2 0.18 1 left top 1 L rdrain gate cg rdrain
-
-# mirror row: fast copy and copy interleaved one to four, reference in the middle, two dummies at each end
+# mirror row: reference in the middle of the copies, two dummies at each end
 set order {D D}
-for {set k 0} {$k < 15} {incr k} { lappend order F F C F F }
+for {set k 0} {$k < 15} {incr k} { lappend order C }
 lappend order R R
-for {set k 0} {$k < 15} {incr k} { lappend order F F C F F }
+for {set k 0} {$k < 15} {incr k} { lappend order C }
 lappend order D D
 set nunits [llength $order]
 set mcy [expr {$rowtop - 2.39}]
@@ -266,123 +308,239 @@ foreach role $order {
     gen unit$k pfet_01v8 w 1 l 0.15 nf 1 guard 0
     put unit$k $xu $mcy
     set yv [expr {$mcy + 0.34}]
-    switch $role {
-        D {
-            drop [expr {$xu-0.22}] $yv vf L
-            rect m1 [expr {$xu-0.335}] [expr {$mcy+0.4}] [expr {$xu-0.105}] [expr {$mcy+0.935}]
-            rect m1 [expr {$xu+0.105}] [expr {$mcy+0.4}] [expr {$xu+0.335}] [expr {$mcy+0.935}]
-            rect m1 [expr {$xu-0.335}] [expr {$mcy+0.705}] [expr {$xu+0.335}] [expr {$mcy+0.935}]
-            rect m1 [expr {$xu-0.185}] [expr {$mcy-0.935}] [expr {$xu+0.185}] [expr {$mcy-0.705}]
-        }
-        default {
-            drop [expr {$xu-0.22}] $yv vf L
-            drop [expr {$xu+0.22}] $yv [dict get {R rdrain C drain F fdrain} $role] L
-            # the unused gate contact is widened to the metal1 minimum area
-            if {$role eq "F"} {
-                rect m1 [expr {$xu-0.145}] [expr {$mcy-1.1}] [expr {$xu+0.145}] [expr {$mcy-0.705}]
-                rect m1 [expr {$xu-0.185}] [expr {$mcy+0.705}] [expr {$xu+0.185}] [expr {$mcy+0.935}]
-            } else {
-                rect m1 [expr {$xu-0.145}] [expr {$mcy+0.705}] [expr {$xu+0.145}] [expr {$mcy+1.1}]
-                rect m1 [expr {$xu-0.185}] [expr {$mcy-0.935}] [expr {$xu+0.185}] [expr {$mcy-0.705}]
-            }
-        }
+    drop [expr {$xu-0.22}] $yv vf 1L
+    if {$role eq "D"} {
+        rect m1 [expr {$xu-0.335}] [expr {$mcy+0.4}] [expr {$xu-0.105}] [expr {$mcy+0.935}]
+        rect m1 [expr {$xu+0.105}] [expr {$mcy+0.4}] [expr {$xu+0.335}] [expr {$mcy+0.935}]
+        rect m1 [expr {$xu-0.335}] [expr {$mcy+0.705}] [expr {$xu+0.335}] [expr {$mcy+0.935}]
+        rect m1 [expr {$xu-0.185}] [expr {$mcy-0.935}] [expr {$xu+0.185}] [expr {$mcy-0.705}]
+    } else {
+        drop [expr {$xu+0.22}] $yv [dict get {R rdrain C drain} $role] 1L
+        # the unused gate contact is widened to the metal1 minimum area
+        rect m1 [expr {$xu-0.145}] [expr {$mcy+0.705}] [expr {$xu+0.145}] [expr {$mcy+1.1}]
+        rect m1 [expr {$xu-0.185}] [expr {$mcy-0.935}] [expr {$xu+0.185}] [expr {$mcy-0.705}]
     }
     incr k
 }
 set xlast [expr {$xfirst - ($nunits-1)}]
-# gate bar above from the outermost copy unit, fast gate bar below
-hwire m1 [expr {$mcy+1.215}] [expr {$xfirst - ($nunits-5) - 0.2}] [expr {$xfirst+0.93}] 0.23
-drop [expr {$xfirst+0.8}] [expr {$mcy+1.215}] gate L
-hwire m1 [expr {$mcy-1.215}] [expr {$xlast-0.93}] [expr {$xfirst-1.8}] 0.23
-vwire m1 [expr {$xlast-0.8}] [expr {$mcy-1.33}] [expr {$mcy+1.76}] 0.26
-drop [expr {$xlast-0.8}] [expr {$mcy+1.6}] fgate L
+hwire m1 [expr {$mcy+1.215}] [expr {$xlast + 1.8}] [expr {$xfirst+0.93}] 0.23
+drop [expr {$xfirst+0.8}] [expr {$mcy+1.215}] gate 1L
 tapring [expr {$xlast-1.6}] [expr {$mcy-2.21}] [expr {$xfirst+1.6}] [expr {$mcy+2.21}]
 rect nwell [expr {$xlast-1.78}] [expr {$mcy-2.39}] [expr {$xfirst+1.78}] [expr {$mcy+2.39}]
 mcon [expr {$xfirst+1.395}] [expr {$mcy+2.005}]
-drop [expr {$xfirst+1.395}] [expr {$mcy+2.005}] vf L
+drop [expr {$xfirst+1.395}] [expr {$mcy+2.005}] vf 1L
+span [expr {$mcy-2.39}] $rowtop
 
-# long resistors lie on their side under the lower row
-
-# fast load, four in parallel
-set x [expr {-6.5 - 41.0}]
-for {set k 0} {$k < 4} {incr k} { hres rfast[expr {$k+1}] 80 $x [expr {-10.5 - $k}] }
-vwire m1 -6.5 -13.66 -10.34 0.26
-drop -6.5 -10.5 out L
-vwire m1 -88.5 -14.95 -10.34 0.26
-hwire m1 -14.8 -88.63 -9.37 0.3
-drop -9.5 -14.8 fbottom L
-
-# shift resistor, in an n-well joined to the mirror row's; both ends rise beside the mirror row
+# shift resistor on its side under the lower row, in an n-well joined to the mirror row's.
+# both ends rise beside the mirror row, the gate end first
+set ys [expr {$rowmin - 2.5}]
 set x [expr {$xfirst - 51.5}]
 for {set k 0} {$k < 10} {incr k} {
-    hres rshift[expr {$k+1}] 100 $x [expr {-16.5 - $k}]
+    hres rshift[expr {$k+1}] 100 $x [expr {$ys - $k}]
     if {$k < 9} {
         set xe [expr {$k % 2 ? $x + 51.0 : $x - 51.0}]
-        vwire m1 $xe [expr {-16.4 - $k}] [expr {-17.6 - $k}] 0.26
+        vwire m1 $xe [expr {$ys + 0.1 - $k}] [expr {$ys - 1.1 - $k}] 0.26
     }
 }
-hwire m1 -16.5 [expr {$x + 50.87}] [expr {$xfirst + 3.03}] 0.32
-drop [expr {$xfirst + 2.9}] -16.5 gate L
-hwire m1 -25.5 [expr {$x + 50.87}] [expr {$xfirst + 2.43}] 0.32
-drop [expr {$xfirst + 2.3}] -25.5 ib L
-rect nwell [expr {$x - 55.5}] -27.0 [expr {$xfirst + 1.55}] -15.5
-rect nwell [expr {$x - 55.5}] -15.5 -95.0 [expr {$mcy - 2.3}]
+hwire m1 $ys [expr {$x + 50.87}] [expr {$xfirst + 2.43}] 0.32
+drop [expr {$xfirst + 2.3}] $ys gate 1L
+hwire m1 [expr {$ys - 9}] [expr {$x + 50.87}] [expr {$xfirst + 3.03}] 0.32
+drop [expr {$xfirst + 2.9}] [expr {$ys - 9}] ib 1L
+rect nwell [expr {$x - 55.5}] [expr {$ys - 12.0}] [expr {$xfirst + 1.55}] [expr {$ys + 1.0}]
+rect nwell [expr {$xlast - 1.78}] [expr {$ys + 0.5}] [expr {$xfirst + 1.55}] [expr {$mcy - 2.3}]
 
-# upper row: bias pin, cascode gate and follower
+# taps along the well's bottom on a metal1 bus to the mirror row's ring, since Magic looks for
+# a tap within its own check area
+set yt [expr {$ys - 10.9}]
+foreach xt [list [expr {$x - 54.0}] [expr {$x - 4.0}] [expr {$x + 46.0}]] {
+    rect nsubdiff [expr {$xt-0.3}] [expr {$yt-0.3}] [expr {$xt+0.3}] [expr {$yt+0.3}]
+    pad nsc $xt $yt 0.17 0.17
+    pad li $xt $yt 0.17 0.45
+    mcon $xt $yt
+}
+set xr [expr {$xfirst + 1.395}]
+hwire m1 $yt [expr {$x - 54.2}] [expr {$xr + 0.13}] 0.26
+via1 $xr $yt
+vwire m2 $xr $yt [expr {$mcy - 2.005}]
+via1 $xr [expr {$mcy - 2.005}]
+mcon $xr [expr {$mcy - 2.005}]
+set sidebottom [expr {$ys - 12.0}]
 
-set rowbottom [expr {$chantop + 1.0}]
-set cursor -4.5
+# the shields run the full length of the output track
+reach 1L out 0
+foreach net {vss vssb} { foreach x $extent(1L,out) { reach 1L $net $x } }
 
-# cascode-gate resistor over an n-well at vf
+# upper row
+set cursor $rowstart
 set x0 [expr {$cursor - 1.5}]
-chain rcg 10 10 $x0 -1.0 -1 U {ib cglink}
-ntap [expr {$x0 - 10.8}] [expr {$rowbottom + 0.6}] vf U
+chain rcg 10 10 $x0 -1.0 -1 1U {ib cglink}
+ntap [expr {$x0 - 10.8}] [expr {$rowbottom + 0.6}] vf 1U
 rect nwell [expr {$x0 + 1.2}] [expr {$rowbottom - 0.3}] [expr {$x0 - 11.4}] [expr {$rowbottom + 10 + 4.9}]
 set cursor [expr {$x0 - 11.4 - $gap}]
 
-fet mcglinkn nfet_01v8 1 0.15 1 left bottom -1 U cglink cg rstb vss
-fet mcglinkp pfet_01v8 2 0.15 1 left bottom -1 U cglink cg rst vf
-fet mcgbypass pfet_01v8 20 12 1 left bottom -1 U vf vf cg vf
-fet mfolcgn nfet_01v8 2 0.15 1 left bottom -1 U follow cg rst vss
-fet mfolcgp pfet_01v8 4 0.15 1 left bottom -1 U follow cg rstb vf
-fet mfolholdn nfet_01v8 2 0.15 1 left bottom -1 U follow hold rst vss
-fet mfolholdp pfet_01v8 4 0.15 1 left bottom -1 U follow hold rstb vf
-fet mfolsw pfet_01v8 2 0.15 1 left bottom -1 U ftop vf rstb vf
+fet mcglinkn nfet_01v8 1 0.15 1 left bottom -1 1U cglink cg rstb vss
+fet mcglinkp pfet_01v8 2 0.15 1 left bottom -1 1U cglink cg rst vf
+fet mcgbypass pfet_01v8 10 12 2 left bottom -1 1U vf vf cg vf
+fet mfolcgn nfet_01v8 2 0.15 1 left bottom -1 1U follow cg late vss
+fet mfolcgp pfet_01v8 4 0.15 1 left bottom -1 1U follow cg lateb vf
+fet mfolholdn nfet_01v8 2 0.15 1 left bottom -1 1U follow hold late vss
+fet mfolholdp pfet_01v8 4 0.15 1 left bottom -1 1U follow hold lateb vf
+fet mholdn nfet_01v8 5 0.15 2 left bottom -1 1U ib hold rstb vss
+fet mholdp pfet_01v8 5 0.15 4 left bottom -1 1U ib hold rst vf
+fet mholdpd pfet_01v8 5 0.15 4 left bottom -1 1U hold hold lateb vf
+fet mbypass pfet_01v8 12 12 4 left bottom -1 1U vf vf hold vf
+fet mfolsensen nfet_01v8 0.5 0.15 1 left bottom -1 1U ib fin late vss
+fet mfolsensep pfet_01v8 1 0.15 1 left bottom -1 1U ib fin lateb vf
+fet mfinoff nfet_01v8 0.5 0.15 1 left bottom -1 1U vss fin lateb vss
 
-set x0 [expr {$cursor - 0.7}]
-lassign [res rfoltail res_high_po_0p35 15 $x0 -1] near far
-drop $x0 $near ftop U
-fardrop $x0 $far [expr {$x0 - 1.0}] ftail U
-set cursor [expr {$x0 - 1.0 - 0.5 - $gap}]
+link -0.5 {{1L vss} {1L vssb} {1U vss}}
+link -1.1 {{1L rst} {1U rst}}
+link -1.7 {{1L cg} {1U cg}}
+link -2.3 {{1L ib} {1U ib}}
+link -2.9 {{1L vf} {1U vf}}
+foreach net {vf rst rstb late lateb vss} { reach 1U $net 0 }
+set top1 $rowmax
 
-fet mfolin pfet_01v8 5 0.5 8 left bottom -1 U ftail fdiode ib ftail
-set xin $cursor
-lassign [fet mfolfb pfet_01v8 5 0.5 8 left bottom -1 U ftail follow follow ftail] x y
-# one well for the pair
-rect nwell [expr {$xin - 1.5}] [expr {$y - 3.595}] [expr {$xin + $gap + 1.5}] [expr {$y + 3.595}]
-fet mfoldiode nfet_01v8 2 2 2 left bottom -1 U vss fdiode fdiode vss
-fet mfolload nfet_01v8 2 2 2 left bottom -1 U vss follow fdiode vss
+# band 2: precharge follower below, servo above
 
-fet mgateoff pfet_01v8 1 0.15 1 left bottom -1 U vf fgate rst vf
-fet mcassw pfet_01v8 1 0.15 1 left bottom -1 U cg fcas rstb vf
-fet mcasswn nfet_01v8 0.5 0.15 1 left bottom -1 U cg fcas rst vss
-fet mcasoff pfet_01v8 1 0.15 1 left bottom -1 U vf fcas rst vf
+band 2 [expr {$top1 + 2.5 + 7.4}] {power 0.4 vdd 0.6 ftop 0.4 ftail 0.4 fd1 0.4 fd2 0.4 fp 0.4 fin 0.4 follow 0.4 vss 0.6} \
+    {vss 0.6 vdd 0.6 power 0.4 rstb 0.4 stop 0.4 stail 0.4 s1d 0.4 s1 0.4 ctl 0.4 sense 0.4 fgate 0.4 mlevel 0.4 level 0.4}
 
-fet mholdn nfet_01v8 5 0.15 2 left bottom -1 U ib hold rstb vss
-fet mholdp pfet_01v8 5 0.15 4 left bottom -1 U ib hold rst vf
-fet mbypass pfet_01v8 12 12 4 left bottom -1 U vf vf hold vf
+set cursor $rowstart
+fet mfolsw pfet_01v8 4 0.15 1 left top 1 2L vdd ftop power vdd
+hline rfoltail 13 [expr {$rowtop - 0.7}] 1 2L ftail ftop
+fet mfolin pfet_01v8 5 0.15 8 left top 1 2L ftail fd1 fin ftail
+fet mfolfb pfet_01v8 5 0.15 8 left top 1 2L ftail fd2 follow ftail
+fet mfold1 nfet_01v8 4 4 4 left top 1 2L vss fd1 fd1 vss
+fet mfold2 nfet_01v8 4 4 4 left top 1 2L vss fd2 fd2 vss
+fet mfolsink nfet_01v8 4 4 4 left top 1 2L vss follow fd1 vss
+fet mfolturn nfet_01v8 4 4 4 left top 1 2L vss fp fd2 vss
+fet mfolpd pfet_01v8 5 1 16 left top 1 2L vdd fp fp vdd
+fet mfolsrc pfet_01v8 5 1 16 left top 1 2L vdd follow fp vdd
+if {$rowmin < $top1 + 2.0} { error "band 2 lower row too tall" }
 
-# the shields run the full length of the output track
-foreach net {vss vss1} { foreach x $extent(L,out) { reach L $net $x } }
-paint_tracks L
-paint_tracks U
+set cursor $rowstart
+fet mservosw pfet_01v8 2 0.5 1 left bottom -1 2U vdd stop power vdd
+fet mservokeep nfet_01v8 0.42 0.15 1 left bottom -1 2U vss stail power vss
+fet mservop pfet_01v8 5 0.5 4 left bottom -1 2U stail s1d mlevel stail
+fet mservon pfet_01v8 5 0.5 4 left bottom -1 2U stail s1 level stail
+fet mservod nfet_01v8 4 4 1 left bottom -1 2U vss s1d s1d vss
+fet mservom nfet_01v8 4 4 1 left bottom -1 2U vss s1 s1d vss
+fet mservo2 nfet_01v8 4 4 4 left bottom -1 2U vss ctl s1 vss
+fet mctloff nfet_01v8 0.5 0.15 1 left bottom -1 2U vss ctl rstb vss
+fet mconvert nfet_01v8 4 1 2 left bottom -1 2U sense fgate ctl vss
+set x0 [expr {$cursor - 0.5}]
+chain senseload 20 4 $x0 -1.0 -1 2U {sense vss}
+set cursor [expr {$x0 - 3.0 - 0.5 - $gap}]
 
-select top cell
-set sidebox [box values]
-select clear
-set sidetop [expr {[lindex $sidebox 3]/$scale}]
+# servo resistors on their sides, one over the other with their stop ends joined, and the
+# miller capacitors over them
+set ytail [expr {$rowbottom + 0.7}]
+set yload [expr {$rowbottom + 2.2}]
+set xstop [expr {$cursor - 1.0}]
+set xt [expr {$xstop - 95/2.0 - 1.0}]
+set xl [expr {$xstop - 47/2.0 - 1.0}]
+hres rservotail 95 $xt $ytail
+hres rservoload 47 $xl $yload
+span $ytail [expr {$yload + 0.7}]
+vwire m1 $xstop $ytail $yload 0.26
+drop $xstop $ytail stop 2U
+drop [expr {$xt - 95/2.0 - 1.0}] $ytail stail 2U
+drop [expr {$xl - 47/2.0 - 1.0}] $yload ctl 2U
+set capy [expr {$yload + 2.0 + 11.2}]
+foreach name {cservo1 cservo2} xc [list [expr {$xstop - 14.0}] [expr {$xstop - 42.0}]] {
+    gen $name cap_mim_m3_1 w 22 l 22
+    put $name $xc $capy
+    span [expr {$capy - 11.2}] [expr {$capy + 11.2}]
+    set xtop [expr {$xc - 4.0}]
+    vwire m4 $xtop [ty 2U ctl] [expr {$capy - 10.0}] 0.4
+    via3 $xtop [ty 2U ctl]
+    reach 2U ctl $xtop
+    set xbot [expr {$xc + 11.67}]
+    vwire m4 $xbot [ty 2U s1] [expr {$capy - 10.0}] 0.48
+    via3 $xbot [ty 2U s1]
+    reach 2U s1 $xbot
+}
 
-# top cell: two sides about x = 0, load resistors between them, supply filter above
+link -0.5 {{2L vdd} {2U vdd}}
+link -1.1 {{2L power} {2U power}}
+link -1.7 {{2L vss} {2U vss}}
+foreach t {{2L vdd} {2L power} {2L vss} {2U vdd} {2U power} {2U rstb}} { reach {*}$t 0 }
+set top2 $rowmax
+
+# band 3: reset bank in two rows of 465 units
+
+band 3 [expr {$top2 + 2.5 + 4.3}] {bdrain 0.4 fgate 0.4 rst 0.4 supply 0.6} {supply 0.6 bout 0.4 rst 0.4 fgate 0.4 bdrain 0.4}
+
+set cursor $rowstart
+fet mbank1 pfet_01v8 1 0.15 465 left top 1 3L supply bdrain fgate supply
+fet mbankkeep pfet_01v8 0.42 0.15 1 left top 1 3L supply bdrain rst supply
+fet mfgateoff pfet_01v8 2 0.15 1 left top 1 3L supply fgate rst supply
+if {$rowmin < $top2 + 2.0} { error "band 3 lower row too tall" }
+
+set cursor $rowstart
+fet mbank2 pfet_01v8 1 0.15 465 left bottom -1 3U supply bdrain fgate supply
+fet mboutkeep pfet_01v8 0.42 0.15 1 left bottom -1 3U supply bout rst supply
+link -0.5 {{3L supply} {3U supply}}
+foreach t {{3L rst} {3L supply} {3U rst}} { reach {*}$t 0 }
+set top3 $rowmax
+
+# band 4: the bank's cascodes below; replica, master and bank-gate diode above
+
+band 4 [expr {$top3 + 2.5 + 7.3}] {bdrain 0.4 bout 0.4 fout 0.4 fcas 0.4 rst 0.4 vss 0.6} \
+    {vss 0.6 vdd 0.6 supply 0.6 rst 0.4 fcas 0.4 cg 0.4 repgate 0.4 repdrain 0.4 level 0.4 mdrain 0.4 mlevel 0.4 gdrain 0.4 fgate 0.4}
+
+set cursor $rowstart
+fet mbankcas pfet_01v8 2 0.18 465 left top 1 4L bdrain bout fcas bdrain
+fet mbanksw nfet_01v8 5 0.15 4 left top 1 4L fout bout rst vss
+if {$rowmin < $top3 + 2.0} { error "band 4 lower row too tall" }
+
+set cursor $rowstart
+fet mrep pfet_01v8 1 0.15 30 left bottom -1 4U supply repdrain repgate supply
+fet mrepcas pfet_01v8 2 0.18 15 left bottom -1 4U repdrain level fcas repdrain
+fet mmaster pfet_01v8 1 0.15 30 left bottom -1 4U supply mdrain fgate supply
+fet mmastercas pfet_01v8 2 0.18 15 left bottom -1 4U mdrain mlevel fcas mdrain
+fet mfgate pfet_01v8 1 0.15 30 left bottom -1 4U supply gdrain fgate supply
+fet mfgatecas pfet_01v8 2 0.18 15 left bottom -1 4U gdrain fgate fcas gdrain
+fet mfcasoff pfet_01v8 1 0.15 1 left bottom -1 4U vdd fcas rst vdd
+fet mfcassw nfet_01v8 1 0.15 1 left bottom -1 4U cg fcas rst vss
+link -0.5 {{4L vss} {4U vss}}
+foreach t {{4L rst} {4L vss} {4U vdd} {4U supply} {4U rst}} { reach {*}$t 0 }
+set top4 $rowmax
+
+# band 5: copies of r_n, the replica's and the master's in the middle of the bank's
+
+band 5 [expr {$top4 + 2.5 + 24.5}] {level 0.4 mlevel 0.4 fout 0.4 vss 0.6} {}
+set x [expr {$rowstart - 0.5}]
+dummyres loaddl 20 $x 1 5L vss
+set x [expr {$x - 1.0}]
+for {set k 1} {$k <= 33} {incr k} {
+    set net [expr {$k == 16 ? "level" : ($k == 17 ? "mlevel" : "fout")}]
+    chain load${k}_ 20 4 $x -1.0 1 5L [list $net vss]
+    set x [expr {$x - 4.0}]
+}
+dummyres loaddr 20 $x 1 5L vss
+reach 5L vss 0
+if {$rowmin < $top4 + 2.0} { error "band 5 row too tall" }
+set sidetop [expr {$rowbottom - 1.0}]
+
+# risers between the channels
+riser -4.0 follow {1U 2L}
+riser -5.0 fin {1U 2L}
+riser -6.0 cg {1U 4U}
+riser -7.0 repgate {1L 4U}
+riser -8.0 fout {1L 4L 5L}
+riser -9.0 fgate {2U 3L 3U 4U}
+riser -10.0 level {2U 4U 5L}
+riser -11.0 mlevel {2U 4U 5L}
+riser -12.0 bdrain {3L 3U 4L}
+riser -13.0 bout {3U 4L}
+riser -14.0 fcas {4L 4U}
+
+foreach sub {1L 1U 2L 2U 3L 3U 4L 4U 5L} { paint_tracks $sub }
+
+# top cell: two sides about x = 0, load resistors between them, reset logic, ladder and
+# supply filter above
 
 load noise_mirror -force
 set half 7.0
@@ -396,20 +554,21 @@ identify xb
 select clear
 
 # tracks shared by the two sides
-foreach t {{L vss} {L vss1} {U vss}} { hwire m3 [ty {*}$t] -$half $half 0.6 }
-foreach net {rst rstb} { hwire m3 [ty U $net] -$half $half 0.4 }
-hwire m3 [expr {[ty L vf]+0.4}] -$half $half 1.6
-hwire m3 [ty L out] -$half -3.2 0.4
-hwire m3 [ty L out] 2.2 $half 0.4
+set shared {{1L vss} {1L vssb} {1U vf} {1U rst} {1U rstb} {1U late} {1U lateb} {1U vss}
+    {2L vdd} {2L power} {2L vss} {2U vdd} {2U power} {2U rstb}
+    {3L rst} {3L supply} {3U rst} {4L rst} {4L vss} {4U vdd} {4U supply} {4U rst} {5L vss}}
+foreach t $shared { hwire m3 [ty {*}$t] -$half $half [tw {*}$t] }
+hwire m3 [ty 1L out] -$half -2.2 0.4
+hwire m3 [ty 1L out] 2.2 $half 0.4
 
 # load resistors of both sides in one row, common centroid, dummies at the ends
 set rowtop -1.0
 foreach {name x} {a1 -3.5 a2 -0.5 a3 0.5 a4 3.5 b1 2.5 b2 1.5 b3 -1.5 b4 -2.5 dl -4.5 dr 4.5} {
     lassign [res rload_$name res_high_po_0p35 20 $x 1] near far
 }
-drop -3.5 $near out L
-drop 2.5 $near out L
-foreach x {-2.5 3.5 -4.5 4.5} { drop $x $near vss L }
+drop -3.5 $near out 1L
+drop 2.5 $near out 1L
+foreach x {-2.5 3.5 -4.5 4.5} { drop $x $near vss 1L }
 foreach x {-4.5 4.5} { vwire m1 $x $far $near 0.25 }
 
 # crossing links on metal2, adjacent ones on metal1
@@ -425,36 +584,66 @@ hwire m2 $near -1.5 1.5 0.32
 hwire m1 $far 1.37 2.63 0.32
 hwire m1 $far -2.63 -1.37 0.32
 
-# filter row and its channel
-set rowtop [expr {$sidetop + 20.0}]
+# reset logic, joins, ladder and filter resistors under the filter's channel; the middle
+# is left to the risers
+set rowtop [expr {$sidetop + 2.5 + 14.0}]
 set edge 249.6
-set chantop [tracks T [expr {$rowtop + 1.0}] {vss 0.6 rst 0.4 rstb 0.4 ffilter 0.4 vdd 0.6 vmid 0.4 vf 0.6}]
+set chantop [tracks T [expr {$rowtop + 1.0}] {vss 0.6 rst 0.4 rstb 0.4 power 0.4 late 0.4 lateb 0.4 ladder 0.4 ladder1 0.4 supply 0.6 vmid 0.4 vf 0.6 vdd 0.6}]
 foreach {net w} $tracklist(T) { reach T $net -$edge; reach T $net $edge }
 paint_tracks T
 
-# risers from the sides' channel
-foreach {net x} {vf -3.0 vss -1.0 rst 1.0 rstb 3.0} {
-    set y0 [ty U $net]
-    via3 $x $y0
-    via3 $x [ty T $net]
-    vwire m4 $x $y0 [ty T $net] 0.4
-}
+set cursor 6.0
+fet minvn nfet_01v8 0.5 0.15 1 right top 1 T vss rstb rst vss
+fet minvp pfet_01v8 1 0.15 1 right top 1 T vf rstb rst vf
+fet mpowern nfet_01v8 0.5 0.15 1 right top 1 T vss power rst vss
+fet mpowerp pfet_01v8 0.42 4 1 right top 1 T vdd power rst vdd
+fet mlaten nfet_01v8 0.5 0.15 1 right top 1 T vss late power vss
+fet mlatep pfet_01v8 1 0.15 1 right top 1 T vf late power vf
+fet mlatebn nfet_01v8 0.5 0.15 1 right top 1 T vss lateb late vss
+fet mlatebp pfet_01v8 1 0.15 1 right top 1 T vf lateb late vf
+fet mladdern nfet_01v8 1 0.15 2 right top 1 T vss ladder rst vss
+fet mladderp pfet_01v8 2 0.15 2 right top 1 T vdd ladder rst vdd
+fet mjoinvfn nfet_01v8 5 0.15 20 right top 1 T vf supply rst vss
+fet mjoinvf pfet_01v8 5 0.15 20 right top 1 T vf supply ladder vdd
 
-set cursor 30.0
-foreach {name dev l near far xs} {
-    rfilter1 res_high_po_0p35 9 vdd vmid 1.0
-    rfilter2 res_high_po_0p35 9 vf vmid 1.0
-    rfilterfast res_high_po_1p41 12 vdd ffilter 1.5
-} {
-    set x0 [expr {$cursor - 1.0}]
-    lassign [res $name $dev $l $x0 1] yn yf
-    drop $x0 $yn $near T
-    fardrop $x0 $yf [expr {$x0 - $xs}] $far T
-    set cursor [expr {$x0 - $xs - 0.5 - $gap}]
+# ladder units in parallel, near ends on one bar and far ends on another
+proc ladder {prefix x0 step top bottom} {
+    for {set k 0} {$k < 32} {incr k} {
+        lassign [res $prefix[expr {$k+1}] res_high_po_0p35 9 [expr {$x0 + $k*$step}] 1] near far
+    }
+    set x1 [expr {$x0 + 31*$step}]
+    hwire m1 $near [expr {min($x0,$x1)-0.13}] [expr {max($x0,$x1)+0.13}] 0.32
+    drop $x0 $near $top T
+    set xs [expr {$x1 + ($step > 0 ? 1.0 : -1.0)}]
+    hwire m1 $far [expr {min($x0,$xs)-0.13}] [expr {max($x0,$xs)+0.13}] 0.32
+    drop $xs $far $bottom T
+    return [expr {$xs + ($step > 0 ? 1.0 : -1.0)}]
 }
-fet mfiltersw pfet_01v8 5 0.15 8 left top 1 T ffilter vf rstb vdd
-fet minvp pfet_01v8 1 0.15 1 left top 1 T vf rstb rst vf
-fet minvn nfet_01v8 0.5 0.15 1 left top 1 T vss rstb rst vss
+set cursor [expr {[ladder runitb [expr {$cursor + 0.5}] 1.0 ladder1 supply] + $gap}]
+set x0 [expr {$cursor + 0.5}]
+lassign [res rfilter2 res_high_po_0p35 9 $x0 1] yn yf
+drop $x0 $yn vf T
+fardrop $x0 $yf [expr {$x0 + 1.0}] vmid T
+
+set cursor -6.0
+fet mjoinmidn nfet_01v8 5 0.15 20 left top 1 T vmid ladder1 rst vss
+fet mjoinmid pfet_01v8 5 0.15 20 left top 1 T vmid ladder1 ladder vdd
+set cursor [expr {[ladder runita [expr {$cursor - 0.5}] -1.0 vdd ladder1] - $gap}]
+set x0 [expr {$cursor - 0.5}]
+lassign [res rfilter1 res_high_po_0p35 9 $x0 1] yn yf
+drop $x0 $yn vdd T
+fardrop $x0 $yf [expr {$x0 - 1.0}] vmid T
+
+# risers from the filter's channel to the sides' shared tracks
+riser 0.0 vss {T 5L 4L 2L 1U}
+riser -1.0 vf {T 1U}
+riser 1.0 rst {T 4L 4U 3L 3U 1U}
+riser -2.0 rstb {T 2U 1U}
+riser 2.0 late {T 1U}
+riser -3.0 lateb {T 1U}
+riser 3.0 power {T 2L 2U}
+riser -4.0 vdd {T 4U 2L 2U}
+riser 4.0 supply {T 4U 3L}
 
 # filter capacitors in three columns, each with its gate bus (metal4) and vss bus (metal2) on the side it faces
 set dh [expr {8*20.29/2.0 + 0.145}]
@@ -494,8 +683,9 @@ foreach x [array names bus] {
     }
 }
 
-# ports
+# ports, each over metal of the top cell
 proc port_label {name x y layer} {
+    pad $layer $x $y 0.4 0.4
     box [um [expr {$x-0.1}]] [um [expr {$y-0.1}]] [um [expr {$x+0.1}]] [um [expr {$y+0.1}]]
     label $name c $layer
     port make
@@ -503,11 +693,11 @@ proc port_label {name x y layer} {
 port_label vdd 0 [ty T vdd] metal3
 port_label vss 0 [ty T vss] metal3
 port_label rst 0 [ty T rst] metal3
-port_label np -5.0 [ty L out] metal3
-port_label nn 5.0 [ty L out] metal3
-set x [expr {[lindex $extent(U,ib) 0] - 0.1}]
-port_label ib_a [expr {$x - $half}] [ty U ib] metal3
-port_label ib_b [expr {$half - $x}] [ty U ib] metal3
+port_label np -5.0 [ty 1L out] metal3
+port_label nn 5.0 [ty 1L out] metal3
+set x [expr {[lindex $extent(1U,ib) 0] - 0.1}]
+port_label ib_a [expr {$x - $half}] [ty 1U ib] metal3
+port_label ib_b [expr {$half - $x}] [ty 1U ib] metal3
 
 gds write build/gds/noise_mirror.gds
 quit -noprompt
