@@ -273,18 +273,19 @@ proc riser {x net subs} {
 }
 
 # one side of the mirror, drawn with its inner edge at x = 0 and mirrored for nn.
-# x from 0 to -3.5 holds the links between the halves of a channel, x from -4 to -14
-# the risers between channels, and the rows start at x = -16
+# x from 0 to -3 holds the links between the halves of a channel, x from -4 to -21
+# the risers between channels, and the rows start at x = -23. the cascode gate rises
+# innermost, so that only the quiet shared tracks cross it
 
 load noise_mirror_side -force
 set gap 2.0
-set rowstart -16.0
+set rowstart -23.0
 
 # band 1: mirror row, cascodes and reference switches below; pin, bypass, cascode gate and
 # follower switches above
 
 band 1 -1.0 {vss 0.6 out 0.4 vssb 0.6 drain 0.4 rdrain 0.4 gate 0.4 ib 0.4 repgate 0.4 fout 0.4 cg 0.4 rst 0.4 vf 0.6} \
-    {vf 0.6 rst 0.4 rstb 0.4 late 0.4 lateb 0.4 follow 0.4 fin 0.4 cglink 0.4 cg 0.4 hold 0.4 ib 0.4 vss 0.6}
+    {vf 0.6 rst 0.4 rstb 0.4 late 0.4 lateb 0.4 follow 0.4 fin 0.4 vssb 0.6 cglink 0.4 ib 0.4 cg 0.4 hold 0.4 vss 0.6}
 
 set cursor $rowstart
 fet mbankjoin nfet_01v8 5 0.15 1 left top 1 1L out fout rst vss
@@ -393,7 +394,10 @@ fet mfolsensen nfet_01v8 0.5 0.15 1 left bottom -1 1U ib fin late vss
 fet mfolsensep pfet_01v8 1 0.15 1 left bottom -1 1U ib fin lateb vf
 fet mfinoff nfet_01v8 0.5 0.15 1 left bottom -1 1U vss fin lateb vss
 
-link -0.5 {{1L vss} {1L vssb} {1U vss}}
+# the pin, hold and cascode-gate tracks lie next to the upper row, so that their drops stay short
+# beside the follower's output, and a shield separates them from the switch and follower tracks
+foreach net {cglink ib cg hold} { foreach x $extent(1U,$net) { reach 1U vssb $x } }
+link -0.5 {{1L vss} {1L vssb} {1U vssb} {1U vss}}
 link -1.1 {{1L rst} {1U rst}}
 link -1.7 {{1L cg} {1U cg}}
 link -2.3 {{1L ib} {1U ib}}
@@ -462,10 +466,9 @@ foreach name {cservo1 cservo2} xc [list [expr {$xstop - 14.0}] [expr {$xstop - 4
     reach 2U s1 $xbot
 }
 
-link -0.5 {{2L vdd} {2U vdd}}
-link -1.1 {{2L power} {2U power}}
 link -1.7 {{2L vss} {2U vss}}
-foreach t {{2L vdd} {2L power} {2L vss} {2U vdd} {2U power} {2U rstb}} { reach {*}$t 0 }
+foreach t {{2L vss} {2U rstb}} { reach {*}$t 0 }
+foreach t {{2L power} {2U power}} { reach {*}$t -21.0 }
 set top2 $rowmax
 
 # band 3: reset bank in two rows of 465 units
@@ -481,30 +484,31 @@ if {$rowmin < $top2 + 2.0} { error "band 3 lower row too tall" }
 set cursor $rowstart
 fet mbank2 pfet_01v8 1 0.15 465 left bottom -1 3U supply bdrain fgate supply
 fet mboutkeep pfet_01v8 0.42 0.15 1 left bottom -1 3U supply bout rst supply
-link -0.5 {{3L supply} {3U supply}}
-foreach t {{3L rst} {3L supply} {3U rst}} { reach {*}$t 0 }
+foreach t {{3L rst} {3U rst}} { reach {*}$t 0 }
 set top3 $rowmax
 
 # band 4: the bank's cascodes below; replica, master and bank-gate diode above
 
-band 4 [expr {$top3 + 2.5 + 7.3}] {bdrain 0.4 bout 0.4 fout 0.4 fcas 0.4 rst 0.4 vss 0.6} \
-    {vss 0.6 vdd 0.6 supply 0.6 rst 0.4 fcas 0.4 cg 0.4 repgate 0.4 repdrain 0.4 level 0.4 mdrain 0.4 mlevel 0.4 gdrain 0.4 fgate 0.4}
+band 4 [expr {$top3 + 2.5 + 7.3}] {cg 0.4 vssc 0.6 bdrain 0.4 bout 0.4 fout 0.4 fcas 0.4 rst 0.4 vss 0.6} \
+    {vss 0.6 vdd 0.6 supply 0.6 rst 0.4 fcas 0.4 repgate 0.4 repdrain 0.4 level 0.4 mdrain 0.4 mlevel 0.4 gdrain 0.4 fgate 0.4}
 
+# the cascode-gate switch stands among the risers, so that cg ends on a short track beside a
+# shield that no supply riser crosses, and its own strip is the one nearer the riser
+fet mfcassw nfet_01v8 1 0.15 1 -6.5 top 1 4L fcas cg rst vss
 set cursor $rowstart
 fet mbankcas pfet_01v8 2 0.18 465 left top 1 4L bdrain bout fcas bdrain
 fet mbanksw nfet_01v8 5 0.15 4 left top 1 4L fout bout rst vss
 if {$rowmin < $top3 + 2.0} { error "band 4 lower row too tall" }
 
 set cursor $rowstart
+fet mfcasoff pfet_01v8 1 0.15 1 left bottom -1 4U vdd fcas rst vdd
 fet mrep pfet_01v8 1 0.15 30 left bottom -1 4U supply repdrain repgate supply
 fet mrepcas pfet_01v8 2 0.18 15 left bottom -1 4U repdrain level fcas repdrain
 fet mmaster pfet_01v8 1 0.15 30 left bottom -1 4U supply mdrain fgate supply
 fet mmastercas pfet_01v8 2 0.18 15 left bottom -1 4U mdrain mlevel fcas mdrain
 fet mfgate pfet_01v8 1 0.15 30 left bottom -1 4U supply gdrain fgate supply
 fet mfgatecas pfet_01v8 2 0.18 15 left bottom -1 4U gdrain fgate fcas gdrain
-fet mfcasoff pfet_01v8 1 0.15 1 left bottom -1 4U vdd fcas rst vdd
-fet mfcassw nfet_01v8 1 0.15 1 left bottom -1 4U cg fcas rst vss
-link -0.5 {{4L vss} {4U vss}}
+link -0.5 {{4L vssc} {4L vss} {4U vss}}
 foreach t {{4L rst} {4L vss} {4U vdd} {4U supply} {4U rst}} { reach {*}$t 0 }
 set top4 $rowmax
 
@@ -525,17 +529,19 @@ if {$rowmin < $top4 + 2.0} { error "band 5 row too tall" }
 set sidetop [expr {$rowbottom - 1.0}]
 
 # risers between the channels
-riser -4.0 follow {1U 2L}
+riser -4.0 cg {1U 4L}
 riser -5.0 fin {1U 2L}
-riser -6.0 cg {1U 4U}
-riser -7.0 repgate {1L 4U}
-riser -8.0 fout {1L 4L 5L}
-riser -9.0 fgate {2U 3L 3U 4U}
-riser -10.0 level {2U 4U 5L}
-riser -11.0 mlevel {2U 4U 5L}
-riser -12.0 bdrain {3L 3U 4L}
-riser -13.0 bout {3U 4L}
-riser -14.0 fcas {4L 4U}
+riser -6.0 follow {1U 2L}
+riser -11.0 repgate {1L 4U}
+riser -12.0 fout {1L 4L 5L}
+riser -13.0 fgate {2U 3L 3U 4U}
+riser -14.0 level {2U 4U 5L}
+riser -15.0 mlevel {2U 4U 5L}
+riser -16.0 bdrain {3L 3U 4L}
+riser -17.0 bout {3U 4L}
+riser -18.0 fcas {4L 4U}
+riser -19.0 supply {3L 3U 4U}
+riser -20.0 vdd {2L 2U 4U}
 
 foreach sub {1L 1U 2L 2U 3L 3U 4L 4U 5L} { paint_tracks $sub }
 
@@ -555,8 +561,7 @@ select clear
 
 # tracks shared by the two sides
 set shared {{1L vss} {1L vssb} {1U vf} {1U rst} {1U rstb} {1U late} {1U lateb} {1U vss}
-    {2L vdd} {2L power} {2L vss} {2U vdd} {2U power} {2U rstb}
-    {3L rst} {3L supply} {3U rst} {4L rst} {4L vss} {4U vdd} {4U supply} {4U rst} {5L vss}}
+    {2L vss} {2U rstb} {3L rst} {3U rst} {4L rst} {4L vss} {4U vdd} {4U supply} {4U rst} {5L vss}}
 foreach t $shared { hwire m3 [ty {*}$t] -$half $half [tw {*}$t] }
 hwire m3 [ty 1L out] -$half -2.2 0.4
 hwire m3 [ty 1L out] 2.2 $half 0.4
@@ -641,9 +646,11 @@ riser 1.0 rst {T 4L 4U 3L 3U 1U}
 riser -2.0 rstb {T 2U 1U}
 riser 2.0 late {T 1U}
 riser -3.0 lateb {T 1U}
-riser 3.0 power {T 2L 2U}
-riser -4.0 vdd {T 4U 2L 2U}
-riser 4.0 supply {T 4U 3L}
+riser -4.0 vdd {T 4U}
+riser 4.0 supply {T 4U}
+
+# the power signal enters band 2 beside the rows, away from the cascode gate's riser
+foreach x [list [expr {-$half - 21.0}] [expr {$half + 21.0}]] { riser $x power {T 2L 2U} }
 
 # filter capacitors in three columns, each with its gate bus (metal4) and vss bus (metal2) on the side it faces
 set dh [expr {8*20.29/2.0 + 0.145}]
