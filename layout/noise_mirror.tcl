@@ -639,15 +639,16 @@ lassign [res rfilter1 res_high_po_0p35 9 $x0 1] yn yf
 drop $x0 $yn vdd T
 fardrop $x0 $yf [expr {$x0 - 1.0}] vmid T
 
-# risers from the filter's channel to the sides' shared tracks
-riser 0.0 vss {T 5L 4L 2L 1U}
-riser -1.0 vf {T 1U}
-riser 1.0 rst {T 4L 4U 3L 3U 1U}
-riser -2.0 rstb {T 2U 1U}
-riser 2.0 late {T 1U}
-riser -3.0 lateb {T 1U}
-riser -4.0 vdd {T 4U}
-riser 4.0 supply {T 4U}
+# risers from the filter's channel to the sides' shared tracks, in mirrored pairs, since
+# Magic finds coupling between risers several um apart. the supplies rise in the middle and
+# vss next to the sides
+foreach {x net subs} {
+    0.4 vdd {T 4U}  1.2 supply {T 4U}  2.0 rst {T 4L 4U 3L 3U 1U}  2.8 late {T 1U}
+    3.6 rstb {T 2U 1U}  4.4 lateb {T 1U}  5.2 vf {T 1U}  6.0 vss {T 5L 4L 2L 1U}
+} {
+    riser -$x $net $subs
+    riser $x $net $subs
+}
 
 # the power signal enters band 2 beside the rows, away from the cascode gate's riser
 foreach x [list [expr {-$half - 21.0}] [expr {$half + 21.0}]] { riser $x power {T 2L 2U} }
