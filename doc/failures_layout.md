@@ -128,3 +128,97 @@ are different draws and a single sample cannot be compared across them.
 
 The cell is 15,926 um2 with 1,659 fF of wiring (`signoff run signoff/noise_amp.toml --only
 drc,lvs,pex`), and passes DRC in both decks and LVS with 66 devices.
+
+## noise_mirror, reset ladder and servo-held bank
+
+The cell was redrawn for the schematic of 91d2d37. The two sides are mirror images about the
+middle of the cell, and each is built as five bands, a channel of metal3 tracks with a row of
+devices under it and one over it:
+
+| band | row under the channel | row over the channel |
+|---|---|---|
+| 1 | mirror row (reference between the copies, two dummies at each end), output and reference cascodes, replica-gate switches, bank join | pin switches and hold dummy, pin bypass, cascode-gate resistor, link switches and bypass, follower switches |
+| 2 | precharge follower | servo, its two capacitors, converter and sense load |
+| 3 | first half of the bank | second half of the bank |
+| 4 | bank cascodes, cascode-gate switch | replica, master and bank-gate diode with their cascodes |
+| 5 | the 33 copies of R_n, the replica's and the master's in the middle | |
+
+The shift resistor lies on its side under the mirror row in the vf well, and the two R_n of the
+outputs stand in one common-centroid row between the sides. Reset logic, joins, ladder units and
+filter resistors sit under the filter's channel, with the filter capacitors on top as before.
+Nets that several bands share rise on metal4 between the sides or just inside each side's inner
+edge.
+
+- **Generator sizes rounded down (nwell.2a, m2.2).** `gen` divided two integers, so every
+  bounding box was floored to whole microns and neighbours were placed up to 0.9 um closer than
+  the 2 um gap. The script of the earlier cell had the same division. Sizes are divided as
+  doubles.
+- **Untapped well (Magic nwell.4).** The well under the shift resistor reached the mirror row's
+  tap ring only through a bridge 100 um from its far end, beyond the area in which Magic looks for
+  a tap. Three taps along the well's bottom are tied to the ring by a metal1 bus.
+- **Drops of two rows on one track (m2.2, via2.2).** The vf track was shared by the rows above and
+  below its channel, and drops from the two rows landed 0.005 um apart. Each row has its own
+  tracks, joined at the inner edge.
+- **Pads of a shorted device (m2.2).** The hold dummy has hold on every strip, and its via2 pads
+  lay 0.11 um apart on one track. Strips of one net are merged by a metal2 bar.
+- **Supply coupling onto the cascode gate and the pin.** With the first layout (6d4ed0a, run with
+  the cascode-gate switch already moved to the start of its row, uncommitted) the mirror path of
+  the supply rejection fell from 67.5 dB to 48.5 dB, worst of 20 samples at tt
+  (`signoff sim benches/blocks.toml psrr_split --samples 20`, schematic against a copy with the
+  mirror extracted). Without mismatch the common mode of np and nn followed the supply at
+  -62.5 dB against -78.2 dB on the schematic, because cg and the pin no longer followed vf
+  (-52.8 and -61.0 dB of difference against -89.1 and -86.8 dB). Removing groups of extracted
+  capacitors from a copy of that deck showed the aggressors. cg ran about 100 um beside fcas,
+  which sits at vdd outside reset (8.9 fF), its riser crossed the supply tracks of bands 2 to 4,
+  and the
+  follower's output, which floats at about -9 dB of the supply outside reset on the schematic
+  too, reached cg and hold through the transmission gates. The cascode-gate switch now stands
+  among the risers, cg rises innermost and ends on a short track behind a shield, vdd, power and
+  supply enter bands 2 and 3 beside the rows so that the cg riser crosses only quiet tracks, and
+  the pin, hold and cg tracks lie next to their row behind a shield (5f2897e). This gave
+  -66.4 dB. A single lateb riser between the sides then coupled 1.25 fF onto one side's cg riser
+  8 um away, so the risers between the sides are drawn in mirrored pairs (430553c).
+- **Follower output (open).** The transmission gates' own source and drain metal still couple the
+  floating follower output onto hold and cg by 1.7 and 2.0 fF a side. Removing only those
+  capacitors takes the common mode of np from -66.4 to -74.6 dB. A keeper that holds the follower
+  output at vf outside reset would remove the aggressor, which is a change to the schematic.
+- **Resistor model of the extraction.** Magic writes every resistor as
+  sky130_fd_pr__res_high_po_0p35, whose model has neither a temperature coefficient nor a process
+  corner, so the extracted netlists keep their resistors near the typical value at ss_cold and
+  ff_hot. The mirror's current then differs from the schematic's by -6.5 % at ss_cold and +4.0 %
+  at ff_hot, and so does the np density. The figures below give the density both ways.
+
+Figures of 430553c. The extracted columns simulate the mirror extracted and every other cell as
+its schematic, from copies of signoff/trng.toml and benches/blocks.toml under build/ whose cell
+list holds noise_mirror alone (`signoff sim COPY BENCH --corner C`); the density comes from
+`signoff sim signoff/noise_mirror.toml mirror_density`, and the last density column from a copy
+whose extracted netlist has its resistors written as the schematic's model. The psrr samples draw
+their mismatch per device instance, so the extracted and schematic samples are different draws.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| np density at 1 MHz, schematic | at least 225 nV/rtHz | 242.8 | 273.3 | 228.5 |
+| the same, extracted | | 242.0 | 254.6 | 236.6 |
+| the same, extracted with the schematic's resistor model | | 242.0 | 272.6 | 227.5 |
+| supply rejection, worst of 20, schematic | at least 40 dB | 54.4 | 51.5 | 54.6 |
+| the same, mirror extracted | | 53.1 | 45.6 | 49.8 |
+| the same, first layout (variant of 6d4ed0a) | | 47.1 | 46.7 | 45.4 |
+| the same, mirror and noise_amp_core extracted | | 44.3 | 40.3 | 43.9 |
+| mirror path alone, worst of 20, schematic / extracted (psrr_split) | | 67.5 / 53.5 | | |
+
+The psrr rows at ss_cold and ff_hot came out the same, sample by sample, with the resistors in
+either model. The startup bench at tt (`signoff sim ... startup --corner tt`) does not settle
+within its run on the schematic or extracted (settle_us 7). With the mirror extracted the pin
+settles 2.68 us after the ramp against 0.88 us on the schematic, with 1.29 mV of error at release
+against 0.33 mV, and np is 66.3 mV from its level at release against 65.7 mV.
+
+| net pair | wiring (fF) | net pair | wiring (fF) |
+|---|---|---|---|
+| np / nn | 23.13 / 23.09 | cg, a / b | 67.34 / 67.33 |
+| ib_a / ib_b | 50.45 / 50.45 | hold, a / b | 64.26 / 64.25 |
+| gate, a / b | 25.11 / 25.11 | cglink, a / b | 7.05 / 7.05 |
+| rdrain, a / b | 12.45 / 12.45 | repgate, a / b | 44.67 / 44.67 |
+| drain, a / b | 76.15 / 76.15 | fout, a / b | 141.65 / 141.65 |
+
+The cell is 175,615 um2 with 9,981 fF of wiring (`signoff run signoff/noise_mirror.toml --only
+drc,lvs,pex`), and passes DRC in both decks and LVS.
