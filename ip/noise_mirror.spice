@@ -50,18 +50,17 @@ mlaten late power vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145
 mlatebp lateb late vf vf sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * minimum inverter
 mlatebn lateb late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* ladder joins, their own inverter on vdd, sized to open the joins as fast as the bank stops, since
-* the unloaded ladder would otherwise lift vf
+* ladder joins, their own inverter on vdd, sized to open the joins as fast as the ladder loads
+* stop, since the unloaded ladder would otherwise lift vf
 mladderp ladder rst vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * half of mladderp
 mladdern ladder rst vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * reset ladder
-* in reset the bank, its diode, the master and the replica draw 34 copies of the output current
-* from vdd through a ladder of thirty-two filter units a section, which is the mirror's own current over
-* one unit to within 0.5 % at every corner. the ladder's nodes join vmid and vf, which then settle
-* through sections of about 300 ohm and stand at their operating levels. the joins carry only the
-* ratio error, and outside reset the ladder carries nothing
+* in reset a load in each side draws seventeen times the output current from vdd through a ladder
+* of sixteen filter units a section, which is the mirror's own current over one unit. the
+* ladder's nodes join vmid and vf, which then settle through sections of about 500 ohm and stand
+* at their operating levels, since the output current follows vf by about 6 % of its step
 xladder1 vdd ladder1 vss ladder
 * same as xladder1
 xladder2 ladder1 supply vss ladder
@@ -74,11 +73,29 @@ mjoinmidn vmid rst ladder1 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 as=15.
 * same as mjoinmidn
 mjoinvfn vf rst supply vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 as=15.95 ad=15.95 ps=116.38 pd=116.38
 
-xa vf vdd vss ib_a rst rstb power late lateb supply np side
-xb vf vdd vss ib_b rst rstb power late lateb supply nn side
+* port buffer power
+* late turned around on vdd, so that the buffers and loads shut down a few ns after their
+* switches have opened, and the followers' weak power signal stays unloaded
+mbufpowerp bufpower late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* minimum inverter
+mbufpowern bufpower late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* port join gate
+* 1 meg from vf, so the joins close about 30 ns after reset falls. an inverter on rstb gave the
+* operating point with reset low no solution at ss_cold, because np then hangs on a gate that the
+* solver has not yet found
+rlink1 vf link1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+rlink2 link1 link2 vss sky130_fd_pr__res_high_po w=0.35 l=250
+rlink3 link2 link3 vss sky130_fd_pr__res_high_po w=0.35 l=250
+rlink4 link3 link vss sky130_fd_pr__res_high_po w=0.35 l=250
+* minimum, draws 1.5 ua from vf in reset
+mlinkoff link rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+xa vf vdd vss ib_a rst rstb power bufpower late lateb link supply np side
+xb vf vdd vss ib_b rst rstb power bufpower late lateb link supply nn side
 .ends
 
-.subckt side vf vdd vss ib rst rstb power late lateb supply out
+.subckt side vf vdd vss ib rst rstb power bufpower late lateb link supply out
 
 * reference
 * short l, two 1 um fingers, weak inversion at 0.25 ua for the most noise per current
@@ -113,12 +130,12 @@ mholdpd hold lateb hold vf sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 as=2.9 ad=2.
 * fifteen times mref at the same vds, so the ratio holds over the corners
 mcopy drain gate vf vf sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=30 as=4.64 ad=4.64 ps=41.28 pd=41.28
 * fifteen times mrefcas, own well
-mcas out cg drain drain sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=15 as=4.64 ad=4.64 ps=36.69 pd=36.69
+mcas own cg drain drain sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=15 as=4.64 ad=4.64 ps=36.69 pd=36.69
 * r_n
-xload out vss vss load
+xload own vss vss load
 
 * cascode gate
-* the cascode gates hang off the pin through 100 k and their own 2 pf, so out's swing through the
+* the cascode gates hang off the pin through 100 k and their own 2 pf, so the own node's swing through the
 * cascode's gate-drain capacitance stays off rshift and the reference gate
 rcg1 ib cg1 vf sky130_fd_pr__res_high_po w=0.35 l=10
 rcg2 cg1 cg2 vf sky130_fd_pr__res_high_po w=0.35 l=10
@@ -159,159 +176,120 @@ mfolcgn cg late follow vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps
 * same as mfolholdp
 mfolcgp cg lateb follow vf sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* reset bank
-* in reset a bank of thirty-one output copies drives thirty-one copies of r_n on its own node, which joins out,
-* so r_n times c_c settles 32 times faster. the bank has its own gate, because the reference
-* gate slews at the 0.25 ua sink and would take microseconds to pull a bank that size down. a
-* servo holds a master copy on the bank gate at the level of a replica copy on the reference gate,
-* both on copies of r_n, so that the bank matches the output to the servo's offset
-* the replica gate joins the reference gate in reset only, to keep the mirror pole free. nmos only,
-* as a pmos half would leak from vf into the reference gate outside reset; the reference gate is
-* 0.56 v below vdd at ff_hot
-mrepsw repgate rst gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* holds the replica gate at vf outside reset, 0.2 v below its source, so that the replica's drain
-* stays defined while its cascode is off
-mrepoff repgate rst vf vf sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* the copies' cascode gate joins cg in reset; nmos only, so that it can be held at vdd without a
-* pmos half leaking into cg
-mfcassw fcas rst cg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* holds the cascodes off outside reset
-mfcasoff fcas rst vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* same as mcopy, fed from the ladder
-mrep repdrain repgate supply supply sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=30 as=4.64 ad=4.64 ps=41.28 pd=41.28
-* same as mcas
-mrepcas level fcas repdrain repdrain sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=15 as=4.64 ad=4.64 ps=36.69 pd=36.69
-* same as r_n
-xrepload level vss vss load
+* port reset
+* in reset the port and its coupling capacitors leave the mirror's own node and follow it through a
+* buffer, so the own node settles through r_n and a fraction of a picofarad, and np stands at the
+* own node's exact level to within the buffer's offset
+* a few hundred ohm in series with r_in; gate on the link resistor
+mjoin out link own vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xbuffer bin bout bufpower vdd vss portbuffer
+* opens as reset falls, before the join closes and before the buffer shuts down, so the large
+* input pair's charge never reaches the own node
+mbinsw bin rst own vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* carries the buffer's slew current into 24 pf, opens as reset falls
+mboutsw out rst bout vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* grounds the buffer input outside reset. nmos and long, since a pmos pull-up leaked 0.25 ua from
+* vdd into the own node in reset at ff_hot
+mbinoff bin lateb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* servo
-xservo mlevel level ctl power vdd vss servo
-* holds the servo output low outside reset
-mctloff ctl rstb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* degenerated by a copy of r_n, so that the loop gain past the amplifier stays near 1
-mconvert fgate ctl sense vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 as=1.39 ad=1.39 ps=11.16 pd=11.16
-* same as r_n
-xsenseload sense vss vss load
-* the bank gate's diode, one cascoded copy, so that the bank gate settles within about 10 ns and
-* the diode draws about one copy's current from the ladder
-mfgate gdrain fgate supply supply sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=30 as=4.64 ad=4.64 ps=41.28 pd=41.28
-* same as mcas
-mfgatecas fgate fcas gdrain gdrain sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=15 as=4.64 ad=4.64 ps=36.69 pd=36.69
-* holds the bank gate at its source outside reset. it pulls from the ladder, which leaves vf at
-* release, since the bank gate's 1 pc would otherwise come out of vf
-mfgateoff fgate rst supply supply sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* keepers. outside reset the bank's inner nodes would float between two off devices and leave the
-* operating point ill-defined at ss_cold
-mbankkeep bdrain rst supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* same as mbankkeep
-mboutkeep bout rst supply supply sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* same as mcopy, on the bank gate
-mmaster mdrain fgate supply supply sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=30 as=4.64 ad=4.64 ps=41.28 pd=41.28
-* same as mcas
-mmastercas mlevel fcas mdrain mdrain sky130_fd_pr__pfet_01v8 w=30 l=0.18 nf=15 as=4.64 ad=4.64 ps=36.69 pd=36.69
-* same as r_n
-xmasterload mlevel vss vss load
-
-* bank
-* thirty times mmaster and two thirds, which takes out the 1 % by which np stood high in reset
-mbank bdrain fgate supply supply sky130_fd_pr__pfet_01v8 w=920 l=0.15 nf=920 as=133.69 ad=133.69 ps=1189.35 pd=1189.35
-* same ratio to mmastercas
-mbankcas bout fcas bdrain bdrain sky130_fd_pr__pfet_01v8 w=920 l=0.18 nf=460 as=133.69 ad=133.69 ps=1055.68 pd=1055.68
-* r_n each
-xbankload1 fout vss vss load
-* same as xbankload1
-xbankload2 fout vss vss load
-* same as xbankload1
-xbankload3 fout vss vss load
-* same as xbankload1
-xbankload4 fout vss vss load
-* same as xbankload1
-xbankload5 fout vss vss load
-* same as xbankload1
-xbankload6 fout vss vss load
-* same as xbankload1
-xbankload7 fout vss vss load
-* same as xbankload1
-xbankload8 fout vss vss load
-* same as xbankload1
-xbankload9 fout vss vss load
-* same as xbankload1
-xbankload10 fout vss vss load
-* same as xbankload1
-xbankload11 fout vss vss load
-* same as xbankload1
-xbankload12 fout vss vss load
-* same as xbankload1
-xbankload13 fout vss vss load
-* same as xbankload1
-xbankload14 fout vss vss load
-* same as xbankload1
-xbankload15 fout vss vss load
-* same as xbankload1
-xbankload16 fout vss vss load
-* same as xbankload1
-xbankload17 fout vss vss load
-* same as xbankload1
-xbankload18 fout vss vss load
-* same as xbankload1
-xbankload19 fout vss vss load
-* same as xbankload1
-xbankload20 fout vss vss load
-* same as xbankload1
-xbankload21 fout vss vss load
-* same as xbankload1
-xbankload22 fout vss vss load
-* same as xbankload1
-xbankload23 fout vss vss load
-* same as xbankload1
-xbankload24 fout vss vss load
-* same as xbankload1
-xbankload25 fout vss vss load
-* same as xbankload1
-xbankload26 fout vss vss load
-* same as xbankload1
-xbankload27 fout vss vss load
-* same as xbankload1
-xbankload28 fout vss vss load
-* same as xbankload1
-xbankload29 fout vss vss load
-* same as xbankload1
-xbankload30 fout vss vss load
-* same as xbankload1
-xbankload31 fout vss vss load
-* in series with the bank's cascoded output, so its resistance costs nothing; outside reset it
-* keeps the off bank from leaking into the loads (0.3 ua a side at ff_hot)
-mbanksw fout rst bout vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 as=4.35 ad=4.35 ps=31.74 pd=31.74
-* a few hundred ohm, since fout stands at the level of out and the join carries only the coupling
-* capacitor's current
-mbankjoin out rst fout vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* ladder load
+xladderload bin supply bufpower lateb rst vdd vss ladderload
 .ends
 
-.subckt servo inp inn out power vdd vss
-* off outside reset, long l against the leakage into the grounded tail, 60 na at ff_hot at l = 0.15
-mservosw stop power vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* grounds the tail outside reset, where it would float
-mservokeep stail power vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* about 100 k, 5 to 10 ua
-rservotail stop stail vss sky130_fd_pr__res_high_po w=0.35 l=95
-* low inputs near 0.3 v, own well
-mservop s1d inp stail stail sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 as=3.63 ad=3.63 ps=29.74 pd=29.74
-* matched to mservop
-mservon s1 inn stail stail sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 as=3.63 ad=3.63 ps=29.74 pd=29.74
-* long l
-mservod s1d s1d vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* matched to mservod
-mservom s1 s1d vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* second stage, four times mservod at about four times its current, so that s1 sits near the
-* diode's level and the offset stays under a millivolt
-mservo2 out s1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=3.48 ps=25.74 pd=25.74
-* about 50 k load from the tail's top
-rservoload stop out vss sky130_fd_pr__res_high_po w=0.35 l=47
-* about 2 pf in two units, a crossover near 4 mhz, below the bank gate's and the master output's
-* poles near 13 mhz
-cservo1 out s1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* same as cservo1
-cservo2 out s1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+.subckt ladderload in supply power lateb rst vdd vss
+
+* amplifier
+* off outside reset, long against leakage into the tail
+mldsw ltop power vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* about 70 k, 4 to 15 ua
+rldtail ltop ltail vss sky130_fd_pr__res_high_po w=0.35 l=70
+* small, since 5 % of the load current moves vf by under 10 mv
+mldin ld1 in ltail ltail sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* matched to mldin
+mldfb ld2 level ltail ltail sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* diode
+mldd1 ld1 ld1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* matched to mldd1
+mldd2 ld2 ld2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* same as mldd1
+mldsink lgate ld1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* same as mldd1
+mldturn lp ld2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* pmos mirror, so that the gate can rise above the pair's tail to the 1.1 v the follower needs at
+* ss_cold
+mldpd lp lp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* same as mldpd
+mldsrc lgate lp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 0.8 pf, the dominant pole, crossover near 10 mhz
+mldcomp vss lgate vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* holds the follower off outside reset
+mldoff lgate lateb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+
+* load
+* nmos follower from the ladder. a pmos pass needed more gate range than the pair's tail leaves
+* at ff_hot
+mldpass supply lgate ldrain vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 as=13.05 ad=13.05 ps=95.22 pd=95.22
+* opens outside reset, so that the pass device leaks nothing into the resistors
+mldpasssw level rst ldrain vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 as=1.74 ad=1.74 ps=13.16 pd=13.16
+* r_n over seventeen, one l = 83 unit each, which matches the four l = 20 segments of r_n
+rlevel1 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel2 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel3 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel4 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel5 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel6 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel7 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel8 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel9 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel10 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel11 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel12 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel13 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel14 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel15 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel16 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+* same as rlevel1
+rlevel17 level vss vss sky130_fd_pr__res_high_po w=0.35 l=83
+.ends
+
+.subckt portbuffer in out power vdd vss
+* off outside reset, long against leakage into the tail
+mbufsw btop power vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.45 ad=1.45 ps=11.16 pd=11.16
+* 13 k tail, 20 to 80 ua
+rbuftail btop btail vss sky130_fd_pr__res_high_po w=0.35 l=13
+* the input sits at 0.34 v, so the pair is pmos in its own well at l = 0.2 for a vsg that fits at
+* ss_cold. 128 um2 a device for about 1 mv of offset
+mbufin bd1 in btail btail sky130_fd_pr__pfet_01v8 w=640 l=0.2 nf=64 as=95.7 ad=95.7 ps=679.1 pd=679.1
+* matched to mbufin
+mbuffb bd2 out btail btail sky130_fd_pr__pfet_01v8 w=640 l=0.2 nf=64 as=95.7 ad=95.7 ps=679.1 pd=679.1
+* both pair drains on matched diodes, long
+mbufd1 bd1 bd1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=3.48 ps=25.74 pd=25.74
+* matched to mbufd1
+mbufd2 bd2 bd2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=3.48 ps=25.74 pd=25.74
+* four times mbufd1, so the buffer sinks 80 ua at ss_cold while the amplifier's precharge lifts the
+* coupling capacitors
+mbufsink out bd1 vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=16 as=10.44 ad=10.44 ps=77.22 pd=77.22
+* same as mbufd2
+mbufturn bp bd2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=3.48 ps=25.74 pd=25.74
+* l = 4 for the output's drain voltage and for matching; at l = 1 the offset was 4 mv at ff_hot
+mbufpd bp bp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=8 as=6.53 ad=6.53 ps=51.16 pd=51.16
+* four times mbufpd
+mbufsrc out bp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=4 nf=32 as=24.65 ad=24.65 ps=179.86 pd=179.86
 .ends
 
 .subckt follower in out power vdd vss
@@ -319,10 +297,11 @@ cservo2 out s1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 mfolsw ftop power vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * 12 k tail, 17 to 30 ua, the input sits at 1.3 v in reset at ff_hot
 rfoltail ftop ftail vss sky130_fd_pr__res_high_po w=0.35 l=13
-* short l for a low vsg, own well, wide against mismatch
-mfolin fd1 in ftail ftail sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6.53 ad=6.53 ps=51.16 pd=51.16
+* l = 0.2 for a low vsg, own well. 32 um2, for an offset of about 1.6 mv that the pin carries
+* after release; a larger input lifted the pin at power-up and held the mirror off at ss_cold
+mfolin fd1 in ftail ftail sky130_fd_pr__pfet_01v8 w=160 l=0.2 nf=16 as=26.1 ad=26.1 ps=185.22 pd=185.22
 * matched to mfolin
-mfolfb fd2 out ftail ftail sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=6.53 ad=6.53 ps=51.16 pd=51.16
+mfolfb fd2 out ftail ftail sky130_fd_pr__pfet_01v8 w=160 l=0.2 nf=16 as=26.1 ad=26.1 ps=185.22 pd=185.22
 * both pair drains sit on matched diodes, since a short pair's drain-voltage offset is tens of mv.
 * long l, so that the output's drain voltage costs under a millivolt of offset
 mfold1 fd1 fd1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=3.48 ps=25.74 pd=25.74
@@ -332,10 +311,10 @@ mfold2 fd2 fd2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=3.48 ps=
 mfolsink out fd1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=3.48 ps=25.74 pd=25.74
 * turns the feedback side's current up to the pmos mirror
 mfolturn fp fd2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=4 as=3.48 ad=3.48 ps=25.74 pd=25.74
-* l of 1 for the output's drain voltage, wide for a vsg that fits at ss_cold
-mfolpd fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1.0 nf=16 as=13.05 ad=13.05 ps=95.22 pd=95.22
+* l of 2 for the output's drain voltage and for matching, wide for a vsg that fits at ss_cold
+mfolpd fp fp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2.0 nf=16 as=13.05 ad=13.05 ps=95.22 pd=95.22
 * sources the feedback side's current into the output
-mfolsrc out fp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1.0 nf=16 as=13.05 ad=13.05 ps=95.22 pd=95.22
+mfolsrc out fp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2.0 nf=16 as=13.05 ad=13.05 ps=95.22 pd=95.22
 .ends
 
 .subckt load top bottom vss
@@ -379,36 +358,4 @@ runit14 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
 runit15 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
 * same as runit1
 runit16 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit17 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit18 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit19 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit20 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit21 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit22 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit23 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit24 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit25 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit26 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit27 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit28 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit29 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit30 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit31 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
-* same as runit1
-runit32 top bottom vss sky130_fd_pr__res_high_po w=0.35 l=9
 .ends
