@@ -1,6 +1,6 @@
 noise chain start-up from a supply ramp
 .include "$ROOT/ip/noise_amp.spice"
-.param tramp=1u trst=2.8u tone=4meg mute=0
+.param tramp=1u trst=2.6u tone=4meg mute=0
 
 * supply and the external 1 ua bias ramp together over 1 us. the dc values set the steady state
 * that the operating point gives, and the transient starts from zero with uic
@@ -16,17 +16,18 @@ cwirea ib_a 0 20f
 cwireb ib_b 0 20f
 cwireamp ibamp 0 20f
 
-* reset follows the supply and is released 1.8 us after the ramp, 1 ns edge, 1 k source. the bias
+* reset follows the supply and is released 1.6 us after the ramp, 1 ns edge, 1 k source. the bias
 * is up 0.5 to 0.6 us after the ramp, and the precharge of the coupling nodes takes the rest
 vrst rstsource 0 dc 0 pwl(0 0 {tramp} {vdd} {trst} {vdd} {trst+1n} 0)
 vmute mute 0 {mute*vdd}
 rrst rstsource rst 1k
 crst rst 0 20f
 
-* differential test tone, 10 na into np and nn through 1 meg
-vtone tonep tonen dc 0 ac 10m sin(0 10m {tone})
-rtonep tonep np 1meg
-rtonen tonen nn 1meg
+* differential test tone, 10 na into np through 100 meg, so that its bias loads np by well
+* under a millivolt and the reset level is judged against the mirror's own
+vtone tonep tonen dc 0 ac 1 sin(0 1 {tone})
+rtonep tonep np 100meg
+rtonen tonen nn 100meg
 vtonecm tonen 0 dc 0.3
 
 xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
@@ -42,9 +43,10 @@ xcomparator vdd 0 ib_cmp sp sn slow slowb comparator
 cslow slow 0 30f
 cslowb slowb 0 15f
 
-* the operating point with reset low has a second, unpowered solution through the bias start-up
-* path, so the solver is started near the running one
-.nodeset v(ibias)=0.7 v(xbias.cas)=0.95 v(xbias.cd)=0.7 v(xbias.det)=0
+* the operating point with reset low has unpowered solutions through the bias start-up path and
+* through the amplifier, so the solver is started near the running one
+.nodeset v(ibias)=0.7 v(xbias.cas)=0.95 v(xbias.cd)=0.7 v(xbias.det)=0 v(np)=0.35 v(nn)=0.35
++ v(ap)=0.95 v(an)=0.95 v(xamp.inp)=0.95 v(xamp.inn)=0.95
 
 .control
 set num_threads=1
@@ -56,6 +58,7 @@ let outcm_ss = (v(ap)+v(an))/2
 let incm_ss = (v(xamp.inp)+v(xamp.inn))/2
 let np_ss = v(np)
 let nn_ss = v(nn)
+let diff_ss = v(np)-v(nn)
 let pina_ss = v(ib_a)
 let pinb_ss = v(ib_b)
 let ring_ss = i(vring)
@@ -112,6 +115,12 @@ if pinb_err > pina_err
   let pin_release = pinb_err*1000
 end
 
+* np - nn over one tone period before the release and at the end of the run, against its value
+* in operation
+let diff = v(np)-v(nn)
+let diff_release = (mean(diff[release-100,release-1])-op1.diff_ss)*1000
+let diff_end = (mean(diff[count-100,count-1])-op1.diff_ss)*1000
+
 * the tone is taken as x(t) - x(t - T/2), which doubles it and turns a slow drift into a constant.
 * each 250 ns window must hold its peak-to-peak within 10 % of the small-signal value
 let outdiff = v(ap)-v(an)
@@ -159,6 +168,8 @@ echo "pin_us = $&pin_us"
 echo "bias_us = $&bias_us"
 echo "np_release_mv = $&np_release"
 echo "pin_release_mv = $&pin_release"
+echo "diff_release_mv = $&diff_release"
+echo "diff_end_mv = $&diff_end"
 echo "out_cm_v = $&outcm_v"
 echo "in_cm_v = $&incm_v"
 echo "np_v = $&np_v"
