@@ -56,6 +56,16 @@ mnbypass vss nbf vss vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 as=7.25 ad=7.25 p
 * nbias needs pcas and pcas needs nbf, so pcas is pulled low while the kick runs, to leave no
 * zero-current state. it is released before the end of reset, so pcas does not step at release
 mpckick pcas kickon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* start-up outside reset
+* a copy on pbias against a copy of mndiode twice as strong. with nbias low the copy on pbias lifts
+* starton and pcas is pulled down until nbias carries its current, then starton falls to vss and
+* the pull-down is off. without it the bias can rest with nbias near 0.2 v when no reset comes
+* 0.6 ua, an eighth of mbias
+mstartref starton pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* 1.25 ua at the nbias level, an eighth of mndiode
+mstartdet starton nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* as mpckick
+mpcstart pcas starton vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * 5 ua for the pmos cascode gate
 mpcsink pcas nbf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 as=1.74 ad=1.74 ps=12.87 pd=12.87
 * narrow long diode, pcas 0.18 v at ss_cold, where the trims keep 0.15 v of margin
