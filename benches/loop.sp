@@ -15,7 +15,7 @@ vmute mute 0 {mute*vdd}
 xmirror vdd 0 ib_a ib_b rst np nn noise_mirror
 
 * both loops broken at the ota outputs
-xcore vdd 0 ibamp rst drivep driven inp inn cms pre noise_amp_core
+xcore vdd 0 ibamp rst mute drivep driven inp inn cms pre noise_amp_core
 xnetwork vdd 0 rst mute np nn loadp loadn ap an inp inn cms pre noise_amp_network
 vinjp loadp drivep dc 0 ac 0
 vinjn loadn driven dc 0 ac 0

@@ -33,6 +33,10 @@ xcomparator vdd 0 ib_cmp sp sn slow slowb comparator
 cslow slow 0 30f
 cslowb slowb 0 15f
 
+* the coupling capacitors leave the amplifier's inputs with no dc path but the feedback resistors,
+* so without a start near its level the solver can fall back to a transient operating point that
+* has not settled
+.nodeset v(xamp.outp)=0.9 v(xamp.outn)=0.9 v(xamp.inp)=0.9 v(xamp.inn)=0.9
 .control
 set num_threads=1
 save ap an

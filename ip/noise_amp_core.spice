@@ -1,4 +1,4 @@
-.subckt noise_amp_core vdd vss ib rst outp outn inp inn cms pre
+.subckt noise_amp_core vdd vss ib rst mute outp outn inp inn cms pre
 
 * pmos bias from the 5 ua sink
 * wide, so the pin stays near 0.47 v at ss_cold for the sink's cascode, and matched to the copies
@@ -149,6 +149,38 @@ rzeron zeron firstp vss sky130_fd_pr__res_high_po w=1 l=40
 ccompp outp zerop sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * matched to rzeron
 rzerop zerop firstn vss sky130_fd_pr__res_high_po w=1 l=40
+
+* compensation in mute
+* the mute shunts rf, so the feedback factor rises from about 0.09 to 0.5 and the loop would cross
+* inside the phase dip of the input node. more miller capacitance is switched in with the shunts
+* compoff is low while mute is high outside reset, as the network's shunts
+* minimum nand
+mcompgatem compoff mute vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* minimum nand
+mcompgater compoff rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* minimum nand
+mcompgatemn compoff mute complow vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* minimum nand
+mcompgatern complow rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* well on the output, since only a pmos conducts near 1 v at ss_cold. about 7 k there
+mcompswn outn compoff mutecn outn sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 as=2.9 ad=2.9 ps=21.45 pd=21.45
+* 0.29 pf
+ccompmuten mutecn nullcn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 6.5 k. the 13 k of rzeron would raise the loop gain above 100 mhz to near 0 db once the feedback
+* factor is 0.5, and none leaves a zero in the right half plane
+rnullcn nullcn firstp vss sky130_fd_pr__res_high_po w=1 l=20
+* matched to mcompswn
+mcompswp outp compoff mutecp outp sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 as=2.9 ad=2.9 ps=21.45 pd=21.45
+* matched to ccompmuten
+ccompmutep mutecp nullcp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* matched to rnullcn
+rnullcp nullcp firstn vss sky130_fd_pr__res_high_po w=1 l=20
+* the capacitors' switch-side plates would float outside mute, and a floating node there made the
+* operating point fail to converge in one mismatch sample at ss_cold. keepers tie each plate to its
+* other side while the switches are open
+mkeepn mutecn compoff nullcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* matched to mkeepn
+mkeepp mutecp compoff nullcp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * common-mode feedback, 20 ua
 * the second stage inverts, so cms drives the side whose diode sets the trims

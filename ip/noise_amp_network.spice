@@ -2,40 +2,40 @@
 
 * coupling, 24 pf a side
 * sixteen 1.5 pf units a side, corner under 100 khz with r_n and r_in at ff_hot
-ccoupp1 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp2 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp3 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp4 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp5 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp6 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp7 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp8 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp9 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp10 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp11 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp12 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp13 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp14 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp15 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupp16 gatedp xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp1 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp2 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp3 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp4 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp5 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp6 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp7 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp8 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp9 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp10 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp11 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp12 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp13 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp14 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp15 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupp16 np xp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * matched to ccoupp
-ccoupn1 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn2 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn3 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn4 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn5 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn6 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn7 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn8 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn9 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn10 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn11 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn12 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn13 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn14 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn15 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
-ccoupn16 gatedn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn1 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn2 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn3 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn4 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn5 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn6 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn7 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn8 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn9 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn10 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn11 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn12 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn13 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn14 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn15 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
+ccoupn16 nn xn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 
 * gain network, 900 k over 90 k including r_n
 * 10 k, small against r_n
@@ -67,11 +67,12 @@ rfbn8 fbn7 fbn8 vss sky130_fd_pr__res_high_po w=0.35 l=90
 rfbn9 fbn8 fbn9 vss sky130_fd_pr__res_high_po w=0.35 l=90
 rfbn10 fbn9 inn vss sky130_fd_pr__res_high_po w=0.35 l=90
 
-* 22 ff, closed-loop band 8.7 mhz at ss_cold, and the lead that keeps the loop stable against the
-* capacitance along rf. more narrows the band and the muted noise, less widens both
-cfbp outn inp sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-* 22 ff
-cfbn outp inn sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* 17 ff, with the shunt switches' junctions across nine segments about the 22 ff that gives a
+* closed-loop band of 8.5 mhz at ss_cold, and the lead that keeps the loop stable against the
+* capacitance along rf. more narrows the band, less widens it
+cfbp outn inp sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+* 17 ff
+cfbn outp inn sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 
 * common-mode sense
 * 2 meg in ten segments, keeps the open-loop gain above 50 db
@@ -98,14 +99,14 @@ rcmn8 cmn7 cmn8 vss sky130_fd_pr__res_high_po w=0.35 l=200
 rcmn9 cmn8 cmn9 vss sky130_fd_pr__res_high_po w=0.35 l=200
 rcmn10 cmn9 cms vss sky130_fd_pr__res_high_po w=0.35 l=200
 
-* 34 ff each with 0.25 pf from cms to vss: at the crossover the sensed common mode is about 0.4 of
-* the output's, which brings the common-mode loop down to the differential one. the dc sense is
+* 34 ff each with 0.29 pf from cms to vss attenuate the sensed common mode at the crossover, which
+* brings the common-mode loop down to the differential one. the dc sense is
 * the resistors' alone, so the precharge still gets the true common mode
 ccmp outp cms sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * 34 ff
 ccmn outn cms sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-* 0.25 pf
-ccmg cms vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* 0.29 pf, 2 degrees more common-mode margin at ff_hot than 0.25 pf, lost to the shunts' junctions
+ccmg cms vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * filtered rail for the switch drivers
 * two 190 k sections with 3.4 pf each, about 37 db at 2 mhz. the drivers draw no static current
@@ -117,8 +118,8 @@ rquiet2 quietmid quiet vss sky130_fd_pr__res_high_po w=0.35 l=200
 * 3.4 pf
 mquietcap2 vss quiet vss vss sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 as=7.25 ad=7.25 ps=51.45 pd=51.45
 * shorted to vdd in reset. the rail would otherwise take several microseconds to charge, and the
-* mute switches would not follow np while the coupling nodes are precharged. quietmid then
-* charges from both ends within about 0.3 us
+* wide precharge switches, whose gates rise only to it at release, would still conduct onto pre.
+* quietmid then charges from both ends within about 0.3 us
 mquietfast quiet fastb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * own inverter on vdd, since a gate on rstb, which hangs on quiet, gave the operating point a second
 * solution with quiet at 0 v at ss_cold
@@ -132,8 +133,8 @@ mfastbn fastb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145
 minvp rstb rst quiet quiet sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * minimum inverter
 minvn rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-* pass is low while mute is high outside reset. in reset the mute switches stay closed, so the
-* coupling capacitors are precharged against np and nn themselves
+* pass is low while mute is high outside reset. in reset the shunts stay open, so the precharge
+* sees the same loop whatever the mute
 * minimum nand
 mpassmp pass mute quiet quiet sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * minimum nand
@@ -158,17 +159,22 @@ mprepn xn rstb pre xn sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 as=19.7 ad=19.7
 * holds pre at vss outside reset, so the switch drains and the buffer output stay quiet
 mpreoff pre rstb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* noise mute at the input
-* a switch at ap and an would sit near 1 v, where neither half of a transmission gate conducts at
-* ss_cold and 1.62 v. the mute therefore opens the path from each mirror output to its coupling
-* capacitors at 0.36 v, where an nmos switch is on. the loop keeps its feedback and its dc, and the
-* outputs still drive ap and an. the open plate holds the level of np from the end of reset, since
-* the switch leaks only femtoamperes at zero drain-source voltage. a resistor across the switch
-* to hold the plate added noise to the muted output and loaded np with its own capacitance
-* a few hundred ohms in series with 90 k
-mmutep np pass gatedp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* matched to mmutep
-mmuten nn pass gatedn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* noise mute
+* a shunt across the nine segments of each rf next to the output leaves one segment and the switch,
+* so the gain from np falls from 10 to about 1 while the loop keeps its dc, its low output
+* impedance and the coupling capacitors on np and nn. the reset transient on those capacitors then
+* keeps decaying through the mute. the switch sits at the output end, away from inp and inn, and
+* only a pmos conducts at 1 v at ss_cold. its well is on the output, which removes its body effect
+* about 7 k at ss_cold in series with one 90 k segment
+mshuntp outn pass fbp9 outn sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 as=2.9 ad=2.9 ps=21.45 pd=21.45
+* matched to mshuntp
+mshuntn outp pass fbn9 outp sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 as=2.9 ad=2.9 ps=21.45 pd=21.45
+
+* 65 ff across the segment next to each input. in mute it lifts the feedback at the input node's
+* pole, at about 20 mhz, which the shunt otherwise leaves with about 90 k against 0.2 pf of gates
+cleadp fbp9 inp sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
+* matched to cleadp
+cleadn fbn9 inn sky130_fd_pr__cap_mim_m3_1 w=5.7 l=5.7
 
 * series resistors to the summing network
 * 4 k, isolates the output stage from the triangle's 5 pf, which the precharge switches put on ap
