@@ -40,6 +40,7 @@ cslowb slowb 0 15f
 * so without a start near its level the solver can fall back to a transient operating point that
 * has not settled
 .nodeset v(xamp.outp)=0.9 v(xamp.outn)=0.9 v(xamp.inp)=0.9 v(xamp.inn)=0.9
++ v(xamp.xnetwork.xp)=0.9 v(xamp.xnetwork.xn)=0.9
 .control
 set num_threads=1
 save ap an np nn

@@ -1,6 +1,6 @@
 noise chain start-up from a supply ramp
 .include "$ROOT/ip/noise_amp.spice"
-.param tramp=1u trst=2.6u tone=4meg mute=0
+.param tramp=1u trst=2.7u tone=4meg mute=0
 
 * supply and the external 1 ua bias ramp together over 1 us. the dc values set the steady state
 * that the operating point gives, and the transient starts from zero with uic
@@ -16,7 +16,7 @@ cwirea ib_a 0 20f
 cwireb ib_b 0 20f
 cwireamp ibamp 0 20f
 
-* reset follows the supply and is released 1.6 us after the ramp, 1 ns edge, 1 k source. the bias
+* reset follows the supply and is released 1.7 us after the ramp, 1 ns edge, 1 k source. the bias
 * is up 0.5 to 0.6 us after the ramp, and the precharge of the coupling nodes takes the rest
 vrst rstsource 0 dc 0 pwl(0 0 {tramp} {vdd} {trst} {vdd} {trst+1n} 0)
 vmute mute 0 {mute*vdd}

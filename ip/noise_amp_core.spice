@@ -83,7 +83,10 @@ mncbypass vss ncas vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 as=4.35 ad=4.35
 
 * common-mode reference and input cascode gate
 * same as mbias, 5 ua
-mrefcopy icas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 as=5.22 ad=5.22 ps=38.61 pd=38.61
+mrefcopy refcopyd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 as=5.22 ad=5.22 ps=38.61 pd=38.61
+* same as mnccopycas. without it the reference moved with vdd by the 230 k over the copy's own
+* output resistance, -22 db, and the common-mode loop carried that to the outputs
+mrefcas icas pcas refcopyd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 as=1.74 ad=1.74 ps=12.87 pd=12.87
 * 45 k, icas 0.22 v above vref, so the input pair keeps its drain margin as the common mode moves.
 * more leaves mrefcopy in triode at ss_cold when the bias current runs 10 % high
 rcasshift icas vref vss sky130_fd_pr__res_high_po w=0.35 l=48
