@@ -178,3 +178,50 @@ A fix therefore takes a mute that keeps the plates on np (the Rf shunt of attemp
 compensation in the core) and a reset that brings np within about 17 mV of its operating value in
 every sample, for example the bank servoed to the output copy's own node on a private R_n during
 reset instead of to a replica.
+
+### Fix: the shunt mute with its compensation
+
+The mute switches between np, nn and the coupling capacitors are gone, so the capacitors' mirror
+plates stay on np and nn through reset and mute, and the reset error keeps decaying through
+C_c (R_n + Rin) for the whole mute. The mute is a 16 um PMOS shunt across the nine Rf segments next
+to each output, gated from the filtered rail, which leaves one 90 k segment and drops the gain from
+np to about 1. Its well sits on the output, since only a PMOS conducts at 1 V at ss_cold. A 65 fF
+capacitor across the remaining segment lifts the feedback at the input node's pole, and the core
+switches 0.29 pF of extra Miller capacitance with a 6.5 k nulling resistor across each output stage
+while mute is high outside reset (attempt 4 above, now with the core's own mute port). The mirror
+now resets np exactly (doc/failures_startup.md, np reset from a buffer of the own node).
+
+On the schematic of 193c356 (`signoff sim signoff/trng.toml BENCH --corner C --schematic`):
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| pm_diff / pm_cmfb (deg) | at least 55 | 97.6 / 74.0 | | |
+| mute high, pm_diff / pm_cmfb (deg) | at least 55 | 83.4 / 79.0 | 89.4 / 90.5 | 69.5 / 70.0 |
+| mute and reset high, pm_diff / pm_cmfb (deg) | at least 55 | 108.3 / 74.3 | 131.3 / 81.2 | 97.5 / 68.0 |
+| release step, worst of 20 samples (of the noise rms) | at most 1 | 0.47 | | |
+
+The jitter bench on f6ffe67 gave 1.24, 1.32 and 1.28 fast periods, a muted period 0.019, 0.110 and
+0.021 % from the unmuted one, 0.172, 0.180 and 0.167 reference cycles of count noise in mute, and
+0.0053, 0.0091 and 0.0012 % per mV of supply pushing at tt, ss_cold and ff_hot. The release step
+is now the buffer offset of the mirror's reset and what is left of the coupling transient after
+6.5 us, 4.1 to 4.9 mV against 9.0 to 12.5 mV of noise.
+
+## Bias start-up without reset
+
+The reset-only kick left a second operating point with nbias near 0.19 V and no current, which the
+psrr bench, run without reset, found in most samples at ss_cold. A copy on pbias of an eighth of
+mbias against a copy of mndiode of twice that lifts starton while nbias is low, and starton pulls
+pcas down until nbias carries its current. starton then sits at 36 mV and the pull-down is off.
+With the start-up removed from psrr_split sample 9 at ss_cold the deck fell into the zero-current
+state again (nbias 0.19 V, 79 mV of offset).
+
+## Transient operating point in the supply-rejection decks
+
+The coupling capacitors leave the amplifier's inputs no dc path but Rf, so when the plain operating
+point failed, ngspice's transient operating point took a state that had not settled: sample 15 of
+psrr at ss_cold read 361 mV of offset with 450 nA still charging each coupling capacitor, and a
+40 us transient still left the inputs 0.17 V below the outputs (the common mode settles with
+C_c (Rf + Rin), about 24 us). psrr and psrr_split now start the solver near the running point with
+nodesets on the amplifier's outputs, inputs, coupling nodes, sense node, first stage and bias, and
+every sample at tt, ss_cold and ff_hot converges without the transient fallback, with offsets of
+-2.5 to 5.3 mV.

@@ -183,3 +183,29 @@ ff_hot. The loop deck then voids its common-mode figure too. Its log still holds
 margin, 72.8, 77.4 and 74.0 degrees in reset with mute high, and 82.4 degrees at ff_hot with mute
 high out of reset (81.8 and 82.9 degrees at tt and ss_cold, judged). These rows stand in signoff/pending until
 the amplifier keeps its loop gain in mute.
+
+## Common-mode reference following the supply
+
+With the shunt mute and the bias start-up (193c356), psrr at ss_cold had one sample at 33.1 dB
+(sample 9) and the rest from 47.9 dB up, and psrr_split put it in the amplifier path (32.9 dB).
+An ac sweep of that sample showed ap - an at -41 dB already at 100 kHz, with the output common mode
+at -25 dB and the common-mode reference vref at -23 dB. The reference is the copy mrefcopy into
+230 k, so it moved with vdd by the resistor over the copy's own output resistance, and the
+common-mode loop carried it faithfully to the outputs. A cascode on the copy (mrefcas, gate on
+pcas, as mnccopycas) brought sample 9 to 41.7 dB in a scratch deck. A cascode under the output
+stage's load diode, tried next, gave 39.9 dB and was not kept, and 1 nF from pcas, pload, pbias,
+icas or nbf to its rail moved sample 9 by less than 1 dB.
+
+Split by path on f6ffe67, schematic, worst psrr sample of each corner
+(`signoff sim benches/blocks.toml psrr_split --corner C --schematic --samples 20`):
+
+| corner, worst psrr sample | amplifier (dB) | mirror (dB) | bias, triangle, comparator (dB) | total (dB) | in phase (dB) | amplifier output common mode (dB) |
+|---|---|---|---|---|---|---|
+| tt, sample 1 | 59.1 | 76.0 | 86.1 | 58.2 | 57.6 | -23.9 |
+| ss_cold, sample 9 | 43.3 | 66.4 | 75.9 | 44.1 | 42.6 | -22.0 |
+| ff_hot, sample 9 | 59.7 | 63.0 | 74.3 | 55.8 | 54.3 | -33.5 |
+| budget | 54 | 57 | 57 | 46 | | |
+
+The amplifier path meets its budget at tt and ff_hot and misses it by 10.7 dB in sample 9 at
+ss_cold, whose conversion of the output common mode is far above that of the other samples (the
+next is 56.6 dB). The psrr rows at ss_cold and ff_hot are judged extracted.
