@@ -34,8 +34,7 @@ cslow slow 0 30f
 cslowb slowb 0 15f
 
 * the coupling capacitors leave the amplifier's inputs with no dc path but the feedback resistors,
-* so without a start near the running point the solver can fall back to a transient operating point
-* that has not settled
+* about 24 us with them, so the solver is started near the running point
 .nodeset v(xamp.outp)=0.9 v(xamp.outn)=0.9 v(xamp.inp)=0.9 v(xamp.inn)=0.9
 + v(xamp.xnetwork.xp)=0.9 v(xamp.xnetwork.xn)=0.9 v(xamp.cms)=0.9 v(np)=0.34 v(nn)=0.34
 + v(xamp.xcore.firstp)=0.73 v(xamp.xcore.firstn)=0.73 v(xamp.xcore.tail)=0.22 v(xamp.xcore.pcm)=0.41
@@ -43,6 +42,8 @@ cslowb slowb 0 15f
 .control
 set num_threads=1
 save ap an
+* a fallback to the transient operating point runs long enough for the coupling nodes to settle
+optran 0 0 0 100n 300u 0
 op
 let offset = (v(ap)-v(an))*1000
 let cm = (v(ap)+v(an))/2

@@ -221,7 +221,9 @@ The coupling capacitors leave the amplifier's inputs no dc path but Rf, so when 
 point failed, ngspice's transient operating point took a state that had not settled: sample 15 of
 psrr at ss_cold read 361 mV of offset with 450 nA still charging each coupling capacitor, and a
 40 us transient still left the inputs 0.17 V below the outputs (the common mode settles with
-C_c (Rf + Rin), about 24 us). psrr and psrr_split now start the solver near the running point with
-nodesets on the amplifier's outputs, inputs, coupling nodes, sense node, first stage and bias, and
-every sample at tt, ss_cold and ff_hot converges without the transient fallback, with offsets of
--2.5 to 5.3 mV.
+C_c (Rf + Rin), about 24 us). Nodesets on the amplifier's outputs, inputs, coupling nodes, sense
+node, first stage and bias cut the fallbacks but did not end them (sample 20 at ss_cold still fell
+back, to 214 mV of offset), so psrr and psrr_split keep the nodesets and give the fallback 300 us.
+Sample 20 then reads -0.66 mV, as in psrr_split where it converges directly, and the 20 samples of
+psrr on f6ffe67 with these decks give offsets of -2.3 to 5.1 mV at ss_cold, -2.3 to 5.1 mV at tt
+and -2.5 to 5.3 mV at ff_hot.
