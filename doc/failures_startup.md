@@ -306,3 +306,41 @@ signoff/trng.toml startup --corner C --schematic` on c1f0600:
 At the 1.8 us hold np is within 0.02, 2.5 and 1.3 mV of its level at release and the bias is up
 0.57, 0.63 and 0.49 us after the ramp at tt, ss_cold and ff_hot. The drawn cells do not have these
 changes yet. Outside reset the new devices are off and draw no current.
+
+## Fourth round: np reset from a buffer of the own node
+
+The reset bank matched the output copy only to its own mismatch, so np - nn at release differed
+from its operating value by -68 to +46 mV over 20 samples at tt, and that error reached ap - an at
+mute release (doc/failures_amplifier.md, Release step). In 58c558e the bank, its servo and its
+copies of R_n are gone. In reset each port np, nn leaves the mirror's own node (the output copy,
+its cascode and R_n) through a switch and follows it through a unity-gain buffer of about 15 uA, so
+the own node settles through R_n and a fraction of a picofarad and the 24 pF of coupling capacitors
+take the own node's level within the buffer's offset. The buffer's input joins the own node through
+a small transmission gate that opens as reset falls, before the port switch closes and the buffer
+shuts down, so the input pair's channel charge never reaches the own node. The reset ladder takes
+its load level from a copy of the own node's level. The cell lost 27 devices.
+
+With the shunt mute of the amplifier (193c356), the release bench gives a step of 4.1 to 4.9 mV
+against 9.0 to 12.5 mV of output noise, 0.079 to 0.47 of the noise rms in the 20 samples at tt
+(`signoff sim signoff/trng.toml release --corner tt --schematic --samples 20`). The start-up bench
+prints np - nn one tone period before release against its operating value (diff_release_mv). It was
+run on the nominal device only, where the two sides are equal, so the release bench is what shows
+the error in mismatch samples.
+
+The hold after the ramp was chosen from the startup bench on the same design, schematic:
+
+| hold after the ramp | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| 1.6 us | 1.87 us | 3.47 us (missed) | 1.87 us | 193c356 |
+| 1.7 us | 1.87 us | 1.90 us | 1.87 us | 193c356 scratch (ss_cold), then f6ffe67 |
+| 1.75 us | | 1.95 us | | 193c356 scratch |
+| 1.8 us | | 2.00 us (missed) | | 193c356 scratch |
+
+At ss_cold a 1.6 us hold leaves the precharge of the coupling nodes unfinished, so the input common
+mode starts more than 10 mV off and settles with the 24 us common-mode time constant. With a longer
+hold the output common mode settles about 0.2 us after release, so the figure grows with the hold.
+Reset is now held 1.7 us after the ramp (trst = 2.7 us), which meets the start-up row at the three
+corners on the schematic: 1.8725, 1.905 and 1.8725 us at tt, ss_cold and ff_hot on f6ffe67
+(`signoff sim signoff/trng.toml startup --corner C --schematic`). These are the first, second and
+third recorded attempts of the start-up row with this design (1.6, 1.8 and 1.7 us). The datasheet's
+minimum reset time and the whole bench's hold, 2.2 us after the ramp, add 0.5 us to it.
