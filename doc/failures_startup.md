@@ -318,7 +318,7 @@ the own node settles through R_n and a fraction of a picofarad and the 24 pF of 
 take the own node's level within the buffer's offset. The buffer's input joins the own node through
 a small transmission gate that opens as reset falls, before the port switch closes and the buffer
 shuts down, so the input pair's channel charge never reaches the own node. The reset ladder takes
-its load level from a copy of the own node's level. The cell lost 27 devices.
+its load level from a copy of the own node's level. The cell has 27 fewer instances.
 
 With the shunt mute of the amplifier (193c356), the release bench gives a step of 4.1 to 4.9 mV
 against 9.0 to 12.5 mV of output noise, 0.079 to 0.47 of the noise rms in the 20 samples at tt
