@@ -5,8 +5,9 @@ The plan was reviewed twice before design work. The first review worked concrete
 ordinary operation, limits and mode changes, and the budgets. The second review read the plan and
 the specification again and found the cases C1 to C4. The review of the first cut gave R1 to R7 and
 that of the revised plan P1 to P5. Q1 was found while the revised triangle, comparator and
-precharge were read, and M1 and M2 with the jitter model. Each finding is listed with its failing case, its severity, the fix taken
-and the test or run that covers it. A test marked *to come* does not exist yet and its row stands in
+precharge were read, and M1 and M2 with the jitter model. The review of the drawn core gave D1 to D5
+and the review of the plan revised after it E1 to E5. Each finding is listed with its failing case,
+its severity, the fix taken and the test or run that covers it. A test marked *to come* does not exist yet and its row stands in
 ``signoff/pending``. Met and unmet refer to the schematic at the corners tt, ss_cold and ff_hot, as
 run by ``signoff sim`` on the benches named, unless a row says extracted.
 
@@ -183,11 +184,11 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
    * - P1
      - Count noise of sqrt(7) E makes about one reset in ten miss the first verification.
      - fatal
-     - trng_cal holds mute high from reset until the first good verification. The triangle shorts
-       ap to an at the amplifier outputs, which takes sigma at sp - sn from 4.74 to 0.60 mV at tt
-       while the common mode passes. A first switch 100 k into the summing resistors changed the
-       share of the ramp at sp - sn and left the slow clock 11 % fast after the mute
-       (doc/failures_calibration.md).
+     - trng_cal holds mute high from reset until the first good verification. The mute first
+       shorted ap to an in the triangle (see D1). It now opens the path from each mirror output to
+       its coupling capacitors inside the noise amplifier. A first switch 100 k into the summing
+       resistors changed the share of the ramp at sp - sn and left the slow clock 11 % fast after
+       the mute (doc/failures_calibration.md).
      - whole bench (mute_periods, settle_periods); model bench (ready_14_pct, window_drop_pct)
    * - P2
      - Long res_high_po resistors are RC lines that the kit models as lumped.
@@ -199,15 +200,16 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
    * - P3
      - The planted loop fault patched a cell that is now drawn.
      - serious
-     - The circuit fault mute_switch_swapped patches the triangle and is caught by the jitter bench,
-       and ring_pullup_length patches the ring and is caught by the model bench's entropy row. The
+     - The circuit fault mute_switch_swapped patched the triangle's mute switch and was caught by
+       the jitter bench. With the mute in the drawn network it patches the shunt switches in both
+       the schematic and the Magic script, and the amp_gain bench catches it. ring_pullup_length patches the ring and is caught by the model bench's entropy row. The
        layout fault dropped_coupling_unit patches the network's Magic script and is caught by LVS.
        The logic fault search_compare_off_by_one patches trng_cal and is caught by the logic bench.
      - faults check of signoff/trng.toml and signoff/noise_amp.toml
    * - P4
      - The reset precharge made the amplifier a unity-gain buffer, 35 degrees of phase margin.
      - serious
-     - The coupling nodes are charged from a buffer of the common-mode reference, on in reset only.
+     - The coupling nodes are charged from a buffer of the sensed common mode, on in reset only.
      - own rows pm_diff_reset_deg and pm_cmfb_reset_deg at every corner
    * - P5
      - The CI budget was not built from measured CPU time.
@@ -219,11 +221,9 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
        wells of the precharge switches in the network sit on pre. In the psrr bench pre rests near
        0.89 V and carries about a third of the supply ripple at 2 MHz.
      - minor
-     - Open. Holding pre at a quiet level in a trial run of the psrr bench, before the mirror's
-       filter was lengthened, raised the worst of 20 samples by only 0.27 dB, so the floating node
-       is not what limits supply rejection. A fix (a keeper on pre, or the switch wells on a rail)
-       changes the drawn core and waits for its next layout change.
-     - review_q1_floating_precharge in pending
+     - pre is held at vss outside reset by a switch in the network, and the PMOS precharge
+       switches sit in wells on xp and xn.
+     - psrr bench (rows psrr_db, psrr_ss_cold_db and psrr_ff_hot_db)
    * - M1
      - With the amplified noise lost (the sn summing resistor tied to ap on a patched copy at tt)
        the jitter falls to 0.15 fast periods, but the model's entropy with the 20 mV tone stays at
@@ -239,7 +239,91 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
      - The whole bench drops ready in 6 of 56 windows after ready, while the model gives 0.8 to
        2.4 % of windows, where six or more in 56 have a chance of about 0.2 %.
      - moderate
-     - Open. The model keeps the noiseless mean period, while the noisy transistor loop ran 0.9 %
-       long in the review's transient. The cause is not found.
-     - review_c2_drop_share in pending
-
+     - The cause was the mute (D1). The model now searches on the muted loop and counts the windows
+       after ready on the unmuted loop with the measured release step, the whole bench prints its
+       ready drops, and benches/drop_share.py compares the two. DROPSTATE
+     - review_c2_drop_share in pending until the comparison agrees
+   * - D1
+     - The mute shorted ap to an in the triangle, which opened the amplifier's loop. At release
+       ap - an stepped by up to 320 mV in a mismatch draw at tt and settled over about 3 us, and the
+       muted period was 1.5 % longer than the unmuted one, so the first window after ready fell 2 to
+       7 counts low.
+     - serious
+     - The mute moved into the noise amplifier, which gained an output stage inside its loop, and
+       is a shunt across nine tenths of each feedback resistor. The amplifier keeps its loop and its
+       DC in both states, the summing network sees the output stage through 4 kohm in both, and the
+       coupling capacitors stay on np and nn, which the mirror resets to its own node's level through
+       a buffer. The muted period lies 0.019 to 0.11 % from the unmuted one and the release step is
+       at most 0.47 of the output noise rms (schematic, doc/failures_amplifier.md).
+     - jitter bench rows mute_period_pct and count_noise_mute_cycles, release bench row
+       release_step (20 samples at tt), loop rows with mute high in and out of reset; the model
+       searches on the muted loop and counts the windows after ready on the unmuted one
+   * - D2
+     - With the noise cut to 0.15 fast periods and the 20 mV tone kept, the entropy from bias and
+       lag-1 correlation still read 0.9988 to 0.9999 bits.
+     - serious
+     - Open. The stochastic-model bound, the autocorrelation at lags 1 to 64 and a fault that makes
+       the noise common mode come with the entropy claim.
+     - model_tone_offset in pending
+   * - D3
+     - The start-up row was called out of reach because the input common mode settled through
+       R_n C_c. The slow term is the common-mode loop through C_c (R_n + Rin + Rf), about 24 us,
+       started by a precharge to a reference rather than to the output common mode.
+     - serious
+     - The coupling nodes are precharged from a buffer of the sensed common mode cms with up to
+       50 uA a side in reset only. trng_bias has a start-up path and its bias is up 0.48 to 0.66 us
+       after the supply ramp. In reset the mirror's ports follow its own node through a buffer,
+       and its bypass capacitors are slewed by a buffer of 17 to 30 uA a side. The startup bench
+       judges settled against the operating point with reset low and holds reset 1.7 us after the
+       ramp. The whole bench and the datasheet hold it 2.2 us.
+     - startup bench, row startup_us (STARTUPSTATE)
+   * - D4
+     - Supply rejection was 36.5 dB at ss_cold, worst of 20 samples extracted. The amplifier's
+       output common mode followed the supply at -16.8 dB and mismatch converted it.
+     - serious
+     - More common-mode loop gain in the two-stage amplifier, filtered and bypassed bias nodes,
+       cascoded bias copies and input pair, pre held at vss outside reset, the switch drivers on a
+       two-section filtered rail, and the mirror's supply filter held in reset by a matched ladder.
+       The split by path is in doc/failures_supply.md.
+     - psrr bench, rows psrr_db (tt), psrr_ss_cold_db and psrr_ff_hot_db, 20 samples each
+   * - D5
+     - The calibration logic cannot report a slow clock that never starts or stops, or a
+       verification that keeps failing.
+     - serious
+     - Open. A fault output, a bounded retry and the health tests come with the logic's next
+       change.
+     - logic bench, to come
+   * - E1
+     - Health tests with a false-alarm probability of 2^-20 per sample raise an alarm about every
+       second at 2 Mb/s.
+     - fatal
+     - Open. The cutoffs use 2^-40 per sample when the health tests are built.
+     - logic bench, to come
+   * - E2
+     - A switch across each Rf changes the closed-loop output impedance about ten times and the
+       period by about 1.4 %.
+     - serious
+     - The shunt changes the feedback, but the output stage inside the loop holds its closed-loop
+       output impedance small against the 4 kohm series resistors to ap and an in both states.
+     - jitter bench, row mute_period_pct
+   * - E3
+     - Near unity feedback the amplifier had about 35 degrees of margin, and mute is high during
+       reset too, so the reset rows measured a state that never occurs.
+     - serious
+     - The shunt raises the feedback factor from about 0.09 to 0.5, so the core switches 0.29 pF
+       of Miller capacitance with a nulling resistor across each output stage while mute is high
+       outside reset. The loop bench runs with mute high, in and out of reset.
+     - loop rows pm_diff_mute_deg, pm_cmfb_mute_deg, pm_diff_mute_reset_deg and
+       pm_cmfb_mute_reset_deg at every corner
+   * - E4
+     - In reset a follower of 0.7 to 4 uA slewed about 5 pC a side of the mirror's bypass
+       capacitors, 1.25 to 7 us against a bias budget of 1 us.
+     - serious
+     - The mirror's precharge buffer has a tail of 17 to 30 uA a side from vdd in reset only.
+     - startup bench, row startup_us
+   * - E5
+     - A mute row of 20 dB can never pass, because the summing resistors' own noise leaves about
+       0.6 mV at sp - sn in any mute.
+     - serious
+     - The row states what the search needs: sqrt(7) E_mute at most 0.2 reference cycles.
+     - jitter bench, row count_noise_mute_cycles at every corner
