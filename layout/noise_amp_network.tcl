@@ -45,6 +45,13 @@ proc stack {x y} {
     pad metal3 $x $y 0.38 0.7
 }
 
+# metal2 to metal4
+proc stack2 {x y} {
+    v2 $x $y
+    v3 $x $y
+    pad metal3 $x $y 0.38 0.7
+}
+
 proc hwire {layer y x1 x2 {w 0.3}} {
     rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
 }
@@ -183,15 +190,16 @@ proc bars {x y length nets} {
 }
 
 # coupling array
-# one array of 4 rows and 8 columns, split by a spine that holds the feedback bank. each column
-# belongs to one side, in the order p n n p | n p p n, so the two sides share one centroid and
-# the right half is the left half mirrored with the sides swapped. a checkerboard was tried
-# first and needed routes over the other side's plates (doc/failures_layout.md)
+# one array of 4 rows and 8 columns, split by a spine that holds the feedback bank and, beside
+# its head, the mute shunts and lead capacitors. each column belongs to one side, in the order
+# p n n p | n p p n, so the two sides share one centroid and the right half is the left half
+# mirrored with the sides swapped. a checkerboard was tried first and needed routes over the
+# other side's plates (doc/failures_layout.md)
 set unit_w 29.26
 set unit_h 27.8
 set pitch_x 30.6
 set pitch_y 29.4
-set spine 17.0
+set spine 31.0
 set rows 4
 set array_top [expr {($rows - 1) * $pitch_y + $unit_h}]
 set columns {p n n p n p p n}
@@ -218,8 +226,13 @@ foreach unit $units {
     place $name sky130_fd_pr__cap_mim_m3_1 $x $y [expr {$half < 0 ? "none" : "flip"}] w 27.4 l 27.4
 }
 
-# lanes under the array: top plates on metal5, bottom plates on metal2
-array set lane {gatedp -2.5 gatedn -6.5 xp -2.5 xn -6.5}
+# lanes under the array: top plates on metal5, bottom plates on metal2. the sides change tracks
+# at a twist in the spine, so each side has short tabs and straps in one half and long ones in
+# the other. with the lanes of one side nearer the array along its whole width, np and xp had
+# 4.4 and 1.2 fF less to ground than nn and xn, which turned the common-mode ripple of the
+# amplifier's inputs into a differential one
+set twist 0.0
+array set lane {-1,p -2.5 -1,n -6.5 1,p -6.5 1,n -2.5}
 
 # each column: bottom plates joined across the row gaps into one sheet with a tab down to its
 # lane, top plates joined by a metal4 strap clear of the bottom-plate strips
@@ -234,20 +247,53 @@ foreach half {-1 1} {
                 [expr {$x + $unit_w / 2.0}] [expr {($row + 1) * $pitch_y}]
         }
         set tab [expr {$x + $towards * 13.1}]
-        rect metal3 [expr {$tab - 1.5}] [expr {$lane(x$side) - 0.3}] [expr {$tab + 1.5}] 0.0
-        foreach dx {-1.0 0.0 1.0} {v2 [expr {$tab + $dx}] $lane(x$side)}
+        set y $lane($half,$side)
+        rect metal3 [expr {$tab - 1.5}] [expr {$y - 0.3}] [expr {$tab + 1.5}] 0.0
+        foreach dx {-1.0 0.0 1.0} {v2 [expr {$tab + $dx}] $y}
         set strap [expr {$x - $towards * 0.73}]
-        rect metal4 [expr {$strap - 2.0}] [expr {$lane(gated$side) - 0.8}] [expr {$strap + 2.0}] [expr {$array_top - 0.5}]
-        foreach dx {-1.2 1.2} {v4 [expr {$strap + $dx}] $lane(gated$side)}
+        rect metal4 [expr {$strap - 2.0}] [expr {$y - 0.8}] [expr {$strap + 2.0}] [expr {$array_top - 0.5}]
+        foreach dx {-1.2 1.2} {v4 [expr {$strap + $dx}] $y}
         lappend stops($side) $tab $strap
     }
 }
 foreach side {p n} {
     set xs [lsort -real $stops($side)]
-    set x1 [expr {min([lindex $xs 0], -15.5)}]
-    set x2 [expr {max([lindex $xs end], 15.5)}]
-    hwire metal5 $lane(gated$side) [expr {$x1 - 2.0}] [expr {$x2 + 2.0}] 1.6
-    hwire metal2 $lane(x$side) [expr {$x1 - 1.5}] [expr {$x2 + 1.5}] 0.5
+    set x1($side) [expr {[lindex $xs 0] - 2.0}]
+    set x2($side) [expr {[lindex $xs end] + 2.0}]
+}
+
+# p changes tracks on its own layers, n crosses under it on metal4 and metal3 along the lower
+# track, away from the outputs above the lanes
+hwire metal5 $lane(-1,p) $x1(p) [expr {$twist + 0.8}] 1.6
+vwire metal5 $twist [expr {$lane(1,p) - 0.8}] [expr {$lane(-1,p) + 0.8}] 1.6
+hwire metal5 $lane(1,p) [expr {$twist - 0.8}] $x2(p) 1.6
+hwire metal2 $lane(-1,p) [expr {$x1(p) + 0.5}] [expr {$twist + 0.25}] 0.5
+vwire metal2 $twist [expr {$lane(1,p) - 0.25}] [expr {$lane(-1,p) + 0.25}] 0.5
+hwire metal2 $lane(1,p) [expr {$twist - 0.25}] [expr {$x2(p) - 0.5}] 0.5
+hwire metal5 $lane(-1,n) $x1(n) [expr {$twist - 3.3}] 1.6
+v4 [expr {$twist - 3.3}] $lane(-1,n)
+hwire metal4 $lane(-1,n) [expr {$twist - 3.9}] [expr {$twist + 3.9}] 1.2
+vwire metal4 [expr {$twist + 3.3}] $lane(-1,n) $lane(1,n) 1.2
+v4 [expr {$twist + 3.3}] $lane(1,n)
+hwire metal5 $lane(1,n) [expr {$twist + 3.3}] $x2(n) 1.6
+hwire metal2 $lane(-1,n) [expr {$x1(n) + 0.5}] [expr {$twist - 2.0}] 0.5
+v2 [expr {$twist - 2.0}] $lane(-1,n)
+hwire metal3 $lane(-1,n) [expr {$twist - 2.185}] [expr {$twist + 2.185}] 0.37
+vwire metal3 [expr {$twist + 2.0}] $lane(-1,n) $lane(1,n) 0.37
+v2 [expr {$twist + 2.0}] $lane(1,n)
+hwire metal2 $lane(1,n) [expr {$twist + 2.0}] [expr {$x2(n) - 0.5}] 0.5
+
+# ground shield between the lanes and the outputs above them, which carry the common-mode
+# ripple of the supply
+set y -0.9
+hwire metal4 $y [expr {$twist - 21.0}] [expr {$twist + 21.0}] 0.4
+foreach x [list [expr {$twist - 21.0}] [expr {$twist + 21.0}]] side {-1 1} {
+    v1 $x $y
+    v2 $x $y
+    v3 $x $y
+    pad metal3 $x $y 0.7 0.38
+    rect metal1 $x [expr {$y - 0.15}] [expr {$side * ($spine - 0.5)}] [expr {$y + 0.15}]
+    vwire metal1 [expr {$side * ($spine - 0.5)}] [expr {$y - 0.15}] 0.0 0.23
 }
 
 # poly shield under each half, contacted along both edges, and a ring around the array on metal3
@@ -278,32 +324,39 @@ foreach half {-1 1} {
 # put 1 fF between their nodes, and the differential margin at ff_hot fell by 7 degrees
 bank rf 90 22 0 60.0 down 0.98
 chains
-foreach {p reach} {1 23.75 20 23.75 2 12.35 19 4.45} {lead $p 1 $reach}
+foreach {p reach} {1 23.75 20 23.75 2 12.25 19 12.25} {lead $p 1 $reach}
 set sum [bx 20]
 set out [bx 19]
 set rfring [expr {[bx 21] + 0.74}]
 
 # feedback capacitors under the bank, the bottom plates lengthened to take the summing nodes
-place cfbp sky130_fd_pr__cap_mim_m3_1 -3.5 4.6 none w 3.2 l 3.2
-place cfbn sky130_fd_pr__cap_mim_m3_1 3.5 4.6 flip w 3.2 l 3.2
+place cfbp sky130_fd_pr__cap_mim_m3_1 -3.5 4.6 none w 2.8 l 2.8
+place cfbn sky130_fd_pr__cap_mim_m3_1 3.5 4.6 flip w 2.8 l 2.8
 foreach s {-1 1} {
     v1 [expr {$s * $sum}] 4.6
     hwire metal2 4.6 [expr {$s * $sum}] [expr {$s * 6.7}] 0.32
-    rect metal3 [expr {$s * 6.0}] 4.4 [expr {$s * 7.0}] 4.8
+    rect metal3 [expr {$s * 5.6}] 4.4 [expr {$s * 7.0}] 4.8
     v2 [expr {$s * 6.7}] 4.6
 }
 
-# outputs cross to the opposite capacitor on metal4, pass under the array lanes on metal3
-# and go down on metal4
-stack -$out 0.6
-hwire metal4 0.6 -$out 4.43 0.4
-vwire metal4 4.23 0.4 3.7 0.4
+# outputs cross to the opposite capacitor and on to the opposite shunt on metal4, and go down
+# on metal3 under the array lanes and then on metal4. the outn stub on the left matches the
+# step of outp on the right
+set shunt_out 26.5
+stack -$out 0.7
+hwire metal4 0.7 -$out 16.0 0.4
+vwire metal4 4.23 0.5 3.7 0.4
+vwire metal4 16.0 0.5 8.7 0.4
+hwire metal4 8.5 16.0 $shunt_out 0.4
 stack $out 8.5
-hwire metal4 8.5 -4.43 $out 0.4
+hwire metal4 8.5 -$shunt_out $out 0.4
 vwire metal4 -4.23 5.5 8.7 0.4
-foreach s {-1 1} y {0.6 8.5} {
-    hwire metal3 $y [expr {$s * $out}] [expr {$s * 9.35}] 0.3
-    vwire metal3 [expr {$s * 9.5}] -11.5 $y 0.3
+vwire metal4 -16.0 0.5 8.7 0.4
+v1 $out 0.7
+v2 $out 0.7
+foreach s {-1 1} {
+    hwire metal3 0.7 [expr {$s * $out}] [expr {$s * 9.35}] 0.3
+    vwire metal3 [expr {$s * 9.5}] -11.5 0.7 0.3
     v3 [expr {$s * 9.5}] -11.5
 }
 vwire metal4 -9.5 -43.7 -11.5 0.4
@@ -323,28 +376,73 @@ foreach s {-1 1} {
 pin inp metal2 -4.0 -10.8
 pin inn metal2 4.0 -10.8
 
-# coupling nodes and plates down from their lanes on metal3
+# coupling nodes down from their lanes on metal3. the mirror outputs are taken on the top-plate
+# lanes themselves
 foreach s {-1 1} side {p n} {
-    v2 [expr {$s * 13.0}] $lane(x$side)
-    vwire metal3 [expr {$s * 13.0}] -26.0 $lane(x$side) 0.32
-    v4 [expr {$s * 14.5}] $lane(gated$side)
-    v3 [expr {$s * 14.5}] $lane(gated$side)
-    vwire metal3 [expr {$s * 14.5}] -11.4 $lane(gated$side) 0.32
-    v2 [expr {$s * 14.5}] -11.4
+    v2 [expr {$s * 13.0}] $lane($s,$side)
+    vwire metal3 [expr {$s * 13.0}] -26.0 $lane($s,$side) 0.32
+    pin n$side metal5 [expr {$s * 14.5}] $lane($s,$side)
+}
+
+# tracks of the reset and mute lines and the filtered rail, drawn with the switches below
+array set line {pre -28.0 pass -28.8 rstb -29.6 rst -30.4 quiet -31.4 vss -32.4}
+
+# noise mute beside the head of the bank, the p side on the left. the tap of each chain, one
+# segment from the input, is at the tail and comes down over the bank on metal4. the gate line
+# rises at the outer edge, clear of the summing node
+set tap(p) 106.6
+set tap(n) 105.4
+set gate_x 28.3
+foreach s {-1 1} side {p n} {
+    set orient [expr {$s < 0 ? "none" : "flip"}]
+
+    # lead capacitor, bottom plate towards the bank
+    set x [expr {$s * 20.8}]
+    place clead$side sky130_fd_pr__cap_mim_m3_1 $x 17.0 $orient w 5.7 l 5.7
+    v1 [expr {$s * $sum}] 11.0
+    hwire metal2 11.0 [expr {$s * $sum}] [expr {$s * 16.3}] 0.32
+    vwire metal2 [expr {$s * 16.3}] 11.0 17.0 0.32
+    v2 [expr {$s * 16.3}] 17.0
+    rect metal3 [expr {$s * 16.115}] 16.8 [expr {$s * 17.2}] 17.2
+
+    # tap, the n side with a stub up to the outer track so both are alike
+    v2 [expr {$s * $sum}] $tap($side)
+    v3 [expr {$s * $sum}] $tap($side)
+    pad metal3 [expr {$s * $sum}] $tap($side) 0.38 0.7
+    vwire metal4 [expr {$s * $sum}] 31.8 $tap(p) 0.4
+    hwire metal4 32.0 [expr {$s * ($sum - 0.2)}] [expr {$s * 23.7}] 0.4
+    vwire metal4 [expr {$s * 23.5}] 19.0 32.2 0.4
+
+    # shunt, the outer strips and the well on the output, the inner two on the tap. the gate
+    # contacts of both ends are joined on the outer side
+    set x [expr {$s * 21.0}]
+    set y 27.0
+    place mshunt$side sky130_fd_pr__pfet_01v8 $x $y $orient w 4 l 0.15 nf 4 guard 1 viagr 100
+    foreach k {-0.96 0.0 0.96} {v1 [expr {$x - $s * $k}] [expr {$y - 1.4}] 0.26 0.32}
+    v1 [expr {$x - $s * 1.53}] [expr {$y - 1.4}]
+    hwire metal2 [expr {$y - 1.4}] [expr {$x - $s * 1.69}] [expr {$s * $shunt_out}] 0.32
+    stack2 [expr {$s * $shunt_out}] [expr {$y - 1.4}]
+    vwire metal4 [expr {$s * $shunt_out}] 8.3 [expr {$y - 1.4}] 0.4
+    foreach k {-0.48 0.48} {v1 [expr {$x - $s * $k}] [expr {$y + 1.4}] 0.26 0.32}
+    hwire metal2 [expr {$y + 1.4}] [expr {$x - $s * 0.61}] [expr {$s * 23.5}] 0.32
+    stack2 [expr {$s * 23.5}] [expr {$y + 1.4}]
+    set xg [expr {$x + $s * 1.37}]
+    vwire metal1 $xg [expr {$y - 2.435}] [expr {$y + 2.435}] 0.24
+    rect metal1 [expr {$xg + $s * 0.12}] [expr {$y + 2.205}] [expr {$x - $s * 0.865}] [expr {$y + 2.435}]
+    rect metal1 [expr {$xg + $s * 0.12}] [expr {$y - 2.435}] [expr {$x - $s * 0.385}] [expr {$y - 2.205}]
+    v1 $xg $y 0.26 0.32
+    hwire metal2 $y $xg [expr {$s * $gate_x}] 0.32
+    stack2 [expr {$s * $gate_x}] $y
+    vwire metal4 [expr {$s * $gate_x}] $line(pass) $y 0.4
+    v3 [expr {$s * $gate_x}] $line(pass)
 }
 
 # reset and mute lines, and the filtered rail, on metal3
-set line(pre) -28.0
-set line(pass) -28.8
-set line(rstb) -29.6
-set line(rst) -30.4
-set line(quiet) -31.4
-set line(vss) -32.4
 hwire metal3 $line(pre) -48.0 48.0
-hwire metal3 $line(pass) -20.0 20.0
+hwire metal3 $line(pass) [expr {-$gate_x - 0.2}] [expr {$gate_x + 0.2}]
 hwire metal3 $line(rstb) -54.5 54.5
 hwire metal3 $line(rst) -37.0 37.0
-hwire metal3 $line(quiet) -6.79 2.79
+hwire metal3 $line(quiet) -16.0 2.79
 pin pre metal3 0.0 $line(pre)
 pin rst metal3 -12.0 $line(rst)
 
@@ -354,23 +452,9 @@ proc riser {x y net} {
     v2 $x $line($net)
 }
 
-# mute and precharge switches, the n side mirrored. the precharge pair stands 17 um out from the
-# mute switch, which leaves room beside it for a resistor across the switch
+# precharge switches, the n side mirrored
 foreach s {-1 1} side {p n} {
     set orient [expr {$s < 0 ? "none" : "flip"}]
-
-    # mute switch between the mirror output and the coupling plates
-    set x [expr {$s * 20.0}]
-    place mmute$side sky130_fd_pr__nfet_01v8 $x -12.0 $orient w 2 l 0.15 nf 1 guard 1 viagl 100
-    v1 [expr {$x - $s * 0.22}] -11.4 0.26 0.32
-    hwire metal2 -11.4 [expr {$x - $s * 0.22}] [expr {$s * 14.5}] 0.32
-    v1 [expr {$x + $s * 0.22}] -12.6 0.26 0.32
-    hwire metal2 -12.6 [expr {$x + $s * 0.22}] [expr {$x + $s * 3.0}] 0.32
-    pin n$side metal2 [expr {$x + $s * 2.5}] -12.6
-    vwire metal1 $x -14.4 -13.2 0.29
-    v1 $x -14.25
-    riser $x -14.25 pass
-    vwire metal1 $x -10.84 -10.5 0.29
 
     # nmos half of the precharge
     set x [expr {$s * 37.0}]
@@ -413,8 +497,8 @@ foreach s {-1 1} side {p n} {
 # switch drivers, pmos above nmos in four columns: inverter, the nand's mute half, its rstb
 # half and the pre clamp. the nand's nmos pair is in series through passlow
 set prow -34.0
-set nrow -38.5
-place minvp sky130_fd_pr__pfet_01v8 -6.0 $prow none w 1 l 0.15 nf 1 guard 1 viagl 100
+set nrow -39.5
+place minvp sky130_fd_pr__pfet_01v8 -6.0 $prow none w 4 l 0.15 nf 1 guard 1 viagl 100
 place minvn sky130_fd_pr__nfet_01v8 -6.0 $nrow none w 0.5 l 0.15 nf 1 guard 1 viagl 100
 place mpassmp sky130_fd_pr__pfet_01v8 -2.0 $prow none w 1 l 0.15 nf 1 guard 1 viagl 100
 place mpassmn sky130_fd_pr__nfet_01v8 -2.0 $nrow none w 1 l 0.15 nf 1 guard 1 viagl 100
@@ -423,7 +507,8 @@ place mpassrn sky130_fd_pr__nfet_01v8 2.0 $nrow none w 1 l 0.15 nf 1 guard 1 via
 place mpreoff sky130_fd_pr__nfet_01v8 6.0 $nrow none w 1 l 0.15 nf 1 guard 1 viagl 100
 
 # gates of each column joined between the rows
-foreach x {-6.0 -2.0 2.0} {
+vwire metal1 -6.0 [expr {$prow - 2.435}] [expr {$nrow + 0.64}] 0.29
+foreach x {-2.0 2.0} {
     vwire metal1 $x [expr {$prow - 0.935}] [expr {$nrow + 0.64}] 0.29
 }
 pin mute metal1 -2.0 [expr {$nrow + 2.25}]
@@ -480,7 +565,8 @@ hwire metal2 $nrow 6.22 7.8 0.32
 riser 7.8 $nrow pre
 
 # unused gate contacts are under the metal1 minimum area, so they are lengthened
-foreach x {-6.0 -2.0 2.0} {
+vwire metal1 -6.0 [expr {$prow + 2.2}] [expr {$prow + 2.55}] 0.29
+foreach x {-2.0 2.0} {
     vwire metal1 $x [expr {$prow + 0.7}] [expr {$prow + 1.05}] 0.29
 }
 vwire metal1 -6.0 [expr {$nrow - 0.875}] [expr {$nrow - 0.525}] 0.29
@@ -490,12 +576,52 @@ foreach x {-2.0 2.0 6.0} {
 
 # ground rail under the drivers
 set vssrow [expr {$nrow - 2.7}]
-hwire metal2 $vssrow -9.5 9.5 0.4
-foreach x {-6.79 -2.79 2.79 5.21} {
+hwire metal2 $vssrow -21.1 9.5 0.4
+foreach x {-20.79 -6.79 -2.79 2.79 5.21} {
     v1 $x [expr {$nrow - 0.8}]
     vwire metal2 $x $vssrow [expr {$nrow - 0.8}] 0.26
 }
 pin vss metal2 -7.5 $vssrow
+
+# rail shorted to vdd in reset, and its own inverter on vdd, left of the drivers
+place mquietfast sky130_fd_pr__pfet_01v8 -16.0 $prow none w 2 l 0.15 nf 1 guard 1 viagl 100
+place mfastbp sky130_fd_pr__pfet_01v8 -20.0 $prow none w 1 l 0.15 nf 1 guard 1 viagl 100
+place mfastbn sky130_fd_pr__nfet_01v8 -20.0 $nrow none w 0.5 l 0.15 nf 1 guard 1 viagl 100
+foreach {x y} [list -16.0 $prow -20.0 $prow -20.0 $nrow] {
+    rect metal1 [expr {$x - 0.79}] [expr {$y - 0.2}] [expr {$x - 0.22}] [expr {$y + 0.2}]
+}
+vwire metal1 -20.0 [expr {$prow - 0.935}] [expr {$nrow + 0.64}] 0.29
+vwire metal1 -20.0 [expr {$prow + 0.7}] [expr {$prow + 1.05}] 0.29
+vwire metal1 -20.0 [expr {$nrow - 0.875}] [expr {$nrow - 0.525}] 0.29
+vwire metal1 -16.0 [expr {$prow + 1.2}] [expr {$prow + 1.55}] 0.29
+
+# rst into the inverter
+set y [expr {$nrow + 2.25}]
+v1 -20.0 $y
+hwire metal2 $y -22.0 -20.0 0.32
+riser -22.0 $y rst
+
+# fastb to the rail switch
+foreach y [list $prow $nrow] {
+    v1 -19.78 $y 0.26 0.32
+    hwire metal2 $y -19.78 -19.3 0.32
+}
+vwire metal2 -19.3 $nrow $prow 0.26
+set y [expr {$prow - 1.32}]
+hwire metal2 $y -19.3 -16.0 0.32
+v1 -16.0 $y
+
+# rail switch drain
+v1 -15.78 $prow 0.26 0.32
+riser -15.78 $prow quiet
+
+# vdd to both rings, on metal3 from the supply pin
+set y [expr {$prow + 0.8}]
+foreach x {-20.79 -16.79} {
+    v1 $x $y
+    v2 $x $y
+}
+hwire metal3 $y -20.79 -12.3 0.3
 
 # outputs along the bottom of the switch row
 set outp_y -43.5
@@ -525,7 +651,7 @@ pin cms metal2 105.0 $ycm
 # sense capacitors, and the one from cms to ground
 place ccmn sky130_fd_pr__cap_mim_m3_1 116.0 [expr {$ycm + 4.0}] none w 4 l 4
 place ccmp sky130_fd_pr__cap_mim_m3_1 116.0 [expr {$ycm - 2.0}] none w 4 l 4
-place ccmg sky130_fd_pr__cap_mim_m3_1 130.0 [expr {$ycm + 1.0}] none w 11 l 11
+place ccmg sky130_fd_pr__cap_mim_m3_1 130.0 [expr {$ycm + 1.0}] none w 12 l 12
 set y [expr {$ycm + 1.0}]
 v2 105.0 $y
 hwire metal3 $y 105.0 113.2 0.4
@@ -556,6 +682,8 @@ strap 3 4 -1 outer
 strap 2 3 1 outer
 lassign [lead 1 1 1.5] x y
 v1 $x $y
+v2 $x $y
+vwire metal3 $x $y [expr {$prow + 0.95}] 0.3
 pin vdd metal2 $x $y
 set gate [expr {$yq + 5.3}]
 lassign [lead 3 1 2.95] x y
@@ -588,7 +716,7 @@ v2 0.0 $line(quiet)
 # ground: guard rings, shields and the ground plate of ccmg tied by metal, not only through
 # the substrate
 foreach s {-1 1} {
-    foreach y {30.0 90.0} {
+    foreach y {50.0 90.0} {
         rect metal1 [expr {$s * ($rfring - 0.1)}] [expr {$y - 0.5}] [expr {$s * ($spine - 0.5)}] [expr {$y + 0.5}]
     }
     foreach y [list 1.0 [expr {$array_top - 1.0}]] {
@@ -597,10 +725,8 @@ foreach s {-1 1} {
         v2 [expr {$s * ($ring + 0.5)}] $y
     }
     vwire metal3 [expr {$s * ($ring + 0.5)}] $line(vss) -1.0 1.0
-    foreach x {20.79 37.79} y {-13.5 -21.0} {
-        v1 [expr {$s * $x}] $y
-        riser [expr {$s * $x}] $y vss
-    }
+    v1 [expr {$s * 37.79}] -21.0
+    riser [expr {$s * 37.79}] -21.0 vss
     vwire metal2 [expr {$s * 9.0}] [expr {$ycm + $cmring}] $vssrow 0.32
     riser [expr {$s * 9.0}] $vssrow vss
     v1 [expr {$s * 9.0}] [expr {$ycm + $cmring}]
