@@ -268,3 +268,89 @@ against 0.33 mV, and np is 66.3 mV from its level at release against 65.7 mV.
 
 The cell is 175,615 um2 with 9,981 fF of wiring (`signoff run signoff/noise_mirror.toml --only
 drc,lvs,pex`), and passes DRC in both decks and LVS.
+
+## noise_amp_network, redrawn for the shunt mute
+
+The third drawing follows the schematic of 193c356, in which the coupling capacitors sit on np and
+nn again and the mute is a PMOS shunt across the nine feedback segments next to each output, with
+a 65 fF lead capacitor across the segment next to each input. The coupling array, the resistor
+banks and the filtered rail are kept. The spine between the two halves of the array is 28 um
+wider, and each side's shunt and lead capacitor stand in it beside the head of the feedback bank,
+the p side on the left and the n side mirrored. The tap of each chain (fbp9, fbn9) lies at the
+tail of the bank, one segment from the input, and comes down over the bank on metal4. Each output
+crosses the spine to the opposite shunt, and the gate line pass rises on metal4 at the outer edge
+of the spine, away from the summing nodes. The rail switch and its inverter on vdd stand left of
+the switch drivers. Figures from simulation name `signoff sim` on copies of signoff/trng.toml and
+benches/blocks.toml that list only this cell as drawn, so the other cells run as schematics.
+
+- **Feedback capacitor plate.** cfbp and cfbn shrank from 3.2 to 2.8 um, so the metal3 strip that
+  takes the summing node no longer reached the bottom plate. The strip starts inside the plate.
+- **Old size of ccmg.** LVS first failed on ccmg, still drawn 11 um square against 12 um in the
+  schematic.
+- **Gate strap of the shunt (met1.2).** The strap that joins the gate contacts of both ends ran
+  0.125 um from the via pad on the outer strip. It is 0.24 um wide and 0.025 um further out.
+- **Notches at wire corners (met3.1, met4.1).** Wires that met at their centre lines left a step
+  narrower than the minimum width at the corner. Each wire runs half its width past the corner.
+- **Supply coupling through unbalanced wiring.** The first drawing (uncommitted) matched LVS and
+  kept every margin, but without mismatch (`psrr --samples 0`) it gave 56.6, 52.5 dB at tt and
+  ss_cold against 120.3 and 119.9 dB on the schematic, and the worst of 20 samples at tt rose no
+  higher than about 58 dB where the schematic reached 72 dB. Setting the wiring capacitors of one
+  group of nets to the mean of each pair and its mirror in copies of the merged netlist showed
+  that all of it was wiring imbalance (107.6 dB with every pair averaged) and that it came in
+  through the common-mode ripple of the outputs and inputs, not from a supply net. The lanes of
+  the p side ran nearer the array along its whole width, so np and xp had 4.4 and 1.2 fF less to
+  ground than nn and xn. outp crossed the spine 2 um above the p lanes, with 0.38 fF onto np and
+  0.10 fF from outn onto nn, and the output leads and the drops to the lower routing were unalike.
+  The lanes now change tracks at a twist in the middle of the spine, both leads and both drops
+  have the same shape, and a grounded metal4 strip between the lanes and the outputs takes the
+  rest. The steps gave 72.1 / 68.3 dB at tt / ss_cold with the twist 2 um right of the centre and
+  equal leads, 75.5 / 71.7 dB with the shield added and the twist at 4.4 um, and 84.0 / 80.4 dB
+  with the twist at the centre, where the lanes are alike in length (b42a55e, 89.9 dB at ff_hot).
+
+Figures of b42a55e, network extracted and every other cell as its schematic. The schematic
+columns come from the same copies with `--schematic`. The psrr samples draw their mismatch per
+device instance, so the extracted and schematic samples of the network's devices are different
+draws.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| phase margin, differential / common mode (loop) | at least 55 deg | 99.8 / 71.5 | 122.6 / 78.2 | 81.1 / 63.8 |
+| the same in reset | at least 55 deg | 102.5 / 71.8 | 123.9 / 79.7 | 92.2 / 65.4 |
+| the same with mute high | at least 55 deg | 95.8 / 83.9 | 92.8 / 93.2 | 80.2 / 77.1 |
+| the same with mute high, in reset | at least 55 deg | 102.5 / 71.8 | 123.9 / 79.7 | 92.2 / 65.4 |
+| the same on the schematic | | 97.6 / 74.0 | 109.2 / 79.8 | 85.8 / 67.6 |
+| the same on the schematic, mute high | | 83.4 / 79.0 | 89.4 / 90.5 | 69.5 / 70.0 |
+| supply rejection, worst of 20 (psrr --samples 20) | at least 40 dB | 51.3 | 33.8 | 53.0 |
+| the same on the schematic | | 50.9 | 33.1 | 53.5 |
+| supply rejection without mismatch (psrr --samples 0) | | 84.0 | 80.4 | 89.9 |
+| the same on the schematic | | 120.3 | 119.9 | 118.1 |
+| closed-loop gain, mute low (amp_gain) | at least 19 dB | 19.83 | 19.83 | 19.83 |
+| the same on the schematic | | 19.80 | 19.78 | 19.81 |
+| closed-loop band (amp_gain) | at least 8 MHz | 10.24 | 8.71 | 12.15 |
+| the same on the schematic | | 10.32 | 8.46 | 13.04 |
+
+The worst sample at ss_cold (sample 9) is as low on the schematic as extracted. The psrr_split
+bench on the schematic (`signoff sim benches/blocks.toml psrr_split --corner ss_cold --samples 20
+--schematic`) puts it on the amplifier's own supply, 32.9 dB against 66.4 dB through the mirror
+and 75.8 dB through the bias, so the row is not met at ss_cold whatever the layout does.
+
+| net pair | wiring (fF) | net pair | wiring (fF) |
+|---|---|---|---|
+| np / nn | 1159.63 / 1160.43 | outp / outn | 43.76 / 40.46 |
+| xp / xn | 1464.80 / 1465.33 | ap / an | 1.16 / 1.16 |
+| inp / inn | 14.55 / 14.51 | fbp9 / fbn9 | 16.60 / 16.58 |
+| inner nodes of Rf, p / n | 1.611 to 1.621 / 1.603 to 1.618 | inner nodes of the sense chains, p / n | 1.833 to 1.842 / 1.837 to 1.841 |
+
+np and nn include 1097 fF each to their own coupling node, in parallel with the array, and xp and
+xn 299 fF each to ground, most of it to the shield. pass couples 0.017 fF onto each of inp and
+inn, 0.49 fF onto each of np and nn, 0.55 fF onto each of fbp9 and fbn9, and 1.10 fF onto each of
+xp and xn. The outputs differ by 3.3 fF, most of it in the long output lines to
+the sense bank that were kept from the previous drawing (outp to vss 21.4 fF, outn 18.6 fF).
+
+The cell is 61,977 um2 with 3,321 fF of wiring (`signoff run signoff/noise_amp.toml --only
+drc,lvs,pex`), and passes DRC in both decks and LVS with 103 devices and 14 ports. Both planted
+faults of the cell were caught by `signoff run` on a copy of signoff/noise_amp.toml in which
+noise_amp_core has no layout, because its present drawing lacks the mute port: dropped_coupling_unit
+by LVS, and mute_switch_swapped by closed_loop_gain_db at -0.07, 0.36 and -0.13 dB at tt, ss_cold
+and ff_hot. On signoff/noise_amp.toml itself the first is caught and the second cannot run until
+noise_amp_core matches, since the row then fails without the fault too.
