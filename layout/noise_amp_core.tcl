@@ -21,6 +21,13 @@ proc via1 {x y} {
     square via1 $x $y 0.13
 }
 
+# narrow pad for strips 0.44 um apart
+proc via1n {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.13
+}
+
 proc via2 {x y} {
     square metal2 $x $y 0.2
     square metal3 $x $y 0.2
@@ -139,11 +146,19 @@ lassign [pairs [repeat 20 buftail bufgate] vss] strips gates
 lappend items [list mbuftail 4 1 $strips $gates]
 lappend items {mncdiode 0.5 2 {vss ncas} {ncas}}
 lappend items {mnfast 1 0.15 {nbias nbf} {rst}}
-lappend items {mpcreset 1 0.15 {vss pcas} {rst}}
+lappend items {mpckick 1 0.15 {vss pcas} {kickon}}
 lappend items {mbufonn 1 0.15 {nbf bufgate} {rst}}
 lappend items {mbufoff 0.5 0.15 {vss bufgate} {rstb}}
 lappend items {mbufinvn 0.5 0.15 {vss rstb} {rst}}
-lay na1 nfet [expr {-[span $items] / 2}] $items
+set x [lay na1 nfet [expr {-[span $items] / 2}] $items]
+
+# kick inverter and compensation nand
+lay na1 nfet [expr {$x + 0.6}] {
+    {mkickinvn 0.5 0.15 {vss kickon} {kickgate}}
+    {mkickdown 0.42 15 {vss kickgate} {rst}}
+    {mcompgatern 1 0.15 {vss complow} {rstb}}
+    {mcompgatemn 1 0.15 {complow compoff} {mute}}
+}
 
 # na2: sinks of the first stage, tail, output-stage and cascode bias sinks.
 # The sinks sit at the centre of the row.
@@ -152,9 +167,17 @@ set entries [concat {nbias nbias} [repeat 2 pload nbf] [repeat 6 tail nbf] \
     [repeat 6 tail nbf] [repeat 2 pload nbf] {nbias nbias pcas nbf}]
 lassign [pairs $entries vss] strips gates
 set x [expr {-(0.145 + 25 * 1.29)}]
-lay na2 nfet $x [list [list msinks 4 1 $strips $gates]]
+set sinkend [lay na2 nfet $x [list [list msinks 4 1 $strips $gates]]]
 lay na2 nfet [expr {$x - 0.6 - [width 1 10]}] [list [list mcmtail 4 1 \
     [concat vss vss [repeat 4 cmtail vss] cmtail] [concat tie [repeat 9 nbf]]]]
+
+# start-up detector and kick
+lay na2 nfet [expr {$sinkend + 0.6}] {
+    {mstartdet 2 1 {vss starton} {nbias}}
+    {mpcstart 1 0.15 {pcas vss} {starton}}
+    {mnkick 2 1 {nbias vdd} {kickon}}
+    {mkick 1 1 {vss ib} {kickon}}
+}
 
 # nb1: input pair in common centroid, common-mode pair, precharge buffer pair
 set entries {}
@@ -199,6 +222,7 @@ foreach s {n p p n n p p n} {
 set x [expr {-[span $items] / 2}]
 set right [lay pa1 pfet $x $items]
 set items {
+    {mrefcas 4 0.5 {refcopyd icas refcopyd} {pcas pcas}}
     {mcopycas 4 0.5 {nccopyd ncas nccopyd} {pcas pcas}}
     {mncopycas 4 0.5 {ncopyd nbias ncopyd nbias ncopyd} {pcas pcas pcas pcas}}
     {mcmloads 4 0.5 {vdd vdd cmd vdd pcm vdd vdd} {tie cmd cmd pcm pcm tie}}
@@ -213,19 +237,27 @@ foreach d [abba bufd pre 3] {lappend entries $d bufd}
 lassign [pairs $entries vdd] strips gates
 lappend items [list mbufloads 4 0.5 $strips $gates]
 lappend items {mpcdiode 2 2 {vdd pcas} {pcas}}
-lappend items {mbufinvp 1 0.15 {vdd rstb} {rst}}
+lappend items {mbufinvp 0.42 8 {vdd rstb} {rst}}
 lappend items {mbufonp 1 0.15 {nbf bufgate} {rstb}}
+lappend items {mkickinvp 1 0.15 {vdd kickon} {kickgate}}
+lappend items {mcompgatem 1 0.15 {vdd compoff} {mute}}
+lappend items {mcompgater 1 0.15 {compoff vdd} {rstb}}
 lay pa1 pfet [expr {$right + 0.6}] $items
 
 # pa2: pmos bias copies and output-stage loads, the loads interleaved at the centre
 # the reference copies sit at the left end next to their column, since icas
 # and nccopyd pick up the supply along a track over the n-well
-set entries [concat [repeat 4 ib ib] [repeat 4 icas pbias] [repeat 4 nccopyd pbias] \
+set entries [concat [repeat 4 ib ib] [repeat 4 refcopyd pbias] [repeat 4 nccopyd pbias] \
     [repeat 2 pload pload]]
 foreach d [abba outn outp 4] {lappend entries $d pload}
 lappend entries {*}[concat [repeat 2 pload pload] [repeat 8 ncopyd pbias]]
 lassign [pairs $entries vdd] strips gates
-lay pa2 pfet [expr {-[width 1 82] / 2}] [list [list mtop 4 1 $strips $gates]]
+set x [lay pa2 pfet [expr {-[width 1 82] / 2}] [list [list mtop 4 1 $strips $gates]]]
+
+# kick detector and start-up reference
+lay pa2 pfet [expr {$x + 0.6}] [list \
+    [list mkickdet 4 1 [concat vdd [repeat 8 kickgate vdd]] [repeat 16 ib]] \
+    {mstartref 4 1 {vdd starton} {pbias}}]
 
 # rows
 # SIDE is where the gate contacts face, and the strips run the other way to
@@ -237,16 +269,16 @@ proc row {name side rail strips gates} {
     set rowstrips($name) $strips
     set rowgates($name) $gates
 }
-row na1 down vss {buftail bufgate rstb nbf nbias pcas ncas} \
-    {nbf ncas icas vref bufgate rstb rst}
-row na2 up vss {tail sinkn sinkp pload nbias pcas cmtail} {nbf nbias}
+row na1 down vss {buftail bufgate rstb nbf nbias pcas ncas kickon kickgate complow compoff} \
+    {nbf ncas icas vref bufgate rstb rst kickon kickgate mute}
+row na2 up vss {tail sinkn sinkp pload nbias pcas cmtail starton vdd ib} {nbf nbias starton kickon}
 row nb1 down vss {tail drainn drainp buftail bufd pre cmd cmsrcr cmsrcs pcm} \
     {inp inn cms pre vref}
 row nb2 up vss {drainn drainp foldn foldp sinkn sinkp firstn firstp outn outp} \
     {icas ncas firstn firstp}
 row pa1 down vdd {foldn foldp firstn firstp pcm cmd ncopyd nbias nccopyd ncas bufd pre pcas \
-    rstb bufgate nbf} {pcas pcm cmd bufd rstb rst}
-row pa2 up vdd {outn outp pload icas nccopyd ncopyd ib} {pload pbias ib}
+    rstb bufgate nbf refcopyd icas kickon compoff} {pcas pcm cmd bufd rstb rst kickgate mute}
+row pa2 up vdd {outn outp pload refcopyd nccopyd ncopyd ib kickgate starton} {pload pbias ib}
 set roworder {na1 na2 nb1 nb2 pa1 pa2}
 
 # the input gate tracks lie between vss shields
@@ -329,6 +361,7 @@ findvias
 # Every net on more than one track gets a metal3 column. Columns are kept
 # apart by row span, since the track heights follow from the columns.
 set edge 55.0
+set rightedge 78.5
 set shieldx 12.4
 set index 0
 foreach r $roworder {set rowindex($r) $index; incr index}
@@ -343,7 +376,7 @@ foreach key [array names via] {
 # links to the blocks beside and above the rows, by row
 foreach {net r} {
     firstn pa1 firstp pa1 outn nb2 outp nb2
-    ib pa1 pbias pa1 ib caps pbias caps pcas caps rst pa1
+    ib caps pbias caps pcas caps rst caps rstb caps compoff pa2 vdd pa1
     nbias na1 nbf na1 icas na1 vref na1 cmsrcr nb1 cmsrcs nb1 cmtail nb1
 } {
     lappend netrows($net) $rowindex($r)
@@ -376,8 +409,8 @@ proc crosses {net} {
 }
 
 proc fits {net x} {
-    global taken netvias edge shieldx
-    if {abs($x) > $edge - 1.5} {return 0}
+    global taken netvias edge rightedge shieldx
+    if {$x < -$edge + 1.5 || $x > $rightedge - 1.5} {return 0}
     if {abs($x) < $shieldx + 0.9 && [lsearch {tail sinkn sinkp} $net] < 0 && [crosses $net]} {return 0}
     foreach v $netvias($net) {
         if {abs($x - $v) < 0.55} {return 0}
@@ -436,6 +469,27 @@ foreach net $others {
 # track over the n-well on vdd
 claim nbf [search nbf 50.0]
 
+# ib rises again at the right for the kick, and each ib track joins only the nearer column
+claim ib [search ib 45.0]
+set nearest {ib}
+
+proc trackcolumns {net xs} {
+    global nearest
+    set cs [columns $net]
+    if {[lsearch $nearest $net] < 0} {return $cs}
+    set lo [expr {[tcl::mathfunc::min {*}$xs] - 12.0}]
+    set hi [expr {[tcl::mathfunc::max {*}$xs] + 12.0}]
+    set out {}
+    foreach c $cs {if {$c > $lo && $c < $hi} {lappend out $c}}
+    if {$out eq {}} {
+        set mid [expr {($lo + $hi) / 2}]
+        set best [lindex $cs 0]
+        foreach c $cs {if {abs($c - $mid) < abs($best - $mid)} {set best $c}}
+        set out [list $best]
+    }
+    return $out
+}
+
 # gate vias move next to the columns
 findvias
 
@@ -450,7 +504,7 @@ foreach r [array names rowside] {
         }
         foreach net $nets {
             if {![info exists via($r,$side,$net)]} {error "$r $side: no contact on $net"}
-            set xs [concat $via($r,$side,$net) [columns $net]]
+            set xs [concat $via($r,$side,$net) [trackcolumns $net $via($r,$side,$net)]]
             set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
             set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
             if {$x2 - $x1 < 2.0} {set x2 [expr {$x1 + 2.0}]}
@@ -616,39 +670,53 @@ foreach key [array names span] {
     lassign $span($key) x1 x2
     set ty [tracky $r $side $net]
     rect metal2 [expr {$x1 + 0.3}] [expr {$ty - 0.13}] [expr {$x2 - 0.3}] [expr {$ty + 0.13}]
-    lappend trackys($net) $ty
+    lappend trackys($net) [list $ty $x1 $x2]
 }
 
-# columns on metal3, reaching the tracks and the links of their net
+# columns on metal3, each reaching the tracks that span it and the links of its net
 proc drawcolumns {} {
     global column trackys linkys columnspan
     foreach net [array names column] {
-        set ys {}
-        if {[info exists trackys($net)]} {lappend ys {*}$trackys($net)}
-        if {[info exists linkys($net)]} {lappend ys {*}$linkys($net)}
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
         foreach x $column($net) {
+            set ys {}
+            set vias {}
+            if {[info exists trackys($net)]} {
+                foreach t $trackys($net) {
+                    lassign $t ty x1 x2
+                    if {$x > $x1 && $x < $x2} {lappend ys $ty; lappend vias $ty}
+                }
+            }
+            if {[info exists linkys($net)]} {
+                foreach t $linkys($net) {
+                    lassign $t ly c
+                    if {abs($c - $x) < 0.01} {lappend ys $ly}
+                }
+            }
+            if {$ys eq {}} {error "column $net at $x reaches nothing"}
+            set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+            set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
             rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-            if {[info exists trackys($net)]} {foreach ty $trackys($net) {via2 $x $ty}}
+            foreach ty $vias {via2 $x $ty}
+            if {![info exists columnspan($net)]} {set columnspan($net) [list $y1 $y2]}
         }
-        set columnspan($net) [list $y1 $y2]
     }
 }
 
-# rails with taps, straps at both ends
+# rails with taps. vdd stops short of the right edge, where the vss strap rises to
+# the filter switch's tap
 proc drawrails {} {
-    global rail edge railleft
+    global rail edge rightedge railleft strapto
     foreach key [array names rail] {
         lassign [split $key ,] net
         set rb $rail($key)
         set c [expr {$rb + 0.8}]
         set x1 [expr {-$edge + 0.5}]
-        set x2 [expr {$edge - 0.5}]
+        set xr [expr {$net eq "vdd" ? $rightedge - 1.6 : $rightedge}]
+        set x2 [expr {$xr - 0.5}]
         set diff [expr {$net eq "vdd" ? "nsd" : "psd"}]
         set cont [expr {$net eq "vdd" ? "nsc" : "psc"}]
         if {[info exists railleft($key)]} {set x1 [expr {$railleft($key) + 0.5}]}
-        rect metal1 [expr {$x1 - 0.5}] $rb $edge [expr {$rb + 1.6}]
+        rect metal1 [expr {$x1 - 0.5}] $rb $xr [expr {$rb + 1.6}]
         rect $diff $x1 [expr {$c - 0.3}] $x2 [expr {$c + 0.3}]
         rect locali $x1 [expr {$c - 0.25}] $x2 [expr {$c + 0.25}]
         rect $cont [expr {$x1 + 0.2}] [expr {$c - 0.085}] [expr {$x2 - 0.2}] [expr {$c + 0.085}]
@@ -658,10 +726,10 @@ proc drawrails {} {
     foreach net {vdd vss} {
         set y1 [tcl::mathfunc::min {*}$railys($net)]
         set y2 [expr {[tcl::mathfunc::max {*}$railys($net)] + 1.6}]
-        if {[info exists ::strapto($net)]} {set y2 $::strapto($net)}
+        if {$net eq "vdd"} {set y2 $strapto(vdd)}
         rect metal1 -$edge $y1 [expr {-$edge + 1.0}] $y2
-        rect metal1 [expr {$edge - 1.0}] $y1 $edge $y2
     }
+    rect metal1 [expr {$rightedge - 1.0}] [tcl::mathfunc::min {*}$railys(vss)] $rightedge $strapto(vss)
 }
 
 # resistor banks
@@ -734,52 +802,149 @@ proc m4rect {net x1 y1 x2 y2} {
     lappend metal4 [list $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
 }
 
-proc lane {net x y ly} {
+proc lane {net x y ly {c ""}} {
     global column linkys
-    set c [lindex $column($net) 0]
+    if {$c eq ""} {set c [lindex $column($net) 0]}
     m4rect $net [expr {$x - 0.2}] [expr {min($y, $ly) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $ly) + 0.2}]
     m4rect $net [expr {min($x, $c) - 0.2}] [expr {$ly - 0.2}] [expr {max($x, $c) + 0.2}] [expr {$ly + 0.2}]
-    lappend linkys($net) $ly
-    set ::lanevias($net,$ly) $c
+    lappend linkys($net) [list $ly $c]
+    set ::lanevias($net,$ly,$c) $c
 }
 
-set left -95.0
+set axis -84.0
+set left -112.0
 set r0top 1.6
 set r2bottom $rail(vss,2)
 set r2top [expr {$rail(vss,2) + 1.6}]
-set r3bottom $rail(vdd,0)
 set railleft(vss,0) $left
 set railleft(vss,2) $left
 
 # miller pairs: nulling resistors mirrored between dummies, capacitors on both sides
 set lo [expr {$r2top + 1.5}]
 set y [expr {$lo + 11.43 / 2}]
-snake rzeron 1.0 11.43 4 -79.02 $y
-snake rzerop 1.0 11.43 4 -72.98 $y flip
-foreach name {rzerol rzeror} x {-83.24 -68.76} {
+set bandbottom [expr {$lo + 14.2}]
+snake rzeron 1.0 11.43 4 [expr {$axis - 3.02}] $y
+snake rzerop 1.0 11.43 4 [expr {$axis + 3.02}] $y flip
+foreach name {rzerol rzeror} s {-1 1} {
+    set x [expr {$axis + $s * 7.24}]
     bank $name 1.0 7.27 1 $x $y
-    rect metal1 [expr {$x - 0.45}] $r2top [expr {$x + 0.45}] [expr {$y + 5.68}]
 }
-place ccompn sky130_fd_pr__cap_mim_m3_1 -90.1 [expr {$lo + 4.2}] w 8 l 8
-place ccompp sky130_fd_pr__cap_mim_m3_1 -61.9 [expr {$lo + 4.2}] flip w 8 l 8
+place ccompn sky130_fd_pr__cap_mim_m3_1 [expr {$axis - 14.1}] [expr {$lo + 4.2}] w 8 l 8
+place ccompp sky130_fd_pr__cap_mim_m3_1 [expr {$axis + 14.1}] [expr {$lo + 4.2}] flip w 8 l 8
 
 # outer heads to the capacitors, inner heads to the first-stage outputs
 lassign [spot rzeron 0 bottom] x yb
-via1 $x $yb
-via2 $x $yb
-rect metal3 $x [expr {$yb - 0.2}] -85.17 [expr {$yb + 0.2}]
-set x [expr {-152.0 - $x}]
-via1 $x $yb
-via2 $x $yb
-rect metal3 $x [expr {$yb - 0.2}] -66.83 [expr {$yb + 0.2}]
+foreach s {-1 1} {
+    set xh [expr {$axis + $s * abs($x - $axis)}]
+    via1 $xh $yb
+    via2 $xh $yb
+    rect metal3 $xh [expr {$yb - 0.2}] [expr {$axis + $s * 9.17}] [expr {$yb + 0.2}]
+}
 set ly [expr {$y + 11.43 / 2 + 0.6}]
-foreach x {-76.8 -75.2} net {firstp firstn} dy {0.8 0.0} {
+foreach s {-1 1} net {firstp firstn} dy {0.8 0.0} {
+    set x [expr {$axis + $s * 0.8}]
     stack $x $yb
     lane $net $x $yb [expr {$ly + $dy}]
+    set firstlane($s) [expr {$ly + $dy}]
 }
 set capy [expr {$lo + 1.0}]
-lane outn -90.1 $capy [expr {$r2top + 0.2}]
-lane outp -61.17 $capy [expr {$r2top + 1.0}]
+lane outn [expr {$axis - 14.1}] $capy [expr {$r2top + 0.2}]
+lane outp [expr {$axis + 14.83}] $capy [expr {$r2top + 1.0}]
+
+# mute compensation over the miller pairs, mirrored the same way. each switch sits
+# outside its capacitor in a well of its own output
+set y [expr {$bandbottom + 6.43 / 2}]
+snake rnullcn 1.0 6.43 4 [expr {$axis - 3.02}] $y
+snake rnullcp 1.0 6.43 4 [expr {$axis + 3.02}] $y flip
+foreach name {rnulll rnullr} s {-1 1} {
+    bank $name 1.0 2.27 1 [expr {$axis + $s * 7.24}] $y
+}
+set capc [expr {$bandbottom + 6.2}]
+place ccompmuten sky130_fd_pr__cap_mim_m3_1 [expr {$axis - 15.2}] $capc w 12 l 12
+place ccompmutep sky130_fd_pr__cap_mim_m3_1 [expr {$axis + 15.2}] $capc flip w 12 l 12
+set switchy $capc
+set keepy [expr {$bandbottom + 9.0}]
+set mutey [expr {$bandbottom + 13.0}]
+set compy [expr {$bandbottom + 13.8}]
+foreach s {-1 1} side {n p} first {firstp firstn} out {outn outp} {
+    set orient [expr {$s < 0 ? "" : "flip"}]
+
+    # dummies and keeper ring on one vss bar
+    set x [expr {$axis + $s * 7.24}]
+    rect metal1 [expr {$x - 0.45}] $r2top [expr {$x + 0.45}] [expr {$keepy - 0.965}]
+
+    # resistor heads
+    set yh [expr {$bandbottom + 1.08}]
+    set x [expr {$axis + $s * 0.8}]
+    via1 $x $yh
+    via2 $x $yh
+    rect metal3 [expr {$x - 0.2}] $firstlane($s) [expr {$x + 0.2}] $yh
+    via3 $x $firstlane($s)
+    set xh [expr {$axis + $s * 5.24}]
+    via1 $xh $yh
+    via2 $xh $yh
+    rect metal3 $xh [expr {$yh - 0.2}] [expr {$axis + $s * 8.27}] [expr {$yh + 0.2}]
+
+    # keeper
+    set xk [expr {$axis + $s * 6.0}]
+    place mkeep$side sky130_fd_pr__nfet_01v8 $xk $keepy {*}$orient w 0.42 l 0.15 nf 1 guard 1 viagb 100
+    rect metal1 $xk [expr {$keepy - 1.195}] [expr {$axis + $s * 7.24}] [expr {$keepy - 0.965}]
+    set xi [expr {$xk - $s * 0.22}]
+    set xo [expr {$xk + $s * 0.22}]
+    via1n $xi $keepy
+    rect metal2 [expr {$xi - 0.13}] $yh [expr {$xi + 0.13}] $keepy
+    rect metal2 $xh [expr {$yh - 0.16}] $xi [expr {$yh + 0.16}]
+    via1n $xo $keepy
+    rect metal2 [expr {$xo - 0.13}] $keepy [expr {$xo + 0.13}] $mutey
+    rect metal1 [expr {$xk - 0.145}] [expr {$keepy + 0.37}] [expr {$xk + 0.145}] $compy
+    rect metal1 [expr {$xk - 0.145}] [expr {$keepy - 0.7}] [expr {$xk + 0.145}] [expr {$keepy - 0.37}]
+    via1 $xk $compy
+
+    # switch, outer strips and ring on the output
+    set xs [expr {$axis + $s * 25.1}]
+    place mcompsw$side sky130_fd_pr__pfet_01v8 $xs $switchy {*}$orient w 4 l 0.15 nf 4 guard 1 viagb 100
+    foreach k {0 2 4} {via1 [expr {$xs + $s * ($k - 2) * 0.48}] [expr {$switchy - 1.2}]}
+    foreach k {1 3} {via1 [expr {$xs + $s * ($k - 2) * 0.48}] [expr {$switchy + 1.2}]}
+    set xw [expr {$xs + $s * 1.3}]
+    rect metal2 [expr {$xs - $s * 0.96}] [expr {$switchy - 1.36}] $xw [expr {$switchy - 1.04}]
+    rect metal2 [expr {$xs - $s * 0.64}] [expr {$switchy + 1.04}] [expr {$xs + $s * 0.64}] [expr {$switchy + 1.36}]
+    via1 $xs [expr {$switchy - 2.83}]
+    rect metal2 [expr {$xs - 0.13}] [expr {$switchy - 2.83}] [expr {$xs + 0.13}] [expr {$switchy - 1.2}]
+
+    # switch gates
+    set xg [expr {$xs - $s * 1.4}]
+    rect metal1 [expr {$xs + $s * 0.385}] [expr {$switchy + 2.205}] [expr {$xg + $s * 0.13}] [expr {$switchy + 2.435}]
+    rect metal1 [expr {$xs + $s * 0.865}] [expr {$switchy - 2.435}] [expr {$xg + $s * 0.13}] [expr {$switchy - 2.205}]
+    rect metal1 [expr {$xg - 0.13}] [expr {$switchy - 2.435}] [expr {$xg + 0.13}] $compy
+    via1 $xg $compy
+
+    # output to the miller plate, on metal3 under the first-stage lanes
+    via2 $xw [expr {$switchy - 1.2}]
+    set ym [expr {$lo + 4.2}]
+    rect metal3 [expr {$xw - 0.2}] $ym [expr {$xw + 0.2}] [expr {$switchy - 1.2}]
+    via3 $xw $ym
+    m4rect $out [expr {$axis + $s * 16.0}] [expr {$ym - 0.2}] $xw [expr {$ym + 0.2}]
+
+    # plate side
+    set xp [expr {$xs - $s * 0.48}]
+    set xv [expr {$xs - $s * 0.9}]
+    rect metal2 [expr {$xp + $s * 0.13}] [expr {$switchy + 1.0}] [expr {$xv - $s * 0.2}] [expr {$switchy + 1.4}]
+    via2 $xv [expr {$switchy + 1.2}]
+    via3 $xv [expr {$switchy + 1.2}]
+    m4rect mutec$side $xv [expr {$switchy + 1.0}] [expr {$axis + $s * 21.0}] [expr {$switchy + 1.4}]
+    rect metal2 [expr {$xp - 0.13}] [expr {$switchy + 1.2}] [expr {$xp + 0.13}] $mutey
+    rect metal2 $xp [expr {$mutey - 0.16}] $xo [expr {$mutey + 0.16}]
+}
+
+# compoff line, fed at the centre
+rect metal2 [expr {$axis - 23.86}] [expr {$compy - 0.16}] [expr {$axis + 23.86}] [expr {$compy + 0.16}]
+via2 $axis $compy
+via3 $axis $compy
+set compoffy [expr {$pa2top - 0.2}]
+lane compoff $axis $compy $compoffy
+
+# the lane leaves to the right over the band, so a stub of the same length runs left
+m4rect compoff [expr {$axis - 28.0}] [expr {$compoffy - 0.2}] $axis [expr {$compoffy + 0.2}]
 
 # bias resistors beside the nmos rows, terminals on lanes below them
 set bottom 7.2
@@ -825,66 +990,98 @@ foreach k {1 2} net {cmsrcr cmsrcs} ly {37.8 37.0} {
     lane $net $x $yt $ly
 }
 
-# bias filter of the pmos copies, over an n-well of its own on vdd
-set y [expr {$r3bottom + 0.3 + 12.55 / 2}]
-snake rpfilter 0.35 12.55 24 -76.0 $y
-foreach k {0 23} net {ib pbias} ly {61.0 61.8} {
-    lassign [spot rpfilter $k bottom] x yb
-    stack $x $yb
-    lane $net $x $yb $ly
-}
-set rpwell [expr {$r3bottom - 0.4}]
-
-# the switch that shorts the filter in reset sits beside it, so that pbias
-# never runs over the nmos rows
-set x -60.365
-set y0 [expr {$rpwell - 2.2}]
-box [um $x] [um [expr {$y0 - 0.13}]] [um $x] [um [expr {$y0 - 0.13}]]
-magic::gencell sky130::sky130_fd_pr__nfet_01v8 mpfast w 1.0 l 0.15 nf 1 guard 0 topc 1 botc 0
-set xd [expr {$x + 0.145}]
-set xs [expr {$x + 0.585}]
-rect metal1 [expr {$xd - 0.115}] 61.0 [expr {$xd + 0.115}] $y0
-stack $xd 61.0
-rect metal1 [expr {$xs - 0.115}] [expr {$y0 - 0.9}] [expr {$xs + 0.115}] $y0
-rect metal1 [expr {$xs - 0.115}] [expr {$y0 - 1.06}] -58.64 [expr {$y0 - 0.74}]
-rect metal1 -58.96 61.8 -58.64 [expr {$y0 - 0.74}]
-stack -58.8 61.8
-set xg [expr {$x + 0.365}]
-set yg [expr {$y0 + 1.0 + 0.39}]
-rect metal1 [expr {$xg - 0.145}] [expr {$y0 + 1.16}] [expr {$xg + 0.145}] [expr {$yg + 0.3}]
-stack $xg [expr {$yg + 0.3}]
-lane rst $xg [expr {$yg + 0.3}] [expr {$yg + 0.3}]
-
-# substrate tap beside it, on metal1 down to the vss rail
-set tx [expr {$x - 1.5}]
-set ty [expr {$y0 + 0.5}]
-square psd $tx $ty 0.3
-square locali $tx $ty 0.25
-square psc $tx $ty 0.085
-square viali $tx $ty 0.085
-rect metal1 [expr {$tx - 0.2}] $r2top [expr {$tx + 0.2}] [expr {$ty + 0.2}]
-
 # supply bypass capacitors in one row over the rows, bottom plates on vdd
 # and joined into one sheet, since the gaps between them left notches
 set capy [expr {$capbottom + 14.7}]
 set ly [expr {$pa2top + 0.6}]
-foreach name {cbypass1 cbypass2 cpcbypass cpbypass1 cpbypass2} net {ib ib pcas pbias pbias} k {0 1 2 3 4} {
+foreach name {cbypass1 cbypass2 cpbypass1 cpbypass2 cpcbypass} k {0 1 2 3 4} {
     set cx [expr {$left + 14.43 + 30.0 * $k}]
+    set capx($name) $cx
     place $name sky130_fd_pr__cap_mim_m3_1 $cx $capy w 27 l 27
 }
-rect metal3 $left $capbottom $edge [expr {$capbottom + 28.4}]
+set capright [expr {$left + 150.0}]
+rect metal3 $left $capbottom $capright [expr {$capbottom + 28.4}]
 set plate [expr {$capbottom + 2.0}]
-lane ib -80.0 $plate $ly
-lane ib [lindex $column(ib) 0] $plate $ly
-lane pbias 20.0 $plate [expr {$ly + 0.8}]
-lane pbias 40.0 $plate [expr {$ly + 0.8}]
-lane pcas -20.0 $plate [expr {$ly + 1.6}]
+lane ib [expr {$capx(cbypass1) + 10.0}] $plate $ly
+lane ib [expr {$capx(cbypass2) + 10.0}] $plate $ly
+lane pbias [expr {$capx(cpbypass1) + 5.0}] $plate [expr {$ly + 0.8}]
+lane pbias [expr {$capx(cpbypass2) + 5.0}] $plate [expr {$ly + 0.8}]
+lane pcas [expr {$capx(cpcbypass) + 5.0}] $plate [expr {$ly + 1.6}]
 set strapto(vdd) [expr {$capbottom + 0.5}]
-foreach x [list [expr {-$edge + 0.5}] [expr {$edge - 0.5}]] {
-    rect metal3 [expr {$x - 0.3}] [expr {$capbottom - 0.9}] [expr {$x + 0.3}] $capbottom
-    via1 $x [expr {$capbottom - 0.5}]
-    via2 $x [expr {$capbottom - 0.5}]
+set x [expr {-$edge + 0.5}]
+rect metal3 [expr {$x - 0.3}] [expr {$capbottom - 0.9}] [expr {$x + 0.3}] $capbottom
+via1 $x [expr {$capbottom - 0.5}]
+via2 $x [expr {$capbottom - 0.5}]
+
+# bias filter of the pmos copies and its reset switches, over an n-well on vdd.
+# pbias runs on the top line, away from rst, because every femtofarad from pbias to a
+# quiet net costs supply rejection. the lane drops stand in the order that lets each
+# lane pass only drops to higher lanes
+set filterx [expr {$rightedge - 12.5}]
+set linebase [expr {$capbottom + 0.6}]
+foreach net {rst rstb ib pbias} k {0 1 2 3} {set line($net) [expr {$linebase + 0.6 * $k}]}
+set filtery [expr {$line(pbias) + 1.2}]
+snake rpfilter 0.35 21.56 14 $filterx [expr {$filtery + 21.56 / 2}]
+foreach net {pbias ib rst rstb} k {0 1 2 3} lv {0.8 0.0 1.6 2.4} {
+    set x [expr {$capright + 1.8 + 0.8 * $k}]
+    set lineleft($net) $x
+    via2 $x $line($net)
+    via3 $x $line($net)
+    lane $net $x $line($net) [expr {$ly + $lv}] [lindex $column($net) end]
 }
+set fastx [expr {$rightedge - 4.0}]
+foreach net {pbias ib rst rstb} end [list [expr {$fastx - 1.0}] [expr {$fastx + 1.4}] [expr {$fastx + 2.2}] [expr {$capright + 6.2}]] {
+    rect metal2 [expr {$lineleft($net) - 0.2}] [expr {$line($net) - 0.15}] $end [expr {$line($net) + 0.15}]
+}
+foreach k {0 13} net {pbias ib} {
+    lassign [spot rpfilter $k bottom] x yb
+    rect metal1 [expr {$x - 0.175}] $line($net) [expr {$x + 0.175}] $yb
+    via1 $x $line($net)
+}
+
+# pmos half in the filter's well, nmos half outside it next to a substrate tap.
+# the strips leave sideways on metal2, since the unused gate pad sits under them
+proc fastswitch {name type x y w netl netr gate gx} {
+    global line
+    place $name sky130_fd_pr__${type}_01v8 $x $y w $w l 0.15 nf 1 guard 0
+    set pad [expr {$w / 2.0 + ($type eq "pfet" ? 0.32 : 0.275)}]
+    foreach dx {-0.22 0.22} net [list $netl $netr] {
+        set xd [expr {$x + ($dx < 0 ? -1.2 : 1.2)}]
+        via1n [expr {$x + $dx}] $y
+        rect metal2 [expr {$x + $dx}] [expr {$y - 0.16}] $xd [expr {$y + 0.16}]
+        via1 $xd $y
+        rect metal1 [expr {$xd - 0.13}] $line($net) [expr {$xd + 0.13}] $y
+        via1 $xd $line($net)
+    }
+    rect metal1 [expr {$x - 0.145}] [expr {$y + $pad - 0.115}] $gx [expr {$y + $pad + 0.115}]
+    rect metal1 [expr {$gx - 0.13}] $line($gate) [expr {$gx + 0.13}] [expr {$y + $pad + 0.115}]
+    via1 $gx $line($gate)
+    rect metal1 [expr {$x - 0.145}] [expr {$y - $pad - 0.215}] [expr {$x + 0.145}] [expr {$y - $pad + 0.115}]
+}
+fastswitch mpfastp pfet [expr {$capright + 8.0}] [expr {$filtery + 2.5}] 4 ib pbias rstb [expr {$capright + 6.0}]
+set wellright [expr {$filterx + 6.3}]
+
+# well tap on the bottom-plate sheet
+set tx [expr {$capright + 3.4}]
+set ty [expr {$filtery + 4.0}]
+square nsd $tx $ty 0.3
+square locali $tx $ty 0.25
+square nsc $tx $ty 0.085
+square viali $tx $ty 0.085
+via1 $tx $ty
+via2 $tx $ty
+rect metal3 [expr {$capright - 0.5}] [expr {$ty - 0.2}] $tx [expr {$ty + 0.2}]
+set x $fastx
+set y [expr {$filtery + 1.5}]
+fastswitch mpfast nfet $x $y 2 pbias ib rst [expr {$x + 2.0}]
+set tx [expr {$rightedge - 1.8}]
+set ty [expr {$y + 2.2}]
+square psd $tx $ty 0.3
+square locali $tx $ty 0.25
+square psc $tx $ty 0.085
+square viali $tx $ty 0.085
+rect metal1 [expr {$tx - 0.2}] [expr {$ty - 0.2}] $rightedge [expr {$ty + 0.2}]
+set strapto(vss) [expr {$ty + 0.2}]
 
 # shields: vss tracks around the input gate tracks, tied down to the rail
 # below by metal3 drops, and a metal4 plate over them
@@ -906,14 +1103,21 @@ foreach x [list -$shieldx $shieldx] {
 }
 m4rect vss [expr {-$shieldx - 0.22}] [expr {$y1 - 0.2}] [expr {$shieldx + 0.22}] [expr {$y2 + 0.2}]
 
+# vdd column of mnkick
+set vddy [expr {$rail(vdd,0) + 0.8}]
+lappend linkys(vdd) [list $vddy [lindex $column(vdd) 0]]
+via1 [lindex $column(vdd) 0] $vddy
+via2 [lindex $column(vdd) 0] $vddy
+
 drawcolumns
 foreach key [array names lanevias] {
     lassign [split $key ,] net ly
     via3 $lanevias($key) $ly
 }
 drawrails
-rect nwell [expr {-$edge - 0.5}] $wellbottom [expr {$edge + 0.5}] [expr {$capbottom + 0.5}]
-rect nwell [expr {$left - 0.5}] $rpwell [expr {-$edge}] [expr {$capbottom + 0.5}]
+rect nwell [expr {-$edge - 0.5}] $wellbottom [expr {$rightedge + 0.5}] [expr {$capbottom + 0.5}]
+rect nwell [expr {$capright + 2.6}] $capbottom $wellright [expr {$filtery + 22.1}]
+rect nwell [expr {$left - 0.5}] $capbottom [expr {$capright + 2.6}] [expr {$capbottom + 28.9}]
 
 # metal4 of different nets must not meet
 foreach a $metal4 {
@@ -934,7 +1138,7 @@ proc pin {name layer x y} {
 }
 pin vdd metal1 0 [expr {$rail(vdd,0) + 0.8}]
 pin vss metal1 0 0.8
-foreach net {ib outp outn pre rst} {
+foreach net {ib outp outn pre rst mute} {
     lassign $columnspan($net) y1 y2
     pin $net metal3 [lindex $column($net) 0] [expr {($y1 + $y2) / 2}]
 }
