@@ -144,7 +144,7 @@ proc fet {name dev w l nf cx cy dir sub a b g body} {
         hwire m2 [ty $sub $a] [expr {$cx - $nf*$pitch/2.0}] [expr {$cx + $nf*$pitch/2.0}] 0.37
     }
     set po [expr {$pmos ? 0.205 : 0.16}]
-    set ph [expr {$short ? 0.145 : $l/2.0 - 0.02}]
+    set ph [expr {max(0.145, $l/2.0 - 0.02)}]
     set xg [expr {$cx - $dh - 0.29}]
     set xe [expr {$cx + ($nf - 1)/2.0*$pitch + $ph}]
     foreach s {1 -1} {
@@ -272,26 +272,40 @@ proc riser {x net subs} {
     vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
 }
 
+# resistors on their sides, stacked at 1 um, all in parallel between a bar at each end
+proc stack {prefix n l xc y0 left right sub} {
+    for {set k 0} {$k < $n} {incr k} {
+        hres $prefix[expr {$k+1}] $l $xc [expr {$y0 + $k}]
+    }
+    set xl [expr {$xc - $l/2.0 - 1.0}]
+    set xr [expr {$xc + $l/2.0 + 1.0}]
+    foreach x [list $xl $xr] {
+        vwire m1 $x [expr {$y0 - 0.16}] [expr {$y0 + $n - 1 + 0.16}] 0.26
+    }
+    drop $xl $y0 $left $sub
+    drop $xr $y0 $right $sub
+}
+
 # one side of the mirror, drawn with its inner edge at x = 0 and mirrored for nn.
-# x from 0 to -3 holds the links between the halves of a channel, x from -4 to -21
-# the risers between channels, and the rows start at x = -23. the cascode gate rises
-# innermost, so that only the quiet shared tracks cross it
+# x from 0 to -3 holds the links between the halves of a channel, x from -4 to -20
+# the risers between channels, and the rows start at x = -23. the cascode gate and the
+# pin link their halves just inside the rows, so that no riser crosses them
 
 load noise_mirror_side -force
 set gap 2.0
 set rowstart -23.0
 
-# band 1: mirror row, cascodes and reference switches below; pin, bypass, cascode gate and
+# band 1: port switches, cascodes and mirror row below; pin, bypass, cascode gate and
 # follower switches above
 
-band 1 -1.0 {vss 0.6 out 0.4 vssb 0.6 drain 0.4 rdrain 0.4 gate 0.4 ib 0.4 repgate 0.4 fout 0.4 cg 0.4 rst 0.4 vf 0.6} \
-    {vf 0.6 rst 0.4 rstb 0.4 late 0.4 lateb 0.4 follow 0.4 fin 0.4 vssb 0.6 cglink 0.4 ib 0.4 cg 0.4 hold 0.4 vss 0.6}
+band 1 -1.0 {vss 0.6 out 0.4 vssb 0.6 own 0.4 vssc 0.6 drain 0.4 rdrain 0.4 gate 0.4 ib 0.4 cg 0.4 vf 0.6 rst 0.4 link 0.4 bin 0.4 bout 0.4} \
+    {vf 0.6 rst 0.4 rstb 0.4 late 0.4 lateb 0.4 link 0.4 follow 0.4 fin 0.4 vssb 0.6 cglink 0.4 ib 0.4 cg 0.4 hold 0.4 vss 0.6}
 
 set cursor $rowstart
-fet mbankjoin nfet_01v8 5 0.15 1 left top 1 1L out fout rst vss
-fet mcas pfet_01v8 2 0.18 15 left top 1 1L drain out cg drain
-fet mrepoff pfet_01v8 1 0.15 1 left top 1 1L vf repgate rst vf
-fet mrepsw nfet_01v8 2 0.15 1 left top 1 1L repgate gate rst vss
+fet mboutsw nfet_01v8 4 0.15 1 left top 1 1L bout out rst vss
+fet mjoin nfet_01v8 4 0.15 1 left top 1 1L out own link vss
+fet mbinsw nfet_01v8 1 0.15 1 left top 1 1L own bin rst vss
+fet mcas pfet_01v8 2 0.18 15 left top 1 1L drain own cg drain
 fet mrefcas pfet_01v8 2 0.18 1 left top 1 1L rdrain gate cg rdrain
 
 # mirror row: reference in the middle of the copies, two dummies at each end
@@ -365,11 +379,11 @@ via1 $xr $yt
 vwire m2 $xr $yt [expr {$mcy - 2.005}]
 via1 $xr [expr {$mcy - 2.005}]
 mcon $xr [expr {$mcy - 2.005}]
-set sidebottom [expr {$ys - 12.0}]
 
-# the shields run the full length of the output track
+# the shields run the full length of the port and own tracks
 reach 1L out 0
-foreach net {vss vssb} { foreach x $extent(1L,out) { reach 1L $net $x } }
+reach 1L own 0
+foreach net {vss vssb vssc} { foreach x [concat $extent(1L,out) $extent(1L,own)] { reach 1L $net $x } }
 
 # upper row
 set cursor $rowstart
@@ -396,160 +410,99 @@ fet mfinoff nfet_01v8 0.5 0.15 1 left bottom -1 1U vss fin lateb vss
 
 # the pin, hold and cascode-gate tracks lie next to the upper row, so that their drops stay short
 # beside the follower's output, and a shield separates them from the switch and follower tracks
+link -21.0 {{1L cg} {1U cg}}
+link -21.6 {{1L ib} {1U ib}}
 foreach net {cglink ib cg hold} { foreach x $extent(1U,$net) { reach 1U vssb $x } }
-link -0.5 {{1L vss} {1L vssb} {1U vssb} {1U vss}}
+link -0.5 {{1L vss} {1L vssb} {1L vssc} {1U vssb} {1U vss}}
 link -1.1 {{1L rst} {1U rst}}
-link -1.7 {{1L cg} {1U cg}}
-link -2.3 {{1L ib} {1U ib}}
-link -2.9 {{1L vf} {1U vf}}
-foreach net {vf rst rstb late lateb vss} { reach 1U $net 0 }
+link -1.7 {{1L vf} {1U vf}}
+link -2.3 {{1L link} {1U link}}
+foreach net {vf rst rstb late lateb link vss} { reach 1U $net 0 }
 set top1 $rowmax
 
-# band 2: precharge follower below, servo above
+# band 2: precharge follower below, ladder load above
 
-band 2 [expr {$top1 + 2.5 + 7.4}] {power 0.4 vdd 0.6 ftop 0.4 ftail 0.4 fd1 0.4 fd2 0.4 fp 0.4 fin 0.4 follow 0.4 vss 0.6} \
-    {vss 0.6 vdd 0.6 power 0.4 rstb 0.4 stop 0.4 stail 0.4 s1d 0.4 s1 0.4 ctl 0.4 sense 0.4 fgate 0.4 mlevel 0.4 level 0.4}
+band 2 [expr {$top1 + 2.5 + 12.6}] {power 0.4 vdd 0.6 ftop 0.4 ftail 0.4 fd1 0.4 fd2 0.4 fp 0.4 fin 0.4 follow 0.4 vss 0.6} \
+    {vss 0.6 vdd 0.6 bufpower 0.4 rst 0.4 lateb 0.4 supply 0.6 bin 0.4 ltop 0.4 ltail 0.4 ld1 0.4 ld2 0.4 lp 0.4 lgate 0.4 ldrain 0.4 level 0.4}
 
 set cursor $rowstart
 fet mfolsw pfet_01v8 4 0.15 1 left top 1 2L vdd ftop power vdd
 hline rfoltail 13 [expr {$rowtop - 0.7}] 1 2L ftail ftop
-fet mfolin pfet_01v8 5 0.15 8 left top 1 2L ftail fd1 fin ftail
-fet mfolfb pfet_01v8 5 0.15 8 left top 1 2L ftail fd2 follow ftail
+fet mfolin pfet_01v8 10 0.2 16 left top 1 2L ftail fd1 fin ftail
+fet mfolfb pfet_01v8 10 0.2 16 left top 1 2L ftail fd2 follow ftail
 fet mfold1 nfet_01v8 4 4 4 left top 1 2L vss fd1 fd1 vss
 fet mfold2 nfet_01v8 4 4 4 left top 1 2L vss fd2 fd2 vss
 fet mfolsink nfet_01v8 4 4 4 left top 1 2L vss follow fd1 vss
 fet mfolturn nfet_01v8 4 4 4 left top 1 2L vss fp fd2 vss
-fet mfolpd pfet_01v8 5 1 16 left top 1 2L vdd fp fp vdd
-fet mfolsrc pfet_01v8 5 1 16 left top 1 2L vdd follow fp vdd
+fet mfolpd pfet_01v8 5 2 16 left top 1 2L vdd fp fp vdd
+fet mfolsrc pfet_01v8 5 2 16 left top 1 2L vdd follow fp vdd
 if {$rowmin < $top1 + 2.0} { error "band 2 lower row too tall" }
 
-set cursor $rowstart
-fet mservosw pfet_01v8 2 0.5 1 left bottom -1 2U vdd stop power vdd
-fet mservokeep nfet_01v8 0.42 0.15 1 left bottom -1 2U vss stail power vss
-fet mservop pfet_01v8 5 0.5 4 left bottom -1 2U stail s1d mlevel stail
-fet mservon pfet_01v8 5 0.5 4 left bottom -1 2U stail s1 level stail
-fet mservod nfet_01v8 4 4 1 left bottom -1 2U vss s1d s1d vss
-fet mservom nfet_01v8 4 4 1 left bottom -1 2U vss s1 s1d vss
-fet mservo2 nfet_01v8 4 4 4 left bottom -1 2U vss ctl s1 vss
-fet mctloff nfet_01v8 0.5 0.15 1 left bottom -1 2U vss ctl rstb vss
-fet mconvert nfet_01v8 4 1 2 left bottom -1 2U sense fgate ctl vss
-set x0 [expr {$cursor - 0.5}]
-chain senseload 20 4 $x0 -1.0 -1 2U {sense vss}
-set cursor [expr {$x0 - 3.0 - 0.5 - $gap}]
+# the r_n copies of the ladder load and its tail resistor stand in one stack at the inner end
+set y0 [expr {$rowbottom + 0.7}]
+set xc [expr {$rowstart - 83/2.0 - 1.5}]
+stack rlevel 17 83 $xc $y0 vss level 2U
+hres rldtail 70 $xc [expr {$y0 + 17}]
+drop [expr {$xc - 36.0}] [expr {$y0 + 17}] ltail 2U
+drop [expr {$xc + 36.0}] [expr {$y0 + 17}] ltop 2U
+span $y0 [expr {$y0 + 17.7}]
+set cursor [expr {$xc - 83/2.0 - 2.5 - $gap}]
 
-# servo resistors on their sides, one over the other with their stop ends joined, and the
-# miller capacitors over them
-set ytail [expr {$rowbottom + 0.7}]
-set yload [expr {$rowbottom + 2.2}]
-set xstop [expr {$cursor - 1.0}]
-set xt [expr {$xstop - 95/2.0 - 1.0}]
-set xl [expr {$xstop - 47/2.0 - 1.0}]
-hres rservotail 95 $xt $ytail
-hres rservoload 47 $xl $yload
-span $ytail [expr {$yload + 0.7}]
-vwire m1 $xstop $ytail $yload 0.26
-drop $xstop $ytail stop 2U
-drop [expr {$xt - 95/2.0 - 1.0}] $ytail stail 2U
-drop [expr {$xl - 47/2.0 - 1.0}] $yload ctl 2U
-set capy [expr {$yload + 2.0 + 11.2}]
-foreach name {cservo1 cservo2} xc [list [expr {$xstop - 14.0}] [expr {$xstop - 42.0}]] {
-    gen $name cap_mim_m3_1 w 22 l 22
-    put $name $xc $capy
-    span [expr {$capy - 11.2}] [expr {$capy + 11.2}]
-    set xtop [expr {$xc - 4.0}]
-    vwire m4 $xtop [ty 2U ctl] [expr {$capy - 10.0}] 0.4
-    via3 $xtop [ty 2U ctl]
-    reach 2U ctl $xtop
-    set xbot [expr {$xc + 11.67}]
-    vwire m4 $xbot [ty 2U s1] [expr {$capy - 10.0}] 0.48
-    via3 $xbot [ty 2U s1]
-    reach 2U s1 $xbot
-}
-
-link -1.7 {{2L vss} {2U vss}}
-foreach t {{2L vss} {2U rstb}} { reach {*}$t 0 }
-foreach t {{2L power} {2U power}} { reach {*}$t -21.0 }
+fet mldpasssw nfet_01v8 5 0.5 2 left bottom -1 2U level ldrain rst vss
+fet mldpass nfet_01v8 5 0.15 16 left bottom -1 2U supply ldrain lgate vss
+fet mldoff nfet_01v8 0.5 0.15 1 left bottom -1 2U vss lgate lateb vss
+fet mldcomp nfet_01v8 10 10 1 left bottom -1 2U vss vss lgate vss
+fet mldsrc pfet_01v8 4 1 1 left bottom -1 2U vdd lgate lp vdd
+fet mldpd pfet_01v8 4 1 1 left bottom -1 2U vdd lp lp vdd
+fet mldturn nfet_01v8 2 2 1 left bottom -1 2U vss lp ld2 vss
+fet mldsink nfet_01v8 2 2 1 left bottom -1 2U vss lgate ld1 vss
+fet mldd2 nfet_01v8 2 2 1 left bottom -1 2U vss ld2 ld2 vss
+fet mldd1 nfet_01v8 2 2 1 left bottom -1 2U vss ld1 ld1 vss
+fet mldfb pfet_01v8 4 0.15 1 left bottom -1 2U ltail ld2 level ltail
+fet mldin pfet_01v8 4 0.15 1 left bottom -1 2U ltail ld1 bin ltail
+fet mldsw pfet_01v8 2 0.5 1 left bottom -1 2U vdd ltop bufpower vdd
 set top2 $rowmax
 
-# band 3: reset bank in two rows of 465 units
+# band 3: port buffer, its pmos mirror and tail below, its pair and nmos mirrors above
 
-band 3 [expr {$top2 + 2.5 + 4.3}] {bdrain 0.4 fgate 0.4 rst 0.4 supply 0.6} {supply 0.6 bout 0.4 rst 0.4 fgate 0.4 bdrain 0.4}
+band 3 [expr {$top2 + 2.5 + 7.6}] {vdd 0.6 bufpower 0.4 btop 0.4 btail 0.4 bp 0.4 bout 0.4} \
+    {bout 0.4 btail 0.4 bp 0.4 bd1 0.4 bd2 0.4 bin 0.4 lateb 0.4 vss 0.6}
 
 set cursor $rowstart
-fet mbank1 pfet_01v8 1 0.15 465 left top 1 3L supply bdrain fgate supply
-fet mbankkeep pfet_01v8 0.42 0.15 1 left top 1 3L supply bdrain rst supply
-fet mfgateoff pfet_01v8 2 0.15 1 left top 1 3L supply fgate rst supply
+fet mbufsw pfet_01v8 4 0.5 2 left top 1 3L vdd btop bufpower vdd
+hline rbuftail 13 [expr {$rowtop - 0.7}] 1 3L btail btop
+fet mbufpd pfet_01v8 5 4 8 left top 1 3L vdd bp bp vdd
+fet mbufsrc pfet_01v8 5 4 32 left top 1 3L vdd bout bp vdd
 if {$rowmin < $top2 + 2.0} { error "band 3 lower row too tall" }
 
 set cursor $rowstart
-fet mbank2 pfet_01v8 1 0.15 465 left bottom -1 3U supply bdrain fgate supply
-fet mboutkeep pfet_01v8 0.42 0.15 1 left bottom -1 3U supply bout rst supply
-foreach t {{3L rst} {3U rst}} { reach {*}$t 0 }
-set top3 $rowmax
-
-# band 4: the bank's cascodes below; replica, master and bank-gate diode above
-
-band 4 [expr {$top3 + 2.5 + 7.3}] {cg 0.4 vssc 0.6 bdrain 0.4 bout 0.4 fout 0.4 fcas 0.4 rst 0.4 vss 0.6} \
-    {vss 0.6 vdd 0.6 supply 0.6 rst 0.4 fcas 0.4 repgate 0.4 repdrain 0.4 level 0.4 mdrain 0.4 mlevel 0.4 gdrain 0.4 fgate 0.4}
-
-# the cascode-gate switch stands among the risers, so that cg ends on a short track beside a
-# shield that no supply riser crosses, and its own strip is the one nearer the riser
-fet mfcassw nfet_01v8 1 0.15 1 -6.5 top 1 4L fcas cg rst vss
-set cursor $rowstart
-fet mbankcas pfet_01v8 2 0.18 465 left top 1 4L bdrain bout fcas bdrain
-fet mbanksw nfet_01v8 5 0.15 4 left top 1 4L fout bout rst vss
-if {$rowmin < $top3 + 2.0} { error "band 4 lower row too tall" }
-
-set cursor $rowstart
-fet mfcasoff pfet_01v8 1 0.15 1 left bottom -1 4U vdd fcas rst vdd
-fet mrep pfet_01v8 1 0.15 30 left bottom -1 4U supply repdrain repgate supply
-fet mrepcas pfet_01v8 2 0.18 15 left bottom -1 4U repdrain level fcas repdrain
-fet mmaster pfet_01v8 1 0.15 30 left bottom -1 4U supply mdrain fgate supply
-fet mmastercas pfet_01v8 2 0.18 15 left bottom -1 4U mdrain mlevel fcas mdrain
-fet mfgate pfet_01v8 1 0.15 30 left bottom -1 4U supply gdrain fgate supply
-fet mfgatecas pfet_01v8 2 0.18 15 left bottom -1 4U gdrain fgate fcas gdrain
-link -0.5 {{4L vssc} {4L vss} {4U vss}}
-foreach t {{4L rst} {4L vss} {4U vdd} {4U supply} {4U rst}} { reach {*}$t 0 }
-set top4 $rowmax
-
-# band 5: copies of r_n, the replica's and the master's in the middle of the bank's
-
-band 5 [expr {$top4 + 2.5 + 24.5}] {level 0.4 mlevel 0.4 fout 0.4 vss 0.6} {}
-set x [expr {$rowstart - 0.5}]
-dummyres loaddl 20 $x 1 5L vss
-set x [expr {$x - 1.0}]
-for {set k 1} {$k <= 33} {incr k} {
-    set net [expr {$k == 16 ? "level" : ($k == 17 ? "mlevel" : "fout")}]
-    chain load${k}_ 20 4 $x -1.0 1 5L [list $net vss]
-    set x [expr {$x - 4.0}]
-}
-dummyres loaddr 20 $x 1 5L vss
-reach 5L vss 0
-if {$rowmin < $top4 + 2.0} { error "band 5 row too tall" }
-set sidetop [expr {$rowbottom - 1.0}]
+fet mbinoff nfet_01v8 0.42 1 1 left bottom -1 3U vss bin lateb vss
+fet mbufin pfet_01v8 10 0.2 64 left bottom -1 3U btail bd1 bin btail
+fet mbuffb pfet_01v8 10 0.2 64 left bottom -1 3U btail bd2 bout btail
+fet mbufd1 nfet_01v8 4 4 4 left bottom -1 3U vss bd1 bd1 vss
+fet mbufd2 nfet_01v8 4 4 4 left bottom -1 3U vss bd2 bd2 vss
+fet mbufsink nfet_01v8 4 4 16 left bottom -1 3U vss bout bd1 vss
+fet mbufturn nfet_01v8 4 4 4 left bottom -1 3U vss bp bd2 vss
+link -0.5 {{3L btail} {3U btail}}
+link -1.1 {{3L bp} {3U bp}}
+foreach t {{3L vdd} {3L bufpower} {3U lateb} {3U vss}} { reach {*}$t 0 }
+reach 2L power -20.0
+foreach t {{2L vdd} {2L vss} {2U vss} {2U vdd} {2U bufpower} {2U rst} {2U lateb} {2U supply}} { reach {*}$t 0 }
+set sidetop $rowmax
 
 # risers between the channels
-riser -4.0 cg {1U 4L}
 riser -5.0 fin {1U 2L}
 riser -6.0 follow {1U 2L}
-riser -11.0 repgate {1L 4U}
-riser -12.0 fout {1L 4L 5L}
-riser -13.0 fgate {2U 3L 3U 4U}
-riser -14.0 level {2U 4U 5L}
-riser -15.0 mlevel {2U 4U 5L}
-riser -16.0 bdrain {3L 3U 4L}
-riser -17.0 bout {3U 4L}
-riser -18.0 fcas {4L 4U}
-riser -19.0 supply {3L 3U 4U}
-riser -20.0 vdd {2L 2U 4U}
+riser -8.0 bin {1L 2U 3U}
+riser -9.0 bout {1L 3L 3U}
 
-foreach sub {1L 1U 2L 2U 3L 3U 4L 4U 5L} { paint_tracks $sub }
+foreach sub {1L 1U 2L 2U 3L 3U} { paint_tracks $sub }
 
-# top cell: two sides about x = 0, load resistors between them, reset logic, ladder and
-# supply filter above
+# top cell: two sides about x = 0, load resistors between them, gate resistor of the port
+# joins, reset logic, ladder and supply filter above
 
 load noise_mirror -force
-set half 7.0
+set half 8.5
 
 box 0 0 0 0
 getcell noise_mirror_side child 0 0 parent [um -$half] 0
@@ -560,19 +513,22 @@ identify xb
 select clear
 
 # tracks shared by the two sides
-set shared {{1L vss} {1L vssb} {1U vf} {1U rst} {1U rstb} {1U late} {1U lateb} {1U vss}
-    {2L vss} {2U rstb} {3L rst} {3U rst} {4L rst} {4L vss} {4U vdd} {4U supply} {4U rst} {5L vss}}
+set shared {{1L vss} {1L vssb} {1L vssc} {1U vf} {1U rst} {1U rstb} {1U late} {1U lateb} {1U link} {1U vss}
+    {2L vdd} {2L vss} {2U vss} {2U vdd} {2U bufpower} {2U rst} {2U lateb} {2U supply}
+    {3L vdd} {3L bufpower} {3U lateb} {3U vss}}
 foreach t $shared { hwire m3 [ty {*}$t] -$half $half [tw {*}$t] }
-hwire m3 [ty 1L out] -$half -2.2 0.4
-hwire m3 [ty 1L out] 2.2 $half 0.4
+hwire m3 [ty 1L own] -$half -2.2 0.4
+hwire m3 [ty 1L own] 2.2 $half 0.4
+hwire m3 [ty 1L out] -$half -5.5 0.4
+hwire m3 [ty 1L out] 5.5 $half 0.4
 
 # load resistors of both sides in one row, common centroid, dummies at the ends
 set rowtop -1.0
 foreach {name x} {a1 -3.5 a2 -0.5 a3 0.5 a4 3.5 b1 2.5 b2 1.5 b3 -1.5 b4 -2.5 dl -4.5 dr 4.5} {
     lassign [res rload_$name res_high_po_0p35 20 $x 1] near far
 }
-drop -3.5 $near out 1L
-drop 2.5 $near out 1L
+drop -3.5 $near own 1L
+drop 2.5 $near own 1L
 foreach x {-2.5 3.5 -4.5 4.5} { drop $x $near vss 1L }
 foreach x {-4.5 4.5} { vwire m1 $x $far $near 0.25 }
 
@@ -589,15 +545,29 @@ hwire m2 $near -1.5 1.5 0.32
 hwire m1 $far 1.37 2.63 0.32
 hwire m1 $far -2.63 -1.37 0.32
 
+# gate resistor of the port joins, four l = 250 segments on their sides above the sides,
+# both chain ends at the left
+set yl [expr {$sidetop + 2.5}]
+for {set k 0} {$k < 4} {incr k} {
+    hres rlink[expr {$k+1}] 250 0 [expr {$yl + 3 - $k}]
+}
+vwire m1 126.0 [expr {$yl + 3.1}] [expr {$yl + 1.9}] 0.26
+vwire m1 -126.0 [expr {$yl + 2.1}] [expr {$yl + 0.9}] 0.26
+vwire m1 126.0 [expr {$yl + 1.1}] [expr {$yl - 0.1}] 0.26
+hwire m1 $yl -128.13 -126.0 0.32
+set linktop [expr {$yl + 3.7}]
+
 # reset logic, joins, ladder and filter resistors under the filter's channel; the middle
 # is left to the risers
-set rowtop [expr {$sidetop + 2.5 + 14.0}]
+set rowtop [expr {$linktop + 2.5 + 14.0}]
 set edge 249.6
-set chantop [tracks T [expr {$rowtop + 1.0}] {vss 0.6 rst 0.4 rstb 0.4 power 0.4 late 0.4 lateb 0.4 ladder 0.4 ladder1 0.4 supply 0.6 vmid 0.4 vf 0.6 vdd 0.6}]
+set chantop [tracks T [expr {$rowtop + 1.0}] {vss 0.6 rst 0.4 rstb 0.4 power 0.4 late 0.4 lateb 0.4 bufpower 0.4 link 0.4 ladder 0.4 ladder1 0.4 supply 0.6 vmid 0.4 vf 0.6 vdd 0.6}]
 foreach {net w} $tracklist(T) { reach T $net -$edge; reach T $net $edge }
 paint_tracks T
+drop -126.0 [expr {$yl + 3}] vf T
+drop -128.0 $yl link T
 
-set cursor 6.0
+set cursor 9.0
 fet minvn nfet_01v8 0.5 0.15 1 right top 1 T vss rstb rst vss
 fet minvp pfet_01v8 1 0.15 1 right top 1 T vf rstb rst vf
 fet mpowern nfet_01v8 0.5 0.15 1 right top 1 T vss power rst vss
@@ -612,11 +582,11 @@ fet mjoinvfn nfet_01v8 5 0.15 20 right top 1 T vf supply rst vss
 fet mjoinvf pfet_01v8 5 0.15 20 right top 1 T vf supply ladder vdd
 
 # ladder units in parallel, near ends on one bar and far ends on another
-proc ladder {prefix x0 step top bottom} {
-    for {set k 0} {$k < 32} {incr k} {
+proc ladder {prefix n x0 step top bottom} {
+    for {set k 0} {$k < $n} {incr k} {
         lassign [res $prefix[expr {$k+1}] res_high_po_0p35 9 [expr {$x0 + $k*$step}] 1] near far
     }
-    set x1 [expr {$x0 + 31*$step}]
+    set x1 [expr {$x0 + ($n-1)*$step}]
     hwire m1 $near [expr {min($x0,$x1)-0.13}] [expr {max($x0,$x1)+0.13}] 0.32
     drop $x0 $near $top T
     set xs [expr {$x1 + ($step > 0 ? 1.0 : -1.0)}]
@@ -624,16 +594,19 @@ proc ladder {prefix x0 step top bottom} {
     drop $xs $far $bottom T
     return [expr {$xs + ($step > 0 ? 1.0 : -1.0)}]
 }
-set cursor [expr {[ladder runitb [expr {$cursor + 0.5}] 1.0 ladder1 supply] + $gap}]
+set cursor [expr {[ladder runitb 16 [expr {$cursor + 0.5}] 1.0 ladder1 supply] + $gap}]
 set x0 [expr {$cursor + 0.5}]
 lassign [res rfilter2 res_high_po_0p35 9 $x0 1] yn yf
 drop $x0 $yn vf T
 fardrop $x0 $yf [expr {$x0 + 1.0}] vmid T
 
-set cursor -6.0
+set cursor -9.0
 fet mjoinmidn nfet_01v8 5 0.15 20 left top 1 T vmid ladder1 rst vss
 fet mjoinmid pfet_01v8 5 0.15 20 left top 1 T vmid ladder1 ladder vdd
-set cursor [expr {[ladder runita [expr {$cursor - 0.5}] -1.0 vdd ladder1] - $gap}]
+fet mbufpowerp pfet_01v8 1 0.15 1 left top 1 T vdd bufpower late vdd
+fet mbufpowern nfet_01v8 0.5 0.15 1 left top 1 T vss bufpower late vss
+fet mlinkoff nfet_01v8 0.5 0.15 1 left top 1 T vss link rst vss
+set cursor [expr {[ladder runita 16 [expr {$cursor - 0.5}] -1.0 vdd ladder1] - $gap}]
 set x0 [expr {$cursor - 0.5}]
 lassign [res rfilter1 res_high_po_0p35 9 $x0 1] yn yf
 drop $x0 $yn vdd T
@@ -643,16 +616,16 @@ fardrop $x0 $yf [expr {$x0 - 1.0}] vmid T
 # Magic finds coupling between risers several um apart. the supplies rise in the middle and
 # vss next to the sides
 foreach {x net subs} {
-    0.4 vdd {T 4U}  1.2 supply {T 4U}  2.0 rst {T 4L 4U 3L 3U 1U}  2.8 late {T 1U}
-    3.6 rstb {T 2U 1U}  4.4 lateb {T 1U}  5.2 vf {T 1U}  6.0 vss {T 5L 4L 2L 1U}
+    0.4 vdd {T 3L 2U 2L}  1.2 supply {T 2U}  2.0 bufpower {T 3L 2U}  2.8 rst {T 2U 1U}
+    3.6 late {T 1U}  4.4 rstb {T 1U}  5.2 lateb {T 3U 2U 1U}  6.0 link {T 1U}
+    6.8 vf {T 1U}  7.6 vss {T 3U 2U 2L 1U}
 } {
     riser -$x $net $subs
     riser $x $net $subs
 }
 
-# the power signal enters band 2 beside the rows, away from the cascode gate's riser
-foreach x [list [expr {-$half - 21.0}] [expr {$half + 21.0}]] { riser $x power {T 2L 2U} }
-
+# the power signal enters band 2 beside the rows, away from the shared risers
+foreach x [list [expr {-$half - 20.0}] [expr {$half + 20.0}]] { riser $x power {T 2L} }
 # filter capacitors in three columns, each with its gate bus (metal4) and vss bus (metal2) on the side it faces
 set dh [expr {8*20.29/2.0 + 0.145}]
 foreach {name cx s r} {
@@ -701,8 +674,8 @@ proc port_label {name x y layer} {
 port_label vdd 0 [ty T vdd] metal3
 port_label vss 0 [ty T vss] metal3
 port_label rst 0 [ty T rst] metal3
-port_label np -5.0 [ty 1L out] metal3
-port_label nn 5.0 [ty 1L out] metal3
+port_label np -7.0 [ty 1L out] metal3
+port_label nn 7.0 [ty 1L out] metal3
 set x [expr {[lindex $extent(1U,ib) 0] - 0.1}]
 port_label ib_a [expr {$x - $half}] [ty 1U ib] metal3
 port_label ib_b [expr {$half - $x}] [ty 1U ib] metal3
