@@ -299,7 +299,7 @@ set rowstart -23.0
 # follower switches above
 
 band 1 -1.0 {vss 0.6 out 0.4 vssb 0.6 own 0.4 vssc 0.6 drain 0.4 rdrain 0.4 gate 0.4 ib 0.4 cg 0.4 vf 0.6 rst 0.4 link 0.4 bin 0.4 bout 0.4} \
-    {vf 0.6 rst 0.4 rstb 0.4 late 0.4 lateb 0.4 link 0.4 follow 0.4 fin 0.4 vssb 0.6 cglink 0.4 ib 0.4 cg 0.4 hold 0.4 vss 0.6}
+    {vf 0.6 rst 0.4 rstb 0.4 late 0.4 lateb 0.4 link 0.4 follow 0.4 fin 0.4 vfb 0.6 cglink 0.4 ib 0.4 cg 0.4 hold 0.4 vss 0.6}
 
 set cursor $rowstart
 fet mboutsw nfet_01v8 4 0.15 1 left top 1 1L bout out rst vss
@@ -393,6 +393,9 @@ ntap [expr {$x0 - 10.8}] [expr {$rowbottom + 0.6}] vf 1U
 rect nwell [expr {$x0 + 1.2}] [expr {$rowbottom - 0.3}] [expr {$x0 - 11.4}] [expr {$rowbottom + 10 + 4.9}]
 set cursor [expr {$x0 - 11.4 - $gap}]
 
+fet mfinoff nfet_01v8 0.5 0.15 1 left bottom -1 1U vss fin lateb vss
+fet mfolsensen nfet_01v8 0.5 0.15 1 left bottom -1 1U ib fin late vss
+fet mfolsensep pfet_01v8 1 0.15 1 left bottom -1 1U ib fin lateb vf
 fet mcglinkn nfet_01v8 1 0.15 1 left bottom -1 1U cglink cg rstb vss
 fet mcglinkp pfet_01v8 2 0.15 1 left bottom -1 1U cglink cg rst vf
 fet mcgbypass pfet_01v8 10 12 2 left bottom -1 1U vf vf cg vf
@@ -404,18 +407,17 @@ fet mholdn nfet_01v8 5 0.15 2 left bottom -1 1U ib hold rstb vss
 fet mholdp pfet_01v8 5 0.15 4 left bottom -1 1U ib hold rst vf
 fet mholdpd pfet_01v8 5 0.15 4 left bottom -1 1U hold hold lateb vf
 fet mbypass pfet_01v8 12 12 4 left bottom -1 1U vf vf hold vf
-fet mfolsensen nfet_01v8 0.5 0.15 1 left bottom -1 1U ib fin late vss
-fet mfolsensep pfet_01v8 1 0.15 1 left bottom -1 1U ib fin lateb vf
-fet mfinoff nfet_01v8 0.5 0.15 1 left bottom -1 1U vss fin lateb vss
 
 # the pin, hold and cascode-gate tracks lie next to the upper row, so that their drops stay short
-# beside the follower's output, and a shield separates them from the switch and follower tracks
+# beside the follower's output, and a shield separates them from the switch and follower tracks.
+# the shield is vf, which the pin follows, since in reset the mirror multiplies the current that
+# the pin's wire load to ground draws while vf settles, and the ladder load multiplies it again
 link -21.0 {{1L cg} {1U cg}}
 link -21.6 {{1L ib} {1U ib}}
-foreach net {cglink ib cg hold} { foreach x $extent(1U,$net) { reach 1U vssb $x } }
-link -0.5 {{1L vss} {1L vssb} {1L vssc} {1U vssb} {1U vss}}
+foreach net {cglink ib cg hold} { foreach x $extent(1U,$net) { reach 1U vfb $x } }
+link -0.5 {{1L vss} {1L vssb} {1L vssc} {1U vss}}
 link -1.1 {{1L rst} {1U rst}}
-link -1.7 {{1L vf} {1U vf}}
+link -1.7 {{1L vf} {1U vf} {1U vfb}}
 link -2.3 {{1L link} {1U link}}
 foreach net {vf rst rstb late lateb link vss} { reach 1U $net 0 }
 set top1 $rowmax
@@ -545,16 +547,17 @@ hwire m2 $near -1.5 1.5 0.32
 hwire m1 $far 1.37 2.63 0.32
 hwire m1 $far -2.63 -1.37 0.32
 
-# gate resistor of the port joins, four l = 250 segments on their sides above the sides,
-# both chain ends at the left
+# gate resistor of the port joins, four l = 250 segments on their sides above the sides, with
+# both chain ends beside the middle, so that the link net stays short
 set yl [expr {$sidetop + 2.5}]
+set xend 5.0
 for {set k 0} {$k < 4} {incr k} {
-    hres rlink[expr {$k+1}] 250 0 [expr {$yl + 3 - $k}]
+    hres rlink[expr {$k+1}] 250 [expr {$xend - 126.0}] [expr {$yl + 3 - $k}]
 }
-vwire m1 126.0 [expr {$yl + 3.1}] [expr {$yl + 1.9}] 0.26
-vwire m1 -126.0 [expr {$yl + 2.1}] [expr {$yl + 0.9}] 0.26
-vwire m1 126.0 [expr {$yl + 1.1}] [expr {$yl - 0.1}] 0.26
-hwire m1 $yl -128.13 -126.0 0.32
+vwire m1 [expr {$xend - 252.0}] [expr {$yl + 3.1}] [expr {$yl + 1.9}] 0.26
+vwire m1 $xend [expr {$yl + 2.1}] [expr {$yl + 0.9}] 0.26
+vwire m1 [expr {$xend - 252.0}] [expr {$yl + 1.1}] [expr {$yl - 0.1}] 0.26
+hwire m1 $yl $xend [expr {$xend + 1.43}] 0.32
 set linktop [expr {$yl + 3.7}]
 
 # reset logic, joins, ladder and filter resistors under the filter's channel; the middle
@@ -562,10 +565,9 @@ set linktop [expr {$yl + 3.7}]
 set rowtop [expr {$linktop + 2.5 + 14.0}]
 set edge 249.6
 set chantop [tracks T [expr {$rowtop + 1.0}] {vss 0.6 rst 0.4 rstb 0.4 power 0.4 late 0.4 lateb 0.4 bufpower 0.4 link 0.4 ladder 0.4 ladder1 0.4 supply 0.6 vmid 0.4 vf 0.6 vdd 0.6}]
-foreach {net w} $tracklist(T) { reach T $net -$edge; reach T $net $edge }
-paint_tracks T
-drop -126.0 [expr {$yl + 3}] vf T
-drop -128.0 $yl link T
+foreach net {vss vmid vf} { reach T $net -$edge; reach T $net $edge }
+drop $xend [expr {$yl + 3}] vf T
+drop [expr {$xend + 1.3}] $yl link T
 
 set cursor 9.0
 fet minvn nfet_01v8 0.5 0.15 1 right top 1 T vss rstb rst vss
@@ -601,11 +603,11 @@ drop $x0 $yn vf T
 fardrop $x0 $yf [expr {$x0 + 1.0}] vmid T
 
 set cursor -9.0
+fet mlinkoff nfet_01v8 0.5 0.15 1 left top 1 T vss link rst vss
 fet mjoinmidn nfet_01v8 5 0.15 20 left top 1 T vmid ladder1 rst vss
 fet mjoinmid pfet_01v8 5 0.15 20 left top 1 T vmid ladder1 ladder vdd
 fet mbufpowerp pfet_01v8 1 0.15 1 left top 1 T vdd bufpower late vdd
 fet mbufpowern nfet_01v8 0.5 0.15 1 left top 1 T vss bufpower late vss
-fet mlinkoff nfet_01v8 0.5 0.15 1 left top 1 T vss link rst vss
 set cursor [expr {[ladder runita 16 [expr {$cursor - 0.5}] -1.0 vdd ladder1] - $gap}]
 set x0 [expr {$cursor - 0.5}]
 lassign [res rfilter1 res_high_po_0p35 9 $x0 1] yn yf
@@ -613,12 +615,12 @@ drop $x0 $yn vdd T
 fardrop $x0 $yf [expr {$x0 - 1.0}] vmid T
 
 # risers from the filter's channel to the sides' shared tracks, in mirrored pairs, since
-# Magic finds coupling between risers several um apart. the supplies rise in the middle and
-# vss next to the sides
+# Magic finds coupling between risers several um apart. the supplies rise in the middle, and
+# the join gate between vf and vss next to the sides, away from the switching signals
 foreach {x net subs} {
     0.4 vdd {T 3L 2U 2L}  1.2 supply {T 2U}  2.0 bufpower {T 3L 2U}  2.8 rst {T 2U 1U}
-    3.6 late {T 1U}  4.4 rstb {T 1U}  5.2 lateb {T 3U 2U 1U}  6.0 link {T 1U}
-    6.8 vf {T 1U}  7.6 vss {T 3U 2U 2L 1U}
+    3.6 late {T 1U}  4.4 rstb {T 1U}  5.2 lateb {T 3U 2U 1U}  6.0 vf {T 1U}
+    6.8 link {T 1U}  7.6 vss {T 3U 2U 2L 1U}
 } {
     riser -$x $net $subs
     riser $x $net $subs
@@ -626,6 +628,7 @@ foreach {x net subs} {
 
 # the power signal enters band 2 beside the rows, away from the shared risers
 foreach x [list [expr {-$half - 20.0}] [expr {$half + 20.0}]] { riser $x power {T 2L} }
+paint_tracks T
 # filter capacitors in three columns, each with its gate bus (metal4) and vss bus (metal2) on the side it faces
 set dh [expr {8*20.29/2.0 + 0.145}]
 foreach {name cx s r} {
