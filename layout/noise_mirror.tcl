@@ -422,9 +422,12 @@ link -2.3 {{1L link} {1U link}}
 foreach net {vf rst rstb late lateb link vss} { reach 1U $net 0 }
 set top1 $rowmax
 
+# the top cell runs the join gate's resistor and its pull-down between bands 1 and 2
+set stripy [expr {$top1 + 2.5}]
+
 # band 2: precharge follower below, ladder load above
 
-band 2 [expr {$top1 + 2.5 + 12.6}] {power 0.4 vdd 0.6 ftop 0.4 ftail 0.4 fd1 0.4 fd2 0.4 fp 0.4 fin 0.4 follow 0.4 vss 0.6} \
+band 2 [expr {$stripy + 9.0 + 12.6}] {power 0.4 vdd 0.6 ftop 0.4 ftail 0.4 fd1 0.4 fd2 0.4 fp 0.4 fin 0.4 follow 0.4 vss 0.6} \
     {vss 0.6 vdd 0.6 bufpower 0.4 rst 0.4 lateb 0.4 supply 0.6 bin 0.4 ltop 0.4 ltail 0.4 ld1 0.4 ld2 0.4 lp 0.4 lgate 0.4 ldrain 0.4 level 0.4}
 
 set cursor $rowstart
@@ -438,7 +441,7 @@ fet mfolsink nfet_01v8 4 4 4 left top 1 2L vss follow fd1 vss
 fet mfolturn nfet_01v8 4 4 4 left top 1 2L vss fp fd2 vss
 fet mfolpd pfet_01v8 5 2 16 left top 1 2L vdd fp fp vdd
 fet mfolsrc pfet_01v8 5 2 16 left top 1 2L vdd follow fp vdd
-if {$rowmin < $top1 + 2.0} { error "band 2 lower row too tall" }
+if {$rowmin < $stripy + 8.4} { error "band 2 lower row too tall" }
 
 # the r_n copies of the ladder load and its tail resistor stand in one stack at the inner end
 set y0 [expr {$rowbottom + 0.7}]
@@ -547,9 +550,10 @@ hwire m2 $near -1.5 1.5 0.32
 hwire m1 $far 1.37 2.63 0.32
 hwire m1 $far -2.63 -1.37 0.32
 
-# gate resistor of the port joins, four l = 250 segments on their sides above the sides, with
-# both chain ends beside the middle, so that the link net stays short
-set yl [expr {$sidetop + 2.5}]
+# gate resistor of the port joins, four l = 250 segments on their sides between bands 1 and 2,
+# with both chain ends and the pull-down beside the middle, so that the link net reaches
+# band 1 by short risers
+set yl [expr {$stripy + 0.5}]
 set xend 5.0
 for {set k 0} {$k < 4} {incr k} {
     hres rlink[expr {$k+1}] 250 [expr {$xend - 126.0}] [expr {$yl + 3 - $k}]
@@ -557,17 +561,31 @@ for {set k 0} {$k < 4} {incr k} {
 vwire m1 [expr {$xend - 252.0}] [expr {$yl + 3.1}] [expr {$yl + 1.9}] 0.26
 vwire m1 $xend [expr {$yl + 2.1}] [expr {$yl + 0.9}] 0.26
 vwire m1 [expr {$xend - 252.0}] [expr {$yl + 1.1}] [expr {$yl - 0.1}] 0.26
-hwire m1 $yl $xend [expr {$xend + 1.43}] 0.32
-set linktop [expr {$yl + 3.7}]
+set rowtop [expr {$yl + 3.9}]
+tracks S [expr {$rowtop + 0.3}] {rst 0.4 vss 0.6 link 0.4}
+fet mlinkoff nfet_01v8 0.5 0.15 1 11.0 top 1 S vss link rst vss
+hwire m1 [expr {$yl + 3}] $xend 6.13 0.32
+foreach via {via1 via2 via3} { $via 6.0 [expr {$yl + 3}] }
+hwire m1 $yl $xend 6.73 0.32
+drop 6.6 $yl link S
+foreach x {-6.8 6.8} {
+    via3 $x [ty S link]
+    reach S link $x
+    vwire m4 $x [ty 1U link] [ty S link] 0.4
+    via3 $x [ty 1U link]
+}
+foreach x {-7.6 7.6} { via3 $x [ty S vss]; reach S vss $x }
+via3 2.8 [ty S rst]
+reach S rst 2.8
+paint_tracks S
+set linktop $sidetop
 
 # reset logic, joins, ladder and filter resistors under the filter's channel; the middle
 # is left to the risers
 set rowtop [expr {$linktop + 2.5 + 14.0}]
 set edge 249.6
-set chantop [tracks T [expr {$rowtop + 1.0}] {vss 0.6 rst 0.4 rstb 0.4 power 0.4 late 0.4 lateb 0.4 bufpower 0.4 link 0.4 ladder 0.4 ladder1 0.4 supply 0.6 vmid 0.4 vf 0.6 vdd 0.6}]
+set chantop [tracks T [expr {$rowtop + 1.0}] {vss 0.6 rst 0.4 rstb 0.4 power 0.4 late 0.4 lateb 0.4 bufpower 0.4 ladder 0.4 ladder1 0.4 supply 0.6 vmid 0.4 vf 0.6 vdd 0.6}]
 foreach net {vss vmid vf} { reach T $net -$edge; reach T $net $edge }
-drop $xend [expr {$yl + 3}] vf T
-drop [expr {$xend + 1.3}] $yl link T
 
 set cursor 9.0
 fet minvn nfet_01v8 0.5 0.15 1 right top 1 T vss rstb rst vss
@@ -603,7 +621,6 @@ drop $x0 $yn vf T
 fardrop $x0 $yf [expr {$x0 + 1.0}] vmid T
 
 set cursor -9.0
-fet mlinkoff nfet_01v8 0.5 0.15 1 left top 1 T vss link rst vss
 fet mjoinmidn nfet_01v8 5 0.15 20 left top 1 T vmid ladder1 rst vss
 fet mjoinmid pfet_01v8 5 0.15 20 left top 1 T vmid ladder1 ladder vdd
 fet mbufpowerp pfet_01v8 1 0.15 1 left top 1 T vdd bufpower late vdd
@@ -620,7 +637,7 @@ fardrop $x0 $yf [expr {$x0 - 1.0}] vmid T
 foreach {x net subs} {
     0.4 vdd {T 3L 2U 2L}  1.2 supply {T 2U}  2.0 bufpower {T 3L 2U}  2.8 rst {T 2U 1U}
     3.6 late {T 1U}  4.4 rstb {T 1U}  5.2 lateb {T 3U 2U 1U}  6.0 vf {T 1U}
-    6.8 link {T 1U}  7.6 vss {T 3U 2U 2L 1U}
+    7.6 vss {T 3U 2U 2L 1U}
 } {
     riser -$x $net $subs
     riser $x $net $subs
