@@ -427,7 +427,7 @@ set stripy [expr {$top1 + 2.5}]
 
 # band 2: precharge follower below, ladder load above
 
-band 2 [expr {$stripy + 9.0 + 12.6}] {power 0.4 vdd 0.6 ftop 0.4 ftail 0.4 fd1 0.4 fd2 0.4 fp 0.4 fin 0.4 follow 0.4 vss 0.6} \
+band 2 [expr {$stripy + 10.5 + 12.6}] {power 0.4 vdd 0.6 ftop 0.4 ftail 0.4 fd1 0.4 fd2 0.4 fp 0.4 fin 0.4 follow 0.4 vss 0.6} \
     {vss 0.6 vdd 0.6 bufpower 0.4 rst 0.4 lateb 0.4 supply 0.6 bin 0.4 ltop 0.4 ltail 0.4 ld1 0.4 ld2 0.4 lp 0.4 lgate 0.4 ldrain 0.4 level 0.4}
 
 set cursor $rowstart
@@ -441,7 +441,7 @@ fet mfolsink nfet_01v8 4 4 4 left top 1 2L vss follow fd1 vss
 fet mfolturn nfet_01v8 4 4 4 left top 1 2L vss fp fd2 vss
 fet mfolpd pfet_01v8 5 2 16 left top 1 2L vdd fp fp vdd
 fet mfolsrc pfet_01v8 5 2 16 left top 1 2L vdd follow fp vdd
-if {$rowmin < $stripy + 8.4} { error "band 2 lower row too tall" }
+if {$rowmin < $stripy + 9.7} { error "band 2 lower row too tall" }
 
 # the r_n copies of the ladder load and its tail resistor stand in one stack at the inner end
 set y0 [expr {$rowbottom + 0.7}]
@@ -550,24 +550,21 @@ hwire m2 $near -1.5 1.5 0.32
 hwire m1 $far 1.37 2.63 0.32
 hwire m1 $far -2.63 -1.37 0.32
 
-# gate resistor of the port joins, four l = 250 segments on their sides between bands 1 and 2,
-# with both chain ends and the pull-down beside the middle, so that the link net reaches
-# band 1 by short risers
+# gate resistor of the port joins between bands 1 and 2, two l = 250 segments on their sides
+# over each side, with the chain ends and the pull-down beside the middle, so that both sides
+# see the same resistor and the link net reaches band 1 by short risers
 set yl [expr {$stripy + 0.5}]
-set xend 5.0
-for {set k 0} {$k < 4} {incr k} {
-    hres rlink[expr {$k+1}] 250 [expr {$xend - 126.0}] [expr {$yl + 3 - $k}]
+foreach {name cx y} [list rlink1 -131.0 [expr {$yl + 1}] rlink2 -131.0 $yl rlink3 131.0 $yl rlink4 131.0 [expr {$yl + 1}]] {
+    hres $name 250 $cx $y
 }
-vwire m1 [expr {$xend - 252.0}] [expr {$yl + 3.1}] [expr {$yl + 1.9}] 0.26
-vwire m1 $xend [expr {$yl + 2.1}] [expr {$yl + 0.9}] 0.26
-vwire m1 [expr {$xend - 252.0}] [expr {$yl + 1.1}] [expr {$yl - 0.1}] 0.26
-set rowtop [expr {$yl + 3.9}]
-tracks S [expr {$rowtop + 0.3}] {rst 0.4 vss 0.6 link 0.4}
-fet mlinkoff nfet_01v8 0.5 0.15 1 11.0 top 1 S vss link rst vss
-hwire m1 [expr {$yl + 3}] $xend 6.13 0.32
-foreach via {via1 via2 via3} { $via 6.0 [expr {$yl + 3}] }
-hwire m1 $yl $xend 6.73 0.32
-drop 6.6 $yl link S
+foreach x {-257.0 257.0} { vwire m1 $x [expr {$yl + 1.1}] [expr {$yl - 0.1}] 0.26 }
+hwire m1 $yl -5.13 5.13 0.32
+hwire m1 [expr {$yl + 1}] -6.13 -5.0 0.32
+foreach via {via1 via2 via3} { $via -6.0 [expr {$yl + 1}] }
+set rowbottom [tracks S [expr {$yl + 1.8}] {link 0.4 vss 0.6 rst 0.4}]
+fet mlinkoff nfet_01v8 0.5 0.15 1 11.0 bottom -1 S vss link rst vss
+hwire m1 [expr {$yl + 1}] 5.0 6.73 0.32
+drop 6.6 [expr {$yl + 1}] link S
 foreach x {-6.8 6.8} {
     via3 $x [ty S link]
     reach S link $x
