@@ -268,3 +268,108 @@ against 0.33 mV, and np is 66.3 mV from its level at release against 65.7 mV.
 
 The cell is 175,615 um2 with 9,981 fF of wiring (`signoff run signoff/noise_mirror.toml --only
 drc,lvs,pex`), and passes DRC in both decks and LVS.
+
+## noise_mirror, port reset from the own node
+
+The cell was redrawn for the schematic of 58c558e, in which each port leaves the mirror's own
+node in reset and follows it through a buffer, and a load in each side copies the own node's
+level onto the reset ladder. The supply filter, the mirror row with the shift resistor under it,
+the R_n row between the sides, the band 1 upper row and the precharge follower are kept from the
+previous drawing. The two sides are mirror images about the middle of the cell:
+
+| band | row under the channel | row over the channel |
+|---|---|---|
+| 1 | port switches (mboutsw, mjoin, mbinsw), cascodes, mirror row | follower input switches, cascode-gate resistor, link switches and bypass, follower switches, pin switches and hold dummy, pin bypass |
+| 2 | precharge follower | the seventeen rlevel units and rldtail in one stack, ladder-load amplifier and pass devices |
+| 3 | port buffer tail, PMOS mirror and source | port buffer pair, NMOS mirror and sink, mbinoff |
+
+The join gate resistor (rlink1 to rlink4) lies between bands 1 and 2, two segments over each
+side, with its ends and mlinkoff beside the middle. The new inverter of bufpower sits in the reset
+logic row, and each half of the reset ladder has sixteen units.
+
+- **Short of vf to vss (LVS).** With three more devices at the start of the reset-logic row's
+  right half, the drops of the vf join reached x = 83.2 um, where the filter column's vss bus comes
+  down to the channel. The three devices moved to the left half.
+- **Follower power open (LVS).** The band 2 power track was drawn only over the follower's switch
+  and missed its riser. It now reaches the riser.
+- **Pin settling at start-up.** With the first layout (c38be66) the pin was 8.64 mV from its
+  level at release against 2.54 mV on the schematic and took 5.15 us against 1.36 us to settle,
+  and np was 5.08 mV off against 1.60 mV (startup bench, tt, mirror extracted). In reset the
+  mirror's output current feeds the ladder load seventeen times over, so vf and the pin settle
+  together, and any current that the pin's wiring draws is multiplied. Scratch copies of the
+  deck with groups of extracted capacitors removed showed that the wiring of the control nets
+  (rst, rstb, late, lateb, bufpower) to the shared nets held most of it. The reset-logic channel
+  drew every track across the full 500 um of the cell (rst 309 fF, lateb 306 fF, bufpower 225 fF).
+  Only vss, vmid and vf, which the filter columns use, now span the cell, and the other tracks end
+  at their last connection (rst 235 fF, lateb 207 fF, bufpower 140 fF). A vf shield in place of
+  vss beside the pin tracks and the follower input switches moved to the inner end (ib to vss from
+  14.2 to 6.8 fF, fin to vss from 22.4 to 6.8 fF) had given only 7.38 mV before that. The present
+  cell gives 4.39 mV, 2.61 us and 2.75 mV. The rest is open.
+- **Late join.** The join gate reaches vf through 1 Mohm, and the first layout carried 180 fF on
+  it, mostly in the full-width track and the risers from the top channel. At ss_cold the joins then
+  passed 0.7 V 79 ns after release against 14 ns on the schematic, and np floated meanwhile after
+  the amplifier's precharge had lifted it by 0.3 V. The gate resistor and mlinkoff now sit between
+  bands 1 and 2 with risers of about 10 um to the joins, which left 37.5 fF and 46 ns.
+- **Gate resistor over one side.** The first place of the gate resistor between the bands had all
+  four segments over the left side. It is now split, two segments over each side.
+- **Follower output (open).** The floating follower output couples 1.90 fF onto cg and 1.74 fF onto
+  hold in each side, mostly through the transmission gates and their drops. Without mismatch the
+  common mode of np follows the mirror's supply at -69.7 dB against -77.7 dB on the schematic at
+  2 MHz (psrr_split deck, tt). Removing only those two capacitors from the netlist gives -77.0 dB,
+  so a keeper on the follower output, a change to the schematic, would remove most of the
+  difference. The previous drawing gave -66.4 dB.
+- **Density and merged fingers.** signoff/noise_mirror.toml simulates Magic's netlist with every
+  finger a device. Its mirror current at ss_cold and ff_hot differs from the schematic's by -6.5 %
+  and +4.0 %, and so does the np density, while the netlist with the fingers merged, which the
+  benches of signoff/trng.toml use, draws the schematic's current. Rewriting the resistors of the
+  unmerged netlist as the schematic's model left the figures unchanged (8.352 uA and 236.7
+  nV/rtHz at ff_hot), so the difference comes from the split fingers and not from the resistor
+  model that the section above names.
+
+Figures of 2d1e59f. The extracted columns simulate the mirror extracted (fingers merged) and every
+other cell as its schematic, from copies of signoff/trng.toml and benches/blocks.toml under build/
+whose cell list holds noise_mirror alone (`signoff sim COPY BENCH --corner C`). The first density
+row comes from `signoff sim signoff/noise_mirror.toml mirror_density`, the second from the same
+deck in ngspice with the merged netlist. The mismatch samples draw per device instance, so a
+sample of the extracted cell and one of the schematic are different draws, and the amplifier's own
+path changes with them (its worst psrr_split sample at tt is 47.3 dB in the extracted run and
+51.3 dB on the schematic, for the same amplifier schematic).
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| np density at 1 MHz, Magic's netlist | at least 225 nV/rtHz | 242.0 | 254.6 | 236.7 |
+| the same, fingers merged | | 242.0 | 272.7 | 227.5 |
+| the same, schematic | | 242.8 | 273.3 | 228.6 |
+| supply rejection, worst of 20, mirror extracted | at least 40 dB | 45.4 | 37.7 | 46.5 |
+| the same, schematic | | 50.9 | 33.1 | 53.5 |
+| mirror path alone, worst of 20 (psrr_split), extracted / schematic | | 59.1 / 66.5 | | |
+| settle_us, extracted / schematic | at most 2.0 us | 1.87 / 1.87 | 7 / 3.47 | |
+| release step over the output noise rms, worst of 20, extracted / schematic | at most 1 | 0.79 / 0.47 | | |
+| phase margin, differential / common mode, extracted | at least 55 deg | 98.0 / 74.1 | 110.6 / 80.0 | 85.8 / 67.7 |
+| the same, schematic | | 97.6 / 74.0 | 109.2 / 79.8 | 85.8 / 67.6 |
+| the same with mute high, extracted | | 84.4 / 79.3 | 92.2 / 90.8 | 70.2 / 70.4 |
+| the same with mute high, schematic | | 83.4 / 79.0 | 89.4 / 90.5 | 69.5 / 70.0 |
+| the same in reset (also with mute high), extracted | | 108.3 / 74.6 | 130.9 / 81.4 | 97.5 / 68.1 |
+| the same in reset (also with mute high), schematic | | 108.3 / 74.3 | 131.3 / 81.2 | 97.5 / 68.0 |
+| closed-loop gain (amp_gain, which has no mirror) | at least 19 dB | 19.80 | 19.78 | 19.81 |
+
+The startup bench at ss_cold does not settle within its run with the mirror extracted. The
+amplifier's input common mode must come within 10 mV of 0.9831 V, and it stands 9.7 mV low 0.4 us
+after release on the schematic but 13.2 mV low with the mirror extracted, since np floats longer
+before the joins close, and it is still 10.4 mV low at 7.9 us. The release step spreads a little
+wider with the mirror extracted (sigma of 3.7 mV against 2.9 mV), and the output noise is lower,
+since the wiring lowers the np density above a few MHz (196 against 217 nV/rtHz at 8 MHz at tt),
+so the ratio rises more than the step.
+
+| net pair | wiring (fF) | net pair | wiring (fF) |
+|---|---|---|---|
+| np / nn | 9.83 / 9.83 | own, a / b | 29.23 / 29.19 |
+| ib_a / ib_b | 40.55 / 40.55 | gate, a / b | 23.34 / 23.34 |
+| cg, a / b | 53.70 / 53.70 | drain, a / b | 88.12 / 88.12 |
+| rdrain, a / b | 13.66 / 13.66 | hold, a / b | 57.47 / 57.47 |
+| cglink, a / b | 9.48 / 9.48 | fin, a / b | 39.64 / 39.66 |
+| follow, a / b | 95.08 / 95.09 | bin, a / b | 106.56 / 106.58 |
+| bout, a / b | 148.87 / 148.86 | level, a / b | 27.30 / 27.30 |
+
+The cell is 154,433 um2 with 7,052 fF of wiring (`signoff run signoff/noise_mirror.toml --only
+drc,lvs,pex`), and passes DRC in both decks and LVS.
