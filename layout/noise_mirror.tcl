@@ -49,6 +49,10 @@ proc put {name cx cy} {
     select clear
 }
 
+# strips of these nets are taken away from the channel, to a track over the row
+set upnets {}
+set updrops {}
+
 # channel tracks
 
 proc tracks {sub y0 list} {
@@ -137,7 +141,12 @@ proc fet {name dev w l nf cx cy dir sub a b g body} {
     set yv [expr {$cy + $dir*($hw - 0.16)}]
     for {set i 0} {$i <= $nf} {incr i} {
         set xs [expr {$cx + ($i - $nf/2.0)*$pitch}]
-        drop $xs $yv [expr {$i % 2 ? $b : $a}] $sub
+        set net [expr {$i % 2 ? $b : $a}]
+        if {$net in $::upnets} {
+            lappend ::updrops $xs [expr {$cy - $dir*($hw - 0.16)}] $net
+        } else {
+            drop $xs $yv $net $sub
+        }
     }
     # strips of one net land side by side, so their pads are merged
     if {$a eq $b} {
@@ -299,7 +308,7 @@ set rowstart -23.0
 # follower switches above
 
 band 1 -1.0 {vss 0.6 out 0.4 vssb 0.6 own 0.4 vssc 0.6 drain 0.4 rdrain 0.4 gate 0.4 ib 0.4 cg 0.4 vf 0.6 rst 0.4 link 0.4 bin 0.4 bout 0.4} \
-    {vf 0.6 rst 0.4 rstb 0.4 late 0.4 lateb 0.4 link 0.4 follow 0.4 fin 0.4 vfb 0.6 cglink 0.4 ib 0.4 cg 0.4 hold 0.4 vss 0.6}
+    {vf 0.6 rst 0.4 rstb 0.4 late 0.4 lateb 0.4 link 0.4 fin 0.4 vfb 0.6 cglink 0.4 ib 0.4 cg 0.4 hold 0.4 vss 0.6}
 
 set cursor $rowstart
 fet mboutsw nfet_01v8 4 0.15 1 left top 1 1L bout out rst vss
@@ -397,12 +406,16 @@ fet mfinoff nfet_01v8 0.5 0.15 1 left bottom -1 1U vss fin lateb vss
 fet mfolsensen nfet_01v8 0.5 0.15 1 left bottom -1 1U ib fin late vss
 fet mfolsensep pfet_01v8 1 0.15 1 left bottom -1 1U ib fin lateb vf
 fet mcglinkn nfet_01v8 1 0.15 1 left bottom -1 1U cglink cg rstb vss
+# the follower output floats outside reset and follows the supply, so its strips are taken up
+# to a track over the row rather than down across the cascode-gate, pin and hold tracks
+set upnets {follow}
 fet mcglinkp pfet_01v8 2 0.15 1 left bottom -1 1U cglink cg rst vf
 fet mcgbypass pfet_01v8 10 12 2 left bottom -1 1U vf vf cg vf
 fet mfolcgn nfet_01v8 2 0.15 1 left bottom -1 1U follow cg late vss
 fet mfolcgp pfet_01v8 4 0.15 1 left bottom -1 1U follow cg lateb vf
 fet mfolholdn nfet_01v8 2 0.15 1 left bottom -1 1U follow hold late vss
 fet mfolholdp pfet_01v8 4 0.15 1 left bottom -1 1U follow hold lateb vf
+set upnets {}
 fet mholdn nfet_01v8 5 0.15 2 left bottom -1 1U ib hold rstb vss
 fet mholdp pfet_01v8 5 0.15 4 left bottom -1 1U ib hold rst vf
 fet mholdpd pfet_01v8 5 0.15 4 left bottom -1 1U hold hold lateb vf
@@ -420,7 +433,13 @@ link -1.1 {{1L rst} {1U rst}}
 link -1.7 {{1L vf} {1U vf} {1U vfb}}
 link -2.3 {{1L link} {1U link}}
 foreach net {vf rst rstb late lateb link vss} { reach 1U $net 0 }
-set top1 $rowmax
+tracks 1T [expr {$rowmax + 0.7}] {follow 0.4}
+foreach {x y net} $updrops {
+    via1 $x $y
+    vwire m2 $x $y [ty 1T $net]
+    land $x $net 1T
+}
+set top1 [expr {[ty 1T follow] + 0.5}]
 
 # the top cell runs the join gate's resistor and its pull-down between bands 1 and 2
 set stripy [expr {$top1 + 2.5}]
@@ -497,11 +516,11 @@ set sidetop $rowmax
 
 # risers between the channels
 riser -5.0 fin {1U 2L}
-riser -6.0 follow {1U 2L}
+riser -6.0 follow {1T 2L}
 riser -8.0 bin {1L 2U 3U}
 riser -9.0 bout {1L 3L 3U}
 
-foreach sub {1L 1U 2L 2U 3L 3U} { paint_tracks $sub }
+foreach sub {1L 1U 1T 2L 2U 3L 3U} { paint_tracks $sub }
 
 # top cell: two sides about x = 0, load resistors between them, gate resistor of the port
 # joins, reset logic, ladder and supply filter above
