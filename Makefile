@@ -7,7 +7,7 @@ SAMPLES ?=
 
 sim = $(SIGNOFF) sim $(2) $(1) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES))
 
-.PHONY: all setup rtl gds extract test psrr_corners pytest signoff pending whole jitter loop startup psrr model logic flow \
+.PHONY: all setup rtl gds extract test pytest signoff pending whole jitter loop startup psrr model logic flow \
         mirror_noise slowloop slow_vh ring sampler bias amp_gain mirror_density cal_cosim plots curves clean
 
 all: whole
@@ -87,10 +87,6 @@ test: pytest rtl gds extract
 	for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || status=1; done; \
 	$(PYTHON) benches/run_times.py build/signoff $(CONFIGS) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
-
-# supply rejection over 20 samples at the extreme corners, recorded in doc/
-psrr_corners: setup gds extract
-	for corner in ss_cold ff_hot; do $(SIGNOFF) sim $(CONFIG) psrr --corner $$corner --samples 20; done
 
 plots: gds
 	$(PYTHON_EXE) doc/layout_plots.py
