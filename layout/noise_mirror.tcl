@@ -271,14 +271,14 @@ proc link {x pairs} {
 }
 
 # metal4 between the tracks of one net in several channels
-proc riser {x net subs} {
+proc riser {x net subs {w 0.4}} {
     set ys {}
     foreach sub $subs {
         via3 $x [ty $sub $net]
         reach $sub $net $x
         lappend ys [ty $sub $net]
     }
-    vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+    vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $w
 }
 
 # resistors on their sides, stacked at 1 um, all in parallel between a bar at each end
@@ -600,7 +600,7 @@ set linktop $sidetop
 # is left to the risers
 set rowtop [expr {$linktop + 2.5 + 14.0}]
 set edge 249.6
-set chantop [tracks T [expr {$rowtop + 1.0}] {vss 0.6 rst 0.4 rstb 0.4 power 0.4 late 0.4 lateb 0.4 bufpower 0.4 ladder 0.4 ladder1 0.4 supply 0.6 vmid 0.4 vf 0.6 vdd 0.6}]
+set chantop [tracks T [expr {$rowtop + 1.0}] {vss 0.6 power 0.4 vmid 0.4 rst 0.4 rstb 0.4 late 0.4 lateb 0.4 bufpower 0.4 ladder 0.4 ladder1 0.4 supply 0.6 vf 0.6 vdd 0.6}]
 foreach net {vss vmid vf} { reach T $net -$edge; reach T $net $edge }
 
 set cursor 9.0
@@ -659,8 +659,10 @@ foreach {x net subs} {
     riser $x $net $subs
 }
 
-# the power signal enters band 2 beside the rows, away from the shared risers
-foreach x [list [expr {-$half - 20.0}] [expr {$half + 20.0}]] { riser $x power {T 2L} }
+# the power signal enters band 2 beside the rows, away from the shared risers. it rises through
+# a weak pull-up that times the followers' release, so its risers are narrow and its track lies
+# between quiet ones
+foreach x [list [expr {-$half - 20.0}] [expr {$half + 20.0}]] { riser $x power {T 2L} 0.3 }
 paint_tracks T
 # filter capacitors in three columns, each with its gate bus (metal4) and vss bus (metal2) on the side it faces
 set dh [expr {8*20.29/2.0 + 0.145}]
