@@ -283,9 +283,10 @@ previous drawing. The two sides are mirror images about the middle of the cell:
 | 2 | precharge follower | the seventeen rlevel units and rldtail in one stack, ladder-load amplifier and pass devices |
 | 3 | port buffer tail, PMOS mirror and source | port buffer pair, NMOS mirror and sink, mbinoff |
 
-The join gate resistor (rlink1 to rlink4) lies between bands 1 and 2, two segments over each
-side, with its ends and mlinkoff beside the middle. The new inverter of bufpower sits in the reset
-logic row, and each half of the reset ladder has sixteen units.
+The follower output has its own track over the band 1 upper row. The join gate resistor (rlink1
+to rlink4) lies between bands 1 and 2, two segments over each side, with its ends and mlinkoff
+beside the middle. The bufpower inverter sits in the reset-logic row, and each half of the reset
+ladder has sixteen units.
 
 - **Short of vf to vss (LVS).** With three more devices at the start of the reset-logic row's
   right half, the drops of the vf join reached x = 83.2 um, where the filter column's vss bus comes
@@ -296,80 +297,98 @@ logic row, and each half of the reset ladder has sixteen units.
   level at release against 2.54 mV on the schematic and took 5.15 us against 1.36 us to settle,
   and np was 5.08 mV off against 1.60 mV (startup bench, tt, mirror extracted). In reset the
   mirror's output current feeds the ladder load seventeen times over, so vf and the pin settle
-  together, and any current that the pin's wiring draws is multiplied. Scratch copies of the
-  deck with groups of extracted capacitors removed showed that the wiring of the control nets
-  (rst, rstb, late, lateb, bufpower) to the shared nets held most of it. The reset-logic channel
-  drew every track across the full 500 um of the cell (rst 309 fF, lateb 306 fF, bufpower 225 fF).
-  Only vss, vmid and vf, which the filter columns use, now span the cell, and the other tracks end
-  at their last connection (rst 235 fF, lateb 207 fF, bufpower 140 fF). A vf shield in place of
-  vss beside the pin tracks and the follower input switches moved to the inner end (ib to vss from
-  14.2 to 6.8 fF, fin to vss from 22.4 to 6.8 fF) had given only 7.38 mV before that. The present
-  cell gives 4.39 mV, 2.61 us and 2.75 mV. The rest is open.
+  together. Scratch copies of the deck with groups of extracted capacitors removed showed that the
+  wiring of the control nets (rst, rstb, late, lateb, bufpower) held most of the difference. The
+  reset-logic channel drew every track across the full 500 um of the cell (rst 309 fF, lateb
+  306 fF, bufpower 225 fF). Only vss, vmid and vf, which the filter columns use, now span the
+  cell, and the other tracks end at their last connection (rst 238 fF, lateb 207 fF, bufpower
+  138 fF). A vf shield in place of vss beside the pin tracks, with the follower input switches
+  moved to the inner end (ib to vss from 14.2 to 6.8 fF, fin to vss from 22.4 to 6.8 fF), had given
+  only 7.38 mV before that. The final cell gives 4.56 mV, 2.64 us and 2.85 mV. The rest is open.
 - **Late join.** The join gate reaches vf through 1 Mohm, and the first layout carried 180 fF on
   it, mostly in the full-width track and the risers from the top channel. At ss_cold the joins then
-  passed 0.7 V 79 ns after release against 14 ns on the schematic, and np floated meanwhile after
-  the amplifier's precharge had lifted it by 0.3 V. The gate resistor and mlinkoff now sit between
-  bands 1 and 2 with risers of about 10 um to the joins, which left 37.5 fF and 46 ns.
+  passed 0.7 V 79 ns after release against 14 ns on the schematic, while np floated after the
+  amplifier's precharge had lifted it by 0.3 V. The gate resistor and mlinkoff now sit between
+  bands 1 and 2 with risers of about 10 um to the joins, which left 38 fF and 46 ns (2d1e59f).
 - **Gate resistor over one side.** The first place of the gate resistor between the bands had all
   four segments over the left side. It is now split, two segments over each side.
-- **Follower output (open).** The floating follower output couples 1.90 fF onto cg and 1.74 fF onto
-  hold in each side, mostly through the transmission gates and their drops. Without mismatch the
-  common mode of np follows the mirror's supply at -69.7 dB against -77.7 dB on the schematic at
-  2 MHz (psrr_split deck, tt). Removing only those two capacitors from the netlist gives -77.0 dB,
-  so a keeper on the follower output, a change to the schematic, would remove most of the
-  difference. The previous drawing gave -66.4 dB.
+- **Follower output.** Outside reset the follower output floats and follows the supply, and the
+  first drawing coupled it 1.90 fF onto cg and 1.74 fF onto hold in each side. Without mismatch
+  the common mode of np then followed the mirror's supply at -69.7 dB against -77.7 dB on the
+  schematic at 2 MHz (psrr_split deck, tt), and removing only those two capacitors from the netlist
+  gave -77.0 dB. Part of it was the output's drops from the transmission gates, which crossed the
+  cg, pin and hold tracks, so those strips now rise to a track over the row. That left 1.51 and
+  1.03 fF and -71.7 dB. The rest is inside the transmission gates, where the output strip lies
+  beside the cg or hold strip, so a keeper on the follower output, a change to the schematic, is
+  still the fix.
+- **Follower power timing (open).** Over the 20 release samples at tt the step with the wiring is
+  1.18 times the step of the same draw with all wiring removed from the mirror's netlist
+  (correlation 0.997). The largest, sample 11, gives 11.60 mV with the wiring, 9.97 mV with none,
+  and 9.86 mV with only the wiring of power removed. power rises through a weak pull-up
+  (mpowerp, l = 4) and carries 41 fF of wiring in its track in the top channel and its two risers
+  to band 2, so the followers let go of hold and cg later after release. A power track between
+  quiet nets and risers 0.3 um wide (b88c22a) gave 11.62 mV, since the total stayed at 41 fF. A
+  shorter power net needs the power and late inverters beside band 2, or a stronger pull-up in the
+  schematic.
 - **Density and merged fingers.** signoff/noise_mirror.toml simulates Magic's netlist with every
   finger a device. Its mirror current at ss_cold and ff_hot differs from the schematic's by -6.5 %
   and +4.0 %, and so does the np density, while the netlist with the fingers merged, which the
   benches of signoff/trng.toml use, draws the schematic's current. Rewriting the resistors of the
-  unmerged netlist as the schematic's model left the figures unchanged (8.352 uA and 236.7
-  nV/rtHz at ff_hot), so the difference comes from the split fingers and not from the resistor
-  model that the section above names.
+  unmerged netlist as the schematic's model left the figures unchanged (8.352 uA at ss_cold,
+  236.7 nV/rtHz at ff_hot), so the difference comes from the split fingers and not from the
+  resistor model that the section above names.
 
-Figures of 2d1e59f. The extracted columns simulate the mirror extracted (fingers merged) and every
+Figures of b88c22a. The extracted columns simulate the mirror extracted (fingers merged) and every
 other cell as its schematic, from copies of signoff/trng.toml and benches/blocks.toml under build/
 whose cell list holds noise_mirror alone (`signoff sim COPY BENCH --corner C`). The first density
 row comes from `signoff sim signoff/noise_mirror.toml mirror_density`, the second from the same
-deck in ngspice with the merged netlist. The mismatch samples draw per device instance, so a
-sample of the extracted cell and one of the schematic are different draws, and the amplifier's own
-path changes with them (its worst psrr_split sample at tt is 47.3 dB in the extracted run and
-51.3 dB on the schematic, for the same amplifier schematic).
+deck in ngspice with the merged netlist. Mismatch is drawn per device instance, so the samples of
+the extracted cell and those of the schematic are different draws, and even the amplifier's own
+path changes with them (its worst psrr_split sample at tt is 52.7 dB with the mirror extracted and
+51.3 dB on the schematic, for the same amplifier schematic). The second seed is `--seed 2`.
 
 | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | np density at 1 MHz, Magic's netlist | at least 225 nV/rtHz | 242.0 | 254.6 | 236.7 |
 | the same, fingers merged | | 242.0 | 272.7 | 227.5 |
 | the same, schematic | | 242.8 | 273.3 | 228.6 |
-| supply rejection, worst of 20, mirror extracted | at least 40 dB | 45.4 | 37.7 | 46.5 |
+| supply rejection, worst of 20, mirror extracted | at least 40 dB | 50.0 | 25.9 | 50.7 |
+| the same, second seed | | | 49.2 | |
 | the same, schematic | | 50.9 | 33.1 | 53.5 |
-| mirror path alone, worst of 20 (psrr_split), extracted / schematic | | 59.1 / 66.5 | | |
-| settle_us, extracted / schematic | at most 2.0 us | 1.87 / 1.87 | 7 / 3.47 | |
-| release step over the output noise rms, worst of 20, extracted / schematic | at most 1 | 0.79 / 0.47 | | |
+| mirror path alone, worst of 20 (psrr_split), extracted / schematic | | 57.5 / 66.5 | | |
+| np common mode from the mirror's supply at 2 MHz, no mismatch, extracted / schematic | | -71.7 / -77.7 dB | | |
+| settle_us, extracted / schematic | at most 2.0 us | 1.87 / 1.87 | 6.47 / 3.47 | |
+| release step over the output noise rms, worst of 20, extracted / schematic | at most 1 | 1.24 / 0.47 | | |
+| the same, second seed | | 0.54 / 0.56 | | |
 | phase margin, differential / common mode, extracted | at least 55 deg | 98.0 / 74.1 | 110.6 / 80.0 | 85.8 / 67.7 |
 | the same, schematic | | 97.6 / 74.0 | 109.2 / 79.8 | 85.8 / 67.6 |
 | the same with mute high, extracted | | 84.4 / 79.3 | 92.2 / 90.8 | 70.2 / 70.4 |
 | the same with mute high, schematic | | 83.4 / 79.0 | 89.4 / 90.5 | 69.5 / 70.0 |
-| the same in reset (also with mute high), extracted | | 108.3 / 74.6 | 130.9 / 81.4 | 97.5 / 68.1 |
+| the same in reset (also with mute high), extracted | | 108.3 / 74.6 | 131.0 / 81.4 | 97.5 / 68.1 |
 | the same in reset (also with mute high), schematic | | 108.3 / 74.3 | 131.3 / 81.2 | 97.5 / 68.0 |
 | closed-loop gain (amp_gain, which has no mirror) | at least 19 dB | 19.80 | 19.78 | 19.81 |
 
-The startup bench at ss_cold does not settle within its run with the mirror extracted. The
-amplifier's input common mode must come within 10 mV of 0.9831 V, and it stands 9.7 mV low 0.4 us
-after release on the schematic but 13.2 mV low with the mirror extracted, since np floats longer
-before the joins close, and it is still 10.4 mV low at 7.9 us. The release step spreads a little
-wider with the mirror extracted (sigma of 3.7 mV against 2.9 mV), and the output noise is lower,
-since the wiring lowers the np density above a few MHz (196 against 217 nV/rtHz at 8 MHz at tt),
-so the ratio rises more than the step.
+The release row is missed by one sample of the first seed with the mirror extracted. That sample
+still gives 9.97 mV against 10.0 mV of output noise with no wiring in the mirror, so most of its
+step belongs to the draw, and the wiring adds the factor of 1.18 above. The step spreads wider with
+the extracted netlist in both seeds (sigma of 4.7 and 3.7 mV against 2.9 and 2.6 mV). The supply
+rejection sample at ss_cold that gives 25.9 dB gives 25.8 dB with no wiring in the mirror, so it
+too belongs to the draw.
+
+The startup bench at ss_cold does not settle within 2 us with the mirror extracted, nor on the
+schematic. The amplifier's input common mode must come within 10 mV of 0.9831 V, and it stands
+9.7 mV low 0.4 us after release on the schematic but 13.2 mV low with the mirror extracted (layout
+of 2d1e59f), since np floats longer before the joins close.
 
 | net pair | wiring (fF) | net pair | wiring (fF) |
 |---|---|---|---|
 | np / nn | 9.83 / 9.83 | own, a / b | 29.23 / 29.19 |
-| ib_a / ib_b | 40.55 / 40.55 | gate, a / b | 23.34 / 23.34 |
-| cg, a / b | 53.70 / 53.70 | drain, a / b | 88.12 / 88.12 |
-| rdrain, a / b | 13.66 / 13.66 | hold, a / b | 57.47 / 57.47 |
-| cglink, a / b | 9.48 / 9.48 | fin, a / b | 39.64 / 39.66 |
-| follow, a / b | 95.08 / 95.09 | bin, a / b | 106.56 / 106.58 |
-| bout, a / b | 148.87 / 148.86 | level, a / b | 27.30 / 27.30 |
+| ib_a / ib_b | 40.32 / 40.32 | gate, a / b | 23.34 / 23.34 |
+| cg, a / b | 53.73 / 53.73 | drain, a / b | 88.12 / 88.12 |
+| rdrain, a / b | 13.66 / 13.66 | hold, a / b | 57.20 / 57.20 |
+| cglink, a / b | 9.48 / 9.48 | fin, a / b | 37.33 / 37.35 |
+| follow, a / b | 84.63 / 84.64 | bin, a / b | 106.40 / 106.42 |
+| bout, a / b | 148.94 / 148.92 | level, a / b | 27.29 / 27.29 |
 
-The cell is 154,433 um2 with 7,052 fF of wiring (`signoff run signoff/noise_mirror.toml --only
+The cell is 154,692 um2 with 7,024 fF of wiring (`signoff run signoff/noise_mirror.toml --only
 drc,lvs,pex`), and passes DRC in both decks and LVS.
