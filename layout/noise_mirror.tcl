@@ -423,8 +423,8 @@ fet mbypass pfet_01v8 12 12 4 left bottom -1 1U vf vf hold vf
 
 # the pin, hold and cascode-gate tracks lie next to the upper row, so that their drops stay short
 # beside the follower's output, and a shield separates them from the switch and follower tracks.
-# the shield is vf, which the pin follows, since in reset the mirror multiplies the current that
-# the pin's wire load to ground draws while vf settles, and the ladder load multiplies it again
+# the shield is vf, which the pin follows, so that the pin's wire load draws little current from
+# the reference while vf settles in reset
 link -21.0 {{1L cg} {1U cg}}
 link -21.6 {{1L ib} {1U ib}}
 foreach net {cglink ib cg hold} { foreach x $extent(1U,$net) { reach 1U vfb $x } }
@@ -648,8 +648,8 @@ drop $x0 $yn vdd T
 fardrop $x0 $yf [expr {$x0 - 1.0}] vmid T
 
 # risers from the filter's channel to the sides' shared tracks, in mirrored pairs, since
-# Magic finds coupling between risers several um apart. the supplies rise in the middle, and
-# the join gate between vf and vss next to the sides, away from the switching signals
+# Magic finds coupling between risers several um apart. the supplies rise in the middle and vss
+# next to the sides, and the join gate's short risers stand between vf and vss
 foreach {x net subs} {
     0.4 vdd {T 3L 2U 2L}  1.2 supply {T 2U}  2.0 bufpower {T 3L 2U}  2.8 rst {T 2U 1U}
     3.6 late {T 1U}  4.4 rstb {T 1U}  5.2 lateb {T 3U 2U 1U}  6.0 vf {T 1U}
