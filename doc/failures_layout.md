@@ -327,9 +327,11 @@ ladder has sixteen units.
   and 9.86 mV with only the wiring of power removed. power rises through a weak pull-up
   (mpowerp, l = 4) and carries 41 fF of wiring in its track in the top channel and its two risers
   to band 2, so the followers let go of hold and cg later after release. A power track between
-  quiet nets and risers 0.3 um wide (b88c22a) gave 11.62 mV, since the total stayed at 41 fF. A
-  shorter power net needs the power and late inverters beside band 2, or a stronger pull-up in the
-  schematic.
+  quiet nets and risers 0.3 um wide (b88c22a) gave 11.62 mV, since the total stayed at 41 fF. The
+  power and late inverters moved under band 2 between the sides gave 46 fF, because power then runs
+  along band 2 from one follower switch to the other, about 65 um, so that drawing was not kept. The
+  timing could instead be set in the schematic, for example by a stronger pull-up, so that the
+  wiring matters less.
 - **Density and merged fingers.** signoff/noise_mirror.toml simulates Magic's netlist with every
   finger a device. Its mirror current at ss_cold and ff_hot differs from the schematic's by -6.5 %
   and +4.0 %, and so does the np density, while the netlist with the fingers merged, which the
