@@ -321,8 +321,8 @@ ladder has sixteen units.
   1.03 fF and -71.7 dB. The rest is inside the transmission gates, where the output strip lies
   beside the cg or hold strip, so a keeper on the follower output, a change to the schematic, is
   still the fix.
-- **Follower power timing (open).** Over the 20 release samples at tt the step with the wiring is
-  1.18 times the step of the same draw with all wiring removed from the mirror's netlist
+- **Follower power timing (open).** Over the 20 release samples at tt (b7163ff) the step with the
+  wiring is 1.18 times the step of the same draw with all wiring removed from the mirror's netlist
   (correlation 0.997). The largest, sample 11, gives 11.60 mV with the wiring, 9.97 mV with none,
   and 9.86 mV with only the wiring of power removed. power rises through a weak pull-up
   (mpowerp, l = 4) and carries 41 fF of wiring in its track in the top channel and its two risers
