@@ -305,6 +305,12 @@ ladder has sixteen units.
   138 fF). A vf shield in place of vss beside the pin tracks, with the follower input switches
   moved to the inner end (ib to vss from 14.2 to 6.8 fF, fin to vss from 22.4 to 6.8 fF), had given
   only 7.38 mV before that. The final cell gives 4.56 mV, 2.64 us and 2.85 mV. The rest is open.
+  Most of it is a drop of the pin at release (0.7594 to 0.7573 V from 2.59 to 2.70 us at tt, where
+  the deck with no wiring in the mirror rises from 0.7614 to 0.7641 V). rst couples 1.66 fF onto the
+  pin and rstb 1.43 fF, and removing only the first from the netlist gives 0.7604 V after release,
+  only the second 0.7555 V, and both 0.7586 V, so the two kicks must balance. The follower still
+  tracks the pin for a few ns after release, so a kick on the pin at that moment is kept on hold,
+  which would also explain why the release step follows the timing of power (below).
 - **Late join.** The join gate reaches vf through 1 Mohm, and the first layout carried 180 fF on
   it, mostly in the full-width track and the risers from the top channel. At ss_cold the joins then
   passed 0.7 V 79 ns after release against 14 ns on the schematic, while np floated after the
