@@ -271,14 +271,14 @@ proc link {x pairs} {
 }
 
 # metal4 between the tracks of one net in several channels
-proc riser {x net subs} {
+proc riser {x net subs {w 0.4}} {
     set ys {}
     foreach sub $subs {
         via3 $x [ty $sub $net]
         reach $sub $net $x
         lappend ys [ty $sub $net]
     }
-    vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+    vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $w
 }
 
 # resistors on their sides, stacked at 1 um, all in parallel between a bar at each end
@@ -423,8 +423,8 @@ fet mbypass pfet_01v8 12 12 4 left bottom -1 1U vf vf hold vf
 
 # the pin, hold and cascode-gate tracks lie next to the upper row, so that their drops stay short
 # beside the follower's output, and a shield separates them from the switch and follower tracks.
-# the shield is vf, which the pin follows, since in reset the mirror multiplies the current that
-# the pin's wire load to ground draws while vf settles, and the ladder load multiplies it again
+# the shield is vf, which the pin follows, so that the pin's wire load draws little current from
+# the reference while vf settles in reset
 link -21.0 {{1L cg} {1U cg}}
 link -21.6 {{1L ib} {1U ib}}
 foreach net {cglink ib cg hold} { foreach x $extent(1U,$net) { reach 1U vfb $x } }
@@ -600,7 +600,7 @@ set linktop $sidetop
 # is left to the risers
 set rowtop [expr {$linktop + 2.5 + 14.0}]
 set edge 249.6
-set chantop [tracks T [expr {$rowtop + 1.0}] {vss 0.6 rst 0.4 rstb 0.4 power 0.4 late 0.4 lateb 0.4 bufpower 0.4 ladder 0.4 ladder1 0.4 supply 0.6 vmid 0.4 vf 0.6 vdd 0.6}]
+set chantop [tracks T [expr {$rowtop + 1.0}] {vss 0.6 power 0.4 vmid 0.4 rst 0.4 rstb 0.4 late 0.4 lateb 0.4 bufpower 0.4 ladder 0.4 ladder1 0.4 supply 0.6 vf 0.6 vdd 0.6}]
 foreach net {vss vmid vf} { reach T $net -$edge; reach T $net $edge }
 
 set cursor 9.0
@@ -648,8 +648,8 @@ drop $x0 $yn vdd T
 fardrop $x0 $yf [expr {$x0 - 1.0}] vmid T
 
 # risers from the filter's channel to the sides' shared tracks, in mirrored pairs, since
-# Magic finds coupling between risers several um apart. the supplies rise in the middle, and
-# the join gate between vf and vss next to the sides, away from the switching signals
+# Magic finds coupling between risers several um apart. the supplies rise in the middle and vss
+# next to the sides, and the join gate's short risers stand between vf and vss
 foreach {x net subs} {
     0.4 vdd {T 3L 2U 2L}  1.2 supply {T 2U}  2.0 bufpower {T 3L 2U}  2.8 rst {T 2U 1U}
     3.6 late {T 1U}  4.4 rstb {T 1U}  5.2 lateb {T 3U 2U 1U}  6.0 vf {T 1U}
@@ -659,8 +659,10 @@ foreach {x net subs} {
     riser $x $net $subs
 }
 
-# the power signal enters band 2 beside the rows, away from the shared risers
-foreach x [list [expr {-$half - 20.0}] [expr {$half + 20.0}]] { riser $x power {T 2L} }
+# the power signal enters band 2 beside the rows, away from the shared risers. it rises through
+# a weak pull-up that times the followers' release, so its risers are narrow and its track lies
+# between quiet ones
+foreach x [list [expr {-$half - 20.0}] [expr {$half + 20.0}]] { riser $x power {T 2L} 0.3 }
 paint_tracks T
 # filter capacitors in three columns, each with its gate bus (metal4) and vss bus (metal2) on the side it faces
 set dh [expr {8*20.29/2.0 + 0.145}]
