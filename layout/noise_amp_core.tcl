@@ -1059,7 +1059,7 @@ proc fastswitch {name type x y w netl netr gate gx} {
     rect metal1 [expr {$x - 0.145}] [expr {$y - $pad - 0.215}] [expr {$x + 0.145}] [expr {$y - $pad + 0.115}]
 }
 fastswitch mpfastp pfet [expr {$capright + 8.0}] [expr {$filtery + 2.5}] 4 ib pbias rstb [expr {$capright + 6.0}]
-set wellright [expr {$filterx + 6.3}]
+set wellright [expr {$fastx - 0.75}]
 
 # well tap on the bottom-plate sheet
 set tx [expr {$capright + 3.4}]
