@@ -268,3 +268,101 @@ against 0.33 mV, and np is 66.3 mV from its level at release against 65.7 mV.
 
 The cell is 175,615 um2 with 9,981 fF of wiring (`signoff run signoff/noise_mirror.toml --only
 drc,lvs,pex`), and passes DRC in both decks and LVS.
+
+## noise_amp_core, mute compensation, bias kick and start-up
+
+The cell was redrawn for the schematic of f6ffe67, which added the mute port, the bias kick, the
+start-up without reset, the cascode of the reference copy and the compensation that switches in
+with the mute. The rows, their order and the track router are kept. The rows now reach 78.5 um on
+the right, where the new logic stands: the kick inverter, mkickdown and the compensation nand at
+the end of na1, mstartdet, mpcstart, mnkick and mkick after the sinks in na2, mkickinvp and the
+nand's pmos half after the buffer switches in pa1, and mkickdet and mstartref after the copies in
+pa2. mrefcas stands beside the copy cascodes. ib rises a second time at the right for mkickdet and
+mkick, and each ib track joins only the nearer of its two columns.
+
+The compensation branches stand over the Miller pairs and are mirrored about the same axis: the
+nulling resistors between dummies at the centre, the keepers over them with their rings on the
+dummies' vss bar, the 12 um capacitors beside them and the switches outside, each in a well of
+its own output. Each switch reaches its Miller capacitor's top plate on metal3 under the
+first-stage lanes. compoff comes down at the axis from a lane over the band and feeds both sides
+on one metal2 line. The filter of the pmos copies and its two reset switches moved to the right of
+the bypass capacitors, fed on metal2 lines that drop to the lanes under the capacitors.
+
+- **Names shared with the row builder.** The right edge was first held in `right`, which the row
+  builder also uses, and a loop variable was named `level`, the array of track levels. The script
+  stopped on Tcl errors. The names are `rightedge` and `lv`.
+- **Output drops across the first-stage lanes.** The p-side switch's output first dropped to the
+  Miller plate on metal4 and crossed the firstp and firstn lanes, which run right from the axis
+  (the script's metal4 check stopped). Both sides drop on metal3 and meet the plate through a via3.
+- **Switch gate bar.** The bar over the top gate contacts of the unflipped switch started on the
+  wrong side of its centre and missed one contact, so two fingers had floating gates and LVS
+  counted 31 pfets against 29. The bar's start follows the side's sign.
+- **Contacts on strips 0.44 um apart (m1.2, m2.2).** Via1 pads of 0.32 um on both strips of the
+  keepers and the filter switches left 0.12 um between them. These strips get pads 0.26 um wide.
+- **Unused gate contacts (m1.6).** The keepers' and filter switches' unused gate pads were below
+  the minimum area. They are widened away from the strips, since widening toward them left 0.06
+  um to the strip ends.
+- **Notch at the plate-side via (m2.2).** The via2 pad and the riser to the keeper left a 0.09 um
+  notch. One metal2 rectangle covers both.
+- **Gate riser on Magic's grid (met1.2).** The switch's gate riser stood exactly 0.14 um from the
+  outer strip, which Magic's grid rounds below the rule. It stands 0.055 um further out.
+- **Latch-up (LU.3).** The filter's pmos switch was 20 um from the nearest n-tap. A tap beside it
+  is fed from the capacitors' bottom-plate sheet.
+- **Snake length of rpfilter.** At 14 segments Magic's extracted length does not follow the
+  formula above: 21.605 um segments gave 301.2 um and 21.52 um gave 298.8 um. 21.56 um gives
+  299.4 um.
+- **compoff over the band.** The compoff lane leaves the axis to the right over the band, which put
+  2.22 fF from compoff on mutecp against 1.96 fF on mutecn. A stub of compoff of the same length
+  runs to the left, and the two sides now differ by less than 0.02 fF.
+- **Supply coupling onto pbias (open).** pbias must follow vdd, and every femtofarad from pbias to a
+  quiet net lets the output common mode follow the supply more, which mismatch converts. Sample 9
+  at ss_cold is the only one of the 20 under 40 dB. The first drawing (not committed) gave 35.69
+  dB there, with 3.53 fF from pbias to rst because the rst line ran next to the pbias line under
+  the filter. With pbias on the line furthest from rst (0.40 fF) the sample gave 37.74 dB
+  (87d841a), and with the filter's well over the whole pbias line 37.89 dB (dd98dcc). In a copy of
+  the sample's deck (the device order, and with it the mismatch draw, is unchanged) removing every
+  wiring capacitor of the core gives 45.96 dB, and removing only the 3.9 fF from pbias to vss gives
+  40.97 dB. Most of that 3.9 fF is not wiring: Magic gives the top plate of every MIM capacitor
+  about 26 aF per um of perimeter to the substrate whatever lies under it (2.80 fF for a 27 um
+  unit and 1.01 fF for a 10 um one, the same with a metal2 sheet under the unit and nearly the
+  same with an n-well under the capacitor row), and pbias has two 27 um bypass units. The output common mode follows the supply at -15.5 dB in that
+  sample against -24.1 dB without the core's wiring. The layout cannot remove this capacitance. A
+  bypass of pbias without a substrate path (for example pmos gate capacitance in the n-well on
+  vdd) or a larger bypass would.
+- **Operating point of the psrr deck.** In sample 9 at ss_cold the deck has a second operating
+  point, with the comparator's outputs swapped and 130 mV between ap and an, where the same sample
+  gives 48 to 51 dB. Removing some capacitors from a copy of the deck moved the AC analysis to it,
+  so only runs whose comparator state matched were compared above.
+
+Figures of dd98dcc. The extracted columns simulate noise_amp_core extracted and every other cell as
+its schematic, from copies of signoff/trng.toml and benches/blocks.toml under build/ whose cell
+list holds noise_amp_core alone (`signoff sim COPY BENCH --corner C`, the loop bench with `--at
+mute=0,1`, which also runs its reset rows, and the psrr bench with `--samples 20`). The schematic
+rows come from `signoff sim signoff/trng.toml BENCH --corner C --schematic` on the same commit. The
+psrr samples draw their mismatch per device instance, so the extracted and schematic samples are
+different draws.
+
+| figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| phase margin, differential / common mode | at least 55 deg | 89.3 / 69.3 | 100.2 / 75.2 | 77.9 / 62.8 |
+| the same with mute high | at least 55 deg | 76.1 / 73.3 | 77.3 / 86.6 | 62.0 / 63.8 |
+| the same in reset, mute low or high | at least 55 deg | 101.6 / 70.5 | 125.1 / 76.9 | 91.3 / 63.3 |
+| phase margin on the schematic, differential / common mode | | 97.4 / 73.2 | 109.2 / 79.5 | 85.4 / 66.3 |
+| the same with mute high | | 83.7 / 79.6 | 84.9 / 92.0 | 69.3 / 70.6 |
+| the same in reset | | 108.2 / 73.5 | 134.2 / 81.0 | 97.3 / 67.1 |
+| supply rejection, worst of 20 (sample) | at least 40 dB | 51.8 (4) | 37.9 (9), unmet | 53.4 (4) |
+| the same on the schematic | | 58.2 (1) | 44.1 (9) | 55.8 (9) |
+| closed-loop gain, band (amp_gain) | at least 19 dB | 19.80 dB, 10.49 MHz | | |
+| the same on the schematic | | 19.80 dB, 10.32 MHz | | |
+
+| net pair | wiring (fF) | net pair | wiring (fF) |
+|---|---|---|---|
+| inp / inn | 12.89 / 12.06 | sinkn / sinkp | 16.34 / 20.39 |
+| drainn / drainp | 26.99 / 24.64 | outn / outp | 57.24 / 55.57 |
+| foldn / foldp | 40.72 / 43.04 | zeron / zerop | 10.68 / 10.84 |
+| firstn / firstp | 46.96 / 48.09 | cmsrcr / cmsrcs | 10.35 / 10.50 |
+| mutecn / mutecp | 22.16 / 22.34 | nullcn / nullcp | 21.17 / 21.35 |
+
+The cell is 20,485 um2 with 2,440 fF of wiring (`signoff run signoff/noise_amp.toml --only
+drc,lvs,pex`), of which 470 fF lies between vdd and vss in the n-well under the bypass
+capacitors. It passes DRC in both decks and LVS with 89 devices and 11 ports.
