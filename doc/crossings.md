@@ -1,10 +1,11 @@
 # Crossing corners
 
-Each block's shortest bench was run outside CI at the four crossings that the ranges allow,
-with the drawn cells extracted, by `signoff sim benches/blocks.toml BENCH --corner CORNER` (loop
-also with `--at reset=1`, startup with `--at trst=5u`, which holds reset 4 us after the supply
-ramp as the whole bench does, and psrr with `--samples 20`). The corners are defined in
-benches/blocks.toml.
+Each block's shortest bench was run outside CI at the four crossings that the ranges allow, with
+the drawn cells extracted, by `signoff sim benches/blocks.toml BENCH --corner CORNER` (loop also
+with `--at reset=1` and `--at mute=1`, psrr with `--samples 20`). The corners are defined in
+benches/blocks.toml. Unless a row says otherwise the figures come from integration commit 54a39a4,
+with the three drawn cells redrawn for the shunt mute, the exact reset of np and the cascoded
+common-mode reference. The startup bench holds reset 1.7 us after the supply ramp.
 
 | corner | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -15,48 +16,52 @@ benches/blocks.toml.
 
 | bench, figure | limit | ss_cold_high_vdd | ff_hot_low_vdd | ff_hot_rc_high | ss_cold_rc_low |
 |---|---|---|---|---|---|
-| jitter, fast periods | at least 1.0 | 1.02 | 1.50 | 1.15 | 1.42 |
-| jitter, final trim code | 4 to 27 | 23 | 7 | 25 | 5 |
-| loop, pm_diff / pm_cmfb (deg) | at least 55 | 117.1 / 85.1 | 72.6 / 89.2 | 113.8 / 86.3 | 70.7 / 110.6 |
-| loop in reset, pm_diff / pm_cmfb (deg) | at least 55 | 98.3 / 68.6 | 102.2 / 70.5 | 100.2 / 67.6 | 95.8 / 101.3 |
-| psrr, worst of 20 samples (dB) | at least 40 | **39.3** | 41.4 | 40.1 | **37.7** |
-| startup with a 4 us hold, settled after the ramp (us) | | 5.50 | 5.59 | 5.06 | 9.23 |
-| amp_gain, gain (dB) | at least 19 | 19.57 | 19.39 | 19.55 | 19.39 |
-| mirror_density, np at 1 MHz (nV/rtHz) | at least 225 | 280.9 | **210.2** | 291.1 | **203.1** |
+| jitter, fast periods | at least 1.0, 1.05 asked at the crossings | **1.023** | 1.61 | 1.19 | 1.57 (1) |
+| jitter, final trim code | 4 to 27 | 23 | 8 | 26 | 4 (1) |
+| jitter, muted period against unmuted (%) | at most 0.3 | 0.164 | 0.214 | 0.058 | 0.068 (1) |
+| jitter, count noise in mute (reference cycles) | at most 0.2 | 0.135 | 0.196 | 0.139 | **0.280** (1) |
+| jitter, supply pushing (% per mV) | at most 0.02 | 0.0015 | 0.0063 | 0.0027 | not measured (1) |
+| loop, pm_diff / pm_cmfb (deg) | at least 55 | 112.4 / 74.0 | 72.7 / 58.7 | 107.4 / 74.3 | 59.9 / **54.8** |
+| loop in reset, pm_diff / pm_cmfb (deg) | at least 55 | 109.6 / 73.7 | 86.3 / 61.0 | 103.4 / 74.9 | 98.6 / 61.3 |
+| loop with mute high, pm_diff / pm_cmfb (deg) | at least 55 | 81.1 / 92.0 | 72.1 / 72.3 | 99.0 / 83.8 | 75.1 / 95.4 |
+| psrr, worst of 20 samples (dB) | at least 40 | 46.6 | 47.3 | 46.6 | **20.4** |
+| startup, settled after the ramp (us) | at most 2.0 | 1.92 | 1.92 | 1.99 | **not settled in 7 us** |
+| amp_gain, gain (dB) / band (MHz) | at least 19 | 19.84 / 8.6 | 19.84 / 12.2 | 19.85 / 7.7 | 19.84 / 12.1 |
+| mirror_density, np at 1 MHz (nV/rtHz) | at least 225 | 284.0 | **213.7** | 296.8 | **204.6** |
+| slow_vh, V_H (mV) | | 80.7 | 62.4 | 92.1 | 50.9 |
 | ring, frequency (MHz) / duty (%) | 100 to 110 at tt, +-15 % over corners; 50 +-2 % | 97.8 / 50.3 | 117.3 / 50.4 | 118.8 / 50.3 | 95.7 / 50.5 |
 | sampler, setup plus hold / clock to output (ps) | 200 / 1000 | 61 / 284 | 53 / 269 | 42 / 193 | 88 / 443 |
-| slow_vh, V_H (mV) | | 80.1 | 61.9 | 91.3 | 50.9 |
 
-The jitter, loop, psrr, startup, mirror_density and slow_vh rows were run again on the present
-design: the trim of Ip = I_u (14 + code) with I_u = ib/10, the 22 kohm hysteresis resistor, the
-mute switch at the amplifier outputs and the 9 k sections of the mirror's supply filter. The
-amp_gain, ring and sampler rows come from the first crossing run; those cells have not changed
-since. The jitter rows were taken while the jitter bench read the slope of one ramp, before it
-averaged a rising and a falling ramp (doc/failures_extraction.md, Slope of one ramp). That change
-moved the figure at ff_hot by 0.7 %. Run again with it, the jitter bench gave 1.022 fast periods at
-ss_cold_high_vdd (`signoff sim benches/blocks.toml jitter --corner ss_cold_high_vdd` on 07dd5f2),
-and the other three crossings have not been run again.
+The ring and sampler rows come from the first crossing run; those cells have not changed since.
 
-What the first crossing run missed, and how it was mended:
+(1) At ss_cold_rc_low the jitter bench stops at its supply-pushing step: the tone, placed from the
+noiseless period of the short loop deck, turns 0.93 of a cycle over the pushing deck's eight
+periods instead of a whole one, so the bench gives no figure. The loop settles more slowly there
+and the two decks' periods differ by about 1 %. The other figures of this column come from a
+scratch copy of benches/jitter.py with the pushing step left out, run on the schematic of f6ffe67
+in a copy of the bench's folder.
 
-- ss_cold_rc_low gave 0.93 fast periods, because V_H followed the low resistor while sigma at
-  sp - sn fell with it, and ff_hot_low_vdd ended the search at code 1. V_H now has a part that
-  follows the supply (comparator), and the trim was widened to I_u (14 + code) with I_u = ib/10,
-  so the 31 codes span more than three to one (doc/failures_calibration.md). Every crossing now
-  has at least 1.02 fast periods and a final code from 5 to 25. The jitter at ff_hot_low_vdd,
-  1.50 fast periods, lies above the 1.05 to 1.35 band that the review asks for, and that at
-  ss_cold_high_vdd, 1.02, just below it; neither is a limit.
-- Supply rejection missed at all four. With the longer filter in the mirror it misses at the two
-  slow, cold cases only. The psrr row is judged at tt.
+Figures in bold miss their limit and stand under `crossings` in signoff/pending.
 
-Figures in bold still miss their limit and stand under `crossings` in signoff/pending:
-
-- Supply rejection: 39.3 dB at ss_cold_high_vdd and 37.7 dB at ss_cold_rc_low. What remains is
-  the amplifier core's own coupling, as at ss_cold (doc/failures_extraction.md).
-- The mirror's noise density falls below its own row at the two cases with low resistors, because
-  R_n sets the density and falls with the resistor corner. The jitter at those cases still meets
-  its row.
+- Supply rejection at the two slow, cold cases: ss_cold_high_vdd now gives 46.6 dB (39.3 dB
+  before), after the common-mode reference was cascoded (doc/failures_supply.md). ss_cold_rc_low
+  misses in 9 of 20 samples, and on the schematic too (30.0 dB, 6 of 20 samples), in the amplifier's
+  own path (psrr_split, 29.9 dB). The low resistors put the common-mode reference, and so the output
+  common mode, at about 0.84 V, and the common-mode pair's tail then sits at 25 mV of drain-source
+  voltage, in triode (operating point of schematic sample 18), so the common-mode loop loses its
+  rejection. A wider common-mode pair or a reference that holds its level over the resistor corner
+  is the fix, and it has not been tried. The common-mode margin there, 54.8 degrees, misses by 0.2
+  degrees for the same reason.
+- Start-up at ss_cold_rc_low: with a 1.7 us hold the coupling nodes' precharge is unfinished and
+  the input common mode is still 0.15 V low 4 us after the ramp. In scratch copies of the bench's
+  run there, a 2.2 us hold still left it unsettled, a 2.7 us hold settled 2.92 us after the ramp and
+  a 3.2 us hold 3.42 us after it. The datasheet's minimum reset time covers this case.
+- np density at the two low-resistor cases stays below the mirror's own row, because R_n sets the
+  density and falls with the resistor corner. The jitter there meets its row.
+- Jitter at ss_cold_high_vdd is 1.023 fast periods, above the 1.0 row and below the 1.05 that the
+  review asks for at the crossings. It has not been raised, since the count noise of a calibration
+  window grows with it.
+- Count noise in mute at ss_cold_rc_low is 0.280 reference cycles on the schematic, against 0.2 at
+  the three corners of the row.
 - The ring runs 10 to 11 % above its 107 MHz at tt at the fast crossings, inside the +-15 % of
   the plan.
-- With the 4 us hold every case settles within 1.8 us of the release except ss_cold_rc_low,
-  which takes 5.2 us, so the minimum reset time after the ramp is about 9 us there.
