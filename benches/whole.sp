@@ -18,8 +18,8 @@ vclock clock_source 0 sin({vdd/2} {vdd/2} 32meg 0.1u 0 -90)
 rclock clock_source clock 1k
 cclock clock 0 20f
 
-* reset, released 2.2 us after the supply ramp, the datasheet's minimum: the startup bench's hold
-* of 1.7 us plus 0.5 us
+* reset, released 2.2 us after the supply ramp: the startup bench's hold of 1.7 us at the three
+* corners plus 0.5 us
 vrst rst_source 0 pwl(0 0 0.2u {vdd} 2.4u {vdd} 2.401u 0)
 rrst rst_source rst 1k
 vrstn rstn_source 0 pwl(0 0 2.4u 0 2.401u {vdd})

@@ -69,7 +69,7 @@ mute connects trng_cal to the core inside the macro.
 | temperature | -40 | 27 | 85 | C |
 | bias current ibias | | 1.0 | | uA |
 | reference clock clk | | 32 | | MHz |
-| reset hold after the supply ramp | 2.2 | | | us |
+| reset hold after the supply ramp | 3.2 | | | us |
 | supply tone at 2 MHz that the entropy figure holds | | | 20 | mV |
 
 ## Calibration timing
@@ -92,11 +92,14 @@ The counter saturates at 127 and never wraps.
 ## Minimum reset time
 
 The noise chain must settle before calibration uses the triangle, so rst and rst_n must stay
-asserted at least 2.2 us after the supply ramp. In reset the amplifier's coupling nodes are
-precharged to its sensed output common mode and the mirror's ports follow its own node, and the
-startup bench finds the chain settled within CROSSRESET after the ramp with a 1.7 us hold at tt,
-ss_cold and ff_hot (STARTUPFIG). The 2.2 us add 0.5 us of margin for ramps other than the
-bench's 1 us, and the whole-circuit runs of the results hold reset exactly 2.2 us.
+asserted at least 3.2 us after the supply ramp. In reset the amplifier's coupling nodes are
+precharged to its sensed output common mode and the mirror's ports follow its own node. With a
+1.7 us hold the startup bench finds the chain settled 1.87 to 1.91 us after a 1 us ramp at tt,
+ss_cold and ff_hot on the schematic, and 1.92 to 1.99 us at three of the four crossings with the
+drawn cells extracted. The slowest crossing (slow transistors, -40 C, 1.62 V, low resistors) needs a
+2.7 us hold and then settles 2.92 us after the ramp (doc/crossings.md), and the minimum adds 0.5 us
+to that hold. The whole-circuit runs of the results hold reset 2.2 us, the corners' 1.7 us plus
+0.5 us.
 
 ## Ready drops
 
