@@ -30,14 +30,54 @@ def deck(body, folder, name, extra=()):
     return path
 
 
-def ngspice(path, folder):
-    """Run one deck in batch mode and return the values that it echoed."""
+def cpu_ticks(pid):
+    """User and system clock ticks of a running process, or None once it is gone."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except (OSError, IndexError):
+        return None
+    return int(fields[11]) + int(fields[12])
+
+
+def run_watched(command, folder, handle, stall, poll):
+    """Run a command, and stop it if it takes no CPU time for stall seconds.
+
+    Returns the exit code, or None for a stopped run. The Icarus shim of d_cosim can deadlock with
+    both of its threads waiting on each other, and such a run sleeps without end.
+    """
+    process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    last, idle = None, 0.0
+    while True:
+        try:
+            return process.wait(timeout=poll)
+        except subprocess.TimeoutExpired:
+            pass
+        ticks = cpu_ticks(process.pid)
+        idle = idle + poll if ticks is not None and ticks == last else 0.0
+        last = ticks
+        if idle >= stall:
+            process.kill()
+            process.wait()
+            return None
+
+
+def ngspice(path, folder, attempts=3, stall=120.0, poll=10.0):
+    """Run one deck in batch mode and return the values that it echoed.
+
+    A run that stalls is started again, at most attempts times in all, and each restart is printed.
+    """
     path = Path(path)
     log = path.with_suffix(".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    for attempt in range(1, attempts + 1):
+        with open(log, "w") as handle:
+            code = run_watched(["ngspice", "-b", path.name], folder, handle, stall, poll)
+        if code is not None:
+            break
+        print(f"ngspice took no CPU time for {stall:.0f} s on {path.name} and was stopped (attempt {attempt} of {attempts})")
+    else:
+        raise MeasureError(f"ngspice stalled on {path.name} in all {attempts} attempts; see {log}")
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or FAILURE.search(text):
+    if code != 0 or FAILURE.search(text):
         raise MeasureError(f"ngspice failed on {path.name}; see {log}")
     return echoed(text)
 
