@@ -38,3 +38,17 @@ through R_n, the amplifier inputs left their common mode after release and the o
 rail. The whole bench holds reset until 4 us, 3.8 us after the end of the ramp, which is the
 minimum reset time that this first cut needs. The mirror's reset mode that charges np five times
 faster is the start of a shorter reset.
+
+## Whole run that never ended
+
+One of the seven whole runs of `signoff run signoff/trng.toml` (integration commit 54a39a4, tt
+sample 1) took 1 s of CPU and then slept for 45 minutes without writing its log. A backtrace of the
+ngspice process showed both threads of the Icarus shim of d_cosim waiting on a condition variable,
+the simulator thread in run_vvp and the main thread in cr_yield_to_sim, so each waits for the other
+and the run never ends. It happened while the machine ran about ten other simulations, and had not
+been seen in earlier CI runs. The process was stopped by its id, and that sample gave no figure.
+
+benches/decks.py now watches every ngspice run. A run whose CPU time does not grow for 120 s is
+stopped and started again, at most three times in all, and each restart is printed in the bench's
+output. A running ngspice never goes 10 s without CPU time, and the restarted run is the same
+fixed-seed run, so a restart changes no figure. Three stalls in a row fail the bench.
