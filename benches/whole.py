@@ -48,6 +48,9 @@ def main():
         print(figure("sigma_sp_mv", sigma_v * 1e3))
         print(figure("injected_na", gain * 1e9))
 
+        # without the compiled logic the Icarus shim starts with no ports, and once it deadlocked
+        if not (ROOT / "build" / "rtl" / "trng_cal.vvp").is_file():
+            raise MeasureError("build/rtl/trng_cal.vvp is missing; make rtl builds it")
         extra = [f".param noise_gain={gain:.6e} noise_step={NOISE_STEP:.3e}"]
         ngspice(deck(ROOT / "benches" / "whole.sp", folder, "whole.sp", extra), folder)
         names = ["time", "slow", "bit", "ready", "rst", "vdd", "isup", "mute", "t4", "t3", "t2", "t1", "t0"]

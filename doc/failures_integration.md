@@ -41,14 +41,17 @@ faster is the start of a shorter reset.
 
 ## Whole run that never ended
 
-One of the seven whole runs of `signoff run signoff/trng.toml` (integration commit 54a39a4, tt
-sample 1) took 1 s of CPU and then slept for 45 minutes without writing its log. A backtrace of the
-ngspice process showed both threads of the Icarus shim of d_cosim waiting on a condition variable,
-the simulator thread in run_vvp and the main thread in cr_yield_to_sim, so each waits for the other
-and the run never ends. It happened while the machine ran about ten other simulations, and had not
-been seen in earlier CI runs. The process was stopped by its id, and that sample gave no figure.
+One of the seven whole runs of `signoff run signoff/trng.toml` in a working folder (integration
+commit 54a39a4, tt sample 1) took 1 s of CPU and then slept for 45 minutes without writing its log.
+A backtrace of the ngspice process showed both threads of the Icarus shim of d_cosim waiting on a
+condition variable, the simulator thread in run_vvp and the main thread in cr_yield_to_sim, so each
+waited for the other. The folder had never run `make rtl`, so build/rtl/trng_cal.vvp was missing.
+The other six whole runs went through with a shim of no ports ("mismatched XSPICE/co-simulator input
+counts: 3/0"), which the deck runner's failure pattern caught. The hung process was stopped by its
+id. A deadlock with the compiled logic present has not been seen.
 
-benches/decks.py now watches every ngspice run. A run whose CPU time does not grow for 120 s is
-stopped and started again, at most three times in all, and each restart is printed in the bench's
-output. A running ngspice never goes 10 s without CPU time, and the restarted run is the same
-fixed-seed run, so a restart changes no figure. Three stalls in a row fail the bench.
+The whole bench now fails at once when the compiled logic is missing. benches/decks.py also watches
+every ngspice run: a run whose CPU time does not grow for 120 s is stopped and started again, at
+most three times in all, and each restart is printed in the bench's output. A running ngspice never
+goes 10 s without CPU time, and the restarted run is the same fixed-seed run, so a restart changes no
+figure. Three stalls in a row fail the bench.
