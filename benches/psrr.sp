@@ -42,8 +42,8 @@ cslowb slowb 0 15f
 .control
 set num_threads=1
 save ap an
-* a fallback to the transient operating point runs long enough for the coupling nodes to settle
-optran 0 0 0 100n 300u 0
+* the plain operating point first, then a transient one long enough for the coupling nodes to settle
+optran 1 1 1 100n 150u 0
 op
 let offset = (v(ap)-v(an))*1000
 let cm = (v(ap)+v(an))/2

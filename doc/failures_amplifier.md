@@ -226,4 +226,7 @@ node, first stage and bias cut the fallbacks but did not end them (sample 20 at 
 back, to 214 mV of offset), so psrr and psrr_split keep the nodesets and give the fallback 300 us.
 Sample 20 then reads -0.66 mV, as in psrr_split where it converges directly, and the 20 samples of
 psrr on f6ffe67 with these decks give offsets of -2.3 to 5.1 mV at ss_cold, -2.3 to 5.1 mV at tt
-and -2.5 to 5.3 mV at ff_hot.
+and -2.5 to 5.3 mV at ff_hot. With the drawn cells extracted the plain operating point fails in
+every sample, and two 300 us transients cost 23 s of CPU a sample. The decks now try gmin and source
+stepping first and give the fallback 150 us, about six time constants: 17 s a sample, and samples 1
+and 10 at ss_cold (extracted, 54a39a4) read within 0.005 dB and 0.002 mV of the 300 us figures.
