@@ -209,3 +209,19 @@ Split by path on f6ffe67, schematic, worst psrr sample of each corner
 The amplifier path meets its budget at tt and ff_hot and misses it by 10.7 dB in sample 9 at
 ss_cold, whose conversion of the output common mode is far above that of the other samples (the
 next is 56.6 dB). The psrr rows at ss_cold and ff_hot are judged extracted.
+
+With the three drawn cells extracted (layouts of e2597f5, `signoff sim benches/blocks.toml
+psrr_split --corner C --samples 20`), worst psrr sample of each corner:
+
+| corner, worst psrr sample | amplifier (dB) | mirror (dB) | bias, triangle, comparator (dB) | total (dB) | in phase (dB) | amplifier output common mode (dB) |
+|---|---|---|---|---|---|---|
+| tt, sample 2 | 50.3 | 61.7 | 79.2 | 48.3 | 48.0 | -17.6 |
+| ss_cold, sample 10 | 31.7 | 62.5 | 70.1 | 32.0 | 31.4 | -17.1 |
+| ff_hot, sample 2 | 49.7 | 59.6 | 77.1 | 47.4 | 47.0 | -21.0 |
+| budget | 54 | 57 | 57 | 46 | | |
+
+The mirror and bias paths meet their budgets. The amplifier's path misses its 54 dB at every corner,
+and the extracted output common mode follows the supply 4 to 7 dB more than on the schematic. At
+ss_cold one sample in 20 converts it far more than the rest (the next is 48.8 dB in the psrr
+bench). The core's layout notes (doc/failures_layout.md) trace most of the extracted loss in the
+worst ss_cold sample to the pbias bypass capacitors' perimeter capacitance to the substrate.
