@@ -241,8 +241,10 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
      - moderate
      - The cause was the mute (D1). The model now searches on the muted loop and counts the windows
        after ready on the unmuted loop with the measured release step, the whole bench prints its
-       ready drops, and benches/drop_share.py compares the two. DROPSTATE
-     - review_c2_drop_share in pending until the comparison agrees
+       ready drops, and benches/drop_share.py compares the two. On the redrawn core the seven
+       whole runs dropped ready in none of their 56 windows after ready, where the model expects
+       0.75 drops (p = 0.64, whole runs and model runs of integration commit 54a39a4).
+     - benches/drop_share.py on the whole and model runs
    * - D1
      - The mute shorted ap to an in the triangle, which opened the amplifier's loop. At release
        ap - an stepped by up to 320 mV in a mismatch draw at tt and settled over about 3 us, and the
@@ -276,16 +278,20 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
        and its bypass capacitors are slewed by a buffer of 17 to 30 uA a side. The startup bench
        judges settled against the operating point with reset low and holds reset 1.7 us after the
        ramp. The whole bench and the datasheet hold it 2.2 us.
-     - startup bench, row startup_us (STARTUPSTATE)
+     - startup bench, row startup_us, met on the schematic at every corner and in pending for
+       ss_cold extracted
    * - D4
      - Supply rejection was 36.5 dB at ss_cold, worst of 20 samples extracted. The amplifier's
        output common mode followed the supply at -16.8 dB and mismatch converted it.
      - serious
      - More common-mode loop gain in the two-stage amplifier, filtered and bypassed bias nodes,
        cascoded bias copies and input pair, pre held at vss outside reset, the switch drivers on a
-       two-section filtered rail, and the mirror's supply filter held in reset by a matched ladder.
-       The split by path is in doc/failures_supply.md.
-     - psrr bench, rows psrr_db (tt), psrr_ss_cold_db and psrr_ff_hot_db, 20 samples each
+       two-section filtered rail, the mirror's supply filter held in reset by a matched ladder, and
+       a cascoded common-mode reference. Extracted, the worst of 20 samples is 48.3 dB at tt and
+       47.3 dB at ff_hot, and one sample at ss_cold gives 31.9 dB. The split by path is in
+       doc/failures_supply.md.
+     - psrr bench, rows psrr_db (tt), psrr_ss_cold_db (in pending) and psrr_ff_hot_db, 20 samples
+       each
    * - D5
      - The calibration logic cannot report a slow clock that never starts or stops, or a
        verification that keeps failing.
