@@ -27,64 +27,76 @@ minimum reset time, the rule for ready drops and every result with the run that 
 The noise amplifier's two leaves and the high-noise mirror are drawn, and every bench simulates
 them from their extracted netlists (capacitance only, fingers merged by layout/merge_fingers.py).
 The triangle, the comparator, the ring, the sampler and trng_bias are schematics with junction
-areas and estimated wire loads. Figures marked *extracted* come from
-`signoff sim signoff/trng.toml BENCH --corner CORNER` with the drawn cells extracted; figures
-marked *schematic* come from the same command before the cells were drawn. The jitter figures are
-estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in
-a transient. `signoff run` in .ci/run repeats every row and prints the figures it judged.
+areas and estimated wire loads. The amplifier is a two-stage folded cascode with its mute inside
+the loop: while mute is high a PMOS shunt across nine tenths of each feedback resistor drops the
+gain from 10 to about 1, and the core switches in Miller capacitance to keep its margin. In reset
+the coupling capacitors are precharged to the sensed output common mode and the mirror's ports
+follow its own node through a buffer, so the capacitors hold their operating charge when reset and
+mute fall. The jitter figures are estimates from .noise, because ngspice has no periodic noise
+analysis and its devices are silent in a transient. `signoff run` in .ci/run repeats every row and
+prints the figures it judged.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| slow-period jitter over the fast period | at least 1.0 (stretch 1.5) | 1.23 | 1.28 | 1.22 | jitter, extracted (1) |
-| slow-period jitter | | 11.4 ns | 13.0 ns | 10.3 ns | jitter, extracted (1) |
-| final trim code of the search | 4 to 27 | 14 | 16 | 13 | jitter, extracted (1) |
-| phase margin, differential loop | at least 55 deg | 89.1 | 114.6 | 73.1 | loop, extracted |
-| phase margin, common-mode loop | at least 55 deg | 86.6 | 87.1 | 87.9 | loop, extracted |
-| phase margin in reset, differential / common mode | at least 55 deg (own rows) | 99.8 / 68.6 | 92.3 / 73.0 | 103.0 / 69.7 | loop, extracted |
-| supply rejection at 2 MHz, worst of 20 samples | at least 40 dB (judged at tt) | 41.1 | 36.5 | 41.1 | psrr, extracted |
-| supply rejection at 2 MHz, worst of 20 samples | | 45.5 | 42.2 | 44.1 | psrr, schematic |
-| noise chain settled after the supply ramp | at most 2.0 us | 2.7 | 10.1 | 8.6 | startup, extracted, unmet |
-| closed-loop gain of the noise amplifier | at least 19 dB (own row) | 19.50 | 19.56 | 19.41 | amp_gain, extracted |
-| noise density at np, 1 MHz | at least 225 nV/rtHz (own row) | 239.3 | 251.8 | 233.1 | mirror_density, extracted |
-| whole circuit: bit edges in 16 periods after ready | at least 2 | 10 | 7 | 6 | whole, extracted (1) |
-| whole circuit: slow periods from reset release to ready | at most 14 | 13 | 13 | 13 | whole, extracted (1) |
-| whole circuit: slow clock after trim (final code) | 1.8 to 2.2 MHz | 2.02 (15) | 2.01 (16) | 2.09 (15) | whole, extracted (1) |
-| whole circuit: supply power | at most 2.0 mW at tt | 0.49 | 0.43 | 0.57 | whole, extracted (1) |
-| raw-bit entropy, 20 mV supply tone at 1.99 MHz | at least 0.997 bits (stretch 0.999) | 0.99998 | 0.99998 | 0.99999 | model (2) |
-| calibrated slow period, model against transistors | at most 5 % | 0.25 | 1.54 | 2.12 | model (2) |
-| resets ready within 14 slow periods, of 10,000 | at least 99 % (own row) | 100 | 100 | 100 | model (2) |
-| two-period windows after ready that drop ready | | 0.99 % | 2.42 % | 0.84 % | model (2) |
-| trng_cal testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic, RTL in Icarus (1) |
+| slow-period jitter over the fast period | at least 1.0 (stretch 1.5) | 1.24 | 1.33 | 1.30 | jitter (1) |
+| slow-period jitter | | 11.5 ns | 13.6 ns | 11.0 ns | jitter (1) |
+| final trim code of the search | 4 to 27 | 15 | 15 | 14 | jitter (1) |
+| muted noiseless period against the unmuted one | at most 0.3 % | 0.074 | 0.111 | 0.083 | jitter (1) |
+| count noise in mute, sqrt(7) E_mute | at most 0.2 reference cycles | 0.166 | 0.172 | 0.154 | jitter (1) |
+| supply pushing of the slow period | at most 0.02 % per mV | 0.0014 | 0.0074 | 0.0013 | jitter (1) |
+| phase margin, differential / common-mode loop | at least 55 deg | 90.6 / 66.9 | 111.6 / 73.8 | 73.1 / 59.0 | loop (1) |
+| the same in reset, mute low or high | at least 55 deg (own rows) | 96.4 / 68.2 | 118.0 / 75.8 | 86.6 / 61.3 | loop (1) |
+| the same with mute high | at least 55 deg (own rows) | 89.2 / 80.2 | 84.4 / 91.2 | 73.5 / 72.8 | loop (1) |
+| step of ap - an at mute release, worst of 20 samples | at most 1 of the output noise rms | 0.92 | | | release (1) |
+| supply rejection at 2 MHz, worst of 20 samples | at least 40 dB | 48.3 | 31.9, unmet | 47.3 | psrr (1) |
+| noise chain settled after the supply ramp, reset held 1.7 us | at most 2.0 us | 1.915 | not settled, unmet | 1.935 | startup (1) |
+| closed-loop gain of the noise amplifier | at least 19 dB (own row) | 19.84 | 19.84 | 19.84 | amp_gain (2) |
+| noise density at np, 1 MHz | at least 225 nV/rtHz (own row) | 242.0 | 254.6 | 236.7 | mirror_density (2) |
+| whole circuit: bit edges in 16 periods after ready | at least 2 | 7 | 8 | 2 | whole (3) |
+| whole circuit: slow periods from reset release to ready | at most 14 | 13 | 13 | 13 | whole (3) |
+| whole circuit: slow clock after trim (final code) | 1.8 to 2.2 MHz | 2.03 (15) | 1.97 (15) | 2.07 (15) | whole (3) |
+| whole circuit: supply power | at most 2.0 mW at tt | 0.60 | 0.52 | 0.69 | whole (3) |
+| whole circuit: windows after ready that drop ready | | 0 of 8 | 0 of 8 | 0 of 8 | whole (3) |
+| raw-bit entropy, 20 mV supply tone at 1.99 MHz | at least 0.997 bits (stretch 0.999) | 0.99998 | 0.99996 | 0.99999 | model (1) |
+| calibrated slow period, model against transistors | at most 5 % | 0.51 | 1.63 | 1.30 | model (1) |
+| resets ready within 14 slow periods, of 10,000 | at least 99 % (own row) | 100 | 100 | 100 | model (1) |
+| two-period windows after ready that drop ready | | 1.26 % | 2.27 % | 0.82 % | model (1) |
+| trng_cal testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic (1) |
 | trng_cal setup slack (slow), hold slack (fast), 5 % derate | at least 0 ns | 23.98, 0.225 | | | flow (1) |
 | trng_cal routing violations | 0 | 0 | | | flow (1) |
 
-(1) `signoff run signoff/trng.toml` in `bash .ci/run` on a clean clone of 07dd5f2, which gave the
-same whole-circuit figures as the earlier run of 8ecef5f. The four
-mismatch samples at tt gave 2.02 to 2.08 MHz at codes 14 to 17, 13 periods to ready and 7 to 9 bit
-edges. In the 16 slow periods after ready first rose, ready dropped for one two-period window and
-came back six times in the seven runs, in 6 of their 56 windows: twice at ff_hot and in tt sample
-1, once in tt samples 2 and 4. The model's share of dropping windows is much lower, and the
-difference is open (doc/design_review.rst, M2).
+(1) `signoff run signoff/trng.toml` in a working folder of integration commit 54a39a4. Its
+drawn cells differ from those of this commit only in an n-well under the core's pbias line and the
+mirror's follower power track. That run's whole benches had no compiled logic and gave no figure
+(doc/failures_integration.md, Whole run that never ended).
 
-(2) `signoff sim signoff/trng.toml model --corner CORNER` on f3f7f72, one corner at a time.
+(2) `signoff run signoff/noise_amp.toml` and `signoff run signoff/noise_mirror.toml` on e2597f5,
+which also show both planted faults of the noise amplifier caught.
 
-The psrr row holds its 20 samples at tt in CI; `make psrr_corners` runs ss_cold and ff_hot. The
-start-up row is not met: reset must stay high about 4 us after the supply ramp, and with that hold
-the three corners and three of the four crossings settle within 1.8 us of the release, while
-ss_cold_rc_low takes 5.2 us (doc/crossings.md), so the datasheet asks for a 10 us hold. The jitter is
-held near its floor rather than at the 1.5 stretch, because the count noise of a calibration window
-is sqrt(7) times the period jitter and the ready window is 30 to 35 counts. The open rows and parts
-are listed in `signoff/pending`.
+(3) `signoff sim signoff/trng.toml whole --corner CORNER` on e2597f5 with the cells of 54a39a4,
+and `--samples 4` at tt. The four mismatch samples gave 1.97 to 2.06 MHz at codes 15 to 18,
+13 periods to ready, 6 to 10 bit edges and no ready drop. Over the seven runs ready dropped in
+none of the 56 windows after ready, where the model's shares expect 0.75 drops
+(`python3 benches/drop_share.py --run FOLDER`, p = 0.64), so the two agree.
+
+The unmet rows and the open parts are listed in `signoff/pending`. Supply rejection misses at
+ss_cold in one sample of 20, in the amplifier's own path (doc/failures_supply.md). At ss_cold the
+extracted precharge of the coupling nodes needs about 1.8 us of reset after the ramp, and settles
+2.06 us after it, so the start-up row misses there. The datasheet asks for 3.2 us of reset, which
+covers the slowest crossing (doc/crossings.md). The jitter is held near its floor rather than at
+the 1.5 stretch, because the count noise of a calibration window is sqrt(7) times the period
+jitter and the ready window is 30 to 35 counts.
 
 | drawn cell | area (um2) | wiring (fF) | layout |
 |---|---|---|---|
-| noise_amp_core | 5,820 | 768 | doc/layout_noise_amp_core.png |
-| noise_amp_network | 43,783 | 2,930 | doc/layout_noise_amp_network.png |
-| noise_mirror | 99,408 | 4,729 | doc/layout_noise_mirror.png |
+| noise_amp_core | 20,485 | 2,440 | doc/layout_noise_amp_core.png |
+| noise_amp_network | 61,977 | 3,321 | doc/layout_noise_amp_network.png |
+| noise_mirror | 154,692 | 7,024 | doc/layout_noise_mirror.png |
 
 The areas and wiring capacitances are CELL.area_um2 and CELL.wiring_fF of `signoff run` on
 signoff/noise_amp.toml and signoff/noise_mirror.toml. The pictures are made by
-`$PYTHON_EXE doc/layout_plots.py` (`make plots`) from the built GDS.
+`$PYTHON_EXE doc/layout_plots.py` (`make plots`) from the built GDS. The p and n wiring of every
+differential net is compared in doc/layout_symmetry.md.
 
 ## Commands
 

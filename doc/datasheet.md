@@ -10,8 +10,11 @@ more than one period of the ring and the sampled phase is random.
 
 A high-noise current mirror (short channel, wide device, 0.25 uA reference, ratio about 20) drives
 its output noise current into res_high_po loads at np and nn. A fully differential folded-cascode
-amplifier with a differential-pair CMFB amplifier amplifies np - nn by about 10 in a resistive
-loop, after cap_mim coupling that keeps the mirror's DC mismatch out of the outputs ap and an.
+amplifier with a common-source output stage and a differential-pair CMFB amplifier amplifies
+np - nn by about 10 in a resistive loop, after cap_mim coupling that keeps the mirror's DC mismatch
+out of the outputs ap and an. Its outputs reach ap and an through 4 kohm. While mute is high a PMOS
+shunt across nine tenths of each feedback resistor drops the gain to about 1, and the core switches
+in Miller capacitance, so the loop, its DC and its output impedance stay nearly the same.
 
 The charge pump charges two 5 pF cap_mim_m3_1 capacitors (tp and tn) with Ip = I_u (14 + code),
 I_u = ib/10, where code is the 5-bit trim. Four matched res_high_po resistors sum the amplified
@@ -29,7 +32,8 @@ currents.
 
 The calibration logic trng_cal runs on the 32 MHz reference clock. It counts reference cycles over
 two slow periods and binary-searches the trim toward 32 counts, then raises ready. During the search
-it holds mute high, which shorts ap to an, so the search is deterministic.
+it holds mute high, which cuts the amplified noise to about a tenth, so the search is close to
+deterministic.
 
 ```
 ibias 1 uA -> trng_bias --> cascoded bias currents to every block
@@ -37,7 +41,7 @@ ibias 1 uA -> trng_bias --> cascoded bias currents to every block
    noise_mirror (np, nn) -C_c-> noise_amp (gain 10, CMFB) -> (ap, an)
                                                                  | R_sum
    trng_cal - trim[4:0] -> triangle (charge pump, 5 pF, tp/tn) -R_sum-> (sp, sn)
-      ^        mute ---------> (ap to an)                            |
+      ^        mute ---------> noise_amp (gain about 1)              |
       | slow                   ^ up / dn                             |
       |                        +-------- comparator (hysteresis) <---+
       +------------------------------------- slow -> sampler clock
@@ -93,13 +97,13 @@ The counter saturates at 127 and never wraps.
 
 The noise chain must settle before calibration uses the triangle, so rst and rst_n must stay
 asserted at least 3.2 us after the supply ramp. In reset the amplifier's coupling nodes are
-precharged to its sensed output common mode and the mirror's ports follow its own node. With a
-1.7 us hold the startup bench finds the chain settled 1.87 to 1.91 us after a 1 us ramp at tt,
-ss_cold and ff_hot on the schematic, and 1.92 to 1.99 us at three of the four crossings with the
-drawn cells extracted. The slowest crossing (slow transistors, -40 C, 1.62 V, low resistors) needs a
-2.7 us hold and then settles 2.92 us after the ramp (doc/crossings.md), and the minimum adds 0.5 us
-to that hold. The whole-circuit runs of the results hold reset 2.2 us, the corners' 1.7 us plus
-0.5 us.
+precharged to its sensed output common mode and the mirror's ports follow its own node. With the
+drawn cells extracted and a 1.7 us hold, the startup bench finds the chain settled 1.915 and 1.935
+us after a 1 us ramp at tt and ff_hot and 1.92 to 1.99 us at three of the four crossings, while
+ss_cold needs a 1.8 us hold and then settles 2.06 us after the ramp. The slowest crossing (slow
+transistors, -40 C, 1.62 V, low resistors) needs a 2.7 us hold and then settles 2.92 us after the
+ramp (doc/crossings.md), and the minimum adds 0.5 us to that hold. The whole-circuit runs of the
+results hold reset 2.2 us.
 
 ## Ready drops
 
@@ -119,52 +123,57 @@ and ready drops for that window. The host must treat ready as follows:
 
 ## Results
 
-All figures below come from `bash .ci/run` on a clean clone of 07dd5f2, which runs `signoff run`
-on signoff/trng.toml, signoff/noise_amp.toml and signoff/noise_mirror.toml, except the rows of the
-model bench, which come from `signoff sim signoff/trng.toml model --corner CORNER` on f3f7f72
-(one corner at a time), and rows that name another run. *Extracted* means that the noise amplifier's two leaves and the high-noise mirror are
-simulated from their extracted layout (capacitance only) and the triangle, the comparator, the
-ring, the sampler and trng_bias from their schematics with junction areas and estimated wire
-loads. *Model* means the Python jitter model of the model bench, which takes its parameters from
-its own block simulations of the extracted core at the same corner. The jitter figures are
-estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in
-a transient.
+The figures below come from `signoff run signoff/trng.toml` in a working folder of integration
+commit 54a39a4, except the whole-circuit rows, which come from `signoff sim signoff/trng.toml whole
+--corner CORNER` on e2597f5 with the same drawn cells (and `--samples 4` at tt), the amplifier's
+gain and the mirror's density, which come from `signoff run` on signoff/noise_amp.toml and
+signoff/noise_mirror.toml on e2597f5, and rows that name another run. *Extracted* means that the
+noise amplifier's two leaves and the high-noise mirror are simulated from their extracted layout
+(capacitance only) and the triangle, the comparator, the ring, the sampler and trng_bias from their
+schematics with junction areas and estimated wire loads. *Model* means the Python jitter model of
+the model bench, which takes its parameters from its own block simulations of the extracted core
+at the same corner. The jitter figures are estimates from .noise, because ngspice has no periodic
+noise analysis and its devices are silent in a transient.
 
 | quantity | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| slow clock after calibration (MHz) | 1.8 to 2.2 | 2.02 | 2.01 | 2.09 | whole, extracted |
-| final trim code | 4 to 27 (review R1) | 15 | 16 | 15 | whole, extracted |
+| slow clock after calibration (MHz) | 1.8 to 2.2 | 2.03 | 1.97 | 2.07 | whole, extracted |
+| final trim code | 4 to 27 (review R1) | 15 | 15 | 15 | whole, extracted |
 | reset release to ready (slow periods) | at most 14 | 13 | 13 | 13 | whole, extracted |
-| raw-bit changes in 16 slow periods after ready | at least 2 | 10 | 7 | 6 | whole, extracted |
-| supply power (mW) | at most 2.0 at tt | 0.49 | 0.43 | 0.57 | whole, extracted |
-| slow-period jitter over the fast period (rms) | at least 1.0, stretch 1.5 | 1.23 | 1.28 | 1.22 | jitter, extracted, estimate |
-| slow-period jitter (ns rms) | | 11.4 | 13.0 | 10.3 | jitter, extracted, estimate |
-| noise at sp - sn, 200 kHz to 100 MHz (mV rms) | | 4.72 | 4.81 | 4.80 | jitter, extracted, estimate |
-| ring period (ns) and duty at the sampler (%) | | 9.31, 50.3 | 10.21, 50.3 | 8.49, 50.3 | model bench, schematic |
-| hysteresis V_H (mV) and comparator delay (ns) | | 71.4, 5.7 | 60.0, 8.7 | 81.6, 5.8 | model bench, schematic |
-| phase margin, differential and common-mode loop (deg) | at least 55 | 89.1, 86.6 | 114.6, 87.1 | 73.1, 87.9 | loop, extracted |
-| phase margin in reset (deg) | at least 55 | 99.8, 68.6 | 92.3, 73.0 | 103.0, 69.7 | loop, extracted |
-| supply rejection at 2 MHz, worst of 20 samples (dB) | at least 40 at tt | 41.1 | 36.5 (1) | 41.1 (1) | psrr, extracted |
-| noise chain settled after the supply ramp (us) | at most 2.0, unmet | 2.7 | 10.1 | 8.6 | startup, extracted |
-| raw-bit entropy with a 20 mV tone at 1.99 MHz (bits) | at least 0.997, stretch 0.999 | 0.99998 | 0.99998 | 0.99999 | model, 10^6 bits |
-| raw-bit entropy with white noise alone (bits) | | 0.99998 | 0.99998 | 0.99998 | model, 10^6 bits |
-| bias and lag-1 correlation | | 0.0025, -0.0010 | 0.0026, -0.0026 | 0.0021, -0.0017 | model, 10^6 bits |
-| calibrated period, model against transistors (%) | at most 5 | 0.25 | 1.54 | 2.12 | model |
+| raw-bit changes in 16 slow periods after ready | at least 2 | 7 | 8 | 2 | whole, extracted |
+| supply power (mW) | at most 2.0 at tt | 0.60 | 0.52 | 0.69 | whole, extracted |
+| slow-period jitter over the fast period (rms) | at least 1.0, stretch 1.5 | 1.24 | 1.33 | 1.30 | jitter, extracted, estimate |
+| slow-period jitter (ns rms) | | 11.5 | 13.6 | 11.0 | jitter, extracted, estimate |
+| noise at sp - sn, 200 kHz to 100 MHz (mV rms) | | 4.87 | 4.80 | 5.23 | jitter, extracted, estimate |
+| muted noiseless period against the unmuted one (%) | at most 0.3 | 0.074 | 0.111 | 0.083 | jitter, extracted |
+| count noise in mute (reference cycles rms) | at most 0.2 | 0.166 | 0.172 | 0.154 | jitter, extracted, estimate |
+| supply pushing of the slow period (% per mV) | at most 0.02 | 0.0014 | 0.0074 | 0.0013 | jitter, extracted |
+| phase margin, differential and common-mode loop (deg) | at least 55 | 90.6, 66.9 | 111.6, 73.8 | 73.1, 59.0 | loop, extracted |
+| phase margin in reset, mute low or high (deg) | at least 55 | 96.4, 68.2 | 118.0, 75.8 | 86.6, 61.3 | loop, extracted |
+| phase margin with mute high (deg) | at least 55 | 89.2, 80.2 | 84.4, 91.2 | 73.5, 72.8 | loop, extracted |
+| step of ap - an at mute release, worst of 20 samples (of the noise rms) | at most 1 | 0.92 | | | release, extracted |
+| supply rejection at 2 MHz, worst of 20 samples (dB) | at least 40 | 48.3 | 31.9, unmet | 47.3 | psrr, extracted |
+| noise chain settled after the supply ramp, 1.7 us hold (us) | at most 2.0 | 1.915 | not settled, unmet (1) | 1.935 | startup, extracted |
+| closed-loop gain (dB) and band (MHz) of the noise amplifier | at least 19 | 19.84, 10.2 | 19.84, 8.7 | 19.84, 12.1 | amp_gain, extracted |
+| noise density at np, 1 MHz (nV/rtHz) | at least 225 | 242.0 | 254.6 | 236.7 | mirror_density, extracted |
+| raw-bit entropy with a 20 mV tone at 1.99 MHz (bits) | at least 0.997, stretch 0.999 | 0.99998 | 0.99996 | 0.99999 | model, 10^6 bits |
+| raw-bit entropy with white noise alone (bits) | | 0.99997 | 0.99993 | 0.99998 | model, 10^6 bits |
+| bias and lag-1 correlation | | 0.0023, 0.0008 | 0.0035, 0.0010 | 0.0018, -0.0016 | model, 10^6 bits |
+| calibrated period, model against transistors (%) | at most 5 | 0.51 | 1.63 | 1.30 | model |
 | resets ready within 14 slow periods (%) | at least 99 | 100 | 100 | 100 | model, 10,000 resets |
-| resets ready within 13 slow periods (%) | | 90.5 | 90.7 | 90.4 | model, 10,000 resets |
-| windows after ready that drop ready (%) | | 0.99 | 2.42 | 0.84 | model, 80,000 windows (2) |
+| resets ready within 13 slow periods (%) | | 90.6 | 90.7 | 90.6 | model, 10,000 resets |
+| windows after ready that drop ready (%) | | 1.26 | 2.27 | 0.82 | model, 80,000 windows (2) |
 | trng_cal testbench failures and unknown outputs | 0 and 0 | 0, 0 | | | logic, RTL in Icarus |
 | trng_cal setup slack at the slow and hold slack at the fast Liberty corner, 5 % derate (ns) | at least 0 | 23.98, 0.225 | | | flow |
 | trng_cal routing violations | 0 | 0 | | | flow |
 | trng_cal power (mW), cells and area (um2) | | 0.077, 107, 1,309 | | | flow, typical Liberty |
 
-(1) The psrr row holds its 20 samples at tt. The ss_cold and ff_hot figures come from the psrr
-bench with `--samples 20` at each corner on the present drawn core (doc/failures_extraction.md,
-Supply rejection), and ss_cold misses 40 dB.
+(1) With a 1.8 us hold a scratch copy of the ss_cold run settles 2.06 us after the ramp. The
+datasheet's 3.2 us minimum reset covers it.
 
-(2) The whole bench, with seeded noise injected at np and nn, dropped ready in 6 of the 56
-two-period windows that followed the first ready over its seven runs. The model's rate would make
-that outcome unlikely, and the difference is open.
+(2) The seven whole runs (tt, ss_cold, ff_hot and four mismatch samples at tt) dropped ready in
+none of their 56 windows after ready. The model's shares expect 0.75 drops, p = 0.64 by
+benches/drop_share.py, so the two agree.
 
 The model's entropy is taken from bias and lag-1 correlation as the entropy rate of a first-order
 Markov chain fitted to the stream, without post-processing. The monobit and runs tests flag the raw
@@ -177,15 +186,15 @@ the figures that show a loss of noise (doc/design_review.rst, M1).
 
 | drawn cell | area (um2) |
 |---|---|
-| noise_amp_core | 5,820 |
-| noise_amp_network | 43,783 |
-| noise_mirror | 99,408 |
+| noise_amp_core | 20,485 |
+| noise_amp_network | 61,977 |
+| noise_mirror | 154,692 |
 | trng_cal, routed die (70 x 70 um) | 4,900 |
 
 ## Curves
 
-The curves are drawn by `make curves` (doc/curves.py) from the run folders of the CI run named
-above, and the model's curve from those of the model runs named there. The layout pictures of the drawn cells come from `make plots` and that of trng_cal from the
+The curves are drawn by `make curves` (doc/curves.py) from the run folders of the signoff run named
+above. The layout pictures of the drawn cells come from `make plots` and that of trng_cal from the
 flow's own routing picture in the same run.
 
 ![Triangle at sp - sn and the slow clock at tt, final code, noiseless](triangle.png)
