@@ -243,7 +243,7 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
        after ready on the unmuted loop with the measured release step, the whole bench prints its
        ready drops, and benches/drop_share.py compares the two. On the redrawn core the seven
        whole runs dropped ready in none of their 56 windows after ready, where the model expects
-       0.75 drops (p = 0.64, whole runs and model runs of integration commit 54a39a4).
+       0.72 drops (p = 0.65, whole and model runs of `bash .ci/run` on ebe223d).
      - benches/drop_share.py on the whole and model runs
    * - D1
      - The mute shorted ap to an in the triangle, which opened the amplifier's loop. At release

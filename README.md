@@ -38,46 +38,41 @@ prints the figures it judged.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| slow-period jitter over the fast period | at least 1.0 (stretch 1.5) | 1.24 | 1.33 | 1.30 | jitter (1) |
-| slow-period jitter | | 11.5 ns | 13.6 ns | 11.0 ns | jitter (1) |
-| final trim code of the search | 4 to 27 | 15 | 15 | 14 | jitter (1) |
-| muted noiseless period against the unmuted one | at most 0.3 % | 0.074 | 0.111 | 0.083 | jitter (1) |
-| count noise in mute, sqrt(7) E_mute | at most 0.2 reference cycles | 0.166 | 0.172 | 0.154 | jitter (1) |
-| supply pushing of the slow period | at most 0.02 % per mV | 0.0014 | 0.0074 | 0.0013 | jitter (1) |
-| phase margin, differential / common-mode loop | at least 55 deg | 90.6 / 66.9 | 111.6 / 73.8 | 73.1 / 59.0 | loop (1) |
-| the same in reset, mute low or high | at least 55 deg (own rows) | 96.4 / 68.2 | 118.0 / 75.8 | 86.6 / 61.3 | loop (1) |
-| the same with mute high | at least 55 deg (own rows) | 89.2 / 80.2 | 84.4 / 91.2 | 73.5 / 72.8 | loop (1) |
-| step of ap - an at mute release, worst of 20 samples | at most 1 of the output noise rms | 0.92 | | | release (1) |
-| supply rejection at 2 MHz, worst of 20 samples | at least 40 dB | 48.3 | 31.9, unmet | 47.3 | psrr (1) |
-| noise chain settled after the supply ramp, reset held 1.7 us | at most 2.0 us | 1.915 | not settled, unmet | 1.935 | startup (1) |
-| closed-loop gain of the noise amplifier | at least 19 dB (own row) | 19.84 | 19.84 | 19.84 | amp_gain (2) |
-| noise density at np, 1 MHz | at least 225 nV/rtHz (own row) | 242.0 | 254.6 | 236.7 | mirror_density (2) |
-| whole circuit: bit edges in 16 periods after ready | at least 2 | 7 | 8 | 2 | whole (3) |
-| whole circuit: slow periods from reset release to ready | at most 14 | 13 | 13 | 13 | whole (3) |
-| whole circuit: slow clock after trim (final code) | 1.8 to 2.2 MHz | 2.03 (15) | 1.97 (15) | 2.07 (15) | whole (3) |
-| whole circuit: supply power | at most 2.0 mW at tt | 0.60 | 0.52 | 0.69 | whole (3) |
-| whole circuit: windows after ready that drop ready | | 0 of 8 | 0 of 8 | 0 of 8 | whole (3) |
-| raw-bit entropy, 20 mV supply tone at 1.99 MHz | at least 0.997 bits (stretch 0.999) | 0.99998 | 0.99996 | 0.99999 | model (1) |
-| calibrated slow period, model against transistors | at most 5 % | 0.51 | 1.63 | 1.30 | model (1) |
-| resets ready within 14 slow periods, of 10,000 | at least 99 % (own row) | 100 | 100 | 100 | model (1) |
-| two-period windows after ready that drop ready | | 1.26 % | 2.27 % | 0.82 % | model (1) |
-| trng_cal testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic (1) |
-| trng_cal setup slack (slow), hold slack (fast), 5 % derate | at least 0 ns | 23.98, 0.225 | | | flow (1) |
-| trng_cal routing violations | 0 | 0 | | | flow (1) |
+| slow-period jitter over the fast period | at least 1.0 (stretch 1.5) | 1.24 | 1.33 | 1.30 | jitter |
+| slow-period jitter | | 11.5 ns | 13.6 ns | 11.0 ns | jitter |
+| final trim code of the search | 4 to 27 | 15 | 15 | 14 | jitter |
+| muted noiseless period against the unmuted one | at most 0.3 % | 0.154 | 0.036 | 0.010 | jitter |
+| count noise in mute, sqrt(7) E_mute | at most 0.2 reference cycles | 0.166 | 0.172 | 0.154 | jitter |
+| supply pushing of the slow period | at most 0.02 % per mV | 0.0099 | 0.0104 | 0.0013 | jitter |
+| phase margin, differential / common-mode loop | at least 55 deg | 90.6 / 66.9 | 111.6 / 73.8 | 73.1 / 59.0 | loop |
+| the same in reset, mute low or high | at least 55 deg (own rows) | 96.4 / 68.2 | 118.0 / 75.8 | 86.6 / 61.3 | loop |
+| the same with mute high | at least 55 deg (own rows) | 89.2 / 80.2 | 84.4 / 91.2 | 73.5 / 72.8 | loop |
+| step of ap - an at mute release, worst of 20 samples | at most 1 of the output noise rms | 0.93 | | | release |
+| supply rejection at 2 MHz, worst of 20 samples | at least 40 dB | 48.4 | 32.0, unmet | 47.4 | psrr |
+| noise chain settled after the supply ramp, reset held 1.7 us | at most 2.0 us | 1.915 | not settled, unmet | 1.935 | startup |
+| closed-loop gain of the noise amplifier | at least 19 dB (own row) | 19.84 | 19.84 | 19.84 | amp_gain |
+| noise density at np, 1 MHz | at least 225 nV/rtHz (own row) | 242.0 | 254.6 | 236.7 | mirror_density |
+| whole circuit: bit edges in 16 periods after ready | at least 2 | 10 | 9 | 8 | whole (1) |
+| whole circuit: slow periods from reset release to ready | at most 14 | 13 | 13 | 13 | whole (1) |
+| whole circuit: slow clock after trim (final code) | 1.8 to 2.2 MHz | 2.03 (15) | 1.97 (15) | 2.07 (15) | whole (1) |
+| whole circuit: supply power | at most 2.0 mW at tt | 0.60 | 0.52 | 0.69 | whole (1) |
+| whole circuit: windows after ready that drop ready | | 0 of 8 | 0 of 8 | 0 of 8 | whole (1) |
+| raw-bit entropy, 20 mV supply tone at 1.99 MHz | at least 0.997 bits (stretch 0.999) | 0.99998 | 0.99997 | 0.99997 | model |
+| calibrated slow period, model against transistors | at most 5 % | 0.56 | 1.16 | 1.15 | model |
+| resets ready within 14 slow periods, of 10,000 | at least 99 % (own row) | 100 | 100 | 100 | model |
+| two-period windows after ready that drop ready | | 1.25 % | 2.08 % | 0.67 % | model |
+| trng_cal testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
+| trng_cal setup slack (slow), hold slack (fast), 5 % derate | at least 0 ns | 23.98, 0.225 | | | flow |
+| trng_cal routing violations | 0 | 0 | | | flow |
 
-(1) `signoff run signoff/trng.toml` in a working folder of integration commit 54a39a4. Its
-drawn cells differ from those of this commit only in an n-well under the core's pbias line and the
-mirror's follower power track. That run's whole benches had no compiled logic and gave no figure
-(doc/failures_integration.md, Whole run that never ended).
+Every figure comes from `bash .ci/run` on a clean clone of ebe223d with an empty HOME, which runs
+`signoff run` on signoff/trng.toml, signoff/noise_amp.toml and signoff/noise_mirror.toml with the
+drawn cells extracted. The planted faults of the noise amplifier were caught in the same run.
 
-(2) `signoff run signoff/noise_amp.toml` and `signoff run signoff/noise_mirror.toml` on e2597f5,
-which also show both planted faults of the noise amplifier caught.
-
-(3) `signoff sim signoff/trng.toml whole --corner CORNER` on e2597f5 with the cells of 54a39a4,
-and `--samples 4` at tt. The four mismatch samples gave 1.97 to 2.06 MHz at codes 15 to 18,
-13 periods to ready, 6 to 10 bit edges and no ready drop. Over the seven runs ready dropped in
-none of the 56 windows after ready, where the model's shares expect 0.75 drops
-(`python3 benches/drop_share.py --run FOLDER`, p = 0.64), so the two agree.
+(1) The four mismatch samples at tt gave 1.97 to 2.02 MHz at codes 14 to 18, 13 periods to ready,
+4 to 8 bit edges and no ready drop. Over the seven runs ready dropped in none of the 56 windows
+after ready, where the model's shares expect 0.72 drops (`python3 benches/drop_share.py --run
+build/signoff/trng`, p = 0.65), so the two agree.
 
 The unmet rows and the open parts are listed in `signoff/pending`. Supply rejection misses at
 ss_cold in one sample of 20, in the amplifier's own path (doc/failures_supply.md). At ss_cold the
@@ -107,9 +102,9 @@ differential net is compared in doc/layout_symmetry.md.
 Icarus, runs the pytest cases, builds the GDS of the drawn cells into build/gds with their Magic
 scripts, extracts and merges their netlists, runs `signoff run` on signoff/trng.toml,
 signoff/noise_amp.toml and signoff/noise_mirror.toml, prints the run time of every bench and prints
-`signoff/pending`. On the 8-core design machine `bash .ci/run` took 33 minutes and 193 minutes of
-CPU on a clean clone of 07dd5f2, within the budget of about 200 core-minutes. The seven whole runs
-are most of it (doc/failures_extraction.md, Run time).
+`signoff/pending`. On the 8-core design machine `bash .ci/run` took about 20 minutes and 107.5 minutes of CPU on a
+clean clone of ebe223d, within the budget of about 200 core-minutes. The seven whole runs are most
+of it (85 minutes, doc/failures_extraction.md, Run time).
 Other targets run one bench at one corner, for example `make jitter CORNER=ss_cold`,
 `make model CORNER=ff_hot` or `make psrr SAMPLES=20`. `make logic` runs the testbench of trng_cal in
 Icarus and `make flow` the OpenROAD flow, each once. `make curves` draws the datasheet's curves from

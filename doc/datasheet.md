@@ -123,46 +123,43 @@ and ready drops for that window. The host must treat ready as follows:
 
 ## Results
 
-The figures below come from `signoff run signoff/trng.toml` in a working folder of integration
-commit 54a39a4, except the whole-circuit rows, which come from `signoff sim signoff/trng.toml whole
---corner CORNER` on e2597f5 with the same drawn cells (and `--samples 4` at tt), the amplifier's
-gain and the mirror's density, which come from `signoff run` on signoff/noise_amp.toml and
-signoff/noise_mirror.toml on e2597f5, and rows that name another run. *Extracted* means that the
-noise amplifier's two leaves and the high-noise mirror are simulated from their extracted layout
-(capacitance only) and the triangle, the comparator, the ring, the sampler and trng_bias from their
-schematics with junction areas and estimated wire loads. *Model* means the Python jitter model of
-the model bench, which takes its parameters from its own block simulations of the extracted core
-at the same corner. The jitter figures are estimates from .noise, because ngspice has no periodic
-noise analysis and its devices are silent in a transient.
+All figures below come from `bash .ci/run` on a clean clone of ebe223d, which runs `signoff run`
+on signoff/trng.toml, signoff/noise_amp.toml and signoff/noise_mirror.toml, except rows that name
+another run. *Extracted* means that the noise amplifier's two leaves and the high-noise mirror are
+simulated from their extracted layout (capacitance only) and the triangle, the comparator, the
+ring, the sampler and trng_bias from their schematics with junction areas and estimated wire loads.
+*Model* means the Python jitter model of the model bench, which takes its parameters from its own
+block simulations of the extracted core at the same corner. The jitter figures are estimates from
+.noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 
 | quantity | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | slow clock after calibration (MHz) | 1.8 to 2.2 | 2.03 | 1.97 | 2.07 | whole, extracted |
 | final trim code | 4 to 27 (review R1) | 15 | 15 | 15 | whole, extracted |
 | reset release to ready (slow periods) | at most 14 | 13 | 13 | 13 | whole, extracted |
-| raw-bit changes in 16 slow periods after ready | at least 2 | 7 | 8 | 2 | whole, extracted |
+| raw-bit changes in 16 slow periods after ready | at least 2 | 10 | 9 | 8 | whole, extracted |
 | supply power (mW) | at most 2.0 at tt | 0.60 | 0.52 | 0.69 | whole, extracted |
 | slow-period jitter over the fast period (rms) | at least 1.0, stretch 1.5 | 1.24 | 1.33 | 1.30 | jitter, extracted, estimate |
 | slow-period jitter (ns rms) | | 11.5 | 13.6 | 11.0 | jitter, extracted, estimate |
 | noise at sp - sn, 200 kHz to 100 MHz (mV rms) | | 4.87 | 4.80 | 5.23 | jitter, extracted, estimate |
-| muted noiseless period against the unmuted one (%) | at most 0.3 | 0.074 | 0.111 | 0.083 | jitter, extracted |
+| muted noiseless period against the unmuted one (%) | at most 0.3 | 0.154 | 0.036 | 0.010 | jitter, extracted |
 | count noise in mute (reference cycles rms) | at most 0.2 | 0.166 | 0.172 | 0.154 | jitter, extracted, estimate |
-| supply pushing of the slow period (% per mV) | at most 0.02 | 0.0014 | 0.0074 | 0.0013 | jitter, extracted |
+| supply pushing of the slow period (% per mV) | at most 0.02 | 0.0099 | 0.0104 | 0.0013 | jitter, extracted |
 | phase margin, differential and common-mode loop (deg) | at least 55 | 90.6, 66.9 | 111.6, 73.8 | 73.1, 59.0 | loop, extracted |
 | phase margin in reset, mute low or high (deg) | at least 55 | 96.4, 68.2 | 118.0, 75.8 | 86.6, 61.3 | loop, extracted |
 | phase margin with mute high (deg) | at least 55 | 89.2, 80.2 | 84.4, 91.2 | 73.5, 72.8 | loop, extracted |
-| step of ap - an at mute release, worst of 20 samples (of the noise rms) | at most 1 | 0.92 | | | release, extracted |
-| supply rejection at 2 MHz, worst of 20 samples (dB) | at least 40 | 48.3 | 31.9, unmet | 47.3 | psrr, extracted |
+| step of ap - an at mute release, worst of 20 samples (of the noise rms) | at most 1 | 0.93 | | | release, extracted |
+| supply rejection at 2 MHz, worst of 20 samples (dB) | at least 40 | 48.4 | 32.0, unmet | 47.4 | psrr, extracted |
 | noise chain settled after the supply ramp, 1.7 us hold (us) | at most 2.0 | 1.915 | not settled, unmet (1) | 1.935 | startup, extracted |
 | closed-loop gain (dB) and band (MHz) of the noise amplifier | at least 19 | 19.84, 10.2 | 19.84, 8.7 | 19.84, 12.1 | amp_gain, extracted |
 | noise density at np, 1 MHz (nV/rtHz) | at least 225 | 242.0 | 254.6 | 236.7 | mirror_density, extracted |
-| raw-bit entropy with a 20 mV tone at 1.99 MHz (bits) | at least 0.997, stretch 0.999 | 0.99998 | 0.99996 | 0.99999 | model, 10^6 bits |
-| raw-bit entropy with white noise alone (bits) | | 0.99997 | 0.99993 | 0.99998 | model, 10^6 bits |
-| bias and lag-1 correlation | | 0.0023, 0.0008 | 0.0035, 0.0010 | 0.0018, -0.0016 | model, 10^6 bits |
-| calibrated period, model against transistors (%) | at most 5 | 0.51 | 1.63 | 1.30 | model |
+| raw-bit entropy with a 20 mV tone at 1.99 MHz (bits) | at least 0.997, stretch 0.999 | 0.99998 | 0.99997 | 0.99997 | model, 10^6 bits |
+| raw-bit entropy with white noise alone (bits) | | 0.99998 | 0.99996 | 0.99997 | model, 10^6 bits |
+| bias and lag-1 correlation | | 0.0027, 0.0008 | 0.0031, 0.0004 | 0.0029, -0.0022 | model, 10^6 bits |
+| calibrated period, model against transistors (%) | at most 5 | 0.56 | 1.16 | 1.15 | model |
 | resets ready within 14 slow periods (%) | at least 99 | 100 | 100 | 100 | model, 10,000 resets |
-| resets ready within 13 slow periods (%) | | 90.6 | 90.7 | 90.6 | model, 10,000 resets |
-| windows after ready that drop ready (%) | | 1.26 | 2.27 | 0.82 | model, 80,000 windows (2) |
+| resets ready within 13 slow periods (%) | | 90.6 | 90.7 | 90.5 | model, 10,000 resets |
+| windows after ready that drop ready (%) | | 1.25 | 2.08 | 0.67 | model, 80,000 windows (2) |
 | trng_cal testbench failures and unknown outputs | 0 and 0 | 0, 0 | | | logic, RTL in Icarus |
 | trng_cal setup slack at the slow and hold slack at the fast Liberty corner, 5 % derate (ns) | at least 0 | 23.98, 0.225 | | | flow |
 | trng_cal routing violations | 0 | 0 | | | flow |
@@ -172,7 +169,7 @@ noise analysis and its devices are silent in a transient.
 datasheet's 3.2 us minimum reset covers it.
 
 (2) The seven whole runs (tt, ss_cold, ff_hot and four mismatch samples at tt) dropped ready in
-none of their 56 windows after ready. The model's shares expect 0.75 drops, p = 0.64 by
+none of their 56 windows after ready. The model's shares expect 0.72 drops, p = 0.65 by
 benches/drop_share.py, so the two agree.
 
 The model's entropy is taken from bias and lag-1 correlation as the entropy rate of a first-order
@@ -193,7 +190,7 @@ the figures that show a loss of noise (doc/design_review.rst, M1).
 
 ## Curves
 
-The curves are drawn by `make curves` (doc/curves.py) from the run folders of the signoff run named
+The curves are drawn by `make curves` (doc/curves.py) from the run folders of the CI run named
 above. The layout pictures of the drawn cells come from `make plots` and that of trng_cal from the
 flow's own routing picture in the same run.
 
