@@ -49,9 +49,12 @@ Figures in bold miss their limit and stand under `crossings` in signoff/pending.
   own path (psrr_split, 29.9 dB). The low resistors put the common-mode reference, and so the output
   common mode, at about 0.84 V, and the common-mode pair's tail then sits at 25 mV of drain-source
   voltage, in triode (operating point of schematic sample 18), so the common-mode loop loses its
-  rejection. A wider common-mode pair or a reference that holds its level over the resistor corner
-  is the fix, and it has not been tried. The common-mode margin there, 54.8 degrees, misses by 0.2
-  degrees for the same reason.
+  rejection. The common-mode margin there, 54.8 degrees, misses by 0.2 degrees for the same
+  reason. A first attempt on a scratch copy of df0bbc2 (schematic) widened the common-mode pair
+  from 3 to 12 um and, to restore the common-mode margin, grew the sense capacitor ccmg from 0.29
+  to about 0.5 pF. ss_cold_rc_low then gave 54.2 dB worst of 20 and 63.7 degrees, with 70.3 and
+  79.2 degrees at ff_hot and ss_cold, but psrr at ss_cold fell from 44.1 to 34.8 dB (sample 9) and
+  the startup bench at ss_cold no longer settled with the 1.7 us hold, so it was not kept.
 - Start-up at ss_cold_rc_low: with a 1.7 us hold the coupling nodes' precharge is unfinished and
   the input common mode is still 0.15 V low 4 us after the ramp. In scratch copies of the bench's
   run there, a 2.2 us hold still left it unsettled, a 2.7 us hold settled 2.92 us after the ramp and
