@@ -225,3 +225,15 @@ and the extracted output common mode follows the supply 4 to 7 dB more than on t
 ss_cold one sample in 20 converts it far more than the rest (the next is 48.8 dB in the psrr
 bench). The core's layout notes (doc/failures_layout.md) trace most of the extracted loss in the
 worst ss_cold sample to the pbias bypass capacitors' perimeter capacitance to the substrate.
+
+## Headroom of the common-mode loop
+
+The core's netlist was read against the plan's headroom budget (100 mV of saturation margin at
+ss_cold, 1.62 V), and the margins were taken at the operating point of psrr sample 9 at ss_cold on
+the schematic of f6ffe67 with the psrr decks of 37c3dbe. The input pair's tail has 158 mV and the
+common-mode reference copy 161 mV, but the common-mode pair's tail (mcmtail) has only 43 mV and
+the new reference cascode (mrefcas) 92 mV. Neither carries the differential noise, so the budget,
+written for the noise path, does not bind them, but the first is what fails at ss_cold_rc_low, where
+the lower reference drops that tail into triode (doc/crossings.md). More margin there needs a wider
+common-mode pair with more common-mode compensation, or a reference that holds its level over the
+resistor corner, and the cell redrawn. The one attempt so far is in doc/crossings.md.
