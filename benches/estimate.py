@@ -68,20 +68,31 @@ def _cross(time, value, index, level):
     return time[index] + (level - v0) * (time[index + 1] - time[index]) / (v1 - v0)
 
 
-def trim_search(period_of, target):
+def trim_search(period_of, reference_period, target_count):
     """Binary search of the trim code, most significant bit first, as the calibration logic does.
 
-    A bit is kept while the period at the trial code is still the target or longer.
+    The logic keeps a bit while its count of a two-period window, in reference cycles, is
+    target_count or more. A window of 2T/reference_period cycles reads as the integer below or
+    above it, depending on the reference clock's phase at the window's first edge. The search keeps
+    a bit wherever a count of target_count can occur, more than target_count - 1 cycles, so it ends
+    at the highest code that the logic can reach, where the period and the jitter are shortest.
     """
+    if not reference_period > 0 or not target_count > 0:
+        raise MeasureError("trim search needs a positive reference period and target count")
     code, tried = 0, {}
     for bit in reversed(range(CODE_BITS)):
         trial = code | (1 << bit)
         tried[trial] = period_of(trial)
         if not math.isfinite(tried[trial]) or tried[trial] <= 0:
             raise MeasureError(f"no period at code {trial}")
-        if tried[trial] >= target:
+        if window_cycles(tried[trial], reference_period) > target_count - 1:
             code = trial
     return code, tried
+
+
+def window_cycles(period, reference_period):
+    """Reference cycles in a two-period window of the slow clock."""
+    return 2 * period / reference_period
 
 
 def jitter_estimate(sigma_v, slope):

@@ -1,4 +1,4 @@
-"""Jitter estimate: trim search on the noiseless slow loop, slope at the crossing, noise at sp - sn, ring period."""
+"""Jitter estimate: trim search on the muted, noiseless slow loop, slope at the crossing, noise at sp - sn, ring period."""
 
 import math
 import os
@@ -17,10 +17,11 @@ from estimate import (  # noqa: E402
     period_modulation,
     relative_distance_pct,
     trim_search,
+    window_cycles,
 )
 from waves import MeasureError, crossings, figure, read_table  # noqa: E402
 
-TARGET = 500e-9
+TARGET_COUNT = 32
 BAND = (200e3, 100e6)
 SETTLE = 0.3e-6
 REFERENCE = 31.25e-9
@@ -102,15 +103,17 @@ def run_pushing(folder, code, period):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        tables, periods = {}, {}
+        # the calibration searches with the noise muted, counting reference cycles as trng_cal does
+        muted_periods = {}
 
-        def period_of(code):
-            periods[code], tables[code] = run_loop(folder, code)
-            return periods[code]
+        def muted_period_of(code):
+            muted_periods[code], _ = run_loop(folder, code, mute=True)
+            return muted_periods[code]
 
-        code, tried = trim_search(period_of, TARGET)
-        period = periods[code] if code in periods else period_of(code)
-        table = tables[code]
+        code, tried = trim_search(muted_period_of, REFERENCE, TARGET_COUNT)
+        mute_period = muted_periods[code] if code in muted_periods else muted_period_of(code)
+
+        period, table = run_loop(folder, code)
         steady = table["time"] > SETTLE + period
         low, high, swing = ramp_levels(table["sdiff"][steady])
         slope = mean_ramp_slope(table["time"][steady], table["sdiff"][steady], low, high)
@@ -118,7 +121,6 @@ def main():
         sigma_v = run_noise(folder, code)
 
         # mute as during calibration, at the final code and with the same slope
-        mute_period, _ = run_loop(folder, code, mute=True)
         sigma_mute = run_noise(folder, code, mute=True)
         jitter_mute = jitter_estimate(sigma_mute, slope)
 
@@ -145,7 +147,10 @@ def main():
         print(figure("count_noise_mute_cycles", count_noise_cycles(jitter_mute, REFERENCE)))
         print(figure("tone_mhz", tone_frequency * 1e-6))
         print(figure("pushing_pct_per_mv", pushing))
-        print("trim search: " + ", ".join(f"code {trial} {value * 1e9:.1f} ns" for trial, value in tried.items()))
+        print(
+            "trim search, muted: "
+            + ", ".join(f"code {trial} {value * 1e9:.1f} ns {window_cycles(value, REFERENCE):.2f} cycles" for trial, value in tried.items())
+        )
     except (MeasureError, KeyError) as error:
         print(f"jitter: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from estimate import jitter_estimate, mean_ramp_slope, noise_rms, ramp_slope, trim_search  # noqa: E402
+from estimate import jitter_estimate, mean_ramp_slope, noise_rms, ramp_slope, trim_search, window_cycles  # noqa: E402
 from waves import MeasureError  # noqa: E402
 
 
@@ -93,24 +93,32 @@ def test_ramp_slope_without_ramp_fails():
 
 def test_trim_search_finds_target_code():
     periods = {code: 500e-9 * 26 / (16 + code) for code in range(32)}
-    code, tried = trim_search(periods.get, 500e-9)
+    code, tried = trim_search(periods.get, 31.25e-9, 32)
     assert code == 10
     assert list(tried) == [16, 8, 12, 10, 11]
+
+
+def test_trim_search_counts_as_the_logic():
+    # 31.2 cycles a window reads as 32 at a fifth of the reference phases, so the logic can keep the bit
+    periods = {code: 31.25e-9 * (31.2 if code <= 29 else 30.9) / 2 for code in range(32)}
+    code, _ = trim_search(periods.get, 31.25e-9, 32)
+    assert code == 29
+    assert window_cycles(periods[29], 31.25e-9) == pytest.approx(31.2)
 
 
 def test_trim_search_keeps_slow_codes():
     def period(code):
         return 1e-6 * 26 / (16 + code)
 
-    code, _ = trim_search(period, 500e-9)
+    code, _ = trim_search(period, 31.25e-9, 32)
     assert code == 31
-    code, _ = trim_search(lambda code: 100e-9, 500e-9)
+    code, _ = trim_search(lambda code: 100e-9, 31.25e-9, 32)
     assert code == 0
 
 
 def test_trim_search_rejects_missing_period():
     with pytest.raises(MeasureError):
-        trim_search(lambda code: float("nan"), 500e-9)
+        trim_search(lambda code: float("nan"), 31.25e-9, 32)
 
 
 def test_jitter_estimate():
