@@ -123,9 +123,9 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
        crossing at the fast end leaves no code.
      - serious
      - Ip = I_u (14 + code) with I_u = ib/10, so the 31 codes span more than three to one, and a
-       hysteresis that no longer follows the resistor alone. Extracted, the search ends at codes
-       14, 16 and 13 at tt, ss_cold and ff_hot and at 5 to 25 at the four crossings. The whole
-       bench prints trim_code.
+       hysteresis that no longer follows the resistor alone. Extracted, the jitter bench's search
+       ends at codes 14, 18 and 11 at tt, ss_cold and ff_hot and at 7 to 22 at the six crossings.
+       The whole bench prints trim_code.
      - jitter bench (trim_code), whole bench (trim_code), crossings record
    * - R2
      - Supply rejection had 0.6 dB of margin at ss_cold on the schematic before extraction.
@@ -139,10 +139,11 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
    * - R3
      - E spread 15.4, 13.2 and 19.5 ns over the corners because V_H followed the resistor alone.
      - serious
-     - V_H = n i_h R/2 with i_h the sum of a fixed part and (vdd - vsg)/r_v, so V_H rises with the
-       supply and with a fast, hot process, as the ring does. The 1.5 fast-period stretch is traded
-       for the count window. E is 1.23 / 1.28 / 1.22 fast periods extracted at tt / ss_cold /
-       ff_hot (CI run of 07dd5f2) and 1.02 to 1.50 at the four crossings.
+     - V_H = n i_h R/2 with i_h the sum of a fixed part and a PTAT part, so V_H rises with
+       temperature, as the ring speeds up, and not with the supply (doc/hysteresis.md). The 1.5
+       fast-period stretch is traded for the count window. E is 1.28 / 1.21 / 1.45 fast periods
+       extracted at tt / ss_cold / ff_hot and 1.13 to 1.38 at the six crossings (jitter bench,
+       doc/hysteresis.md).
      - jitter bench at every corner (row jitter_periods)
    * - R4
      - loop, psrr and startup loaded the amplifier with kit resistors and capacitors in place of the
@@ -333,3 +334,9 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
      - serious
      - The row states what the search needs: sqrt(7) E_mute at most 0.2 reference cycles.
      - jitter bench, row count_noise_mute_cycles at every corner
+   * - J1
+     - Slow transistors at 1.98 V gave 0.95 fast periods, because V_H followed the supply and the
+       ring does not.
+     - moderate
+     - V_H has a PTAT part in place of the supply-following one.
+     - jitter bench at ss_typ_high_vdd and ss_hot_high_vdd

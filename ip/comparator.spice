@@ -15,21 +15,28 @@ m4 s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 as=5.8 ad=5.8 ps=40.
 m5 s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * hysteresis
-* v_h is n i_h r/2. i_h has a fixed part from the bias and a part (vdd - vsg)/r_v, which rises with
-* the supply, falls with the resistor corner and rises with a fast, hot process, so that v_h follows
-* the noise over the ring period rather than the resistor alone
-* 1.1:1 from the diode, fixed part
-m6 hyst ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=1 nf=3 as=3.26 ad=3.26 ps=24.32 pd=24.32
-* diode of the supply-following part
-m27 hvdiode hvdiode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* r_v, 200 k, about 5 ua at tt
-r2 hvdiode vss vss sky130_fd_pr__res_high_po w=0.35 l=200
-* 500 k with the 1.7 pf of m29, a 190 khz corner that keeps supply ripple out of the copy
-r3 hvdiode hvgate vdd sky130_fd_pr__res_high_po w=0.35 l=500
-* 1.7 pf to vdd
-m29 vdd hvgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* copy, 1:1
-m28 hyst hvgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* v_h is n i_h r1/2. i_h has a fixed part from the bias and a ptat part, delta vgs over rptat, so
+* that v_h rises with temperature as the ring speeds up while the supply and the resistor corner
+* leave it alone
+* 0.75:1 from the diode, fixed part
+m6 hyst ib vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 nf=3 as=2.18 ad=2.18 ps=16.82 pd=16.82
+
+* ptat part, about 1 ua a branch
+* long l, so the supply stays out of the loop
+mpa pa pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* as mpa
+mpb pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* unit, weak inversion
+mna pa pa vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* eight units
+mnb pg pa ptr vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* about 60 kohm, the width of r1 so that v_h carries only their ratio
+rptat ptr vss vss sky130_fd_pr__res_high_po w=1 l=180
+* 0.15 ua from the bias keeps the loop out of its zero-current state
+mstart pa ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=1 as=0.22 ad=0.22 ps=2.08 pd=2.08
+* copy, 2.6:1
+m28 hyst pg vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 as=6.09 ad=6.09 ps=42.58 pd=42.58
+
 * the steering pair takes its gates from outb and outbb and not from slow, so the feedback
 * acts before the heavily loaded slow edge. both gates swing rail to rail, because a gate left
 * at out would lift hyst and starve i_h at 1.62 V

@@ -16,11 +16,6 @@ common-mode reference. The startup bench holds reset 1.7 us after the supply ram
 
 | bench, figure | limit | ss_cold_high_vdd | ff_hot_low_vdd | ff_hot_rc_high | ss_cold_rc_low |
 |---|---|---|---|---|---|
-| jitter, fast periods | at least 1.0, 1.05 asked at the crossings | **1.023** | 1.61 | 1.19 | 1.57 (1) |
-| jitter, final trim code | 4 to 27 | 23 | 8 | 26 | 4 (1) |
-| jitter, muted period against unmuted (%) | at most 0.3 | 0.164 | 0.214 | 0.058 | 0.068 (1) |
-| jitter, count noise in mute (reference cycles) | at most 0.2 | 0.135 | 0.196 | 0.139 | **0.280** (1) |
-| jitter, supply pushing (% per mV) | at most 0.02 | 0.0015 | 0.0063 | 0.0027 | not measured (1) |
 | loop, pm_diff / pm_cmfb (deg) | at least 55 | 112.4 / 74.0 | 72.7 / 58.7 | 107.4 / 74.3 | 59.9 / **54.8** |
 | loop in reset, pm_diff / pm_cmfb (deg) | at least 55 | 109.6 / 73.7 | 86.3 / 61.0 | 103.4 / 74.9 | 98.6 / 61.3 |
 | loop with mute high, pm_diff / pm_cmfb (deg) | at least 55 | 81.1 / 92.0 | 72.1 / 72.3 | 99.0 / 83.8 | 75.1 / 95.4 |
@@ -28,18 +23,31 @@ common-mode reference. The startup bench holds reset 1.7 us after the supply ram
 | startup, settled after the ramp (us) | at most 2.0 | 1.92 | 1.92 | 1.99 | **not settled in 7 us** |
 | amp_gain, gain (dB) / band (MHz) | at least 19 | 19.84 / 8.6 | 19.84 / 12.2 | 19.85 / 7.7 | 19.84 / 12.1 |
 | mirror_density, np at 1 MHz (nV/rtHz) | at least 225 | 284.0 | **213.7** | 296.8 | **204.6** |
-| slow_vh, V_H (mV) | | 80.7 | 62.4 | 92.1 | 50.9 |
 | ring, frequency (MHz) / duty (%) | 100 to 110 at tt, +-15 % over corners; 50 +-2 % | 97.8 / 50.3 | 117.3 / 50.4 | 118.8 / 50.3 | 95.7 / 50.5 |
 | sampler, setup plus hold / clock to output (ps) | 200 / 1000 | 61 / 284 | 53 / 269 | 42 / 193 | 88 / 443 |
 
 The ring and sampler rows come from the first crossing run; those cells have not changed since.
 
-(1) At ss_cold_rc_low the jitter bench stops at its supply-pushing step: the tone, placed from the
-noiseless period of the short loop deck, turns 0.93 of a cycle over the pushing deck's eight
-periods instead of a whole one, so the bench gives no figure. The loop settles more slowly there
-and the two decks' periods differ by about 1 %. The other figures of this column come from a
-scratch copy of benches/jitter.py with the pushing step left out, run on the schematic of f6ffe67
-in a copy of the bench's folder.
+## Jitter bench
+
+The jitter bench was run at the four crossings and at two more corners with slow transistors at
+1.98 V and high resistors, ss_typ_high_vdd at 27 C and ss_hot_high_vdd at 85 C, on the commit that
+brought in the PTAT hysteresis. Its jitter, final codes and V_H at every corner are in
+doc/hysteresis.md.
+
+| figure | limit | ss_cold_high_vdd | ss_typ_high_vdd | ss_hot_high_vdd | ff_hot_low_vdd | ff_hot_rc_high | ss_cold_rc_low (1) |
+|---|---|---|---|---|---|---|---|
+| muted period against unmuted (%) | at most 0.3 | 0.040 | 0.078 | 0.021 | 0.149 | 0.007 | **0.395** |
+| count noise in mute (reference cycles) | at most 0.2 | 0.171 | 0.155 | 0.147 | 0.167 | 0.156 | **0.231** |
+| supply pushing at 2 MHz (% per mV) | at most 0.02 | 0.0064 | 0.0050 | 0.0068 | 0.0090 | 0.0027 | not measured |
+
+(1) At ss_cold_rc_low the bench stops at its supply-pushing step, because the loop is still
+settling: over the 3.7 us loop deck the period falls from 500 to 488 ns with the mute low and from
+500 to 489 ns with it high, and the tone placed from the short deck's period turns 0.91 of a cycle
+over the pushing deck's eight periods instead of a whole one. The other figures of this column come
+from a scratch copy of benches/jitter.py with the pushing step left out, run on the same netlists.
+The muted period is measured in the same unsettled window, and the design before the PTAT
+hysteresis gave 0.47 % there in the same way.
 
 Figures in bold miss their limit and stand under `crossings` in signoff/pending.
 
@@ -61,10 +69,7 @@ Figures in bold miss their limit and stand under `crossings` in signoff/pending.
   a 3.2 us hold 3.42 us after it. The datasheet's minimum reset time covers this case.
 - np density at the two low-resistor cases stays below the mirror's own row, because R_n sets the
   density and falls with the resistor corner. The jitter there meets its row.
-- Jitter at ss_cold_high_vdd is 1.023 fast periods, above the 1.0 row and below the 1.05 that the
-  review asks for at the crossings. It has not been raised, since the count noise of a calibration
-  window grows with it.
-- Count noise in mute at ss_cold_rc_low is 0.280 reference cycles on the schematic, against 0.2 at
-  the three corners of the row.
+- Count noise in mute at ss_cold_rc_low is 0.231 reference cycles, against 0.2 at the three
+  corners of the row. V_H is lowest there (56.8 mV), with the low resistors at -40 C.
 - The ring runs 10 to 11 % above its 107 MHz at tt at the fast crossings, inside the +-15 % of
   the plan.

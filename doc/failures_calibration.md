@@ -30,6 +30,31 @@ trim went from I_u (30 + code) with I_u = ib/14 to I_u (14 + code) with I_u = ib
 noise. The jitter bench then gave codes 14, 16 and 13 at tt, ss_cold and ff_hot and 5 to 25 at the
 crossings, with 1.23 to 1.28 fast periods at the corners and 1.02 to 1.50 at the crossings.
 
+## Jitter below the row with slow transistors at 1.98 V
+
+The supply-following part of V_H balanced the three corners, where the supply and the process move
+together, but the ring runs from a fixed bias current and does not speed up with the supply. Slow
+transistors at 1.98 V took the larger V_H without the faster ring. The jitter bench's search also
+kept a bit only while the period was 500 ns or more, one code below the one that trng_cal reaches
+where the next code's window still counts 32 at some reference phases. With the search counting
+as trng_cal does, on the muted loop, the bench gave 0.954, 0.979 and 0.994 fast periods with slow
+transistors at 1.98 V and 85, 27 and -40 C (codes 29, 26 and 24), against at least 1.0, and 1.20,
+1.28 and 1.25 at tt, ss_cold and ff_hot (`signoff sim benches/blocks.toml jitter`, drawn cells
+extracted, on ec58421 with the counting search).
+
+The supply-following part was replaced by a PTAT loop (doc/hysteresis.md), sized on the slow_vh
+bench against the jitter that each corner needs. Three attempts were made:
+
+| attempt | result |
+|---|---|
+| PTAT loop with 40 nA of start-up current, l = 1 nmos and l = 4 pmos, the 190 kHz filter (r3, m29) kept on m28's gate | the loop came up over several microseconds, the period drifted from 491 to 515 ns over the jitter bench's loop deck at tt, the muted period missed its row (0.54 %) and the tone step read 0.031 % per mV |
+| l = 0.5 nmos, l = 2 pmos, 0.15 uA of start-up current, filter kept | the loop itself was up within 0.5 us, but through r3 the filter capacitor held pg back, and the period still drifted by 1.5 % at ff_hot_rc_high |
+| filter removed, m28 on pg | kept: 1.13 to 1.45 fast periods at the nine corners of doc/hysteresis.md, and outside ss_cold_rc_low, where the loop deck is still settling (doc/crossings.md), the muted period within 0.15 % and the tone step at most 0.012 % per mV |
+
+The filter was needed only while the copied current followed the supply. The PTAT loop's current
+does not, so m28 takes its gate from the loop's diode. The pair's mismatch widens V_H's spread at
+tt from 1.5 to 2.0 mV rms over eight fixed-seed samples of the slow_vh bench.
+
 ## Ready too late for the bit window in the whole bench
 
 With the period fixed, one mismatch sample at tt (sample 4) searched at slow periods of 0.55 to

@@ -34,8 +34,7 @@ After a 50 mV supply step the ring period falls by about 1.2 % and recovers over
 nanoseconds, as the bias filters catch up. The bench reads the ring over the 110 ns that follow the
 step by 30 ns, and the pump slope on the first full ramp after it, which is closer to what a tone
 near 2 MHz sees than a dc sweep. These sensitivities are estimates. The comparator thresholds are
-read at dc, which is pessimistic, because the supply-following part of the hysteresis current is
-filtered at about 190 kHz.
+read at dc.
 
 ## Comparator stimuli short of the thresholds
 
@@ -79,9 +78,10 @@ The bench takes the threshold sensitivities at dc. Two trial runs of the compara
 outside the bench, applied a 20 mV supply tone with a triangle at the loop's slope and fitted each
 trip level against the supply at that moment. At 2.1 MHz the upper and lower thresholds moved by
 -21.7 and -25.8 mV/V, an offset of -24 mV/V against -21 mV/V at dc. At 1.99 MHz the upper threshold
-moved by -23.2 mV/V but the lower one by only -1.1 mV/V. The hysteresis part is much smaller at
-these frequencies than at dc (56 mV/V), as its filter predicts, but the offset at 2 MHz is not
-settled by these two runs, and a bench reading of it waits until the difference is understood.
+moved by -23.2 mV/V but the lower one by only -1.1 mV/V. The hysteresis part, which then followed
+the supply behind a 190 kHz filter, was much smaller at these frequencies than at dc (56 mV/V), but
+the offset at 2 MHz was not settled by these two runs, and a bench reading of it waits until the
+difference is understood.
 
 The planted fault is a ring output pull-up drawn at ten times its length, which moves the duty, and
 the summing fault is not kept.

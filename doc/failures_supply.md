@@ -58,8 +58,8 @@ the amplifier alone (output common mode) 0.005, on trng_bias alone 0.005 and on 
 inverters of the output chain left 0.029 % per mV, while a quiet supply on the first inverter's PMOS
 (m18) alone took it to 0.002 to 0.005. A hysteresis current held constant by an ideal 5.57 uA
 source in place of m6 and m28 (509.8 ns at code 14) still gave 0.027 % per mV with the tone on the
-comparator, so the hysteresis current moves the period little at 2 MHz, where the r3 and m29 filter
-keeps the ripple out of m28 (doc/hysteresis.md).
+comparator, so the hysteresis current moved the period little at 2 MHz, where the r3 and m29 filter
+of that design kept the ripple out of m28.
 
 The cause was the first inverter's trip point. It followed the supply, and the output stage (gain
 of about 25) brings out through it slowly, so a supply ripple shifted the comparator's threshold as

@@ -1,60 +1,57 @@
-# Hysteresis that follows the supply
+# Hysteresis that follows the temperature
 
-The comparator's threshold is V_H = n I_H R/2, with I_H steered into one source of the degenerated
-input pair. I_H has two parts. m6 copies the comparator's bias current, and m28 copies
-(vdd - vsg)/r_v from the diode m27 and r2 (200 kohm), so that part rises with the supply, falls with
-the resistor corner and rises with a fast, hot process. m28's gate reaches the diode through r3
-(500 kohm) and is held to vdd by m29 (1.7 pF), a corner near 190 kHz. Below that corner V_H follows
-the supply, and above it the copy holds its dc current.
+The comparator's threshold is V_H = n I_H R1/2, with I_H steered into one source of the degenerated
+input pair. I_H has two parts. m6 copies 0.75 of the comparator's bias current, so its share of
+V_H follows the resistor corner. m28 copies 2.6 times the current of a PTAT loop, in which mna and
+mnb run at a density ratio of 8 in weak inversion and their gate-source difference, about 60 mV at
+27 C, stands across rptat. That part of V_H carries the ratio R1/rptat, since both resistors have
+the same width, and the absolute temperature, but neither the resistor corner nor the supply.
+mstart injects 0.15 uA from the bias, which keeps the loop out of its zero-current state and
+brings it up within 0.5 us of the supply ramp.
 
 After trim the period is fixed near 500 ns, so the slope is S = 4 V_H/(T - 4 t_d) and the jitter
-E = sqrt(2) sigma_v/S scales with sigma_v/V_H. The ring is slowest at ss_cold (1.62 V) and fastest
-at ff_hot (1.98 V). A V_H that falls with the supply raises E where the ring is slow and lowers it
-where the ring is fast, so E over the fast period stays near the floor of 1.0 at every corner.
+E = sqrt(2) sigma_v/S scales with sigma_v/V_H. The noise sigma_v at sp - sn stays within 4.6 to
+5.5 mV at every corner below. The ring runs from a fixed bias current, so its period follows the
+process and the temperature but hardly the supply, and it is shorter at 85 C with slow transistors
+than at the typical corner. V_H therefore has to rise with temperature and must not follow the
+supply. The PTAT part alone would rise by about half from -40 to 85 C, more than the ring speeds
+up, and the fixed part flattens that slope.
 
-## What it buys
+The figures below come from `signoff sim benches/blocks.toml slow_vh` and `signoff sim
+benches/blocks.toml jitter` at each corner, with the drawn cells extracted, on the commit that
+brought this design in. The jitter bench searches on the muted loop and keeps a bit wherever
+trng_cal can count 32 reference cycles in a two-period window, so it ends at the highest code that
+the calibration can reach.
 
-The comparison below holds the design against a variant with a fixed I_H: m28 removed and m6
-widened from 11.25 to 26.4 um, which gives the same V_H at tt (71.5 mV against 71.7 mV on the model
-bench's comparator deck). Both ran the jitter bench on the schematic of 5c55fd8 at each corner, the
-variant with benches/jitter.py on a scratch copy of the corner's netlist.
+| corner | process, vdd, temperature, resistors | V_H (mV) | final code | fast period (ns) | jitter (fast periods) |
+|---|---|---|---|---|---|
+| tt | tt, 1.8 V, 27 C, typical | 67.3 | 14 | 9.29 | 1.28 |
+| ss_cold | ss, 1.62 V, -40 C, high | 62.9 | 18 | 10.17 | 1.21 |
+| ff_hot | ff, 1.98 V, 85 C, low | 72.3 | 11 | 8.49 | 1.45 |
+| ss_cold_high_vdd | ss, 1.98 V, -40 C, high | 64.7 | 16 | 9.96 | 1.26 |
+| ss_typ_high_vdd | ss, 1.98 V, 27 C, high | 71.1 | 19 | 9.40 | 1.18 |
+| ss_hot_high_vdd | ss, 1.98 V, 85 C, high | 79.3 | 22 | 8.96 | 1.13 |
+| ff_hot_low_vdd | ff, 1.62 V, 85 C, low | 70.5 | 12 | 8.59 | 1.36 |
+| ff_hot_rc_high | ff, 1.98 V, 85 C, high | 78.6 | 21 | 8.48 | 1.36 |
+| ss_cold_rc_low | ss, 1.62 V, -40 C, low | 56.8 | 7 | 10.18 | 1.38 (1) |
 
-| corner | final code, design | final code, fixed I_H | jitter (fast periods), design | jitter (fast periods), fixed I_H |
-|---|---|---|---|---|
-| tt | 14 | 14 | 1.263 | 1.263 |
-| ss_cold | 15 | 26 | 1.330 | 0.965 |
-| ff_hot | 14 | 6 | 1.244 | 1.730 |
+(1) The jitter bench stops at its supply-pushing step at ss_cold_rc_low (doc/crossings.md). The
+figures of this row come from a scratch copy of benches/jitter.py with that step left out, run on
+the same netlists.
 
-With a fixed I_H the jitter spreads from 0.97 to 1.73 fast periods. ss_cold falls below the floor
-of 1.0, and ff_hot carries more jitter than the count window takes (above 1.35 fast periods, more
-windows drop ready). The supply-following part holds the three corners within 1.24 to 1.33 and
-keeps the final codes near the middle of the trim range.
+The PTAT pair's mismatch adds to V_H's spread. Eight fixed-seed mismatch samples of the slow_vh
+bench at tt (`--samples 8`) give V_H from 64.6 to 70.5 mV, a standard deviation of 2.0 mV.
 
-## What it costs
+## Supply
 
-Below the filter corner the period follows the supply. Two noiseless loop runs at the final code,
-10 mV below and above the corner's supply (benches/jitter_loop.sp on scratch copies, 5c55fd8), give:
+The slow period hardly follows the supply. Noiseless loop runs at the final code with the supply
+50 mV below and above the corner's (benches/jitter_loop.sp on scratch copies of the jitter bench's
+decks above) move it by -0.008, -0.016 and -0.002 % per mV at tt, ss_cold and ff_hot. A supply
+drift of 20 mV after ready then moves the count of a two-period window by at most 0.1 reference
+cycles. The slow_vh bench gives the upper threshold 3 to 10 mV/V of supply and the lower one -1 to
+-6 mV/V over the corners above.
 
-| corner | dc pushing, design (% per mV) | dc pushing, fixed I_H (% per mV) |
-|---|---|---|
-| tt | +0.070 | -0.013 |
-| ss_cold | +0.070 | -0.019 |
-| ff_hot | +0.057 | -0.009 |
-
-The calibration trims out the supply at start-up, so this matters only for a supply that drifts
-after ready. A drift of 20 mV moves the count of a two-period window (32 reference cycles) by about
-0.45 cycles at tt, against the ready window of 30 to 35.
-
-At 2 MHz the filter keeps the supply out of m28, and the pushing row is set by the comparator's
-threshold offset, which both designs hold within about 1 mV/V of supply since the decision stage
-switches on a copy of the load current (doc/failures_supply.md). The jitter bench's tone gives:
-
-| corner | pushing at 2 MHz, design (% per mV) | pushing at 2 MHz, fixed I_H (% per mV) |
-|---|---|---|
-| tt | 0.0053 | 0.0075 |
-| ss_cold | 0.0080 | 0.0072 |
-| ff_hot | 0.0048 | 0.0029 |
-
-Before that change the first inverter after out switched near half the supply, the pushing was
-0.028, 0.033 and 0.016 % per mV, and it grew as V_H and S fell, so the supply-following part moved
-it from ff_hot to ss_cold. Both designs now stay below half of the 0.02 % per mV row.
+At 2 MHz the jitter bench's supply tone moves the period by 0.0065, 0.0120 and 0.0012 % per mV at
+tt, ss_cold and ff_hot. The decision stage switches on a copy of the load current
+(doc/failures_supply.md), and the PTAT loop's current does not follow the supply, so the copy m28
+needs no filter.
