@@ -124,7 +124,7 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
      - serious
      - Ip = I_u (14 + code) with I_u = ib/10, so the 31 codes span more than three to one, and a
        hysteresis that no longer follows the resistor alone. Extracted, the jitter bench's search
-       ends at codes 14, 18 and 11 at tt, ss_cold and ff_hot and at 7 to 22 at the six crossings.
+       ends at codes 13, 17 and 11 at tt, ss_cold and ff_hot and at 5 to 23 at the six crossings.
        The whole bench prints trim_code.
      - jitter bench (trim_code), whole bench (trim_code), crossings record
    * - R2
@@ -141,8 +141,8 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
      - serious
      - V_H = n i_h R/2 with i_h the sum of a fixed part and a PTAT part, so V_H rises with
        temperature, as the ring speeds up, and not with the supply (doc/hysteresis.md). The 1.5
-       fast-period stretch is traded for the count window. E is 1.28 / 1.21 / 1.45 fast periods
-       extracted at tt / ss_cold / ff_hot and 1.13 to 1.38 at the six crossings (jitter bench,
+       fast-period stretch is traded for the count window. E is 1.33 / 1.24 / 1.45 fast periods
+       extracted at tt / ss_cold / ff_hot and 1.11 to 1.53 at the six crossings (jitter bench,
        doc/hysteresis.md).
      - jitter bench at every corner (row jitter_periods)
    * - R4

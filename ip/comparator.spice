@@ -34,8 +34,16 @@ mnb pg pa ptr vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=8 as=11.6 ad=11.6 ps=80.
 rptat ptr vss vss sky130_fd_pr__res_high_po w=1 l=180
 * 0.15 ua from the bias keeps the loop out of its zero-current state
 mstart pa ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.75 l=1 as=0.22 ad=0.22 ps=2.08 pd=2.08
-* copy, 2.6:1
-m28 hyst pg vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=2 as=6.09 ad=6.09 ps=42.58 pd=42.58
+* copy of the loop's current into its own diode, so the filter below does not load the loop
+mnc pc pa vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* small, so m28 can be small too
+mpc pc pc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 250 k with the 1.7 pf of m29, a 375 khz corner that keeps supply ripple out of the copy
+r3 pc hvgate vdd sky130_fd_pr__res_high_po w=0.35 l=250
+* 1.7 pf to vdd
+m29 vdd hvgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=10 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* 2.25:1. small, since its drain junction on vdd couples the ring's supply ripple into hyst
+m28 hyst hvgate vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=2 as=1.31 ad=1.31 ps=9.58 pd=9.58
 
 * the steering pair takes its gates from outb and outbb and not from slow, so the feedback
 * acts before the heavily loaded slow edge. both gates swing rail to rail, because a gate left

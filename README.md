@@ -38,12 +38,12 @@ prints the figures it judged.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| slow-period jitter over the fast period | at least 1.0 (stretch 1.5) | 1.24 | 1.33 | 1.30 | jitter |
-| slow-period jitter | | 11.5 ns | 13.6 ns | 11.0 ns | jitter |
-| final trim code of the search | 4 to 27 | 15 | 15 | 14 | jitter |
-| muted noiseless period against the unmuted one | at most 0.3 % | 0.154 | 0.036 | 0.010 | jitter |
-| count noise in mute, sqrt(7) E_mute | at most 0.2 reference cycles | 0.166 | 0.172 | 0.154 | jitter |
-| supply pushing of the slow period | at most 0.02 % per mV | 0.0099 | 0.0104 | 0.0013 | jitter |
+| slow-period jitter over the fast period | at least 1.0 (stretch 1.5) | 1.33 | 1.24 | 1.45 | jitter (2) |
+| slow-period jitter | | 12.3 ns | 12.7 ns | 12.3 ns | jitter (2) |
+| final trim code of the search | 4 to 27 | 13 | 17 | 11 | jitter (2) |
+| muted noiseless period against the unmuted one | at most 0.3 % | 0.068 | 0.226 | 0.020 | jitter (2) |
+| count noise in mute, sqrt(7) E_mute | at most 0.2 reference cycles | 0.177 | 0.161 | 0.171 | jitter (2) |
+| supply pushing of the slow period | at most 0.02 % per mV | 0.0028 | 0.0101 | 0.0048 | jitter (2) |
 | phase margin, differential / common-mode loop | at least 55 deg | 90.6 / 66.9 | 111.6 / 73.8 | 73.1 / 59.0 | loop |
 | the same in reset, mute low or high | at least 55 deg (own rows) | 96.4 / 68.2 | 118.0 / 75.8 | 86.6 / 61.3 | loop |
 | the same with mute high | at least 55 deg (own rows) | 89.2 / 80.2 | 84.4 / 91.2 | 73.5 / 72.8 | loop |
@@ -68,6 +68,10 @@ prints the figures it judged.
 Every figure comes from `bash .ci/run` on a clean clone of ebe223d with an empty HOME, which runs
 `signoff run` on signoff/trng.toml, signoff/noise_amp.toml and signoff/noise_mirror.toml with the
 drawn cells extracted. The planted faults of the noise amplifier were caught in the same run.
+
+(2) From `signoff sim benches/blocks.toml jitter` at each corner, with the PTAT hysteresis of
+the comparator (doc/hysteresis.md). The whole-circuit and model rows are still those of the CI run
+of ebe223d, which had the supply-following hysteresis.
 
 (1) The four mismatch samples at tt gave 1.97 to 2.02 MHz at codes 14 to 18, 13 periods to ready,
 4 to 8 bit edges and no ready drop. Over the seven runs ready dropped in none of the 56 windows

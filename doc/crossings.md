@@ -37,13 +37,13 @@ doc/hysteresis.md.
 
 | figure | limit | ss_cold_high_vdd | ss_typ_high_vdd | ss_hot_high_vdd | ff_hot_low_vdd | ff_hot_rc_high | ss_cold_rc_low (1) |
 |---|---|---|---|---|---|---|---|
-| muted period against unmuted (%) | at most 0.3 | 0.040 | 0.078 | 0.021 | 0.149 | 0.007 | **0.395** |
-| count noise in mute (reference cycles) | at most 0.2 | 0.171 | 0.155 | 0.147 | 0.167 | 0.156 | **0.231** |
-| supply pushing at 2 MHz (% per mV) | at most 0.02 | 0.0064 | 0.0050 | 0.0068 | 0.0090 | 0.0027 | not measured |
+| muted period against unmuted (%) | at most 0.3 | 0.215 | 0.052 | 0.066 | 0.168 | 0.107 | **0.309** |
+| count noise in mute (reference cycles) | at most 0.2 | 0.161 | 0.151 | 0.144 | 0.180 | 0.152 | **0.255** |
+| supply pushing at 2 MHz (% per mV) | at most 0.02 | 0.0062 | 0.0024 | 0.0049 | 0.0049 | 0.0033 | not measured |
 
 (1) At ss_cold_rc_low the bench stops at its supply-pushing step, because the loop is still
-settling: over the 3.7 us loop deck the period falls from 500 to 488 ns with the mute low and from
-500 to 489 ns with it high, and the tone placed from the short deck's period turns 0.91 of a cycle
+settling: over the 3.7 us loop deck the period falls from 511 to 498.5 ns with the mute low and
+from 510.5 to 500 ns with it high, and the tone placed from the short deck's period turns 0.91 of a cycle
 over the pushing deck's eight periods instead of a whole one. The other figures of this column come
 from a scratch copy of benches/jitter.py with the pushing step left out, run on the same netlists.
 The muted period is measured in the same unsettled window, and the design before the PTAT
@@ -69,7 +69,7 @@ Figures in bold miss their limit and stand under `crossings` in signoff/pending.
   a 3.2 us hold 3.42 us after it. The datasheet's minimum reset time covers this case.
 - np density at the two low-resistor cases stays below the mirror's own row, because R_n sets the
   density and falls with the resistor corner. The jitter there meets its row.
-- Count noise in mute at ss_cold_rc_low is 0.231 reference cycles, against 0.2 at the three
-  corners of the row. V_H is lowest there (56.8 mV), with the low resistors at -40 C.
+- Count noise in mute at ss_cold_rc_low is 0.255 reference cycles, against 0.2 at the three
+  corners of the row. V_H is lowest there (52.3 mV), with the low resistors at -40 C.
 - The ring runs 10 to 11 % above its 107 MHz at tt at the fast crossings, inside the +-15 % of
   the plan.

@@ -139,12 +139,12 @@ block simulations of the extracted core at the same corner. The jitter figures a
 | reset release to ready (slow periods) | at most 14 | 13 | 13 | 13 | whole, extracted |
 | raw-bit changes in 16 slow periods after ready | at least 2 | 10 | 9 | 8 | whole, extracted |
 | supply power (mW) | at most 2.0 at tt | 0.60 | 0.52 | 0.69 | whole, extracted |
-| slow-period jitter over the fast period (rms) | at least 1.0, stretch 1.5 | 1.24 | 1.33 | 1.30 | jitter, extracted, estimate |
-| slow-period jitter (ns rms) | | 11.5 | 13.6 | 11.0 | jitter, extracted, estimate |
-| noise at sp - sn, 200 kHz to 100 MHz (mV rms) | | 4.87 | 4.80 | 5.23 | jitter, extracted, estimate |
-| muted noiseless period against the unmuted one (%) | at most 0.3 | 0.154 | 0.036 | 0.010 | jitter, extracted |
-| count noise in mute (reference cycles rms) | at most 0.2 | 0.166 | 0.172 | 0.154 | jitter, extracted, estimate |
-| supply pushing of the slow period (% per mV) | at most 0.02 | 0.0099 | 0.0104 | 0.0013 | jitter, extracted |
+| slow-period jitter over the fast period (rms) | at least 1.0, stretch 1.5 | 1.33 | 1.24 | 1.45 | jitter, extracted, estimate (3) |
+| slow-period jitter (ns rms) | | 12.3 | 12.7 | 12.3 | jitter, extracted, estimate (3) |
+| noise at sp - sn, 200 kHz to 100 MHz (mV rms) | | 4.87 | 4.80 | 5.23 | jitter, extracted, estimate (3) |
+| muted noiseless period against the unmuted one (%) | at most 0.3 | 0.068 | 0.226 | 0.020 | jitter, extracted (3) |
+| count noise in mute (reference cycles rms) | at most 0.2 | 0.177 | 0.161 | 0.171 | jitter, extracted, estimate (3) |
+| supply pushing of the slow period (% per mV) | at most 0.02 | 0.0028 | 0.0101 | 0.0048 | jitter, extracted (3) |
 | phase margin, differential and common-mode loop (deg) | at least 55 | 90.6, 66.9 | 111.6, 73.8 | 73.1, 59.0 | loop, extracted |
 | phase margin in reset, mute low or high (deg) | at least 55 | 96.4, 68.2 | 118.0, 75.8 | 86.6, 61.3 | loop, extracted |
 | phase margin with mute high (deg) | at least 55 | 89.2, 80.2 | 84.4, 91.2 | 73.5, 72.8 | loop, extracted |
@@ -171,6 +171,10 @@ datasheet's 3.2 us minimum reset covers it.
 (2) The seven whole runs (tt, ss_cold, ff_hot and four mismatch samples at tt) dropped ready in
 none of their 56 windows after ready. The model's shares expect 0.72 drops, p = 0.65 by
 benches/drop_share.py, so the two agree.
+
+(3) From `signoff sim benches/blocks.toml jitter` at each corner, with the PTAT hysteresis of
+the comparator (doc/hysteresis.md). The whole-circuit and model rows are still those of the CI run
+of ebe223d, which had the supply-following hysteresis.
 
 The model's entropy is taken from bias and lag-1 correlation as the entropy rate of a first-order
 Markov chain fitted to the stream, without post-processing. The monobit and runs tests flag the raw

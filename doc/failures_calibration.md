@@ -43,17 +43,20 @@ transistors at 1.98 V and 85, 27 and -40 C (codes 29, 26 and 24), against at lea
 extracted, on ec58421 with the counting search).
 
 The supply-following part was replaced by a PTAT loop (doc/hysteresis.md), sized on the slow_vh
-bench against the jitter that each corner needs. Three attempts were made:
+bench against the jitter that each corner needs. Four attempts were made:
 
 | attempt | result |
 |---|---|
 | PTAT loop with 40 nA of start-up current, l = 1 nmos and l = 4 pmos, the 190 kHz filter (r3, m29) kept on m28's gate | the loop came up over several microseconds, the period drifted from 491 to 515 ns over the jitter bench's loop deck at tt, the muted period missed its row (0.54 %) and the tone step read 0.031 % per mV |
 | l = 0.5 nmos, l = 2 pmos, 0.15 uA of start-up current, filter kept | the loop itself was up within 0.5 us, but through r3 the filter capacitor held pg back, and the period still drifted by 1.5 % at ff_hot_rc_high |
-| filter removed, m28 on pg | kept: 1.13 to 1.45 fast periods at the nine corners of doc/hysteresis.md, and outside ss_cold_rc_low, where the loop deck is still settling (doc/crossings.md), the muted period within 0.15 % and the tone step at most 0.012 % per mV |
+| filter removed, a 21 um m28 on pg | 1.13 to 1.45 fast periods at nine corners, but in the whole bench (`bash .ci/run` on a clean clone of 21d8b6f) only 3, 3 and 4 of the 16 bits after ready were ones at tt, ss_cold and ff_hot, and ss_cold gave 1 bit change against at least 2. The comparator alone passed 5.3 uA/V of supply into I_H at 100 MHz and 4.3 uA/V at 10 MHz, against 1.1 and 0.12 uA/V for the earlier design, so the ring's supply ripple moved the threshold and, most likely, pulled the trips toward one ring phase |
+| kept: mnc copies the loop's current into its own small diode, the filter (now 250 kohm, 375 kHz) drives a 4.5 um m28 | 1.25 and 0.16 uA/V at 100 and 10 MHz; 1.11 to 1.53 fast periods at the nine corners of doc/hysteresis.md, and outside ss_cold_rc_low the muted period within 0.23 % and the tone step at most 0.0101 % per mV |
 
-The filter was needed only while the copied current followed the supply. The PTAT loop's current
-does not, so m28 takes its gate from the loop's diode. The pair's mismatch widens V_H's spread at
-tt from 1.5 to 2.0 mV rms over eight fixed-seed samples of the slow_vh bench.
+The pair's mismatch and the copy widen V_H's spread. Eight fixed-seed samples of the slow_vh bench
+at tt give V_H from 60.5 to 74.4 mV, a standard deviation of 4.3 mV, against 1.5 mV for the
+supply-following design and 2.0 mV without the copy. mnc copies mna in weak inversion on 2.5 um2 of
+gate, which is most of it. One sample needed a ramp of +-250 mV, because with the bench's +-130 mV
+it started on the wrong side of its threshold.
 
 ## Ready too late for the bit window in the whole bench
 
