@@ -340,3 +340,9 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
      - moderate
      - V_H has a PTAT part in place of the supply-following one.
      - jitter bench at ss_typ_high_vdd and ss_hot_high_vdd
+   * - J2
+     - The results named the 2 MHz supply-tone response supply pushing, and the datasheet did not
+       say what a supply change after ready does.
+     - minor
+     - Rows renamed, dc pushing row added, one sentence under Ready drops.
+     - documents only

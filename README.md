@@ -43,7 +43,8 @@ prints the figures it judged.
 | final trim code of the search | 4 to 27 | 13 | 17 | 11 | jitter (2) |
 | muted noiseless period against the unmuted one | at most 0.3 % | 0.068 | 0.226 | 0.020 | jitter (2) |
 | count noise in mute, sqrt(7) E_mute | at most 0.2 reference cycles | 0.177 | 0.161 | 0.171 | jitter (2) |
-| supply pushing of the slow period | at most 0.02 % per mV | 0.0028 | 0.0101 | 0.0048 | jitter (2) |
+| slow-period modulation by a supply tone near 2 MHz (peak) | at most 0.02 % per mV | 0.0028 | 0.0101 | 0.0048 | jitter (2) |
+| dc supply pushing of the slow period, final code, +-50 mV | | 0.0073 % per mV | 0.0002 % per mV (3) | 0.0112 % per mV | loop (3) |
 | phase margin, differential / common-mode loop | at least 55 deg | 90.6 / 66.9 | 111.6 / 73.8 | 73.1 / 59.0 | loop |
 | the same in reset, mute low or high | at least 55 deg (own rows) | 96.4 / 68.2 | 118.0 / 75.8 | 86.6 / 61.3 | loop |
 | the same with mute high | at least 55 deg (own rows) | 89.2 / 80.2 | 84.4 / 91.2 | 73.5 / 72.8 | loop |
@@ -72,6 +73,11 @@ drawn cells extracted. The planted faults of the noise amplifier were caught in 
 (2) From `signoff sim benches/blocks.toml jitter` at each corner, with the PTAT hysteresis of
 the comparator (doc/hysteresis.md). The whole-circuit and model rows are still those of the CI run
 of ebe223d, which had the supply-following hysteresis.
+
+(3) Noiseless runs of benches/jitter_loop.sp at the final code, mute low, with the supply 50 mV
+below, at and above the corner's, on scratch copies of the decks of the jitter runs of (2); the
+slope is that of the two outer runs (doc/hysteresis.md, Supply). At ss_cold the middle run lies
+0.18 % off their line, so the slope there is within the scatter of the runs.
 
 (1) The four mismatch samples at tt gave 1.97 to 2.02 MHz at codes 14 to 18, 13 periods to ready,
 4 to 8 bit edges and no ready drop. Over the seven runs ready dropped in none of the 56 windows

@@ -39,7 +39,7 @@ doc/hysteresis.md.
 |---|---|---|---|---|---|---|---|
 | muted period against unmuted (%) | at most 0.3 | 0.215 | 0.052 | 0.066 | 0.168 | 0.107 | **0.309** |
 | count noise in mute (reference cycles) | at most 0.2 | 0.161 | 0.151 | 0.144 | 0.180 | 0.152 | **0.255** |
-| supply pushing at 2 MHz (% per mV) | at most 0.02 | 0.0062 | 0.0024 | 0.0049 | 0.0049 | 0.0033 | not measured |
+| slow-period modulation by a supply tone near 2 MHz (peak % per mV) | at most 0.02 | 0.0062 | 0.0024 | 0.0049 | 0.0049 | 0.0033 | not measured |
 
 (1) At ss_cold_rc_low the bench stops at its supply-pushing step, because the loop is still
 settling: over the 3.7 us loop deck the period falls from 511 to 498.5 ns with the mute low and

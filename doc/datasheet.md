@@ -121,6 +121,11 @@ and ready drops for that window. The host must treat ready as follows:
 - If ready stays low for 8 slow periods (4 us), the host asserts reset and the macro calibrates
   again. A stopped slow clock leaves ready low.
 
+The trim holds the slow clock at the supply where calibration ran, and a supply change of about
+560 mV after ready (2 of 32 counts at the dc pushing of 0.0112 % per mV at ff_hot, more at tt and
+ss_cold), which is beyond the 1.62 to 1.98 V range, takes the window count out of 30 to 35, so
+ready drops and the host resets.
+
 ## Results
 
 All figures below come from `bash .ci/run` on a clean clone of ebe223d, which runs `signoff run`
@@ -144,7 +149,8 @@ block simulations of the extracted core at the same corner. The jitter figures a
 | noise at sp - sn, 200 kHz to 100 MHz (mV rms) | | 4.87 | 4.80 | 5.23 | jitter, extracted, estimate (3) |
 | muted noiseless period against the unmuted one (%) | at most 0.3 | 0.068 | 0.226 | 0.020 | jitter, extracted (3) |
 | count noise in mute (reference cycles rms) | at most 0.2 | 0.177 | 0.161 | 0.171 | jitter, extracted, estimate (3) |
-| supply pushing of the slow period (% per mV) | at most 0.02 | 0.0028 | 0.0101 | 0.0048 | jitter, extracted (3) |
+| slow-period modulation by a supply tone near 2 MHz (peak % per mV) | at most 0.02 | 0.0028 | 0.0101 | 0.0048 | jitter, extracted (3) |
+| dc supply pushing of the slow period, final code, +-50 mV (% per mV) | | 0.0073 | 0.0002 (4) | 0.0112 | loop deck, extracted (4) |
 | phase margin, differential and common-mode loop (deg) | at least 55 | 90.6, 66.9 | 111.6, 73.8 | 73.1, 59.0 | loop, extracted |
 | phase margin in reset, mute low or high (deg) | at least 55 | 96.4, 68.2 | 118.0, 75.8 | 86.6, 61.3 | loop, extracted |
 | phase margin with mute high (deg) | at least 55 | 89.2, 80.2 | 84.4, 91.2 | 73.5, 72.8 | loop, extracted |
@@ -175,6 +181,11 @@ benches/drop_share.py, so the two agree.
 (3) From `signoff sim benches/blocks.toml jitter` at each corner, with the PTAT hysteresis of
 the comparator (doc/hysteresis.md). The whole-circuit and model rows are still those of the CI run
 of ebe223d, which had the supply-following hysteresis.
+
+(4) Noiseless runs of benches/jitter_loop.sp at the final code, mute low, with the supply 50 mV
+below, at and above the corner's, on scratch copies of the decks of the jitter runs of (3); the
+slope is that of the two outer runs (doc/hysteresis.md, Supply). At ss_cold the middle run lies
+0.18 % off their line, so the slope there is within the scatter of the runs.
 
 The model's entropy is taken from bias and lag-1 correlation as the entropy rate of a first-order
 Markov chain fitted to the stream, without post-processing. The monobit and runs tests flag the raw
