@@ -2,13 +2,15 @@ noise amplifier loop gain, differential and common mode
 .param reset=0 mute=0
 vdd vdd 0 {vdd}
 
-* ideal bias sinks, 50 meg each
-ia ib_a 0 0.25u
-ib ib_b 0 0.25u
-iamp ibamp 0 5u
-ra ib_a 0 50meg
-rb ib_b 0 50meg
-ramp ibamp 0 50meg
+* bias from trng_bias as trng_core feeds it: 1 ua from the bench through 100 meg and 1 pf
+vbench vb 0 {vdd}
+ibias vb ibias 1u
+rbias vb ibias 100meg
+cbias ibias 0 1p
+xbias vdd 0 ibias ib_a ib_b ibamp ib_tri ibcmp ib_ring trng_bias
+* the ring's and the pump's bias outputs sink into vdd here (the pump is left open below)
+vring vdd ib_ring 0
+vtri vdd ib_tri 0
 vrst rst 0 {reset*vdd}
 vmute mute 0 {mute*vdd}
 
@@ -25,14 +27,28 @@ iinjn 0 loadn dc 0 ac 0
 * next stage as load: the triangle and the comparator on sp and sn. the pump's bias is left open,
 * so tp and tn rest at the amplifier's common mode through the summing resistors, since a static
 * pump with mismatched source and sink currents would drive them to a rail
-icmp ibcmp 0 2u
-rcmp ibcmp 0 50meg
 vmid mid 0 {vdd/2}
 vcode code 0 0
 xtriangle vdd 0 pumpoff rst mid mid vdd code code code code ap an sp sn triangle
 xcomparator vdd 0 ibcmp sp sn slow slowb comparator
 cslow slow 0 30f
 cslowb slowb 0 15f
+
+* wire loads as in trng_core
+cwa ib_a 0 15f
+cwb ib_b 0 15f
+cwamp ibamp 0 15f
+cwcmp ibcmp 0 15f
+cwnp np 0 8f
+cwnn nn 0 8f
+cwap ap 0 10f
+cwan an 0 10f
+cwsp sp 0 8f
+cwsn sn 0 8f
+cwslow slow 0 25f
+cwslowb slowb 0 15f
+cwrst rst 0 20f
+cwmute mute 0 20f
 
 .control
 set num_threads=1
