@@ -346,3 +346,8 @@ run by ``signoff sim`` on the benches named, unless a row says extracted.
      - minor
      - Rows renamed, dc pushing row added, one sentence under Ready drops.
      - documents only
+   * - L1
+     - Fast transistors at -40 C left the common-mode loop 55.1 degrees.
+     - minor
+     - The feedback pair's degeneration rose from 0.9 to 1.8 kohm; the loop bench takes trng_bias.
+     - loop rows pm_diff_cold_deg, pm_cmfb_cold_deg

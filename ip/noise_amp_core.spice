@@ -191,11 +191,12 @@ mkeepp mutecp compoff nullcp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 a
 mcmref cmd vref cmsrcr vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 * matched to mcmref
 mcmsense pcm cms cmsrcs vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-* 0.9 k, a few degrees of common-mode margin. more lowers the loop gain at 2 mhz and with it the
-* supply rejection
-rcmdegr cmsrcr cmtail vss sky130_fd_pr__res_high_po w=0.35 l=1
+* 1.8 k. the pair's gm, and with it the common-mode crossover, rises at -40 c, which left 55
+* degrees with fast transistors; this holds 57. more costs the tail its drain margin with the low
+* resistors at -40 c, and that case's supply rejection with it
+rcmdegr cmsrcr cmtail vss sky130_fd_pr__res_high_po w=0.35 l=2
 * matched to rcmdegr
-rcmdegs cmsrcs cmtail vss sky130_fd_pr__res_high_po w=0.35 l=1
+rcmdegs cmsrcs cmtail vss sky130_fd_pr__res_high_po w=0.35 l=2
 * 20 ua
 mcmtail cmtail nbf vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=9 as=5.8 ad=5.8 ps=42.9 pd=42.9
 * matched to mcmdiode

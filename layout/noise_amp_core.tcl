@@ -973,7 +973,7 @@ foreach {name k net} {rnfilter 0 nbias rnfilter 7 nbf rcasshift 0 icas rcasshift
 }
 
 # common-mode degeneration pair between dummies
-bank rcmdeg 0.35 1 4 -65.0 33.0
+bank rcmdeg 0.35 2 4 -65.0 33.0
 link rcmdeg 1 2 bottom
 dummy rcmdeg 0 [lindex $banks(rcmdeg) 5]
 dummy rcmdeg 3 [lindex $banks(rcmdeg) 5]

@@ -45,13 +45,14 @@ prints the figures it judged.
 | count noise in mute, sqrt(7) E_mute | at most 0.2 reference cycles | 0.177 | 0.161 | 0.171 | jitter (2) |
 | slow-period modulation by a supply tone near 2 MHz (peak) | at most 0.02 % per mV | 0.0028 | 0.0101 | 0.0048 | jitter (2) |
 | dc supply pushing of the slow period, final code, +-50 mV | | 0.0073 % per mV | 0.0002 % per mV (3) | 0.0112 % per mV | loop (3) |
-| phase margin, differential / common-mode loop | at least 55 deg | 90.6 / 66.9 | 111.6 / 73.8 | 73.1 / 59.0 | loop |
-| the same in reset, mute low or high | at least 55 deg (own rows) | 96.4 / 68.2 | 118.0 / 75.8 | 86.6 / 61.3 | loop |
-| the same with mute high | at least 55 deg (own rows) | 89.2 / 80.2 | 84.4 / 91.2 | 73.5 / 72.8 | loop |
-| step of ap - an at mute release, worst of 20 samples | at most 1 of the output noise rms | 0.93 | | | release |
-| supply rejection at 2 MHz, worst of 20 samples | at least 40 dB | 48.4 | 32.0, unmet | 47.4 | psrr |
-| noise chain settled after the supply ramp, reset held 1.7 us | at most 2.0 us | 1.915 | not settled, unmet | 1.935 | startup |
-| closed-loop gain of the noise amplifier | at least 19 dB (own row) | 19.84 | 19.84 | 19.84 | amp_gain |
+| phase margin, differential / common-mode loop | at least 55 deg | 90.9 / 68.8 | 114.4 / 76.6 | 72.2 / 59.8 | loop (4) |
+| the same in reset, mute low or high | at least 55 deg (own rows) | 96.6 / 69.3 | 115.8 / 77.2 | 86.2 / 61.4 | loop (4) |
+| the same with mute high | at least 55 deg (own rows) | 89.4 / 78.5 | 91.4 / 87.3 | 72.8 / 71.6 | loop (4) |
+| the same at -40 C, worse of 1.62 and 1.98 V | at least 55 deg (own rows) | 94.5 / 67.1 | 114.4 / 76.6 | 73.8 / 57.4 | loop (4) |
+| step of ap - an at mute release, worst of 20 samples | at most 1 of the output noise rms | 0.93 | | | release (4) |
+| supply rejection at 2 MHz, worst of 20 samples | at least 40 dB | 48.3 | 32.7, unmet | 47.2 | psrr (4) |
+| noise chain settled after the supply ramp, reset held 1.7 us | at most 2.0 us | 1.92 | not settled, unmet | 1.935 | startup (4) |
+| closed-loop gain of the noise amplifier | at least 19 dB (own row) | 19.84 | 19.83 | 19.84 | amp_gain (4) |
 | noise density at np, 1 MHz | at least 225 nV/rtHz (own row) | 242.0 | 254.6 | 236.7 | mirror_density |
 | whole circuit: bit edges in 16 periods after ready | at least 2 | 10 | 9 | 8 | whole (1) |
 | whole circuit: slow periods from reset release to ready | at most 14 | 13 | 13 | 13 | whole (1) |
@@ -68,7 +69,7 @@ prints the figures it judged.
 
 Every figure comes from `bash .ci/run` on a clean clone of ebe223d with an empty HOME, which runs
 `signoff run` on signoff/trng.toml, signoff/noise_amp.toml and signoff/noise_mirror.toml with the
-drawn cells extracted. The planted faults of the noise amplifier were caught in the same run.
+drawn cells extracted, except the rows marked (2), (3) and (4), whose notes name their runs. The planted faults of the noise amplifier were caught in the same run.
 
 (2) From `signoff sim benches/blocks.toml jitter` at each corner, with the PTAT hysteresis of
 the comparator (doc/hysteresis.md). The whole-circuit and model rows are still those of the CI run
@@ -78,6 +79,11 @@ of ebe223d, which had the supply-following hysteresis.
 below, at and above the corner's, on scratch copies of the decks of the jitter runs of (2); the
 slope is that of the two outer runs (doc/hysteresis.md, Supply). At ss_cold the middle run lies
 0.18 % off their line, so the slope there is within the scatter of the runs.
+
+(4) From `signoff sim signoff/trng.toml BENCH --corner CORNER` (psrr and release with `--samples
+20`) and `signoff sim signoff/noise_amp.toml amp_gain` at each corner, on the commit that brought in
+the 1.8 kohm degeneration of the common-mode pair and the loop bench biased from trng_bias
+(doc/failures_amplifier.md).
 
 (1) The four mismatch samples at tt gave 1.97 to 2.02 MHz at codes 14 to 18, 13 periods to ready,
 4 to 8 bit edges and no ready drop. Over the seven runs ready dropped in none of the 56 windows

@@ -3,9 +3,12 @@
 Each block's shortest bench was run outside CI at the four crossings that the ranges allow, with
 the drawn cells extracted, by `signoff sim benches/blocks.toml BENCH --corner CORNER` (loop also
 with `--at reset=1` and `--at mute=1`, psrr with `--samples 20`). The corners are defined in
-benches/blocks.toml. Unless a row says otherwise the figures come from integration commit 54a39a4,
-with the three drawn cells redrawn for the shunt mute, the exact reset of np and the cascoded
-common-mode reference. The startup bench holds reset 1.7 us after the supply ramp.
+benches/blocks.toml. The loop, psrr and startup rows come from the commit that brought in the 1.8
+kohm degeneration of the common-mode pair, with the loop bench biased from trng_bias. The other
+rows come from integration commit 54a39a4, with the three drawn cells redrawn for the shunt mute,
+the exact reset of np and the cascoded common-mode reference. The startup bench holds reset 1.7 us
+after the supply ramp. Fast transistors at -40 C are run in CI by the rows pm_diff_cold_deg and
+pm_cmfb_cold_deg of signoff/trng.toml.
 
 | corner | process | vdd | temp | res, cap |
 |---|---|---|---|---|
@@ -16,11 +19,11 @@ common-mode reference. The startup bench holds reset 1.7 us after the supply ram
 
 | bench, figure | limit | ss_cold_high_vdd | ff_hot_low_vdd | ff_hot_rc_high | ss_cold_rc_low |
 |---|---|---|---|---|---|
-| loop, pm_diff / pm_cmfb (deg) | at least 55 | 112.4 / 74.0 | 72.7 / 58.7 | 107.4 / 74.3 | 59.9 / **54.8** |
-| loop in reset, pm_diff / pm_cmfb (deg) | at least 55 | 109.6 / 73.7 | 86.3 / 61.0 | 103.4 / 74.9 | 98.6 / 61.3 |
-| loop with mute high, pm_diff / pm_cmfb (deg) | at least 55 | 81.1 / 92.0 | 72.1 / 72.3 | 99.0 / 83.8 | 75.1 / 95.4 |
-| psrr, worst of 20 samples (dB) | at least 40 | 46.6 | 47.3 | 46.6 | **20.4** |
-| startup, settled after the ramp (us) | at most 2.0 | 1.92 | 1.92 | 1.99 | **not settled in 7 us** |
+| loop, pm_diff / pm_cmfb (deg) | at least 55 | 115.5 / 76.8 | 71.6 / 59.5 | 106.4 / 76.2 | 63.4 / 56.6 |
+| loop in reset, pm_diff / pm_cmfb (deg) | at least 55 | 111.5 / 76.1 | 85.9 / 60.9 | 103.0 / 75.8 | 101.2 / 63.9 |
+| loop with mute high, pm_diff / pm_cmfb (deg) | at least 55 | 88.2 / 88.3 | 71.2 / 71.1 | 98.4 / 81.7 | 78.7 / 102.0 |
+| psrr, worst of 20 samples (dB) | at least 40 | 46.8 | 47.1 | 46.8 | **19.0** |
+| startup, settled after the ramp (us) | at most 2.0 | 1.925 | 1.92 | 1.99 | **not settled in 7 us** |
 | amp_gain, gain (dB) / band (MHz) | at least 19 | 19.84 / 8.6 | 19.84 / 12.2 | 19.85 / 7.7 | 19.84 / 12.1 |
 | mirror_density, np at 1 MHz (nV/rtHz) | at least 225 | 284.0 | **213.7** | 296.8 | **204.6** |
 | ring, frequency (MHz) / duty (%) | 100 to 110 at tt, +-15 % over corners; 50 +-2 % | 97.8 / 50.3 | 117.3 / 50.4 | 118.8 / 50.3 | 95.7 / 50.5 |
@@ -51,22 +54,24 @@ hysteresis gave 0.47 % there in the same way.
 
 Figures in bold miss their limit and stand under `crossings` in signoff/pending.
 
-- Supply rejection at the two slow, cold cases: ss_cold_high_vdd now gives 46.6 dB (39.3 dB
+- Supply rejection at the two slow, cold cases: ss_cold_high_vdd now gives 46.8 dB (39.3 dB
   before), after the common-mode reference was cascoded (doc/failures_supply.md). ss_cold_rc_low
-  misses in 9 of 20 samples, and on the schematic too (30.0 dB, 6 of 20 samples), in the amplifier's
-  own path (psrr_split, 29.9 dB). The low resistors put the common-mode reference, and so the output
-  common mode, at about 0.84 V, and the common-mode pair's tail then sits at 25 mV of drain-source
-  voltage, in triode (operating point of schematic sample 18), so the common-mode loop loses its
-  rejection. The common-mode margin there, 54.8 degrees, misses by 0.2 degrees for the same
-  reason. A first attempt on a scratch copy of df0bbc2 (schematic) widened the common-mode pair
-  from 3 to 12 um and, to restore the common-mode margin, grew the sense capacitor ccmg from 0.29
-  to about 0.5 pF. ss_cold_rc_low then gave 54.2 dB worst of 20 and 63.7 degrees, with 70.3 and
-  79.2 degrees at ff_hot and ss_cold, but psrr at ss_cold fell from 44.1 to 34.8 dB (sample 9) and
-  the startup bench at ss_cold no longer settled with the 1.7 us hold, so it was not kept.
+  misses in 12 of 20 samples (19.0 dB worst; 20.4 dB and 9 samples with 0.9 kohm of degeneration),
+  and on the schematic too (30.0 dB, 6 of 20 samples, before the degeneration changed), in the
+  amplifier's own path (psrr_split, 29.9 dB). The low resistors put the common-mode reference, and
+  so the output common mode, at about 0.84 V, and the common-mode pair's tail then sits at 25 mV of
+  drain-source voltage, in triode (operating point of schematic sample 18), so the common-mode loop
+  loses its rejection. A first attempt on a scratch copy of df0bbc2 (schematic) widened the
+  common-mode pair from 3 to 12 um and grew the sense capacitor ccmg from 0.29 to about 0.5 pF.
+  ss_cold_rc_low then gave 54.2 dB worst of 20, but psrr at ss_cold fell from 44.1 to 34.8 dB
+  (sample 9) and the startup bench at ss_cold no longer settled with the 1.7 us hold, so it was not
+  kept. The attempts on the common-mode margin at fast and cold moved this case too
+  (doc/failures_amplifier.md).
 - Start-up at ss_cold_rc_low: with a 1.7 us hold the coupling nodes' precharge is unfinished and
   the input common mode is still 0.15 V low 4 us after the ramp. In scratch copies of the bench's
   run there, a 2.2 us hold still left it unsettled, a 2.7 us hold settled 2.92 us after the ramp and
-  a 3.2 us hold 3.42 us after it. The datasheet's minimum reset time covers this case.
+  a 3.2 us hold 3.42 us after it. With the 1.8 kohm degeneration a 2.7 us hold settles 2.92 us after the
+  ramp, as before. The datasheet's minimum reset time covers this case.
 - np density at the two low-resistor cases stays below the mirror's own row, because R_n sets the
   density and falls with the resistor corner. The jitter there meets its row.
 - Count noise in mute at ss_cold_rc_low is 0.255 reference cycles, against 0.2 at the three

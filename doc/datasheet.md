@@ -151,13 +151,14 @@ block simulations of the extracted core at the same corner. The jitter figures a
 | count noise in mute (reference cycles rms) | at most 0.2 | 0.177 | 0.161 | 0.171 | jitter, extracted, estimate (3) |
 | slow-period modulation by a supply tone near 2 MHz (peak % per mV) | at most 0.02 | 0.0028 | 0.0101 | 0.0048 | jitter, extracted (3) |
 | dc supply pushing of the slow period, final code, +-50 mV (% per mV) | | 0.0073 | 0.0002 (4) | 0.0112 | loop deck, extracted (4) |
-| phase margin, differential and common-mode loop (deg) | at least 55 | 90.6, 66.9 | 111.6, 73.8 | 73.1, 59.0 | loop, extracted |
-| phase margin in reset, mute low or high (deg) | at least 55 | 96.4, 68.2 | 118.0, 75.8 | 86.6, 61.3 | loop, extracted |
-| phase margin with mute high (deg) | at least 55 | 89.2, 80.2 | 84.4, 91.2 | 73.5, 72.8 | loop, extracted |
-| step of ap - an at mute release, worst of 20 samples (of the noise rms) | at most 1 | 0.93 | | | release, extracted |
-| supply rejection at 2 MHz, worst of 20 samples (dB) | at least 40 | 48.4 | 32.0, unmet | 47.4 | psrr, extracted |
-| noise chain settled after the supply ramp, 1.7 us hold (us) | at most 2.0 | 1.915 | not settled, unmet (1) | 1.935 | startup, extracted |
-| closed-loop gain (dB) and band (MHz) of the noise amplifier | at least 19 | 19.84, 10.2 | 19.84, 8.7 | 19.84, 12.1 | amp_gain, extracted |
+| phase margin, differential and common-mode loop (deg) | at least 55 | 90.9, 68.8 | 114.4, 76.6 | 72.2, 59.8 | loop, extracted (5) |
+| phase margin in reset, mute low or high (deg) | at least 55 | 96.6, 69.3 | 115.8, 77.2 | 86.2, 61.4 | loop, extracted (5) |
+| phase margin with mute high (deg) | at least 55 | 89.4, 78.5 | 91.4, 87.3 | 72.8, 71.6 | loop, extracted (5) |
+| phase margin at -40 C, worse of 1.62 and 1.98 V (deg) | at least 55 | 94.5, 67.1 | 114.4, 76.6 | 73.8, 57.4 | loop, extracted (5) |
+| step of ap - an at mute release, worst of 20 samples (of the noise rms) | at most 1 | 0.93 | | | release, extracted (5) |
+| supply rejection at 2 MHz, worst of 20 samples (dB) | at least 40 | 48.3 | 32.7, unmet | 47.2 | psrr, extracted (5) |
+| noise chain settled after the supply ramp, 1.7 us hold (us) | at most 2.0 | 1.92 | not settled, unmet (1) | 1.935 | startup, extracted (5) |
+| closed-loop gain (dB) and band (MHz) of the noise amplifier | at least 19 | 19.84, 10.2 | 19.83, 8.7 | 19.84, 12.1 | amp_gain, extracted (5) |
 | noise density at np, 1 MHz (nV/rtHz) | at least 225 | 242.0 | 254.6 | 236.7 | mirror_density, extracted |
 | raw-bit entropy with a 20 mV tone at 1.99 MHz (bits) | at least 0.997, stretch 0.999 | 0.99998 | 0.99997 | 0.99997 | model, 10^6 bits |
 | raw-bit entropy with white noise alone (bits) | | 0.99998 | 0.99996 | 0.99997 | model, 10^6 bits |
@@ -186,6 +187,11 @@ of ebe223d, which had the supply-following hysteresis.
 below, at and above the corner's, on scratch copies of the decks of the jitter runs of (3); the
 slope is that of the two outer runs (doc/hysteresis.md, Supply). At ss_cold the middle run lies
 0.18 % off their line, so the slope there is within the scatter of the runs.
+
+(5) From `signoff sim signoff/trng.toml BENCH --corner CORNER` (psrr and release with `--samples
+20`) and `signoff sim signoff/noise_amp.toml amp_gain` at each corner, on the commit that brought in
+the 1.8 kohm degeneration of the common-mode pair and the loop bench biased from trng_bias
+(doc/failures_amplifier.md).
 
 The model's entropy is taken from bias and lag-1 correlation as the entropy rate of a first-order
 Markov chain fitted to the stream, without post-processing. The monobit and runs tests flag the raw

@@ -71,9 +71,47 @@ The common-mode feedback must be able to remove at least the pair current, so it
 is near that of the input pair while the differential loop has a feedback factor near 0.1. With 0.15
 pF of Miller capacitance the common-mode loop crossed at 97 MHz with 24 deg at tt (scratch loop). A
 capacitor from cms to vss (0.25 pF against 34 fF from each output) sets the sensed common mode to
-about 0.4 of the output's at the crossover, and 0.9 kohm in the sources of the feedback pair takes a
+about 0.4 of the output's at the crossover, and degeneration in the sources of the feedback pair takes a
 few more degrees. Larger capacitors in the same ratio moved their lag toward the crossover in reset
 (59.0 deg at ff_hot with 0.2 pF and 1.25 pF), so the ratio is kept with small ones.
+
+## Common-mode margin with fast transistors at -40 C
+
+With fast transistors, low passives, -40 C and either supply, the common-mode loop crossed at
+44 MHz with 55.1 degrees (1.98 V) and 55.0 degrees (1.62 V), against 33 MHz and 58.2 degrees at
+ff_hot, once benches/loop.sp took its bias from trng_bias as trng_core does (55.8 degrees with its
+former ideal sinks). The feedback pair's gm rises at -40 C and the crossover with it. The loop
+bench ran only at the three corners, none of them fast and cold, so it was missed; the rows
+pm_diff_cold_deg and pm_cmfb_cold_deg now run it at -40 C and 1.62 and 1.98 V at each corner.
+
+Each attempt was judged against the listed misses that the common-mode loop moves: supply
+rejection at ss_cold (sample 10) and at ss_cold_rc_low, and the start-up at ss_cold, read with a
+1.8 us hold where the bench's 1.7 us never settles, and as the input common-mode error 6 us after
+the ramp with the bench's hold. Scratch runs on b3495a5's extraction with the sizes edited into the
+merged netlists and schematics, except the last row, which is the drawn cell.
+
+| change | margin, ff -40 C, 1.98 / 1.62 V (deg) | margin, ss_cold_rc_low (deg) | psrr ss_cold (dB) | psrr ss_cold_rc_low (dB) | start-up ss_cold, 1.8 us hold (us) / error (mV) | kept |
+|---|---|---|---|---|---|---|
+| none | 55.1 / 55.0 | 54.0 | 32.0 | 20.4 | 2.06 / -11.3 | |
+| ccmg 0.29 to 0.34 pF | 57.9 / 57.8 | 56.8 | 30.9 | | 4.74 / -16.1 | no, start-up |
+| ccmg to 0.37 pF | 59.2 / 59.2 | 58.2 | 30.3 | 20.5 | | no, psrr |
+| feedback tail 12 fingers, diodes 3 | 69.6 / 69.7 | | 35.0 | 12.6 | | no, psrr at rc_low |
+| the same, pair 4 um | 68.0 / 67.8 | 67.2 | 32.7 | 16.6 | | no, psrr at rc_low |
+| degeneration 0.9 to 2.7 k | 59.6 / 59.6 | 59.0 | 33.0 | 17.4 | 2.07 / -14.2 | no, psrr at rc_low |
+| 2.7 k, pair 3 to 4 um | 58.3 / 58.0 | 56.3 | 31.6 | 21.0 | 3.50 / -15.5 | no, start-up |
+| 1.8 k, pair 4 um | 56.0 / 55.7 | 53.7 | 31.4 | 22.6 | 2.06 / -13.2 | no, margin |
+| 1.8 k | 57.5 / 57.4 | 56.6 | 32.4 | 18.9 | 2.06 / -12.9 | |
+| 1.8 k, drawn | 57.5 / 57.4 | 56.6 | 32.7 | 19.0 | 2.06 / -12.9 | yes |
+
+The trims' gates on pcm make the largest of the loop's inner poles that was probed: 30 fF added
+on pcm cost 2.0 degrees at fast and cold, 30 fF on each fold node 1.4 degrees. Wider diodes move
+that pole out but cut the loop gain, and with more tail current or more degeneration the supply
+rejection at ss_cold_rc_low fell, where the pair's tail already sits in triode (doc/crossings.md).
+A larger ccmg lowers the crossover at every corner but loads cms, which the reset precharge
+follows, and the start-up at ss_cold lost more. 1.8 kohm of degeneration was kept: 2.4 degrees at
+fast and cold, 0.7 dB more supply rejection at ss_cold and the start-up bench's figure unchanged.
+It costs 1.5 dB of supply rejection at ss_cold_rc_low, a listed crossing, and 1.6 mV more input
+common-mode error at the end of the start-up run at ss_cold, which stays unsettled as before.
 
 ## The triangle's capacitors in reset
 
