@@ -38,12 +38,12 @@ prints the figures it judged.
 
 | row | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| slow-period jitter over the fast period | at least 1.0 (stretch 1.5) | 1.33 | 1.24 | 1.45 | jitter (2) |
-| slow-period jitter | | 12.3 ns | 12.7 ns | 12.3 ns | jitter (2) |
+| slow-period jitter over the fast period | at least 1.0 (stretch 1.5) | 1.34 | 1.24 | 1.45 | jitter (2) |
+| slow-period jitter | | 12.5 ns | 12.7 ns | 12.3 ns | jitter (2) |
 | final trim code of the search | 4 to 27 | 13 | 17 | 11 | jitter (2) |
-| muted noiseless period against the unmuted one | at most 0.3 % | 0.068 | 0.226 | 0.020 | jitter (2) |
-| count noise in mute, sqrt(7) E_mute | at most 0.2 reference cycles | 0.177 | 0.161 | 0.171 | jitter (2) |
-| slow-period modulation by a supply tone near 2 MHz (peak) | at most 0.02 % per mV | 0.0028 | 0.0101 | 0.0048 | jitter (2) |
+| muted noiseless period against the unmuted one | at most 0.3 % | 0.118 | 0.040 | 0.116 | jitter (2) |
+| count noise in mute, sqrt(7) E_mute | at most 0.2 reference cycles | 0.171 | 0.160 | 0.171 | jitter (2) |
+| slow-period modulation by a supply tone near 2 MHz (peak) | at most 0.02 % per mV | 0.0024 | 0.0072 | 0.0033 | jitter (2) |
 | dc supply pushing of the slow period, final code, +-50 mV | | 0.0073 % per mV | 0.0002 % per mV (3) | 0.0112 % per mV | loop (3) |
 | phase margin, differential / common-mode loop | at least 55 deg | 90.9 / 68.8 | 114.4 / 76.6 | 72.2 / 59.8 | loop (4) |
 | the same in reset, mute low or high | at least 55 deg (own rows) | 96.6 / 69.3 | 115.8 / 77.2 | 86.2 / 61.4 | loop (4) |
@@ -71,12 +71,13 @@ Every figure comes from `bash .ci/run` on a clean clone of ebe223d with an empty
 `signoff run` on signoff/trng.toml, signoff/noise_amp.toml and signoff/noise_mirror.toml with the
 drawn cells extracted, except the rows marked (2), (3) and (4), whose notes name their runs. The planted faults of the noise amplifier were caught in the same run.
 
-(2) From `signoff sim benches/blocks.toml jitter` at each corner, with the PTAT hysteresis of
-the comparator (doc/hysteresis.md). The whole-circuit and model rows are still those of the CI run
-of ebe223d, which had the supply-following hysteresis.
+(2) From the jitter bench in `bash .ci/run` on a clean clone of c65a032, with the PTAT hysteresis
+of the comparator (doc/hysteresis.md) and 1.8 kohm of common-mode degeneration. The whole-circuit
+and model rows are still those of the CI run of ebe223d, which had the supply-following hysteresis
+and 0.9 kohm.
 
 (3) Noiseless runs of benches/jitter_loop.sp at the final code, mute low, with the supply 50 mV
-below, at and above the corner's, on scratch copies of the decks of the jitter runs of (2); the
+below, at and above the corner's, on scratch copies of the decks of the jitter runs of b3495a5; the
 slope is that of the two outer runs (doc/hysteresis.md, Supply). At ss_cold the middle run lies
 0.18 % off their line, so the slope there is within the scatter of the runs.
 
@@ -120,7 +121,9 @@ scripts, extracts and merges their netlists, runs `signoff run` on signoff/trng.
 signoff/noise_amp.toml and signoff/noise_mirror.toml, prints the run time of every bench and prints
 `signoff/pending`. On the 8-core design machine `bash .ci/run` took about 20 minutes and 107.5 minutes of CPU on a
 clean clone of ebe223d, within the budget of about 200 core-minutes. The seven whole runs are most
-of it (85 minutes, doc/failures_extraction.md, Run time).
+of it (85 minutes, doc/failures_extraction.md, Run time). On the later 8-core machine a clean clone
+of c65a032 took 38 minutes and 261 minutes of CPU, the seven whole runs 181 of them, which is over
+that budget.
 Other targets run one bench at one corner, for example `make jitter CORNER=ss_cold`,
 `make model CORNER=ff_hot` or `make psrr SAMPLES=20`. `make logic` runs the testbench of trng_cal in
 Icarus and `make flow` the OpenROAD flow, each once. `make curves` draws the datasheet's curves from

@@ -144,12 +144,12 @@ block simulations of the extracted core at the same corner. The jitter figures a
 | reset release to ready (slow periods) | at most 14 | 13 | 13 | 13 | whole, extracted |
 | raw-bit changes in 16 slow periods after ready | at least 2 | 10 | 9 | 8 | whole, extracted |
 | supply power (mW) | at most 2.0 at tt | 0.60 | 0.52 | 0.69 | whole, extracted |
-| slow-period jitter over the fast period (rms) | at least 1.0, stretch 1.5 | 1.33 | 1.24 | 1.45 | jitter, extracted, estimate (3) |
-| slow-period jitter (ns rms) | | 12.3 | 12.7 | 12.3 | jitter, extracted, estimate (3) |
-| noise at sp - sn, 200 kHz to 100 MHz (mV rms) | | 4.87 | 4.80 | 5.23 | jitter, extracted, estimate (3) |
-| muted noiseless period against the unmuted one (%) | at most 0.3 | 0.068 | 0.226 | 0.020 | jitter, extracted (3) |
-| count noise in mute (reference cycles rms) | at most 0.2 | 0.177 | 0.161 | 0.171 | jitter, extracted, estimate (3) |
-| slow-period modulation by a supply tone near 2 MHz (peak % per mV) | at most 0.02 | 0.0028 | 0.0101 | 0.0048 | jitter, extracted (3) |
+| slow-period jitter over the fast period (rms) | at least 1.0, stretch 1.5 | 1.34 | 1.24 | 1.45 | jitter, extracted, estimate (3) |
+| slow-period jitter (ns rms) | | 12.5 | 12.7 | 12.3 | jitter, extracted, estimate (3) |
+| noise at sp - sn, 200 kHz to 100 MHz (mV rms) | | 4.92 | 4.80 | 5.23 | jitter, extracted, estimate (3) |
+| muted noiseless period against the unmuted one (%) | at most 0.3 | 0.118 | 0.040 | 0.116 | jitter, extracted (3) |
+| count noise in mute (reference cycles rms) | at most 0.2 | 0.171 | 0.160 | 0.171 | jitter, extracted, estimate (3) |
+| slow-period modulation by a supply tone near 2 MHz (peak % per mV) | at most 0.02 | 0.0024 | 0.0072 | 0.0033 | jitter, extracted (3) |
 | dc supply pushing of the slow period, final code, +-50 mV (% per mV) | | 0.0073 | 0.0002 (4) | 0.0112 | loop deck, extracted (4) |
 | phase margin, differential and common-mode loop (deg) | at least 55 | 90.9, 68.8 | 114.4, 76.6 | 72.2, 59.8 | loop, extracted (5) |
 | phase margin in reset, mute low or high (deg) | at least 55 | 96.6, 69.3 | 115.8, 77.2 | 86.2, 61.4 | loop, extracted (5) |
@@ -179,12 +179,13 @@ datasheet's 3.2 us minimum reset covers it.
 none of their 56 windows after ready. The model's shares expect 0.72 drops, p = 0.65 by
 benches/drop_share.py, so the two agree.
 
-(3) From `signoff sim benches/blocks.toml jitter` at each corner, with the PTAT hysteresis of
-the comparator (doc/hysteresis.md). The whole-circuit and model rows are still those of the CI run
-of ebe223d, which had the supply-following hysteresis.
+(3) From the jitter bench in `bash .ci/run` on a clean clone of c65a032, with the PTAT hysteresis
+of the comparator (doc/hysteresis.md) and 1.8 kohm of common-mode degeneration. The whole-circuit
+and model rows are still those of the CI run of ebe223d, which had the supply-following hysteresis
+and 0.9 kohm.
 
 (4) Noiseless runs of benches/jitter_loop.sp at the final code, mute low, with the supply 50 mV
-below, at and above the corner's, on scratch copies of the decks of the jitter runs of (3); the
+below, at and above the corner's, on scratch copies of the decks of the jitter runs of b3495a5; the
 slope is that of the two outer runs (doc/hysteresis.md, Supply). At ss_cold the middle run lies
 0.18 % off their line, so the slope there is within the scatter of the runs.
 
