@@ -192,8 +192,9 @@ mcmref cmd vref cmsrcr vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.
 * matched to mcmref
 mcmsense pcm cms cmsrcs vss sky130_fd_pr__nfet_01v8 w=3 l=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
 * 1.8 k. the pair's gm, and with it the common-mode crossover, rises at -40 c, which left 55
-* degrees with fast transistors; this holds 57. more costs the tail its drain margin with the low
-* resistors at -40 c, and that case's supply rejection with it
+* degrees with fast transistors; this holds 57. more lowers the supply rejection with the low
+* resistors at -40 c, where the tail already sits in triode. at ss_cold the tail keeps 45 mv
+* above its vdsat
 rcmdegr cmsrcr cmtail vss sky130_fd_pr__res_high_po w=0.35 l=2
 * matched to rcmdegr
 rcmdegs cmsrcs cmtail vss sky130_fd_pr__res_high_po w=0.35 l=2

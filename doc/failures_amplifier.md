@@ -113,6 +113,12 @@ fast and cold, 0.7 dB more supply rejection at ss_cold and the start-up bench's 
 It costs 1.5 dB of supply rejection at ss_cold_rc_low, a listed crossing, and 1.6 mV more input
 common-mode error at the end of the start-up run at ss_cold, which stays unsettled as before.
 
+Operating points of the loop bench's runs, drawn cells extracted: at ss_cold the tail mcmtail has
+108 mV across it against a vdsat of 63 mV (116 mV with 0.9 kohm), short of the 100 mV to spare of
+the plan's headroom row, which it missed before too; at ss_cold_rc_low it has 28 mV with either
+resistor, in triode, carrying 11.3 uA against 19.4 uA at ss_cold, and the sensed common mode sits
+142 mV above vref (132 mV with 0.9 kohm).
+
 ## The triangle's capacitors in reset
 
 In reset the triangle's precharge switches put its 5 pF on ap and an, and with 1 kohm series
